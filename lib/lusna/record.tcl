@@ -1,0 +1,50 @@
+namespace eval lusna::record {}
+
+# the sizing record is a dict written as text and read as data, never evaluated
+proc lusna::record::load {path} {
+    if {![file readable $path]} {
+        lusna::fail "$path: no sizing record (run 'lusna size' first)"
+    }
+    set text [lusna::files::slurp $path]
+    if {[catch {dict size $text}]} {
+        lusna::fail "$path: not a sizing record (not a dict)"
+    }
+    foreach key {spec opamp} {
+        if {![dict exists $text $key]} {
+            lusna::fail "$path: sizing record has no '$key'"
+        }
+    }
+    return $text
+}
+
+proc lusna::record::save {path record} {
+    lusna::files::write $path [format_dict $record 0]
+}
+
+# one key a line, nested dicts indented, so the record diffs well
+proc lusna::record::format_dict {value depth} {
+    set indent [string repeat "    " $depth]
+    set lines {}
+    foreach {key item} $value {
+        if {[nested $item]} {
+            lappend lines "$indent[list $key] \{"
+            lappend lines [format_dict $item [expr {$depth + 1}]]
+            lappend lines "$indent\}"
+        } else {
+            lappend lines "$indent[list $key] [list $item]"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc lusna::record::nested {item} {
+    if {[catch {dict size $item} size] || $size == 0} {
+        return 0
+    }
+    foreach {key inner} $item {
+        if {[llength $key] != 1 || ![regexp {^[A-Za-z]} $key]} {
+            return 0
+        }
+    }
+    return [expr {[llength $item] > 2 || [llength [lindex $item 1]] > 1}]
+}
