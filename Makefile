@@ -1,0 +1,47 @@
+SPEC    := spec/notch433.spec
+DESIGN  := notch433
+RECORD  := build/size/$(DESIGN).record
+LUSNA   := tclsh bin/lusna
+JOBS    ?= 2
+
+.PHONY: all devices size schematic layout benches views signoff unit test clean
+
+all: signoff
+
+devices: build/devices/.done
+build/devices/.done: $(SPEC) lib/lusna/devices.tcl
+	$(LUSNA) devices $(SPEC) --out build/devices --jobs $(JOBS)
+	touch $@
+
+size: $(RECORD)
+$(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/opamp.tcl
+	$(LUSNA) size $(SPEC)
+
+schematic: build/xschem/lusna_opamp.spice
+build/xschem/lusna_opamp.spice: $(RECORD) lib/lusna/schematic.tcl
+	$(LUSNA) schematic $(RECORD) --out build/xschem --netlist build/xschem
+
+layout: build/layout/lusna_opamp.gds
+build/layout/lusna_opamp.gds: $(RECORD) lib/lusna/layout.tcl
+	$(LUSNA) layout $(RECORD) --out build/layout
+
+benches: build/benches/.done
+build/benches/.done: $(RECORD) lib/lusna/benches.tcl
+	$(LUSNA) benches $(RECORD) --out build/benches
+	touch $@
+
+# committed views are copies of the built ones; signoff's rebuilt check compares them
+views: schematic benches
+	cp build/xschem/lusna_opamp.sch build/xschem/lusna_opamp.sym xschem/
+	cp build/benches/*.sp benches/
+
+signoff: schematic layout benches
+	signoff run signoff/$(DESIGN).toml
+
+unit:
+	tclsh tests/all.tcl
+
+test: unit signoff
+
+clean:
+	rm -rf build

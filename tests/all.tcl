@@ -1,0 +1,33 @@
+# runs every test file in its own tclsh and counts the cases itself
+set here [file dirname [file normalize [info script]]]
+set top [file dirname $here]
+set env(TCLLIBPATH) [list [file join $top lib]]
+file mkdir [file join $top build tests]
+
+set pattern *.test
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-file"} {
+    set pattern [lindex $argv 1]
+}
+
+set passed 0
+set failed 0
+foreach file [lsort [glob -directory $here $pattern]] {
+    set name [file tail $file]
+    set status [catch {exec [info nameofexecutable] $file -tmpdir [file join $top build tests] 2>@1} output]
+    puts $output
+    if {![regexp -line {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $output -> total good skipped bad]} {
+        puts "unit: $name gave no summary, counted as one failure"
+        incr failed
+        continue
+    }
+
+    # a skipped case is a case that did not pass
+    incr passed $good
+    incr failed [expr {$bad + $skipped}]
+    if {$status && $bad + $skipped == 0} {
+        puts "unit: $name exited with an error, counted as one failure"
+        incr failed
+    }
+}
+puts "unit: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
