@@ -42,7 +42,7 @@ proc lusna::record::nested {item} {
         return 0
     }
     foreach {key inner} $item {
-        if {[llength $key] != 1 || ![regexp {^[A-Za-z]} $key]} {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $key]} {
             return 0
         }
     }
