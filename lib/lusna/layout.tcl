@@ -1,0 +1,911 @@
+namespace eval lusna::layout {
+    variable cell lusna_opamp
+    variable library [file join [file dirname [file normalize [info script]]] magic]
+
+    # left and right names of the mirrored nets; every other net is shared
+    variable pairs {X1 X2 OUTP OUTN INP INN CT1 CT2}
+
+    # nets that carry supply or output current get 2 um wires
+    variable wide {VDDA VSS OUTP OUTN}
+
+    # rows from the top; a side row holds a left group and its mirror image
+    variable floorplan {
+        p {
+            {side {M7} {M8}}
+            {side {MCT1} {MCT2}}
+            {side {MC1 MC2} {MC3 MC4}}
+            {center {MPB MPT MPN}}
+            {quad M1 M2 MD}
+        }
+        n {
+            {side {M3 M3F} {M4 M4F}}
+            {center {MNB MND}}
+            {side {M5} {M6}}
+            {side {M9} {M10}}
+        }
+        caps {CC1 CC2}
+    }
+
+    # vertical met3 trunks of the left half, from the axis outward, and their widths
+    variable channel {
+        TAIL 0.6 VCM 0.6 IREF 0.6 NBIAS 0.6 NLOAD 0.6 CT1 0.6 INP 0.6 X1 0.6
+        OUTP 2.0 VSS 2.0 VDDA 2.0
+    }
+
+    # sizes the generators and this floorplan accept
+    variable limits {
+        mos {w {0.42 100} l {0.15 20} nf {1 64} m {1 200}}
+        cap {w {2 30} l {2 30} m {1 400}}
+    }
+    variable lmin {pfet_01v8_lvt 0.35}
+
+    # rule values shared by the planner, in um
+    variable rules {
+        side_width 30 center_width 40 device_gap 1.0 row_gap 0.8
+        bus_gap 0.4 bus 0.5 strap 0.6 trunk_gap 0.6 ring 0.8
+    }
+}
+
+proc lusna::command::layout {args} {
+    set usage "usage: lusna layout RECORD ?--out DIR?"
+    if {[llength $args] < 1 || [llength $args] % 2 != 1} {
+        lusna::fail $usage
+    }
+    set record_path [lindex $args 0]
+    set out build/layout
+    foreach {option value} [lrange $args 1 end] {
+        if {$option ne "--out" || $value eq ""} {
+            lusna::fail "bad option '$option'\n$usage"
+        }
+        set out $value
+    }
+
+    set devices [lusna::layout::devices_of $record_path]
+    set text [lusna::layout::script $devices $record_path]
+    set cell $lusna::layout::cell
+    set script [lusna::files::write [file join $out $cell.tcl] $text]
+    set gds [lusna::layout::run_magic $script $out]
+    puts "wrote $script, [file join $out $cell.mag] and $gds"
+}
+
+# devices of the record, each size present, numeric and inside the generators' range
+proc lusna::layout::devices_of {record_path} {
+    variable limits
+    variable lmin
+    set record [lusna::record::load $record_path]
+    if {![dict exists $record opamp sizes]} {
+        lusna::fail "$record_path: sizing record has no 'opamp sizes'"
+    }
+    set sizes [dict get $record opamp sizes]
+    if {[catch {dict size $sizes}]} {
+        lusna::fail "$record_path: 'opamp sizes' is not a dict"
+    }
+    dict for {name size} $sizes {
+        if {[catch {dict size $size}]} {
+            lusna::fail "$record_path: opamp sizes $name is not a dict"
+        }
+    }
+    if {[catch {lusna::opamp::devices $sizes} devices]} {
+        lusna::fail "$record_path: $devices"
+    }
+
+    foreach device $devices {
+        set name [dict get $device name]
+        set model [dict get $device model]
+        set kind [expr {$model eq "cap_mim_m3_1" ? "cap" : "mos"}]
+        dict for {key range} [dict get $limits $kind] {
+            if {![dict exists $device $key]} {
+                lusna::fail "$record_path: opamp sizes $name has no '$key'"
+            }
+            set value [dict get $device $key]
+            lassign $range low high
+            if {$key eq "l" && [dict exists $lmin $model]} {
+                set low [dict get $lmin $model]
+            }
+            if {$key in {nf m}} {
+                if {![string is entier -strict $value]} {
+                    lusna::fail "$record_path: opamp sizes $name $key is '$value', not an integer"
+                }
+            } elseif {![string is double -strict $value]} {
+                lusna::fail "$record_path: opamp sizes $name $key is '$value', not a number"
+            } elseif {abs($value * 100 - round($value * 100)) > 1e-6} {
+                lusna::fail "$record_path: opamp sizes $name $key is $value, off the 0.01 um grid"
+            }
+            if {$value < $low || $value > $high} {
+                lusna::fail "$record_path: opamp sizes $name $key is $value, outside $low to $high"
+            }
+        }
+    }
+    check_floorplan $record_path $devices
+    return $devices
+}
+
+# every device placed exactly once, and mirrored devices of equal size
+proc lusna::layout::check_floorplan {record_path devices} {
+    variable floorplan
+    set named [by_name $devices]
+    set placed {}
+    foreach polarity {p n} {
+        foreach entry [dict get $floorplan $polarity] {
+            set kind [lindex $entry 0]
+            if {$kind eq "side"} {
+                foreach left [lindex $entry 1] right [lindex $entry 2] {
+                    lappend placed $left $right
+                    set a [dict get $named $left]
+                    set b [dict get $named $right]
+                    foreach key {model w l nf m} {
+                        if {[dict get $a $key] != [dict get $b $key]} {
+                            lusna::fail "$record_path: $right $key differs from $left;\
+                                the layout draws $right as the mirror image of $left"
+                        }
+                    }
+                }
+            } elseif {$kind eq "center"} {
+                lappend placed {*}[lindex $entry 1]
+            } else {
+                lappend placed {*}[lrange $entry 1 end]
+            }
+        }
+    }
+    lassign [dict get $floorplan caps] left right
+    lappend placed $left $right
+    foreach key {w l m} {
+        if {[dict get $named $left $key] != [dict get $named $right $key]} {
+            lusna::fail "$record_path: $right $key differs from $left;\
+                the layout draws $right as the mirror image of $left"
+        }
+    }
+    foreach name [dict keys $named] {
+        if {$name ni $placed} {
+            lusna::fail "$record_path: device $name has no place in the layout floorplan"
+        }
+    }
+}
+
+proc lusna::layout::by_name {devices} {
+    set named [dict create]
+    foreach device $devices {
+        dict set named [dict get $device name] $device
+    }
+    return $named
+}
+
+proc lusna::layout::mirror {net} {
+    variable pairs
+    foreach {left right} $pairs {
+        if {$net eq $left} {
+            return $right
+        }
+        if {$net eq $right} {
+            return $left
+        }
+    }
+    return $net
+}
+
+proc lusna::layout::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+proc lusna::layout::bus_width {net} {
+    variable wide
+    return [expr {$net in $wide ? 2.0 : [rule bus]}]
+}
+
+# finger geometry of a generated mosfet, in the cell's own coordinates
+proc lusna::layout::finger {device fingers} {
+    set model [dict get $device model]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set polarity [string index $model 0]
+    set poly_contact [expr {$polarity eq "p" ? 0.325 : 0.275}]
+    set half [expr {$l / 2.0}]
+    if {$fingers > 1 && $half < 0.095} {
+        set half 0.095
+    }
+    set pitch [expr {2 * $half + 0.29}]
+    set first [expr {-($fingers - 1) * $pitch / 2.0}]
+    set gates {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend gates [expr {$first + $i * $pitch}]
+    }
+    set contacts {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend contacts [expr {$first - $half - 0.145 + $k * $pitch}]
+    }
+    set pad [expr {max($l - 0.16, 0.17)}]
+    return [dict create polarity $polarity w $w l $l fingers $fingers \
+        poly_contact $poly_contact gates $gates contacts $contacts \
+        half_width [expr {($fingers - 1) * $pitch / 2.0 + $half + 0.29}] \
+        center_y [expr {-($poly_contact + 0.035) / 2.0}] \
+        metal_pad [expr {$pad / 2.0 + 0.06}] \
+        poly_pad [expr {max($l, 0.33) / 2.0}]]
+}
+
+# finger counts of one device split into rows no wider than the limit
+proc lusna::layout::chunks {device limit} {
+    set total [expr {[dict get $device nf] * [dict get $device m]}]
+    set geometry [finger $device 2]
+    set pitch [expr {[dict get $geometry half_width] - [dict get [finger $device 1] half_width]}]
+    set edge [expr {2 * ([dict get $geometry half_width] - $pitch / 2.0)}]
+    set most [expr {max(1, int(($limit - $edge) / $pitch) + 1)}]
+    set rows [expr {($total + $most - 1) / $most}]
+    set result {}
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend result [expr {$total / $rows + ($i < $total % $rows ? 1 : 0)}]
+    }
+    return $result
+}
+
+proc lusna::layout::instance {name device fingers nets} {
+    return [dict create name $name device $device fingers $fingers nets $nets \
+        geometry [finger $device $fingers] x 0 orient N side C]
+}
+
+proc lusna::layout::nets_of {device} {
+    lassign [dict get $device terminals] d g s
+    return [dict create d $d g $g s $s]
+}
+
+# instances placed left to right from x, with a gap between diffusions
+proc lusna::layout::line_up {instances x} {
+    set result {}
+    foreach instance $instances {
+        set half [dict get $instance geometry half_width]
+        dict set instance x [expr {$x + $half}]
+        lappend result $instance
+        set x [expr {$x + 2 * $half + [rule device_gap]}]
+    }
+    return $result
+}
+
+proc lusna::layout::line_width {instances} {
+    set width [expr {-[rule device_gap]}]
+    foreach instance $instances {
+        set width [expr {$width + 2 * [dict get $instance geometry half_width] + [rule device_gap]}]
+    }
+    return $width
+}
+
+# group rows: chunks of the devices packed in order under the width limit
+proc lusna::layout::pack {named names limit} {
+    set rows {}
+    set row {}
+    foreach name $names {
+        set device [dict get $named $name]
+        set index 0
+        foreach fingers [chunks $device $limit] {
+            set candidate [instance ${name}_$index $device $fingers [nets_of $device]]
+            incr index
+            if {[llength $row] > 0 && [line_width [concat $row [list $candidate]]] > $limit} {
+                lappend rows $row
+                set row {}
+            }
+            lappend row $candidate
+        }
+    }
+    if {[llength $row] > 0} {
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc lusna::layout::mirrored {instance name device} {
+    set nets [dict create]
+    dict for {terminal net} [dict get $instance nets] {
+        dict set nets $terminal [mirror $net]
+    }
+    dict set instance name $name
+    dict set instance device $device
+    dict set instance nets $nets
+    dict set instance x [expr {-[dict get $instance x]}]
+    dict set instance orient h
+    dict set instance side R
+    return $instance
+}
+
+proc lusna::layout::center {instances} {
+    set placed [line_up $instances [expr {-[line_width $instances] / 2.0}]]
+    set result {}
+    foreach instance $placed {
+        if {[dict get $instance x] > 1e-6} {
+            dict set instance orient h
+        }
+        lappend result $instance
+    }
+    return $result
+}
+
+# common-centroid row: dummies, then A B B A for each pair of copies, then dummies
+proc lusna::layout::quad_row {named a b dummy} {
+    set first [dict get $named $a]
+    set second [dict get $named $b]
+    set filler [dict get $named $dummy]
+    set copies [dict get $first m]
+    set order {}
+    for {set i 0} {$i < $copies} {incr i} {
+        if {$i % 2 == 0} {
+            lappend order $a $b
+        } else {
+            lappend order $b $a
+        }
+    }
+    set dummies [dict get $filler m]
+    set left [expr {($dummies + 1) / 2}]
+    set sequence [concat [lrepeat $left $dummy] $order [lrepeat [expr {$dummies - $left}] $dummy]]
+    set instances {}
+    set count [dict create]
+    foreach name $sequence {
+        dict incr count $name
+        set device [dict get $named $name]
+        lappend instances [instance ${name}_[expr {[dict get $count $name] - 1}] \
+            $device [dict get $device nf] [nets_of $device]]
+    }
+    return [center $instances]
+}
+
+# every row of the cell from the top, polarity p first
+proc lusna::layout::rows {named edge} {
+    variable floorplan
+    set result {}
+    foreach polarity {p n} {
+        foreach entry [dict get $floorplan $polarity] {
+            set kind [lindex $entry 0]
+            switch -- $kind {
+                side {
+                    lassign $entry - left right
+                    foreach group [pack $named $left [rule side_width]] {
+                        set placed [line_up $group [expr {-$edge - [line_width $group]}]]
+                        set instances {}
+                        foreach instance $placed {
+                            dict set instance side L
+                            lappend instances $instance
+                        }
+                        foreach instance $placed {
+                            set name [dict get $instance name]
+                            set index [lsearch -exact $left [dict get $instance device name]]
+                            set twin [lindex $right $index]
+                            regsub {^[^_]+} $name $twin name
+                            lappend instances [mirrored $instance $name [dict get $named $twin]]
+                        }
+                        lappend result [dict create kind side polarity $polarity instances $instances]
+                    }
+                }
+                center {
+                    foreach group [pack $named [lindex $entry 1] [rule center_width]] {
+                        lappend result [dict create kind center polarity $polarity \
+                            instances [center $group]]
+                    }
+                }
+                quad {
+                    lassign $entry - a b dummy
+                    lappend result [dict create kind center polarity $polarity \
+                        instances [quad_row $named $a $b $dummy]]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# the net a level is named by on the instance's side (levels use left names)
+proc lusna::layout::level_net {instance net} {
+    if {[dict get $instance side] eq "R"} {
+        return [mirror $net]
+    }
+    return $net
+}
+
+# bus levels of a row: gate nets above the gate bar, drain and source nets below the diffusion
+proc lusna::layout::levels {row} {
+    set gate {}
+    set channel {}
+    set tallest 0
+    foreach instance [dict get $row instances] {
+        if {[dict get $instance side] eq "R"} {
+            continue
+        }
+        set nets [dict get $instance nets]
+        if {[dict get $nets g] ni $gate} {
+            lappend gate [dict get $nets g]
+        }
+        foreach terminal {d s} {
+            if {[dict get $nets $terminal] ni $channel} {
+                lappend channel [dict get $nets $terminal]
+            }
+        }
+        set tallest [expr {max($tallest, [dict get $instance geometry w])}]
+    }
+    set geometry [dict get [lindex [dict get $row instances] 0] geometry]
+    set bar [expr {[dict get $geometry poly_contact] + 0.115}]
+
+    set levels [dict create]
+    set cursor [expr {$bar + [rule bus_gap]}]
+    foreach net $gate {
+        set width [bus_width $net]
+        dict set levels g $net [list [expr {$cursor + $width / 2.0}] $width]
+        set cursor [expr {$cursor + $width + [rule bus_gap]}]
+    }
+    set top [expr {$cursor - [rule bus_gap]}]
+    set cursor [expr {-$tallest - 0.13 - [rule bus_gap]}]
+    foreach net $channel {
+        set width [bus_width $net]
+        dict set levels sd $net [list [expr {$cursor - $width / 2.0}] $width]
+        set cursor [expr {$cursor - $width - [rule bus_gap]}]
+    }
+    set bottom [expr {$cursor + [rule bus_gap]}]
+    dict set row levels $levels
+    dict set row top $top
+    dict set row bottom $bottom
+    return $row
+}
+
+# trunk positions: the left list from the axis outward, mirrored on the right
+proc lusna::layout::trunks {} {
+    variable channel
+    set result {}
+    set cursor [rule trunk_gap]
+    foreach {net width} $channel {
+        set x [expr {$cursor + $width / 2.0}]
+        lappend result [dict create net $net x [expr {-$x}] width $width side L]
+        lappend result [dict create net [mirror $net] x $x width $width side R]
+        set cursor [expr {$cursor + $width + [rule trunk_gap]}]
+    }
+    return [list $result $cursor]
+}
+
+namespace eval lusna::layout::draw {
+    namespace path ::lusna::layout
+    variable shapes {}
+    variable devices {}
+    variable connections {}
+}
+
+proc lusna::layout::draw::reset {} {
+    variable shapes {}
+    variable devices {}
+    variable connections [dict create]
+}
+
+proc lusna::layout::draw::rect {layer x1 y1 x2 y2} {
+    variable shapes
+    lappend shapes [list $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc lusna::layout::draw::centered {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# a trunk index and the y span it must reach
+proc lusna::layout::draw::connect {trunk y half} {
+    variable connections
+    dict lappend connections $trunk [list [expr {$y - $half}] [expr {$y + $half}]]
+}
+
+proc lusna::layout::draw::via1 {x y height} {
+    centered via1 $x $y 0.26 $height
+    centered metal1 $x $y 0.26 [expr {$height + 0.1}]
+}
+
+proc lusna::layout::draw::via2 {x y width height} {
+    centered via2 $x $y [expr {max($width, 0.28)}] [expr {max($height, 0.28)}]
+}
+
+proc lusna::layout::draw::via3 {x y width height} {
+    centered via3 $x $y [expr {max($width, 0.32)}] [expr {max($height, 0.32)}]
+}
+
+# one row: devices, gate bars and stubs, drain and source strips, and the met2 buses
+proc lusna::layout::draw::row {row trunks} {
+    variable devices
+    set top [dict get $row ytop]
+    set levels [dict get $row levels]
+    set vias [dict create]
+
+    foreach instance [dict get $row instances] {
+        set geometry [dict get $instance geometry]
+        set device [dict get $instance device]
+        set x [dict get $instance x]
+        set sign [expr {[dict get $instance orient] eq "h" ? -1 : 1}]
+        set w [dict get $geometry w]
+        set side [expr {[dict get $instance side] eq "R" ? "R" : "L"}]
+        set origin_y [expr {$top - $w / 2.0 - [dict get $geometry center_y]}]
+        lappend devices [list [dict get $instance name] [dict get $device model] \
+            [list w [dict get $device w] l [dict get $device l] \
+                nf [dict get $instance fingers] poly_contact [dict get $geometry poly_contact]] \
+            $x $origin_y [dict get $instance orient]]
+
+        # gate bar over the poly contacts, merging pads that sit closer than their spacing
+        set gates [dict get $geometry gates]
+        set gate_y [expr {$top + [dict get $geometry poly_contact]}]
+        set first [expr {$x + [lindex $gates 0]}]
+        set last [expr {$x + [lindex $gates end]}]
+        set metal [dict get $geometry metal_pad]
+        rect metal1 [expr {$first - $metal}] [expr {$gate_y - 0.115}] \
+            [expr {$last + $metal}] [expr {$gate_y + 0.115}]
+        if {[dict get $instance fingers] > 1} {
+            set pad [dict get $geometry poly_pad]
+            rect poly [expr {$first - $pad}] [expr {$gate_y - 0.165}] \
+                [expr {$last + $pad}] [expr {$gate_y + 0.165}]
+            rect locali [expr {$first - $pad}] [expr {$gate_y - 0.085}] \
+                [expr {$last + $pad}] [expr {$gate_y + 0.085}]
+        }
+
+        # gate stubs up to the gate net's bus
+        set net [level_net $instance [dict get $instance nets g]]
+        lassign [dict get $levels g $net] level width
+        set level [expr {$top + $level}]
+        set height [expr {max(0.26, $width - 0.2)}]
+        foreach gate $gates {
+            set gx [expr {$x + $sign * $gate}]
+            rect metal1 [expr {$gx - 0.13}] $gate_y [expr {$gx + 0.13}] $level
+            via1 $gx $level $height
+            dict lappend vias $side,[dict get $instance nets g] $gx
+        }
+
+        # drain (even contacts) and source strips down to their buses
+        set k 0
+        foreach contact [dict get $geometry contacts] {
+            set terminal [expr {$k % 2 == 0 ? "d" : "s"}]
+            set net [level_net $instance [dict get $instance nets $terminal]]
+            lassign [dict get $levels sd $net] level width
+            set level [expr {$top + $level}]
+            set height [expr {max(0.26, $width - 0.2)}]
+            set cx [expr {$x + $sign * $contact}]
+            rect metal1 [expr {$cx - 0.13}] $level [expr {$cx + 0.13}] [expr {$top - $w + 0.05}]
+            via1 $cx $level $height
+            dict lappend vias $side,[dict get $instance nets $terminal] $cx
+            incr k
+        }
+    }
+
+
+    # buses reach from their vias to the trunks of their net; a side row's stay on their side
+    foreach part {g sd} {
+        if {![dict exists $levels $part]} {
+            continue
+        }
+        dict for {name level} [dict get $levels $part] {
+            lassign $level y width
+            set y [expr {$top + $y}]
+            foreach side {L R} {
+                set net [expr {$side eq "R" ? [mirror $name] : $name}]
+                if {![dict exists $vias $side,$net]} {
+                    continue
+                }
+                set xs [dict get $vias $side,$net]
+                set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+                set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+                set index 0
+                foreach trunk $trunks {
+                    set reach [expr {[dict get $row kind] eq "center" \
+                        || [dict get $trunk side] eq $side}]
+                    if {[dict get $trunk net] eq $net && $reach} {
+                        set tx [dict get $trunk x]
+                        set half [expr {[dict get $trunk width] / 2.0}]
+                        set low [expr {min($low, $tx - $half)}]
+                        set high [expr {max($high, $tx + $half)}]
+                        via2 $tx $y [expr {2 * $half - 0.2}] [expr {$width - 0.2}]
+                        connect $index $y [expr {$width / 2.0}]
+                    }
+                    incr index
+                }
+                rect metal2 $low [expr {$y - $width / 2.0}] $high [expr {$y + $width / 2.0}]
+            }
+        }
+    }
+}
+
+# capacitor array of one side: generator columns, top plates strapped above, bottom plates below
+proc lusna::layout::draw::caps {device sign right top trunks} {
+    variable devices
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set m [dict get $device m]
+    lassign [dict get $device terminals] top_net bottom_net
+    set rows [expr {int(ceil(sqrt($m)))}]
+    set columns [expr {($m + $rows - 1) / $rows}]
+    set pitch_y [expr {$l + 1.6}]
+    set half_x [expr {$w / 2.0 + 0.93}]
+    set pitch_x [expr {2 * $half_x + 1.2}]
+    set strap_top [expr {$top + 1.6}]
+    set bottom [expr {$top - ($rows * $pitch_y - 1.2)}]
+    set strap_bottom [expr {$bottom - 2.1}]
+    set top_xs {}
+    set bottom_xs {}
+    for {set j 0} {$j < $columns} {incr j} {
+        set units [expr {$j < $columns - 1 ? $rows : $m - ($columns - 1) * $rows}]
+        set x [expr {$sign * ($right - $half_x - $j * $pitch_x)}]
+        set y [expr {$top - ($units * $pitch_y - 1.2) / 2.0}]
+        lappend devices [list [dict get $device name]_$j cap_mim_m3_1 \
+            [list w $w l $l nx 1 ny $units] $x $y [expr {$sign < 0 ? "h" : "N"}]]
+        set first [expr {$top - $l / 2.0 - 0.2}]
+        set last [expr {$first - ($units - 1) * $pitch_y}]
+        set plate [expr {$x - $sign * 0.73}]
+        set contact [expr {$x + $sign * ($w / 2.0 + 0.67)}]
+        rect metal4 [expr {$plate - 0.26}] $first [expr {$plate + 0.26}] [expr {$strap_top + 0.4}]
+        rect metal4 [expr {$contact - 0.26}] $last [expr {$contact + 0.26}] [expr {$strap_bottom - 1.0}]
+        lappend top_xs $plate
+        lappend bottom_xs $contact
+    }
+    foreach net [list $top_net $bottom_net] xs [list $top_xs $bottom_xs] \
+            y [list $strap_top $strap_bottom] height {0.8 2.0} {
+        set index [trunk_of $trunks $net]
+        set trunk [lindex $trunks $index]
+        set tx [dict get $trunk x]
+        set half [expr {[dict get $trunk width] / 2.0}]
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.26}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.26}]
+        rect metal4 [expr {min($low, $tx - $half)}] [expr {$y - $height / 2.0}] \
+            [expr {max($high, $tx + $half)}] [expr {$y + $height / 2.0}]
+        via3 $tx $y [expr {2 * $half - 0.2}] [expr {$height - 0.2}]
+        connect $index $y [expr {$height / 2.0}]
+    }
+    return [list $strap_bottom [expr {-$right + 2 * $half_x * $columns + 1.2 * ($columns - 1)}]]
+}
+
+proc lusna::layout::draw::trunk_of {trunks net {side L}} {
+    set index 0
+    set found -1
+    foreach trunk $trunks {
+        if {[dict get $trunk net] eq $net} {
+            if {$found < 0 || [dict get $trunk side] eq $side} {
+                set found $index
+            }
+        }
+        incr index
+    }
+    if {$found < 0} {
+        error "net $net has no trunk"
+    }
+    return $found
+}
+
+# met1 ring to met3 trunk
+proc lusna::layout::draw::ring_tap {trunks net y} {
+    set index 0
+    foreach trunk $trunks {
+        if {[dict get $trunk net] eq $net} {
+            set x [dict get $trunk x]
+            set width [expr {[dict get $trunk width] - 0.2}]
+            centered via1 $x $y $width 0.5
+            centered metal2 $x $y [dict get $trunk width] 0.8
+            via2 $x $y $width 0.5
+            connect $index $y 0.4
+        }
+        incr index
+    }
+}
+
+# trunks over their connections, shared nets' two trunks joined on met4 at their top
+proc lusna::layout::draw::trunks {trunks} {
+    variable connections
+    set tops [dict create]
+    dict for {index spans} $connections {
+        set trunk [lindex $trunks $index]
+        set low Inf
+        set high -Inf
+        set top {}
+        foreach span $spans {
+            lassign $span a b
+            set low [expr {min($low, $a)}]
+            if {$b > $high} {
+                set high $b
+                set top $span
+            }
+        }
+        set x [dict get $trunk x]
+        set half [expr {[dict get $trunk width] / 2.0}]
+        rect metal3 [expr {$x - $half}] [expr {$low - 0.1}] [expr {$x + $half}] [expr {$high + 0.1}]
+        dict set tops $index $top
+    }
+    return $tops
+}
+
+proc lusna::layout::draw::links {trunks tops} {
+    set index 0
+    foreach trunk $trunks {
+        set net [dict get $trunk net]
+        if {[dict get $trunk side] eq "L" && [lusna::layout::mirror $net] eq $net \
+                && [dict exists $tops $index] && [dict exists $tops [expr {$index + 1}]]} {
+            lassign [dict get $tops $index] low high
+            set x [dict get $trunk x]
+            set half [expr {[dict get $trunk width] / 2.0}]
+            rect metal4 [expr {$x - $half}] $low [expr {-$x + $half}] $high
+            set y [expr {($low + $high) / 2.0}]
+            via3 $x $y [expr {2 * $half - 0.2}] [expr {$high - $low - 0.2}]
+            via3 [expr {-$x}] $y [expr {2 * $half - 0.2}] [expr {$high - $low - 0.2}]
+        }
+        incr index
+    }
+}
+
+proc lusna::layout::extent {instances} {
+    set most 0
+    foreach instance $instances {
+        set most [expr {max($most, abs([dict get $instance x]) \
+            + [dict get $instance geometry half_width] + 0.5)}]
+    }
+    return $most
+}
+
+# the whole cell as devices, shapes, rings and ports, in um
+proc lusna::layout::plan {devices} {
+    variable floorplan
+    set named [by_name $devices]
+    lassign [trunks] trunks channel_half
+    set edge [expr {$channel_half + [rule device_gap]}]
+    set rows {}
+    foreach row [rows $named $edge] {
+        lappend rows [levels $row]
+    }
+    draw::reset
+
+    # rows stacked from the top, p rows inside the n-well ring
+    set ring [rule ring]
+    set cursor [expr {-$ring / 2.0 - 1.5}]
+    set polarity p
+    set reach(p) $channel_half
+    set reach(n) $channel_half
+    set placed {}
+    foreach row $rows {
+        if {[dict get $row polarity] ne $polarity} {
+            set ring_bottom [expr {$cursor + [rule row_gap] - 1.5 - $ring / 2.0}]
+            set cursor [expr {$ring_bottom - $ring / 2.0 - 0.5 - 2.5}]
+            set polarity [dict get $row polarity]
+        }
+        dict set row ytop [expr {$cursor - [dict get $row top]}]
+        set cursor [expr {[dict get $row ytop] + [dict get $row bottom] - [rule row_gap]}]
+        set reach($polarity) [expr {max($reach($polarity), [extent [dict get $row instances]])}]
+        lappend placed $row
+    }
+    foreach row $placed {
+        draw::row $row $trunks
+    }
+
+    # compensation capacitors below the n rows, outside the channel
+    lassign [dict get $floorplan caps] left right
+    set cap_top [expr {$cursor + [rule row_gap] - 4.0}]
+    lassign [draw::caps [dict get $named $left] 1 [expr {-$edge - 2.0}] $cap_top $trunks] \
+        strap_bottom cap_extent
+    draw::caps [dict get $named $right] -1 [expr {-$edge - 2.0}] $cap_top $trunks
+    set reach(n) [expr {max($reach(n), $cap_extent + 0.5)}]
+
+    # guard rings, by their centre lines
+    set n_half [expr {$reach(p) + 1.0 + $ring / 2.0}]
+    set n_ring [list [expr {-$n_half}] $ring_bottom $n_half 0.0]
+    set well [expr {$ring / 2.0 + 0.5}]
+    draw::rect nwell [expr {-$n_half - $well}] [expr {$ring_bottom - $well}] \
+        [expr {$n_half + $well}] $well
+    set p_half [expr {max($n_half + $well + 1.5, $reach(n) + 1.5) + $ring / 2.0}]
+    set p_bottom [expr {$strap_bottom - 1.0 - 1.5 - $ring / 2.0}]
+    set p_ring [list [expr {-$p_half}] $p_bottom $p_half [expr {$well + 1.5 + $ring / 2.0}]]
+    draw::ring_tap $trunks VDDA $ring_bottom
+    draw::ring_tap $trunks VSS $p_bottom
+
+    set tops [draw::trunks $trunks]
+    draw::links $trunks $tops
+
+    # ports on the left trunk of each net, the right one for right-only nets
+    set ports {}
+    foreach net $lusna::opamp::ports {
+        set index [draw::trunk_of $trunks $net]
+        set trunk [lindex $trunks $index]
+        lassign [dict get $tops $index] low high
+        set x [dict get $trunk x]
+        set half [expr {[dict get $trunk width] / 2.0}]
+        lappend ports [list $net [expr {$x - $half}] $low [expr {$x + $half}] $high]
+    }
+    return [dict create devices $draw::devices shapes $draw::shapes \
+        p_ring $p_ring n_ring $n_ring ports $ports]
+}
+
+proc lusna::layout::unit {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc lusna::layout::units {values} {
+    set result {}
+    foreach value $values {
+        lappend result [unit $value]
+    }
+    return $result
+}
+
+# generator parameters of a placed device
+proc lusna::layout::parameters {model sizes} {
+    if {$model eq "cap_mim_m3_1"} {
+        return [dict merge $sizes {dummy 0 bconnect 1 tconnect 1}]
+    }
+    set poly_contact [dict get $sizes poly_contact]
+    set sizes [dict remove $sizes poly_contact]
+    # one row of fingers with the gate contacts on top only; on-grid offsets keep the
+    # cell origin where the planner expects it, and no interleaved contacts at short l
+    return [dict merge $sizes [list m 1 guard 0 topc 1 botc 0 min_allc 0 \
+        min_effl 0.19 gate_to_polycont $poly_contact]]
+}
+
+# the Magic script that draws the cell; coordinates in Magic's internal units (5 nm)
+proc lusna::layout::script {devices record_path} {
+    variable cell
+    variable library
+    set plan [plan $devices]
+    set lines [list "# written by lusna layout from $record_path" \
+        [list source [file join $library cell.tcl]] "" "proc draw_$cell {} \{" \
+        "    cell_begin $cell"]
+
+    lappend lines "" "    # devices"
+    foreach device [dict get $plan devices] {
+        lassign $device name model sizes x y orient
+        lappend lines "    [list cell_device $name sky130::sky130_fd_pr__$model \
+            [parameters $model $sizes] [unit $x] [unit $y] $orient]"
+    }
+
+    lappend lines "" "    # wiring"
+    set order {nwell poly locali metal1 metal2 metal3 metal4 via1 via2 via3}
+    foreach layer $order {
+        foreach shape [dict get $plan shapes] {
+            if {[lindex $shape 0] eq $layer} {
+                lappend lines "    cell_paint $layer [units [lrange $shape 1 end]]"
+            }
+        }
+    }
+
+    lappend lines "" "    # guard rings"
+    lappend lines "    guard_ring_p [units [dict get $plan p_ring]]"
+    lappend lines "    guard_ring_n [units [dict get $plan n_ring]]"
+
+    lappend lines "" "    # ports"
+    set index 0
+    foreach port [dict get $plan ports] {
+        lappend lines "    cell_port [lindex $port 0] [incr index] metal3 [units [lrange $port 1 end]]"
+    }
+    lappend lines "\}" "" "cell_run draw_$cell $cell" ""
+    return [join $lines \n]
+}
+
+# Magic in batch on the script, run from the output folder so that its cells land there
+proc lusna::layout::run_magic {script out} {
+    variable cell
+    if {![info exists ::env(PDK_ROOT)]} {
+        lusna::fail "PDK_ROOT is not set; Magic needs \$PDK_ROOT/sky130A"
+    }
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file readable $rcfile]} {
+        lusna::fail "$rcfile: no Magic startup file for sky130A"
+    }
+    if {[auto_execok magic] eq ""} {
+        lusna::fail "magic is not on PATH"
+    }
+    set out [file normalize $out]
+    set script [file normalize $script]
+    set log [file join $out $cell.log]
+    set gds [file join $out $cell.gds]
+    foreach old [glob -nocomplain -directory $out *.mag *.gds] {
+        file delete $old
+    }
+    set here [pwd]
+    cd $out
+    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile \
+        $script < /dev/null > $log 2>@1} message options]
+    cd $here
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        lusna::fail "magic did not run: $message (log $log)"
+    }
+    set text [lusna::files::slurp $log]
+    if {$status} {
+        lusna::fail "magic failed on $script, see $log"
+    }
+    foreach pattern {{lusna layout error:} {Error parsing}} {
+        if {[string first $pattern $text] >= 0} {
+            lusna::fail "magic stopped with a Tcl error in $script, see $log"
+        }
+    }
+    if {![file exists $gds] || ![file exists [file join $out $cell.mag]]} {
+        lusna::fail "magic wrote no $gds, see $log"
+    }
+    return $gds
+}
