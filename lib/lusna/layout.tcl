@@ -42,7 +42,7 @@ namespace eval lusna::layout {
     # rule values shared by the planner, in um
     variable rules {
         side_width 30 center_width 40 device_gap 1.0 row_gap 0.8
-        bus_gap 0.4 bus 0.5 strap 0.6 trunk_gap 0.6 ring 0.8
+        bus_gap 0.4 bus 0.5 strap 0.6 trunk_gap 0.6 ring 0.8 tap 0.5
     }
 }
 
@@ -428,7 +428,10 @@ proc lusna::layout::levels {row} {
         set cursor [expr {$cursor + $width + [rule bus_gap]}]
     }
     set top [expr {$cursor - [rule bus_gap]}]
-    set cursor [expr {-$tallest - 0.13 - [rule bus_gap]}]
+
+    # a tap strip under the diffusion keeps every device within the latch-up distance
+    set tap [expr {-$tallest - 0.13 - 0.3 - [rule tap] / 2.0}]
+    set cursor [expr {$tap - [rule tap] / 2.0 - [rule bus_gap]}]
     foreach net $channel {
         set width [bus_width $net]
         dict set levels sd $net [list [expr {$cursor - $width / 2.0}] $width]
@@ -436,6 +439,7 @@ proc lusna::layout::levels {row} {
     }
     set bottom [expr {$cursor + [rule bus_gap]}]
     dict set row levels $levels
+    dict set row tap $tap
     dict set row top $top
     dict set row bottom $bottom
     return $row
@@ -504,6 +508,9 @@ proc lusna::layout::draw::row {row trunks} {
     set top [dict get $row ytop]
     set levels [dict get $row levels]
     set vias [dict create]
+    set straps [dict create]
+    set spans [dict create]
+    set supply [expr {[dict get $row polarity] eq "p" ? "VDDA" : "VSS"}]
 
     foreach instance [dict get $row instances] {
         set geometry [dict get $instance geometry]
@@ -517,6 +524,9 @@ proc lusna::layout::draw::row {row trunks} {
             [list w [dict get $device w] l [dict get $device l] \
                 nf [dict get $instance fingers] poly_contact [dict get $geometry poly_contact]] \
             $x $origin_y [dict get $instance orient]]
+
+        set half [dict get $geometry half_width]
+        dict lappend spans $side [expr {$x - $half}] [expr {$x + $half}]
 
         # gate bar over the poly contacts, merging pads that sit closer than their spacing
         set gates [dict get $geometry gates]
@@ -555,6 +565,9 @@ proc lusna::layout::draw::row {row trunks} {
             set level [expr {$top + $level}]
             set height [expr {max(0.26, $width - 0.2)}]
             set cx [expr {$x + $sign * $contact}]
+            if {[dict get $instance nets $terminal] eq $supply} {
+                dict lappend straps $side $cx
+            }
             rect metal1 [expr {$cx - 0.13}] $level [expr {$cx + 0.13}] [expr {$top - $w + 0.05}]
             via1 $cx $level $height
             dict lappend vias $side,[dict get $instance nets $terminal] $cx
@@ -562,6 +575,23 @@ proc lusna::layout::draw::row {row trunks} {
         }
     }
 
+
+    # tap strip on li, tied to the supply strips that cross it
+    set tap_y [expr {$top + [dict get $row tap]}]
+    set diffusion [expr {[dict get $row polarity] eq "p" ? "nsd" : "psd"}]
+    set contact [expr {[dict get $row polarity] eq "p" ? "nsc" : "psc"}]
+    dict for {side xs} $spans {
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        rect $diffusion $low [expr {$tap_y - [rule tap] / 2.0}] $high [expr {$tap_y + [rule tap] / 2.0}]
+        rect $contact [expr {$low + 0.2}] [expr {$tap_y - 0.085}] [expr {$high - 0.2}] [expr {$tap_y + 0.085}]
+        rect locali [expr {$low + 0.1}] [expr {$tap_y - 0.165}] [expr {$high - 0.1}] [expr {$tap_y + 0.165}]
+        if {[dict exists $straps $side]} {
+            foreach cx [dict get $straps $side] {
+                centered mcon $cx $tap_y 0.17 0.17
+            }
+        }
+    }
 
     # buses reach from their vias to the trunks of their net; a side row's stay on their side
     foreach part {g sd} {
@@ -845,7 +875,7 @@ proc lusna::layout::script {devices record_path} {
     }
 
     lappend lines "" "    # wiring"
-    set order {nwell poly locali metal1 metal2 metal3 metal4 via1 via2 via3}
+    set order {nwell nsd psd poly locali metal1 metal2 metal3 metal4 nsc psc mcon via1 via2 via3}
     foreach layer $order {
         foreach shape [dict get $plan shapes] {
             if {[lindex $shape 0] eq $layer} {
