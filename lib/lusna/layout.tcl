@@ -42,7 +42,7 @@ namespace eval lusna::layout {
     # rule values shared by the planner, in um
     variable rules {
         side_width 30 center_width 40 device_gap 1.0 row_gap 0.8
-        bus_gap 0.4 bus 0.5 strap 0.6 trunk_gap 0.6 ring 0.8 tap 0.5
+        bus_gap 0.4 bus 0.5 strap 0.6 trunk_gap 0.6 ring 0.8 tap 0.5 tall 8
     }
 }
 
@@ -420,8 +420,15 @@ proc lusna::layout::levels {row} {
     set geometry [dict get [lindex [dict get $row instances] 0] geometry]
     set bar [expr {[dict get $geometry poly_contact] + 0.115}]
 
+    # tall devices get a second tap strip above the gate contacts
     set levels [dict create]
     set cursor [expr {$bar + [rule bus_gap]}]
+    set taps {}
+    if {$tallest > [rule tall]} {
+        set above [expr {$bar + 0.05 + 0.3 + [rule tap] / 2.0}]
+        lappend taps $above
+        set cursor [expr {$above + [rule tap] / 2.0 + [rule bus_gap]}]
+    }
     foreach net $gate {
         set width [bus_width $net]
         dict set levels g $net [list [expr {$cursor + $width / 2.0}] $width]
@@ -431,6 +438,7 @@ proc lusna::layout::levels {row} {
 
     # a tap strip under the diffusion keeps every device within the latch-up distance
     set tap [expr {-$tallest - 0.13 - 0.3 - [rule tap] / 2.0}]
+    lappend taps $tap
     set cursor [expr {$tap - [rule tap] / 2.0 - [rule bus_gap]}]
     foreach net $channel {
         set width [bus_width $net]
@@ -439,7 +447,7 @@ proc lusna::layout::levels {row} {
     }
     set bottom [expr {$cursor + [rule bus_gap]}]
     dict set row levels $levels
-    dict set row tap $tap
+    dict set row taps $taps
     dict set row top $top
     dict set row bottom $bottom
     return $row
@@ -576,19 +584,21 @@ proc lusna::layout::draw::row {row trunks} {
     }
 
 
-    # tap strip on li, tied to the supply strips that cross it
-    set tap_y [expr {$top + [dict get $row tap]}]
+    # tap strips on li, tied to the supply strips that cross them
     set diffusion [expr {[dict get $row polarity] eq "p" ? "nsd" : "psd"}]
     set contact [expr {[dict get $row polarity] eq "p" ? "nsc" : "psc"}]
-    dict for {side xs} $spans {
-        set low [tcl::mathfunc::min {*}$xs]
-        set high [tcl::mathfunc::max {*}$xs]
-        rect $diffusion $low [expr {$tap_y - [rule tap] / 2.0}] $high [expr {$tap_y + [rule tap] / 2.0}]
-        rect $contact [expr {$low + 0.2}] [expr {$tap_y - 0.085}] [expr {$high - 0.2}] [expr {$tap_y + 0.085}]
-        rect locali [expr {$low + 0.1}] [expr {$tap_y - 0.165}] [expr {$high - 0.1}] [expr {$tap_y + 0.165}]
-        if {[dict exists $straps $side]} {
-            foreach cx [dict get $straps $side] {
-                centered mcon $cx $tap_y 0.17 0.17
+    foreach tap [dict get $row taps] {
+        set tap_y [expr {$top + $tap}]
+        dict for {side xs} $spans {
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [tcl::mathfunc::max {*}$xs]
+            rect $diffusion $low [expr {$tap_y - [rule tap] / 2.0}] $high [expr {$tap_y + [rule tap] / 2.0}]
+            rect $contact [expr {$low + 0.2}] [expr {$tap_y - 0.085}] [expr {$high - 0.2}] [expr {$tap_y + 0.085}]
+            rect locali [expr {$low + 0.1}] [expr {$tap_y - 0.165}] [expr {$high - 0.1}] [expr {$tap_y + 0.165}]
+            if {$tap < 0 && [dict exists $straps $side]} {
+                foreach cx [dict get $straps $side] {
+                    centered mcon $cx $tap_y 0.17 0.17
+                }
             }
         }
     }
