@@ -138,6 +138,20 @@ test layout-mirror-3 {unequal capacitors fail} -body {
     lusna::layout::devices_of [write_record uneven_cap [resized CC2 m 5]]
 } -returnCodes error -match glob -result {*uneven_cap.record: CC2 m differs from CC1;*}
 
+test layout-mirror-4 {the two halves of the input pair must match} -body {
+    lusna::layout::devices_of [write_record uneven_pair [resized M2 nf 3]]
+} -returnCodes error -match glob -result {*uneven_pair.record: M2 nf differs from M1;*}
+
+test layout-floorplan-1 {a device the floorplan does not know fails naming it} -body {
+    set saved $lusna::opamp::topology
+    lappend lusna::opamp::topology MX nfet_01v8 {VSS VSS VSS VSS}
+    set record [sample]
+    dict set record opamp sizes MX {w 1 l 1 nf 1 m 1}
+    set status [catch {lusna::layout::devices_of [write_record extra $record]} message]
+    set lusna::opamp::topology $saved
+    list $status [string match {*extra.record: device MX has no place in the layout floorplan} $message]
+} -result {1 1}
+
 test layout-script-1 {the script draws the substrate guard ring in its own procedure} -body {
     set text [script_of [sample] ring]
     list [regexp -line {^\s+guard_ring_p( -?\d+){4}$} $text] \

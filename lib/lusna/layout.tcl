@@ -128,36 +128,39 @@ proc lusna::layout::check_floorplan {record_path devices} {
     foreach polarity {p n} {
         foreach entry [dict get $floorplan $polarity] {
             set kind [lindex $entry 0]
+            set pairs {}
             if {$kind eq "side"} {
                 foreach left [lindex $entry 1] right [lindex $entry 2] {
                     lappend placed $left $right
-                    set a [dict get $named $left]
-                    set b [dict get $named $right]
-                    foreach key {model w l nf m} {
-                        if {[dict get $a $key] != [dict get $b $key]} {
-                            lusna::fail "$record_path: $right $key differs from $left;\
-                                the layout draws $right as the mirror image of $left"
-                        }
-                    }
+                    lappend pairs $left $right
                 }
             } elseif {$kind eq "center"} {
                 lappend placed {*}[lindex $entry 1]
             } else {
-                lappend placed {*}[lrange $entry 1 end]
+                lassign $entry - a b dummy
+                lappend placed $a $b $dummy
+                set pairs [list $a $b]
+            }
+            foreach {left right} $pairs {
+                same $record_path $named $left $right {model w l nf m}
             }
         }
     }
     lassign [dict get $floorplan caps] left right
     lappend placed $left $right
-    foreach key {w l m} {
-        if {[dict get $named $left $key] != [dict get $named $right $key]} {
-            lusna::fail "$record_path: $right $key differs from $left;\
-                the layout draws $right as the mirror image of $left"
-        }
-    }
+    same $record_path $named $left $right {w l m}
     foreach name [dict keys $named] {
         if {$name ni $placed} {
             lusna::fail "$record_path: device $name has no place in the layout floorplan"
+        }
+    }
+}
+
+proc lusna::layout::same {record_path named left right keys} {
+    foreach key $keys {
+        if {[dict get $named $left $key] != [dict get $named $right $key]} {
+            lusna::fail "$record_path: $right $key differs from $left;\
+                the layout draws $right as the mirror image of $left"
         }
     }
 }
