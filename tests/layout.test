@@ -300,6 +300,23 @@ test layout-magic-5 {a run that writes both files passes} -body {
     file exists [file join $folder out lusna_opamp.gds]
 } -result 1
 
+test layout-magic-7 {a magic run past its time limit fails the command} -body {
+    set folder [fake_magic slow {sleep 5; touch lusna_opamp.mag lusna_opamp.gds}]
+    set path [file join $folder out lusna_opamp.tcl]
+    lusna::files::write $path ""
+    with_fake $folder {
+        lusna::layout::run_magic $path [file join $folder out] 1
+    }
+} -returnCodes error -match glob -result {magic did not finish *lusna_opamp.tcl within 1 s, see *}
+
+test layout-magic-8 {a kit without Magic's startup file fails naming it} -body {
+    set folder [fake_magic nokit {exit 0}]
+    file delete [file join $folder pdk sky130A libs.tech magic sky130A.magicrc]
+    with_fake $folder {
+        lusna::command::layout [file join $cases opamp.record] --out [file join $folder out]
+    }
+} -returnCodes error -match glob -result {*nokit/pdk/sky130A/libs.tech/magic/sky130A.magicrc: no Magic startup file for sky130A}
+
 test layout-magic-6 {a missing magic fails the command} -body {
     set folder [fake_magic absent {exit 0}]
     file delete [file join $folder bin magic]

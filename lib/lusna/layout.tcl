@@ -911,7 +911,7 @@ proc lusna::layout::script {devices record_path} {
 }
 
 # Magic in batch on the script, run from the output folder so that its cells land there
-proc lusna::layout::run_magic {script out} {
+proc lusna::layout::run_magic {script out {limit 900}} {
     variable cell
     if {![info exists ::env(PDK_ROOT)]} {
         lusna::fail "PDK_ROOT is not set; Magic needs \$PDK_ROOT/sky130A"
@@ -930,13 +930,21 @@ proc lusna::layout::run_magic {script out} {
     foreach old [glob -nocomplain -directory $out *.mag *.gds] {
         file delete $old
     }
+    set command [list magic -dnull -noconsole -rcfile $rcfile $script]
+    set timeout [auto_execok timeout]
+    if {$timeout ne ""} {
+        set command [list {*}$timeout $limit {*}$command]
+    }
     set here [pwd]
     cd $out
-    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile \
-        $script < /dev/null > $log 2>@1} message options]
+    set status [catch {exec {*}$command < /dev/null > $log 2>@1} message options]
     cd $here
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+    set code [expr {$status ? [dict get $options -errorcode] : {}}]
+    if {$status && [lindex $code 0] ne "CHILDSTATUS"} {
         lusna::fail "magic did not run: $message (log $log)"
+    }
+    if {$status && [lindex $code 2] == 124 && $timeout ne ""} {
+        lusna::fail "magic did not finish $script within $limit s, see $log"
     }
     set text [lusna::files::slurp $log]
     if {$status} {
