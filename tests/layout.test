@@ -103,13 +103,13 @@ test layout-record-6 {a size entry that is not a dict fails naming the device} -
 test layout-limit-1 {the narrowest finger passes, one step narrower fails} -body {
     set inside [catch {lusna::layout::devices_of [write_record w_in [resized MNB w 0.42]]}]
     set outside [catch {lusna::layout::devices_of [write_record w_out [resized MNB w 0.41]]} message]
-    list $inside $outside [string match {*MNB w is 0.41, outside 0.42 to 100} $message]
+    list $inside $outside [string match {*MNB w is 0.41, outside 0.42 to 25} $message]
 } -result {0 1 1}
 
 test layout-limit-2 {an lvt pfet takes its own shortest length} -body {
     set inside [catch {lusna::layout::devices_of [write_record lvt_in [resized MD l 0.35]]}]
     set outside [catch {lusna::layout::devices_of [write_record lvt_out [resized MD l 0.34]]} message]
-    list $inside $outside [string match {*MD l is 0.34, outside 0.35 to 20} $message]
+    list $inside $outside [string match {*MD l is 0.34, outside 0.35 to 10} $message]
 } -result {0 1 1}
 
 test layout-limit-3 {a MiM unit up to 30 um passes, one step wider fails} -body {

@@ -32,9 +32,10 @@ namespace eval lusna::layout {
         OUTP 2.0 VSS 2.0 VDDA 2.0
     }
 
-    # sizes the generators and this floorplan accept
+    # sizes the generators and this floorplan accept; a finger wider than 25 um would
+    # leave its middle beyond the 15 um latch-up distance from both tap strips
     variable limits {
-        mos {w {0.42 100} l {0.15 20} nf {1 64} m {1 200}}
+        mos {w {0.42 25} l {0.15 10} nf {1 16} m {1 100}}
         cap {w {2 30} l {2 30} m {1 400}}
     }
     variable lmin {pfet_01v8_lvt 0.35}
@@ -42,7 +43,7 @@ namespace eval lusna::layout {
     # rule values shared by the planner, in um
     variable rules {
         side_width 30 center_width 40 device_gap 1.0 row_gap 0.8
-        bus_gap 0.4 bus 0.5 strap 0.6 trunk_gap 0.6 ring 0.8 tap 0.5 tall 8
+        bus_gap 0.4 bus 0.5 trunk_gap 0.6 ring 0.8 tap 0.5 tall 8
     }
 }
 
@@ -322,10 +323,7 @@ proc lusna::layout::center {instances} {
 
 # common-centroid row: dummies, then A B B A for each pair of copies, then dummies
 proc lusna::layout::quad_row {named a b dummy} {
-    set first [dict get $named $a]
-    set second [dict get $named $b]
-    set filler [dict get $named $dummy]
-    set copies [dict get $first m]
+    set copies [dict get $named $a m]
     set order {}
     for {set i 0} {$i < $copies} {incr i} {
         if {$i % 2 == 0} {
@@ -334,7 +332,7 @@ proc lusna::layout::quad_row {named a b dummy} {
             lappend order $b $a
         }
     }
-    set dummies [dict get $filler m]
+    set dummies [dict get $named $dummy m]
     set left [expr {($dummies + 1) / 2}]
     set sequence [concat [lrepeat $left $dummy] $order [lrepeat [expr {$dummies - $left}] $dummy]]
     set instances {}
