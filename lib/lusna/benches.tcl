@@ -24,6 +24,7 @@ proc lusna::benches::parameters {spec record} {
         rf [dict get $opamp rf_max_ohm] \
         cbb [format %.3g [expr {[dict get $spec baseband_capacitance] * 1e-12}]] \
         cin [format %.3g $input] \
+        cf [dict get $opamp lead_f] \
         iref [format %.3g [expr {[dict get $spec bias_current] * 1e-6}]] \
         vcm [dict get $spec common_mode] \
         iedge [format %.4g $edge]]
@@ -40,7 +41,8 @@ proc lusna::benches::header {title spec record} {
 proc lusna::benches::decks {spec record} {
     return [dict create \
         opamp_loop [loop $spec $record] \
-        opamp_start [start $spec $record]]
+        opamp_start [start $spec $record] \
+        opamp_offset [offset $spec $record]]
 }
 
 # loop broken at the inputs: dc closes through the inductors, the test signal enters through the capacitors
@@ -57,6 +59,8 @@ proc lusna::benches::loop {spec record} {
             "X$copy vdda$copy 0 inp$copy inn$copy outp$copy outn$copy vcm$copy iref$copy lusna_opamp" \
             "Rfp$copy outn$copy fbp$copy {rf}" \
             "Rfn$copy outp$copy fbn$copy {rf}" \
+            "Cxp$copy outn$copy fbp$copy {cf}" \
+            "Cxn$copy outp$copy fbn$copy {cf}" \
             "Cfp$copy fbp$copy 0 {cbb+cin}" \
             "Cfn$copy fbn$copy 0 {cbb+cin}" \
             "Lbp$copy fbp$copy inp$copy 1G" \
@@ -130,6 +134,8 @@ proc lusna::benches::start {spec record} {
             "X$copy vdda$copy 0 inp$copy inn$copy outp$copy outn$copy vcm$copy iref$copy lusna_opamp" \
             "Rfp$copy outn$copy inp$copy {rf}" \
             "Rfn$copy outp$copy inn$copy {rf}" \
+            "Cxp$copy outn$copy inp$copy {cf}" \
+            "Cxn$copy outp$copy inn$copy {cf}" \
             "Cbp$copy inp$copy 0 {cbb}" \
             "Cbn$copy inn$copy 0 {cbb}"
     }
@@ -146,6 +152,26 @@ let start_bb_cm_v = (start_cm_v+start_cmn_v)/2
 let release_bb_cm_v = (release_cm_v+release_cmn_v)/2
 echo "start_bb_cm_v = $&start_bb_cm_v"
 echo "release_bb_cm_v = $&release_bb_cm_v"
+.endc
+.end}
+    return [join $lines \n]\n
+}
+
+# closed loop at dc: the difference of the baseband nodes is the offset that the switches chop
+proc lusna::benches::offset {spec record} {
+    set lines [header "lusna_opamp offset at the baseband nodes" $spec $record]
+    lappend lines \
+        "Vdd vdda 0 {vdd}" \
+        "Vcm vcm 0 {vcm}" \
+        "Iref iref 0 {iref}" \
+        "X vdda 0 inp inn outp outn vcm iref lusna_opamp" \
+        "Rfp outn inp {rf}" \
+        "Rfn outp inn {rf}" \
+        {
+.control
+op
+let vos_mv = (v(inp)-v(inn))*1e3
+echo "vos_mv = $&vos_mv"
 .endc
 .end}
     return [join $lines \n]\n

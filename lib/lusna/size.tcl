@@ -18,15 +18,19 @@ namespace eval lusna::size {
         cmfb_tail    40e-6
         stage_margin 1.2
         lift_gmid    10
-        stage_gmid   10
+        stage_gmid   15
         mirror_gmid  10
-        cmfb_gmid    8
+        cmfb_gmid    4
         latch_ratio  1.5
+        headroom     0.15
+        lead_ratio   1.5
+        loss_share   3
+        bias_share   0.3e-3
     }
 
     variable lengths {
         pair     1
-        cmfb     1
+        cmfb     2
         stage    0.5
         pmirror  1
         nmirror  2
@@ -55,6 +59,11 @@ proc lusna::command::size {args} {
     set path [file join [dict get $options --out] [dict get $spec design].record]
     lusna::record::save $path $record
     puts "lusna size: wrote $path"
+    dict for {row entry} [dict get $record opamp margins] {
+        if {[dict get $entry margin] < 0} {
+            puts "lusna size: $row is predicted to miss: [dict get $entry predicted] at [dict get $entry corner], limit [dict get $entry sense] [dict get $entry limit]"
+        }
+    }
 }
 
 # tables of every corner, loaded once
@@ -163,8 +172,9 @@ proc lusna::size::opamp {spec directory} {
     set margin [expr {[dict get $spec swing_margin] * 1e-3}]
     set vdsat_n [expr {2.0 / [dict get $budget stage_gmid]}]
     set vdsat_p [expr {2.0 / [dict get $budget mirror_gmid]}]
-    set out_low [expr {$vdsat_n + $margin}]
-    set out_high [expr {$supply - $vdsat_p - $margin}]
+    set headroom [dict get $budget headroom]
+    set out_low [expr {$vdsat_n + $headroom + $margin}]
+    set out_high [expr {$supply - $vdsat_p - $headroom - $margin}]
     set rf_max [expr {($out_high - $out_low) / (2 * $image)}]
     set lift [expr {(($out_low + $out_high) / 2 - $vcm) / $rf_max}]
     dict set why rf_max "swing: (pi/4)*Ib*RF inside $out_low to $out_high V at the largest trimmed RF"
@@ -216,7 +226,7 @@ proc lusna::size::opamp {spec directory} {
     set corners {}
     dict for {name corner} [dict get $spec corners] {
         set cap_factor [dict get {low 0.885 nom 1.0 high 1.115} [dict get $corner cap]]
-        set point [at_density [dict get $tables $name pfet_01v8_lvt] $pair_length 0.6 [expr {$tail / 2 / $pair_width}]]
+        set point [at_density [dict get $tables $name pfet_01v8_lvt] $pair_length 0.3 [expr {$tail / 2 / $pair_width}]]
         set gm1 [expr {[dict get $point gm_id] * $tail / 2}]
         dict set corners $name [dict create cap_factor $cap_factor gm1 $gm1 pair $point]
     }
@@ -274,7 +284,14 @@ proc lusna::size::opamp {spec directory} {
         output_low_v $out_low output_high_v $out_high \
         image_current_a $image image_current_max_a [dict get $blocker_max image_a] \
         quiescent_a $quiescent why $why]
+    # lead capacitor across each RF, equal to the baseband capacitance it drives
+    set input [expr {[input_capacitance [dict get $tables tt] $sizes $currents]}]
+    set lead [expr {[dict get $budget lead_ratio] * ([dict get $spec baseband_capacitance] * 1e-12 + $input)}]
+    dict set opamp lead_f [format %.3g $lead]
+    dict set why lead "follower margin: Cf across RF cancels the pole of RF and the baseband capacitance"
+    dict set opamp why $why
     dict set opamp predicted [predict $spec $tables $opamp]
+    dict set opamp margins [margins $spec $opamp]
     return [dict create spec [dict get $spec design] opamp $opamp]
 }
 
@@ -301,7 +318,7 @@ proc lusna::size::predict {spec tables opamp} {
         # first stage
         set pair_width [width $sizes M1]
         set half [expr {$tail / 2}]
-        set pair [at_density $lvt [dict get $lengths pair] 0.6 [expr {$half / $pair_width}]]
+        set pair [at_density $lvt [dict get $lengths pair] 0.3 [expr {$half / $pair_width}]]
         set gm1 [expr {[dict get $pair gm_id] * $half}]
         set load_width [expr {[width $sizes M3] + [width $sizes M3F]}]
         set load [at_density $nfet [dict get $lengths nmirror] 0.9 [expr {($controlled_load + $fixed_load) / $load_width}]]
@@ -326,9 +343,12 @@ proc lusna::size::predict {spec tables opamp} {
         set fu [expr {$gm1 / (2 * $pi * $cc)}]
         set p2 [expr {$gm2 * $cc / (2 * $pi * ($c1 * $c2 + $cc * ($c1 + $c2)))}]
         set zero [expr {$gm2 / (2 * $pi * $cc)}]
-        set input [expr {[dict get $pair cgg_per_w] * $pair_width / 2 + [dict get $cmfb cgg_per_w] * $cmfb_width}]
+        set input [input_capacitance [dict get $tables $name] $sizes $currents]
         set baseband [expr {$external + $input}]
-        set feedback [expr {1.0 / (2 * $pi * $rf * $baseband)}]
+        set lead [dict get $opamp lead_f]
+        set feedback [dict create \
+            pole [expr {1.0 / (2 * $pi * $rf * ($baseband + $lead))}] \
+            zero [expr {$lead > 0 ? 1.0 / (2 * $pi * $rf * $lead) : 1e30}]]
 
         # follower and common-mode loops
         set follower [loop_margin $a0 $fu $p2 $zero $feedback]
@@ -345,7 +365,7 @@ proc lusna::size::predict {spec tables opamp} {
             fu_mhz [format %.1f [expr {$fu / 1e6}]] \
             p2_mhz [format %.1f [expr {$p2 / 1e6}]] \
             zero_mhz [format %.1f [expr {$zero / 1e6}]] \
-            feedback_pole_mhz [format %.1f [expr {$feedback / 1e6}]] \
+            feedback_pole_mhz [format %.1f [expr {[dict get $feedback pole] / 1e6}]] \
             pm_follower_deg [format %.1f [dict get $follower margin]] \
             ugf_follower_mhz [format %.1f [expr {[dict get $follower crossover] / 1e6}]] \
             pm_cm_deg [format %.1f [dict get $common margin]] \
@@ -369,27 +389,77 @@ proc lusna::size::width {sizes name} {
 
 # phase margin of a0/((1+s/p1)(1+s/p2)(1+s/pf)) (1-s/z), frequencies in Hz
 proc lusna::size::loop_margin {a0 fu p2 zero feedback} {
+    set lead [dict get $feedback zero]
+    set feedback [dict get $feedback pole]
     set p1 [expr {$fu / $a0}]
     set low [expr {log10($p1)}]
     set high [expr {log10($fu) + 2}]
-    if {[gain_at [expr {pow(10, $high)}] $a0 $p1 $p2 $zero $feedback] > 1.0} {
+    if {[gain_at [expr {pow(10, $high)}] $a0 $p1 $p2 $zero $feedback $lead] > 1.0} {
         return [dict create margin 0 crossover 0]
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {($low + $high) / 2}]
-        if {[gain_at [expr {pow(10, $middle)}] $a0 $p1 $p2 $zero $feedback] > 1.0} {
+        if {[gain_at [expr {pow(10, $middle)}] $a0 $p1 $p2 $zero $feedback $lead] > 1.0} {
             set low $middle
         } else {
             set high $middle
         }
     }
     set f [expr {pow(10, $low)}]
-    set phase [expr {atan($f / $p1) + atan($f / $p2) + atan($f / $feedback) + atan($f / $zero)}]
+    set phase [expr {atan($f / $p1) + atan($f / $p2) + atan($f / $feedback) + atan($f / $zero) - atan($f / $lead)}]
     set margin [expr {180.0 - $phase * 180 / 3.14159265358979}]
     return [dict create margin $margin crossover $f]
 }
 
-proc lusna::size::gain_at {f a0 p1 p2 zero feedback} {
+proc lusna::size::gain_at {f a0 p1 p2 zero feedback lead} {
     set denominator [expr {sqrt((1 + pow($f / $p1, 2)) * (1 + pow($f / $p2, 2)) * (1 + pow($f / $feedback, 2)))}]
-    return [expr {$a0 * sqrt(1 + pow($f / $zero, 2)) / $denominator}]
+    set numerator [expr {sqrt((1 + pow($f / $zero, 2)) * (1 + pow($f / $lead, 2)))}]
+    return [expr {$a0 * $numerator / $denominator}]
+}
+
+# gate capacitance on one baseband node: one side of the pair and one cmfb device
+proc lusna::size::input_capacitance {tables sizes currents} {
+    variable lengths
+    set lvt [dict get $tables pfet_01v8_lvt]
+    set pair_width [width $sizes M1]
+    set pair [at_density $lvt [dict get $lengths pair] 0.3 [expr {[dict get $currents tail] / 2 / $pair_width}]]
+    set cmfb_width [width $sizes MC1]
+    set cmfb [at_density $lvt [dict get $lengths cmfb] 0.9 [expr {[dict get $currents cmfb_tail] / 2 / $cmfb_width}]]
+    return [expr {[dict get $pair cgg_per_w] * $pair_width / 2 + [dict get $cmfb cgg_per_w] * $cmfb_width}]
+}
+
+# the worst predicted corner of each own row against its limit; a negative margin is a predicted miss
+proc lusna::size::margins {spec opamp} {
+    set offset [expr {abs([dict get $spec clock_frequency] - [dict get $spec desired_frequency])}]
+    variable budget
+    set gain [expr {20 * log10([dict get $opamp rf_max_ohm] / ([dict get $spec series_loss_max] / [dict get $budget loss_share]))}]
+    set margin_min [dict get $spec phase_margin_min]
+    set current [expr {[dict get $spec quiescent_current_max] - [dict get $budget bias_share] * 1e3}]
+    set rows [list \
+        opamp_gain a0_db min $gain \
+        opamp_fu fu_mhz min $offset \
+        opamp_pm_follower pm_follower_deg min $margin_min \
+        opamp_pm_cm pm_cm_deg min $margin_min \
+        opamp_current iq_ma max $current]
+    set result [dict create]
+    foreach {row figure sense limit} $rows {
+        lassign [worst [dict get $opamp predicted] $figure $sense] corner value
+        set margin [expr {$sense eq "min" ? $value - $limit : $limit - $value}]
+        dict set result $row [dict create figure $figure corner $corner predicted $value \
+            limit [format %.1f $limit] sense $sense margin [format %.2f $margin]]
+    }
+    return $result
+}
+
+# the corner with the least (min) or greatest (max) value of a figure
+proc lusna::size::worst {predicted figure sense} {
+    set chosen ""
+    dict for {corner figures} $predicted {
+        set value [dict get $figures $figure]
+        if {$chosen eq "" || ($sense eq "min" && $value < $best) || ($sense eq "max" && $value > $best)} {
+            set chosen $corner
+            set best $value
+        }
+    }
+    return [list $chosen $best]
 }

@@ -1,0 +1,117 @@
+package require tcltest
+namespace import tcltest::*
+package require lusna
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test size-blocker-current "the blocker image current of -20 dBm into 450 ohm, by hand" -body {
+    set spec [dict create port_resistance 50 port_turns_ratio 3 blocker_power -20]
+    set blocker [lusna::size::blocker_current $spec blocker_power]
+    # sqrt(8 * 450 * 10 uW) = 0.18974 V, / 450 = 0.42164 mA, * pi/4 = 0.33115 mA
+    list [near [dict get $blocker open_v] 0.18974 1e-4] [near [dict get $blocker short_a] 0.42164e-3 1e-7] \
+        [near [dict get $blocker image_a] 0.33115e-3 1e-7]
+} -result {1 1 1}
+
+test size-loop-single-pole "one pole gives 180 - atan(1000) = 90.06 degrees at fu" -body {
+    set margin [lusna::size::loop_margin 1000 1e6 1e15 1e15 {pole 1e15 zero 1e30}]
+    list [near [dict get $margin margin] 90.057 0.01] [near [dict get $margin crossover] 1e6 1e3]
+} -result {1 1}
+
+test size-loop-second-pole "a second pole at fu gives 51.8 degrees, by hand" -body {
+    # x^2 (1 + x^2) = 1 gives x = 0.786, and 180 - atan(786) - atan(0.786) = 51.9
+    set margin [lusna::size::loop_margin 1000 1e6 1e6 1e15 {pole 1e15 zero 1e30}]
+    list [near [dict get $margin margin] 51.90 0.05] [near [dict get $margin crossover] 0.786e6 1e3]
+} -result {1 1}
+
+test size-loop-lead "a lead zero on the feedback pole restores the single-pole margin" -body {
+    set margin [lusna::size::loop_margin 1000 1e6 1e15 1e15 {pole 2e6 zero 2e6}]
+    near [dict get $margin margin] 90.057 0.01
+} -result 1
+
+test size-loop-no-crossover "a right half-plane zero at 1 Hz holds the gain above unity, so no margin" -body {
+    dict get [lusna::size::loop_margin 1000 1e6 1e15 1 {pole 1e15 zero 1e30}] margin
+} -result 0
+
+test size-worst-min-first "the least value is found when it comes first" -body {
+    lusna::size::worst {a {x 1.0} b {x 2.0}} x min
+} -result {a 1.0}
+
+test size-worst-min-last "the least value is found when it comes last" -body {
+    lusna::size::worst {a {x 2.0} b {x 1.0}} x min
+} -result {b 1.0}
+
+test size-worst-max-first "the greatest value is found when it comes first" -body {
+    lusna::size::worst {a {x 3.0} b {x 2.0}} x max
+} -result {a 3.0}
+
+test size-worst-max-last "the greatest value is found when it comes last" -body {
+    lusna::size::worst {a {x 2.0} b {x 3.0}} x max
+} -result {b 3.0}
+
+# one corner's predicted figures around the limits of the margins
+proc margin_of {row figure value} {
+    set spec [dict create clock_frequency 474 desired_frequency 434 series_loss_max 30 \
+        phase_margin_min 60 quiescent_current_max 3]
+    set figures [dict create a0_db 60 fu_mhz 50 pm_follower_deg 70 pm_cm_deg 70 iq_ma 2]
+    dict set figures $figure $value
+    set opamp [dict create rf_max_ohm 1000 predicted [dict create tt $figures]]
+    dict get [lusna::size::margins $spec $opamp] $row margin
+}
+
+test size-margin-fu-inside "fu just above the 40 MHz offset has a positive margin" -body {
+    margin_of opamp_fu fu_mhz 40.01
+} -result 0.01
+
+test size-margin-fu-outside "fu just below the 40 MHz offset is a predicted miss" -body {
+    margin_of opamp_fu fu_mhz 39.99
+} -result -0.01
+
+test size-margin-current-inside "current just below 2.7 mA passes" -body {
+    margin_of opamp_current iq_ma 2.69
+} -result 0.01
+
+test size-margin-current-outside "current just above 2.7 mA is a predicted miss" -body {
+    margin_of opamp_current iq_ma 2.71
+} -result -0.01
+
+test size-margin-gain "the gain limit follows RF over a third of the loss row" -body {
+    # 20 log10(1000 / 10) = 40 dB
+    list [margin_of opamp_gain a0_db 40.01] [margin_of opamp_gain a0_db 39.99]
+} -result {0.01 -0.01}
+
+test size-mim-units "a capacitance is split into an even number of square units" -body {
+    set mim [lusna::size::mim_units 3.7e-12]
+    list [dict get $mim m] [expr {[dict get $mim m] * [dict get $mim w] <= 4 * 25}] \
+        [near [dict get $mim value] 3.7e-12 0.05e-12]
+} -result {4 1 1}
+
+test size-fingers "a width is split into fingers of at most 10 um on the 10 nm grid" -body {
+    lusna::size::fingers 213 2
+} -result {w 9.68 nf 11 m 2}
+
+test size-missing-tables "sizing without device tables fails naming the table" -body {
+    set spec [lusna::spec::load [file join [file dirname [file normalize [info script]]] cases good.spec]]
+    catch {lusna::size::opamp $spec [file join [temporaryDirectory] nothing]} message options
+    list [dict get $options -errorcode] $message
+} -match glob -result {LUSNA {*nothing/tt/nfet_01v8.tbl: no device table*}}
+
+test size-garbled-table "a garbled device table fails naming the line" -body {
+    set directory [makeDirectory garbled]
+    foreach corner {tt ss_125 ff_m40 ff_125} {
+        file mkdir [file join $directory $corner]
+        foreach model {nfet_01v8 pfet_01v8 pfet_01v8_lvt} {
+            set channel [open [file join $directory $corner $model.tbl] w]
+            puts $channel "# written by a test\nvds l vgs id_per_w gm_id gds_id vth cgg_per_w\n0.9 1 0.5 1e-6 abc 1 0.4 1e-15"
+            close $channel
+        }
+    }
+    set spec [lusna::spec::load [file join [file dirname [file normalize [info script]]] cases good.spec]]
+    catch {lusna::size::opamp $spec $directory} message options
+    list [dict get $options -errorcode] $message
+} -cleanup {
+    removeDirectory garbled
+} -match glob -result {LUSNA {*nfet_01v8.tbl line 3: gm_id 'abc' is not a number}}
+
+cleanupTests
