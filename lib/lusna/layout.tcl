@@ -925,7 +925,8 @@ proc lusna::layout::run_magic {script out {limit 900}} {
     set script [file normalize $script]
     set log [file join $out $cell.log]
     set gds [file join $out $cell.gds]
-    foreach old [glob -nocomplain -directory $out *.mag *.gds] {
+    # cells of an earlier run would be read back instead of drawn afresh
+    foreach old [glob -nocomplain -directory $out $cell.mag $cell.gds sky130_fd_pr__*.mag] {
         file delete $old
     }
     set command [list magic -dnull -noconsole -rcfile $rcfile $script]

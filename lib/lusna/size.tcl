@@ -292,7 +292,8 @@ proc lusna::size::opamp {spec directory} {
     dict set opamp why $why
     dict set opamp predicted [predict $spec $tables $opamp]
     dict set opamp margins [margins $spec $opamp]
-    return [dict create spec [dict get $spec design] opamp $opamp]
+    return [dict create generator "written by lusna size from [dict get $spec path]" \
+        spec [dict get $spec design] opamp $opamp]
 }
 
 # closed-form figures per corner, for the sizing record and the comparison with ngspice

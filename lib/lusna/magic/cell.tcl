@@ -1,6 +1,4 @@
-# drawing procedures for the scripts that 'lusna layout' writes; every coordinate
-# is in Magic's internal units (5 nm) and every device comes from the kit's generators
-
+# coordinates here and in the calls are Magic's internal units of 5 nm
 proc cell_begin {name} {
     global cell_defs
     array unset cell_defs
