@@ -158,14 +158,14 @@ test layout-script-1 {the script draws the substrate guard ring in its own proce
         [regexp -line {^\s+guard_ring_n( -?\d+){4}$} $text]
 } -result {1 1}
 
-test layout-script-2 {the eight ports are labelled in order on metal3} -body {
+test layout-script-2 {the eight ports are labelled in order, VSS on the guard ring} -body {
     set ports {}
     foreach {- name index layer} [regexp -all -inline -line \
             {^\s+cell_port (\S+) (\d+) (\S+)} [script_of [sample] ports]] {
         lappend ports $name $index $layer
     }
     set ports
-} -result {VDDA 1 metal3 VSS 2 metal3 INP 3 metal3 INN 4 metal3 OUTP 5 metal3 OUTN 6 metal3 VCM 7 metal3 IREF 8 metal3}
+} -result {VDDA 1 metal3 VSS 2 metal1 INP 3 metal3 INN 4 metal3 OUTP 5 metal3 OUTN 6 metal3 VCM 7 metal3 IREF 8 metal3}
 
 test layout-script-3 {the first line names the generator} -body {
     lindex [split [script_of [sample] stamp] \n] 0

@@ -830,15 +830,21 @@ proc lusna::layout::plan {devices} {
     set tops [draw::trunks $trunks]
     draw::links $trunks $tops
 
-    # ports on the left trunk of each net, the right one for right-only nets
+    # ports on the left trunk of each net, the right one for right-only nets; VSS sits on
+    # the guard ring so that a cell drawn without the ring loses its VSS port in LVS
     set ports {}
     foreach net $lusna::opamp::ports {
         set index [draw::trunk_of $trunks $net]
         set trunk [lindex $trunks $index]
-        lassign [dict get $tops $index] low high
         set x [dict get $trunk x]
         set half [expr {[dict get $trunk width] / 2.0}]
-        lappend ports [list $net [expr {$x - $half}] $low [expr {$x + $half}] $high]
+        if {$net eq "VSS"} {
+            lappend ports [list $net metal1 [expr {$x - $half - 3.0}] [expr {$p_bottom - 0.3}] \
+                [expr {$x - $half - 1.0}] [expr {$p_bottom + 0.3}]]
+            continue
+        }
+        lassign [dict get $tops $index] low high
+        lappend ports [list $net metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high]
     }
     return [dict create devices $draw::devices shapes $draw::shapes \
         p_ring $p_ring n_ring $n_ring ports $ports]
@@ -902,7 +908,7 @@ proc lusna::layout::script {devices record_path} {
     lappend lines "" "    # ports"
     set index 0
     foreach port [dict get $plan ports] {
-        lappend lines "    cell_port [lindex $port 0] [incr index] metal3 [units [lrange $port 1 end]]"
+        lappend lines "    cell_port [lindex $port 0] [incr index] [lindex $port 1] [units [lrange $port 2 end]]"
     }
     lappend lines "\}" "" "cell_run draw_$cell $cell" ""
     return [join $lines \n]
