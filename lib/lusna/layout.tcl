@@ -584,7 +584,6 @@ proc lusna::layout::draw::row {row trunks} {
         }
     }
 
-
     # tap strips on li, tied to the supply strips that cross them
     set diffusion [expr {[dict get $row polarity] eq "p" ? "nsd" : "psd"}]
     set contact [expr {[dict get $row polarity] eq "p" ? "nsc" : "psc"}]
