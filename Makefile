@@ -32,6 +32,8 @@ build/benches/.done: $(RECORD) lib/lusna/benches.tcl
 
 # committed views are copies of the built ones; signoff's rebuilt check compares them
 views: schematic benches
+	mkdir -p sizing
+	cp $(RECORD) sizing/
 	cp build/xschem/lusna_opamp.sch build/xschem/lusna_opamp.sym xschem/
 	cp build/benches/*.sp benches/
 
