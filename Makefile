@@ -22,7 +22,7 @@ build/xschem/lusna_opamp.spice: $(RECORD) lib/lusna/schematic.tcl
 	$(LUSNA) schematic $(RECORD) --out build/xschem --netlist build/xschem
 
 layout: build/layout/lusna_opamp.gds
-build/layout/lusna_opamp.gds: $(RECORD) lib/lusna/layout.tcl
+build/layout/lusna_opamp.gds: $(RECORD) lib/lusna/layout.tcl lib/lusna/magic/cell.tcl
 	$(LUSNA) layout $(RECORD) --out build/layout
 
 benches: build/benches/.done
