@@ -119,7 +119,7 @@ test devices-load-header "a wrong header fails" -body {
     failure {lusna::devices::load [small 2 "vds l vgs id gm_id gds_id vth cgg_per_w"] tt nfet_01v8}
 } -match glob -result {LUSNA {*nfet_01v8.tbl line 2: expected the header *}}
 
-test devices-deck "the deck sweeps 30 devices of 10 um in its own run folder" -body {
+test devices-deck "the deck sweeps 40 devices of 10 um in its own run folder" -body {
     set out [file join [temporaryDirectory] devices_deck]
     set job [lusna::devices::prepare {name ss_hot process ss temp 125} $out]
     set deck [lusna::files::slurp [dict get $job deck]]
@@ -131,7 +131,7 @@ test devices-deck "the deck sweeps 30 devices of 10 um in its own run folder" -b
         [string match "*set num_threads=1*" [lusna::files::slurp [file join [dict get $job run] .spiceinit]]] \
         [regexp -line {^\.lib \S+/sky130A/libs\.tech/combined/sky130\.lib\.spice ss$} $deck] \
         [regexp -line {^\.temp 125$} $deck] [regexp -line {^dc vgate 0 1.8 0.01$} $deck] $lengths
-} -result {run 1 1 1 1 {nfet_01v8 {0.15 0.5 1 2 4 0.15 0.5 1 2 4} pfet_01v8 {0.15 0.5 1 2 4 0.15 0.5 1 2 4} pfet_01v8_lvt {0.35 0.5 1 2 4 0.35 0.5 1 2 4}}}
+} -result {run 1 1 1 1 {nfet_01v8 {0.15 0.5 1 2 4 0.15 0.5 1 2 4} nfet_01v8_lvt {0.15 0.5 1 2 4 0.15 0.5 1 2 4} pfet_01v8 {0.15 0.5 1 2 4 0.15 0.5 1 2 4} pfet_01v8_lvt {0.35 0.5 1 2 4 0.35 0.5 1 2 4}}}
 
 # ngspice output parsing, from files written here
 proc data {rows {names {v-sweep @a[id] @a[gm]}}} {
@@ -239,7 +239,7 @@ test devices-jobs-one-fails "one failing corner fails the run, the others still 
     list $result [lsort [glob -tails -directory [file join $out good] *.tbl]] \
         [glob -nocomplain -directory [file join $out bad] *.tbl]
 } -match glob -result {{LUSNA {*/bad/run/sweep.spice: ngspice reported 'Error: no such vector'
-*/crash/run/sweep.spice: ngspice failed (child process exited abnormally), see */crash/run/sweep.log}} {nfet_01v8.tbl pfet_01v8.tbl pfet_01v8_lvt.tbl} {}}
+*/crash/run/sweep.spice: ngspice failed (child process exited abnormally), see */crash/run/sweep.log}} {nfet_01v8.tbl nfet_01v8_lvt.tbl pfet_01v8.tbl pfet_01v8_lvt.tbl} {}}
 
 test devices-jobs-timeout "a sweep that hangs fails as timed out" -body {
     set out [file join [temporaryDirectory] devices_fake]

@@ -54,7 +54,7 @@ test size-worst-max-last "the greatest value is found when it comes last" -body 
 proc margin_of {row figure value} {
     set spec [dict create clock_frequency 474 desired_frequency 434 series_loss_max 30 \
         phase_margin_min 60 quiescent_current_max 3]
-    set figures [dict create a0_db 60 fu_mhz 50 pm_follower_deg 70 pm_cm_deg 70 iq_ma 2]
+    set figures [dict create a0_db 60 zin_dc_ohm 2 fu_mhz 50 pm_follower_deg 70 pm_cm_deg 70 iq_ma 2]
     dict set figures $figure $value
     set opamp [dict create rf_max_ohm 1000 predicted [dict create tt $figures]]
     dict get [lusna::size::margins $spec $opamp] $row margin
@@ -76,9 +76,13 @@ test size-margin-current-outside "current just above 2.7 mA is a predicted miss"
     margin_of opamp_current iq_ma 2.71
 } -result -0.01
 
-test size-margin-gain "the gain limit follows RF over a third of the loss row" -body {
-    # 20 log10(1000 / 10) = 40 dB
-    list [margin_of opamp_gain a0_db 40.01] [margin_of opamp_gain a0_db 39.99]
+test size-margin-gain "the gain limit holds RF/A0 within the 3.75 ohm left by the loop budget" -body {
+    # (18.5 - 11) / 2 = 3.75 ohm, and 20 log10(1000 / 3.75) = 48.52 dB
+    list [margin_of opamp_gain a0_db 48.53] [margin_of opamp_gain a0_db 48.51]
+} -result {0.01 -0.01}
+
+test size-margin-resistance "the dc resistance just past 3.75 ohm is a predicted miss" -body {
+    list [margin_of opamp_dc_resistance zin_dc_ohm 3.74] [margin_of opamp_dc_resistance zin_dc_ohm 3.76]
 } -result {0.01 -0.01}
 
 test size-mim-units "a capacitance is split into an even number of square units" -body {

@@ -23,6 +23,7 @@ proc lusna::benches::parameters {spec record} {
     return [dict create \
         rf [dict get $opamp rf_max_ohm] \
         cbb [format %.3g [expr {[dict get $spec baseband_capacitance] * 1e-12}]] \
+        cac [format %.3g [expr {[dict get $spec coupling_capacitance] * 1e-12}]] \
         cin [format %.3g $input] \
         cf [dict get $opamp lead_f] \
         iref [format %.3g [expr {[dict get $spec bias_current] * 1e-6}]] \
@@ -49,9 +50,10 @@ proc lusna::benches::decks {spec record} {
 proc lusna::benches::loop {spec record} {
     set lines [header "lusna_opamp open-loop gain, follower and common-mode loops" $spec $record]
     lappend lines {
-* differential drive (d), common-mode drive (c), differential drive at the swing edge (s)
+* differential drive (d), common-mode drive (c), differential drive at the swing edge (s),
+* common-mode drive with the coupling capacitors of a notch whose port common mode is grounded (p)
 }
-    foreach {copy plus minus image} {d 0.5 -0.5 0 c 0.5 0.5 0 s 0.5 -0.5 iedge} {
+    foreach {copy plus minus image port} {d 0.5 -0.5 0 0 c 0.5 0.5 0 0 s 0.5 -0.5 iedge 0 p 0.5 0.5 0 cac} {
         lappend lines \
             "Vdd$copy vdda$copy 0 {vdd}" \
             "Vcm$copy vcm$copy 0 {vcm}" \
@@ -61,8 +63,8 @@ proc lusna::benches::loop {spec record} {
             "Rfn$copy outp$copy fbn$copy {rf}" \
             "Cxp$copy outn$copy fbp$copy {cf}" \
             "Cxn$copy outp$copy fbn$copy {cf}" \
-            "Cfp$copy fbp$copy 0 {cbb+cin}" \
-            "Cfn$copy fbn$copy 0 {cbb+cin}" \
+            "Cfp$copy fbp$copy 0 {cbb+cin+$port}" \
+            "Cfn$copy fbn$copy 0 {cbb+cin+$port}" \
             "Lbp$copy fbp$copy inp$copy 1G" \
             "Lbn$copy fbn$copy inn$copy 1G" \
             "Cbp$copy inp$copy sp$copy 1" \
@@ -72,6 +74,22 @@ proc lusna::benches::loop {spec record} {
         if {$image ne "0"} {
             lappend lines "Iimg$copy inn$copy inp$copy dc {$image}"
         }
+    }
+    lappend lines {
+* closed loop, differential current into the baseband, at rest (z) and at the swing edge (e)}
+    foreach {copy image} {z 0 e iedge} {
+        lappend lines \
+            "Vdd$copy vdda$copy 0 {vdd}" \
+            "Vcm$copy vcm$copy 0 {vcm}" \
+            "Iref$copy iref$copy 0 {iref}" \
+            "X$copy vdda$copy 0 inp$copy inn$copy outp$copy outn$copy vcm$copy iref$copy lusna_opamp" \
+            "Rfp$copy outn$copy inp$copy {rf}" \
+            "Rfn$copy outp$copy inn$copy {rf}" \
+            "Cxp$copy outn$copy inp$copy {cf}" \
+            "Cxn$copy outp$copy inn$copy {cf}" \
+            "Cbp$copy inp$copy 0 {cbb}" \
+            "Cbn$copy inn$copy 0 {cbb}" \
+            "Iac$copy inn$copy inp$copy dc {$image} ac 1"
     }
     lappend lines {
 .control
@@ -95,6 +113,11 @@ let tc = -(v(fbpc)+v(fbnc))/(v(inpc)+v(innc))
 let tcdb = db(tc)
 let tcph = 180/pi*cph(tc)
 let sdb = db((v(outps)-v(outns))/(v(inps)-v(inns)))
+let tp = -(v(fbpp)+v(fbnp))/(v(inpp)+v(innp))
+let tpdb = db(tp)
+let tpph = 180/pi*cph(tp)
+let zr = real(v(inpz)-v(innz))/2
+let er = real(v(inpe)-v(inne))/2
 
 meas ac a0_db find adb at=10
 meas ac fu_hz when adb=0
@@ -103,19 +126,29 @@ meas ac phase_diff find tdph when tddb=0
 meas ac ugf_cm_hz when tcdb=0
 meas ac phase_cm find tcph when tcdb=0
 meas ac swing_gain_db find sdb at=10
+meas ac ugf_port_hz when tpdb=0
+meas ac phase_port find tpph when tpdb=0
+meas ac zin_dc_ohm find zr at=10
+meas ac zin_swing_ohm find er at=10
 
 let fu_mhz = fu_hz/1e6
 let ugf_diff_mhz = ugf_diff_hz/1e6
 let ugf_cm_mhz = ugf_cm_hz/1e6
 let pm_diff_deg = 180+phase_diff
 let pm_cm_deg = 180+phase_cm
+let ugf_port_mhz = ugf_port_hz/1e6
+let pm_port_deg = 180+phase_port
 echo "a0_db = $&a0_db"
 echo "fu_mhz = $&fu_mhz"
 echo "ugf_diff_mhz = $&ugf_diff_mhz"
 echo "pm_diff_deg = $&pm_diff_deg"
 echo "ugf_cm_mhz = $&ugf_cm_mhz"
 echo "pm_cm_deg = $&pm_cm_deg"
+echo "ugf_port_mhz = $&ugf_port_mhz"
+echo "pm_port_deg = $&pm_port_deg"
 echo "swing_gain_db = $&swing_gain_db"
+echo "zin_dc_ohm = $&zin_dc_ohm"
+echo "zin_swing_ohm = $&zin_swing_ohm"
 .endc
 .end}
     return [join $lines \n]\n

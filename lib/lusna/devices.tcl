@@ -12,6 +12,7 @@ namespace eval lusna::devices {
     # model and swept lengths in um
     variable kinds {
         nfet_01v8     {0.15 0.5 1 2 4}
+        nfet_01v8_lvt {0.15 0.5 1 2 4}
         pfet_01v8     {0.15 0.5 1 2 4}
         pfet_01v8_lvt {0.35 0.5 1 2 4}
     }

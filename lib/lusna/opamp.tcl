@@ -21,8 +21,8 @@ namespace eval lusna::opamp {
         MC2  pfet_01v8_lvt {X1    VCM   CT1  VDDA}
         MC3  pfet_01v8_lvt {NLOAD INN   CT2  VDDA}
         MC4  pfet_01v8_lvt {X2    VCM   CT2  VDDA}
-        M5   nfet_01v8     {OUTP  X1    VSS  VSS}
-        M6   nfet_01v8     {OUTN  X2    VSS  VSS}
+        M5   nfet_01v8_lvt {OUTP  X1    VSS  VSS}
+        M6   nfet_01v8_lvt {OUTN  X2    VSS  VSS}
         M7   pfet_01v8     {OUTP  IREF  VDDA VDDA}
         M8   pfet_01v8     {OUTN  IREF  VDDA VDDA}
         M9   nfet_01v8     {INP   NBIAS VSS  VSS}

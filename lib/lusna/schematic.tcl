@@ -51,6 +51,7 @@ namespace eval lusna::schematic {
     # pin offsets of the kit symbols
     variable pins {
         nfet_01v8     {d {20 -30} g {-20 0} s {20 30} b {20 0}}
+        nfet_01v8_lvt {d {20 -30} g {-20 0} s {20 30} b {20 0}}
         pfet_01v8     {d {20 30} g {-20 0} s {20 -30} b {20 0}}
         pfet_01v8_lvt {d {20 30} g {-20 0} s {20 -30} b {20 0}}
         cap_mim_m3_1  {c1 {0 -30} c2 {0 30}}

@@ -16,15 +16,16 @@ namespace eval lusna::size {
     variable budget {
         tail         200e-6
         cmfb_tail    40e-6
-        stage_margin 1.2
+        stage_margin 1.6
         lift_gmid    10
         stage_gmid   15
         mirror_gmid  10
         cmfb_gmid    4
         latch_ratio  1.5
         headroom     0.15
-        lead_ratio   1.5
-        loss_share   3
+        lead_ratio   1.0
+        loop_budget  18.5
+        switch_share 11
         bias_share   0.3e-3
     }
 
@@ -70,7 +71,7 @@ proc lusna::command::size {args} {
 proc lusna::size::tables {spec directory} {
     set tables [dict create]
     dict for {name corner} [dict get $spec corners] {
-        foreach model {nfet_01v8 pfet_01v8 pfet_01v8_lvt} {
+        foreach model {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} {
             dict set tables $name $model [lusna::devices::load $directory $name sky130_fd_pr__$model]
         }
     }
@@ -219,7 +220,7 @@ proc lusna::size::opamp {spec directory} {
     set cmfb [fingers [width_for [dict get $typical pfet_01v8_lvt] [dict get $lengths cmfb] 0.9 [expr {$cmfb_tail / 2}] [dict get $budget cmfb_gmid]] 1]
 
     # second-stage nmos
-    set stage_width [width_for [dict get $typical nfet_01v8] [dict get $lengths stage] 0.9 [expr {$stage - $lift}] [dict get $budget stage_gmid]]
+    set stage_width [width_for [dict get $typical nfet_01v8_lvt] [dict get $lengths stage] 0.9 [expr {$stage - $lift}] [dict get $budget stage_gmid]]
     set second [fingers $stage_width 4]
 
     # compensation from the inductance at the corner that needs the largest RF
@@ -331,12 +332,13 @@ proc lusna::size::predict {spec tables opamp} {
 
         # second stage
         set stage_width [width $sizes M5]
-        set driver [at_density $nfet [dict get $lengths stage] 0.9 [expr {($stage - $lift) / $stage_width}]]
+        set driver [at_density [dict get $tables $name nfet_01v8_lvt] [dict get $lengths stage] 0.9 [expr {($stage - $lift) / $stage_width}]]
         set source [at_density $pfet [dict get $lengths pmirror] 0.9 [expr {$stage / [width $sizes M7]}]]
         set gm2 [expr {[dict get $driver gm_id] * ($stage - $lift)}]
         set gds_out [expr {[dict get $driver gds_id] * ($stage - $lift) + [dict get $source gds_id] * $stage}]
         set a2 [expr {$gm2 / $gds_out}]
         set a0 [expr {$a1 * $a2}]
+        set resistance [expr {$rf / $a0 + 1.0 / ($a1 * $gm2)}]
 
         # poles: the drain capacitance is taken as 0.4 of the gate capacitance of the same width
         set c1 [expr {[dict get $driver cgg_per_w] * $stage_width + 0.4 * [dict get $load cgg_per_w] * $load_width}]
@@ -363,6 +365,7 @@ proc lusna::size::predict {spec tables opamp} {
 
         dict set predicted $name [dict create \
             a0_db [format %.1f [expr {20 * log10($a0)}]] \
+            zin_dc_ohm [format %.2f $resistance] \
             fu_mhz [format %.1f [expr {$fu / 1e6}]] \
             p2_mhz [format %.1f [expr {$p2 / 1e6}]] \
             zero_mhz [format %.1f [expr {$zero / 1e6}]] \
@@ -418,7 +421,7 @@ proc lusna::size::gain_at {f a0 p1 p2 zero feedback lead} {
     return [expr {$a0 * $numerator / $denominator}]
 }
 
-# gate capacitance on one baseband node: one side of the pair and one cmfb device
+# gate capacitance on one baseband node: one side of the pair (both halves) and one cmfb device
 proc lusna::size::input_capacitance {tables sizes currents} {
     variable lengths
     set lvt [dict get $tables pfet_01v8_lvt]
@@ -426,17 +429,19 @@ proc lusna::size::input_capacitance {tables sizes currents} {
     set pair [at_density $lvt [dict get $lengths pair] 0.3 [expr {[dict get $currents tail] / 2 / $pair_width}]]
     set cmfb_width [width $sizes MC1]
     set cmfb [at_density $lvt [dict get $lengths cmfb] 0.9 [expr {[dict get $currents cmfb_tail] / 2 / $cmfb_width}]]
-    return [expr {[dict get $pair cgg_per_w] * $pair_width / 2 + [dict get $cmfb cgg_per_w] * $cmfb_width}]
+    return [expr {[dict get $pair cgg_per_w] * $pair_width + [dict get $cmfb cgg_per_w] * $cmfb_width}]
 }
 
 # the worst predicted corner of each own row against its limit; a negative margin is a predicted miss
 proc lusna::size::margins {spec opamp} {
     set offset [expr {abs([dict get $spec clock_frequency] - [dict get $spec desired_frequency])}]
     variable budget
-    set gain [expr {20 * log10([dict get $opamp rf_max_ohm] / ([dict get $spec series_loss_max] / [dict get $budget loss_share]))}]
+    set resistance [expr {([dict get $budget loop_budget] - [dict get $budget switch_share]) / 2.0}]
+    set gain [expr {20 * log10([dict get $opamp rf_max_ohm] / $resistance)}]
     set margin_min [dict get $spec phase_margin_min]
     set current [expr {[dict get $spec quiescent_current_max] - [dict get $budget bias_share] * 1e3}]
     set rows [list \
+        opamp_dc_resistance zin_dc_ohm max $resistance \
         opamp_gain a0_db min $gain \
         opamp_fu fu_mhz min $offset \
         opamp_pm_follower pm_follower_deg min $margin_min \
@@ -447,7 +452,7 @@ proc lusna::size::margins {spec opamp} {
         lassign [worst [dict get $opamp predicted] $figure $sense] corner value
         set margin [expr {$sense eq "min" ? $value - $limit : $limit - $value}]
         dict set result $row [dict create figure $figure corner $corner predicted $value \
-            limit [format %.1f $limit] sense $sense margin [format %.2f $margin]]
+            limit [format %.2f $limit] sense $sense margin [format %.2f $margin]]
     }
     return $result
 }
