@@ -108,3 +108,53 @@ Second review
      - major
      - Each second stage carries 1.2 times the lift plus (π/4)·Ib at −20 dBm, mirrored from the reference.
      - opamp_swing (gain with the image current at the edge of the swing); the −15 dBm stretch level is not covered
+
+Review of the op-amp change
+---------------------------
+
+The op-amp's circuit, its common-mode feedback, the lead capacitor across RF, the sizing rules and the op-amp's own limits were reviewed against the requirements and the plan by a reviewer who had no part in them. Cases were worked by hand, with the gate capacitance and a few gm/Id points simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the notch on and the port common mode grounded, each baseband node sees the 20 pF coupling capacitors, and RF with them puts a pole near 4.5 MHz. The common-mode loop crosses near 10 MHz, so its margin is 34° to 40° at ff_m40. The loop forms a common-mode inductor of several times 4 µH, which is what the plan avoids.
+     - critical
+     - Open. The common-mode feedback needs a slow path of its own, with the injection pairs kept as the release from a latched state.
+     - opamp_pm_cm_port (pending, 29.3° after extraction)
+   * - 2
+     - The gain limit came from the 30 Ω loss row, which is looser than the in-phase loop budget. RF/A0 adds to the loop resistance, so at the old limit of 44.1 dB each side already had 10 Ω.
+     - major
+     - The limits come from 2·Ron + 2·(RF/A0 + 1/(A1·gm2)) ≤ 18.5 Ω with 2·Ron of 11 Ω, which leaves 3.75 Ω a side. The second stages moved to nfet_01v8_lvt and 1.6 times the lift and image current.
+     - opamp_dc_resistance, opamp_swing (pending at ss_125 and ff_125), opamp_gain
+   * - 3
+     - One IREF feeds every op-amp current, and a constant-gm reference raises it 1.87 times at ff_125 with low R and lowers it to 0.57 times at ss_m40 with high R. The current row then fails hot and the second stage runs out of current cold.
+     - major
+     - The second stages and the lift are to take a flatter reference from the bias cell.
+     - quiescent_current with the bias cell (todo)
+   * - 4
+     - The trim fixes fu at (RF + 1/gm2)/(2π·L), and the corner spread of gm1/Cc puts fu near 38 MHz at ss_125.
+     - minor
+     - Kept as a row, since the limit follows the desired tone. It stands open with its best figure.
+     - opamp_fu (pending, 36.7 MHz after extraction)
+   * - 5
+     - The lead capacitor was sized on half the input capacitance. With the whole pair, the baseband is near 1.4 pF and Cf at 1.5 times it moved the lead zero to about 47 MHz, halving the inductive part at 40 MHz.
+     - minor
+     - The input capacitance counts both halves of the pair, and Cf equals the baseband capacitance. Its cost at 40 MHz is stated with the design.
+     - opamp_pm_follower; desired_loss (todo)
+   * - 6
+     - The plan asks for the swing at the highest blocker level, which is the −15 dBm stretch level, where RF·(π/4)·Ib is 0.95 V against a half range of 0.53 V.
+     - minor
+     - The swing and second-stage rules name −20 dBm. The stretch row is listed as an expected miss.
+     - miss:blocker_m15dbm_swing
+   * - 7
+     - σ over 10 samples passes a true σ of 1.5 mV with a probability of about 0.24.
+     - minor
+     - Every sample is also held within ±4.4 mV, and the 40-sample full run judges σ.
+     - opamp_offset_each; miss:opamp_offset_samples
