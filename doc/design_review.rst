@@ -19,7 +19,7 @@ First review
      - The swing was sized at ss_125, but the trimmed RF is largest at ff_m40, where the low output would need 0.38 to 0.46 V below a VCM of 0.4 V and clips.
      - critical
      - The largest RF is set from the swing of (π/4)·Ib with 50 mV of margin, and a lift current centres the outputs. ff_m40 and ff_125 are CI corners.
-     - opamp_swing at every corner; blocker_attenuation at ff_m40 (todo)
+     - opamp_swing and opamp_dc_resistance at every corner; blocker_attenuation at ff_m40 (todo)
    * - 2
      - Two single-ended op-amps each form a common-mode inductor that rings with the coupling capacitors near 18 MHz, with 15° to 38° of margin.
      - critical
@@ -106,8 +106,8 @@ Second review
    * - 5
      - The class-A second stage had 0.5 mA for the lift and the blocker image of 0.33 mA, and less at cold slow corners, so the output runs out of current.
      - major
-     - Each second stage carries 1.2 times the lift plus (π/4)·Ib at −20 dBm, mirrored from the reference.
-     - opamp_swing (gain with the image current at the edge of the swing); the −15 dBm stretch level is not covered
+     - Each second stage carries 1.6 times the lift plus (π/4)·Ib at −20 dBm, mirrored from the reference. The flatter reference for the second stages comes with the bias cell.
+     - opamp_swing (the DC resistance with the image current at the edge of the swing, at every corner); the −15 dBm stretch level is listed as a miss
 
 Review of the op-amp change
 ---------------------------
