@@ -30,7 +30,7 @@ The flow runs on the tools of the machine and needs each of them on PATH:
 | Magic | layout, through the kit's device generators |
 | netgen, KLayout | called by `signoff` |
 
-The kit is sky130A under `$PDK_ROOT`. CI installs the Debian packages it needs (`tcllib`, `make`, `rsync`) and stops with a message if one of the other tools is missing.
+The kit is sky130A under `$PDK_ROOT`. CI installs the Debian packages it needs (`tcllib` and `make`) and stops with a message if one of the other tools is missing.
 
 ## Flow
 
