@@ -39,6 +39,18 @@ proc lusna::benches::header {title spec record} {
     return $lines
 }
 
+# one op-amp with its reference and the feedback network from each output to a node of the other sign
+proc lusna::benches::instance {copy positive negative} {
+    return [list \
+        "Vcm$copy vcm$copy 0 {vcm}" \
+        "Iref$copy iref$copy 0 {iref}" \
+        "X$copy vdda$copy 0 inp$copy inn$copy outp$copy outn$copy vcm$copy iref$copy lusna_opamp" \
+        "Rfp$copy outn$copy $positive {rf}" \
+        "Rfn$copy outp$copy $negative {rf}" \
+        "Cxp$copy outn$copy $positive {cf}" \
+        "Cxn$copy outp$copy $negative {cf}"]
+}
+
 proc lusna::benches::decks {spec record} {
     return [dict create \
         opamp_loop [loop $spec $record] \
@@ -54,15 +66,8 @@ proc lusna::benches::loop {spec record} {
 * common-mode drive with the coupling capacitors of a notch whose port common mode is grounded (p)
 }
     foreach {copy plus minus image port} {d 0.5 -0.5 0 0 c 0.5 0.5 0 0 s 0.5 -0.5 iedge 0 p 0.5 0.5 0 cac} {
+        lappend lines "Vdd$copy vdda$copy 0 {vdd}" {*}[instance $copy fbp$copy fbn$copy]
         lappend lines \
-            "Vdd$copy vdda$copy 0 {vdd}" \
-            "Vcm$copy vcm$copy 0 {vcm}" \
-            "Iref$copy iref$copy 0 {iref}" \
-            "X$copy vdda$copy 0 inp$copy inn$copy outp$copy outn$copy vcm$copy iref$copy lusna_opamp" \
-            "Rfp$copy outn$copy fbp$copy {rf}" \
-            "Rfn$copy outp$copy fbn$copy {rf}" \
-            "Cxp$copy outn$copy fbp$copy {cf}" \
-            "Cxn$copy outp$copy fbn$copy {cf}" \
             "Cfp$copy fbp$copy 0 {cbb+cin+$port}" \
             "Cfn$copy fbn$copy 0 {cbb+cin+$port}" \
             "Lbp$copy fbp$copy inp$copy 1G" \
@@ -78,15 +83,8 @@ proc lusna::benches::loop {spec record} {
     lappend lines {
 * closed loop, differential current into the baseband, at rest (z) and at the swing edge (e)}
     foreach {copy image} {z 0 e iedge} {
+        lappend lines "Vdd$copy vdda$copy 0 {vdd}" {*}[instance $copy inp$copy inn$copy]
         lappend lines \
-            "Vdd$copy vdda$copy 0 {vdd}" \
-            "Vcm$copy vcm$copy 0 {vcm}" \
-            "Iref$copy iref$copy 0 {iref}" \
-            "X$copy vdda$copy 0 inp$copy inn$copy outp$copy outn$copy vcm$copy iref$copy lusna_opamp" \
-            "Rfp$copy outn$copy inp$copy {rf}" \
-            "Rfn$copy outp$copy inn$copy {rf}" \
-            "Cxp$copy outn$copy inp$copy {cf}" \
-            "Cxn$copy outp$copy inn$copy {cf}" \
             "Cbp$copy inp$copy 0 {cbb}" \
             "Cbn$copy inn$copy 0 {cbb}" \
             "Iac$copy inn$copy inp$copy dc {$image} ac 1"
@@ -161,14 +159,8 @@ proc lusna::benches::start {spec record} {
         "Vddr vddar 0 pwl(0 0 1u {vdd})" \
         "Vddh vddah 0 {vdd}"
     foreach copy {r h} {
+        lappend lines {*}[instance $copy inp$copy inn$copy]
         lappend lines \
-            "Vcm$copy vcm$copy 0 {vcm}" \
-            "Iref$copy iref$copy 0 {iref}" \
-            "X$copy vdda$copy 0 inp$copy inn$copy outp$copy outn$copy vcm$copy iref$copy lusna_opamp" \
-            "Rfp$copy outn$copy inp$copy {rf}" \
-            "Rfn$copy outp$copy inn$copy {rf}" \
-            "Cxp$copy outn$copy inp$copy {cf}" \
-            "Cxn$copy outp$copy inn$copy {cf}" \
             "Cbp$copy inp$copy 0 {cbb}" \
             "Cbn$copy inn$copy 0 {cbb}"
     }
@@ -193,14 +185,8 @@ echo "release_bb_cm_v = $&release_bb_cm_v"
 # closed loop at dc: the difference of the baseband nodes is the offset that the switches chop
 proc lusna::benches::offset {spec record} {
     set lines [header "lusna_opamp offset at the baseband nodes" $spec $record]
-    lappend lines \
-        "Vdd vdda 0 {vdd}" \
-        "Vcm vcm 0 {vcm}" \
-        "Iref iref 0 {iref}" \
-        "X vdda 0 inp inn outp outn vcm iref lusna_opamp" \
-        "Rfp outn inp {rf}" \
-        "Rfn outp inn {rf}" \
-        {
+    lappend lines "Vdd vdda 0 {vdd}" {*}[instance "" inp inn]
+    lappend lines {
 .control
 op
 let vos_mv = (v(inp)-v(inn))*1e3

@@ -48,3 +48,24 @@ proc lusna::record::nested {item} {
     }
     return [expr {[llength $item] > 2 || [llength [lindex $item 1]] > 1}]
 }
+
+# the op-amp's devices from a record, with its sizes block checked for shape
+proc lusna::record::opamp_devices {path} {
+    set record [load $path]
+    if {![dict exists $record opamp sizes]} {
+        lusna::fail "$path: sizing record has no 'opamp sizes'"
+    }
+    set sizes [dict get $record opamp sizes]
+    if {[catch {dict size $sizes}]} {
+        lusna::fail "$path: 'opamp sizes' is not a dict"
+    }
+    dict for {name size} $sizes {
+        if {[catch {dict size $size}]} {
+            lusna::fail "$path: opamp sizes $name is not a dict"
+        }
+    }
+    if {[catch {lusna::opamp::devices $sizes} devices]} {
+        lusna::fail "$path: $devices"
+    }
+    return $devices
+}

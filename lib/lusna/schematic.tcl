@@ -82,22 +82,7 @@ proc lusna::command::schematic {args} {
 
 # devices of the record, with every size present and numeric
 proc lusna::schematic::devices_of {record_path} {
-    set record [lusna::record::load $record_path]
-    if {![dict exists $record opamp sizes]} {
-        lusna::fail "$record_path: sizing record has no 'opamp sizes'"
-    }
-    set sizes [dict get $record opamp sizes]
-    if {[catch {dict size $sizes}]} {
-        lusna::fail "$record_path: 'opamp sizes' is not a dict"
-    }
-    dict for {name size} $sizes {
-        if {[catch {dict size $size}]} {
-            lusna::fail "$record_path: opamp sizes $name is not a dict"
-        }
-    }
-    if {[catch {lusna::opamp::devices $sizes} devices]} {
-        lusna::fail "$record_path: $devices"
-    }
+    set devices [lusna::record::opamp_devices $record_path]
 
     foreach device $devices {
         set name [dict get $device name]
