@@ -226,7 +226,7 @@ proc lusna::size::opamp {spec directory} {
     # compensation from the inductance at the corner that needs the largest RF
     set corners {}
     dict for {name corner} [dict get $spec corners] {
-        set cap_factor [dict get {low 0.885 nom 1.0 high 1.115} [dict get $corner cap]]
+        set cap_factor [cap_factor [dict get $corner cap]]
         set point [at_density [dict get $tables $name pfet_01v8_lvt] $pair_length 0.3 [expr {$tail / 2 / $pair_width}]]
         set gm1 [expr {[dict get $point gm_id] * $tail / 2}]
         dict set corners $name [dict create cap_factor $cap_factor gm1 $gm1 pair $point]
@@ -314,7 +314,7 @@ proc lusna::size::predict {spec tables opamp} {
         set nfet [dict get $tables $name nfet_01v8]
         set pfet [dict get $tables $name pfet_01v8]
         set lvt [dict get $tables $name pfet_01v8_lvt]
-        set cap_factor [dict get {low 0.885 nom 1.0 high 1.115} [dict get $corner cap]]
+        set cap_factor [cap_factor [dict get $corner cap]]
         set cc [expr {[dict get $opamp cc_f] * $cap_factor}]
 
         # first stage
@@ -384,6 +384,13 @@ proc lusna::size::predict {spec tables opamp} {
             iq_ma [format %.3f [expr {[dict get $opamp quiescent_a] * 1e3}]]]
     }
     return $predicted
+}
+
+# MIM capacitance at a capacitor corner, relative to nominal
+proc lusna::size::cap_factor {corner} {
+    variable kit
+    set spread [dict get $kit mim_spread]
+    return [dict get [dict create low [expr {1 - $spread}] nom 1.0 high [expr {1 + $spread}]] $corner]
 }
 
 proc lusna::size::width {sizes name} {
