@@ -14,7 +14,7 @@ build/devices/.done: $(SPEC) lib/lusna/devices.tcl
 	touch $@
 
 size: $(RECORD)
-$(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/opamp.tcl
+$(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/opamp.tcl lib/lusna/spec.tcl lib/lusna/record.tcl
 	$(LUSNA) size $(SPEC)
 
 schematic: build/xschem/lusna_opamp.spice

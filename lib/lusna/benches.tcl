@@ -8,7 +8,10 @@ proc lusna::command::benches {args} {
         lusna::fail "usage: lusna benches RECORD ?--out DIR?"
     }
     set record [lusna::record::load [lindex $args 0]]
-    set spec [lusna::spec::load [file join spec [dict get $record spec].spec]]
+    if {![dict exists $record specification]} {
+        lusna::fail "[lindex $args 0]: sizing record has no 'specification'"
+    }
+    set spec [lusna::spec::load [dict get $record specification]]
     dict for {name text} [lusna::benches::decks $spec $record] {
         lusna::files::write [file join $out $name.sp] $text
         puts "lusna benches: wrote [file join $out $name.sp]"

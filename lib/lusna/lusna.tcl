@@ -4,10 +4,7 @@ namespace eval lusna {
 }
 
 foreach part {files spec record opamp devices size schematic layout benches} {
-    set path [file join $lusna::library $part.tcl]
-    if {[file exists $path]} {
-        source $path
-    }
+    source [file join $lusna::library $part.tcl]
 }
 
 package provide lusna 0.1

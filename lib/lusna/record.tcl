@@ -1,4 +1,8 @@
-namespace eval lusna::record {}
+namespace eval lusna::record {
+    # keys whose values are text, and the key whose entries are text
+    variable text_keys {generator specification}
+    variable reason_key why
+}
 
 # the sizing record is a dict written as text and read as data, never evaluated
 proc lusna::record::load {path} {
@@ -21,14 +25,16 @@ proc lusna::record::save {path record} {
     lusna::files::write $path [format_dict $record 0]
 }
 
-# one key a line, nested dicts indented, so the record diffs well
-proc lusna::record::format_dict {value depth} {
+# one key a line, nested dicts indented, so the record diffs well; text stays on one line
+proc lusna::record::format_dict {value depth {text 0}} {
+    variable text_keys
+    variable reason_key
     set indent [string repeat "    " $depth]
     set lines {}
     foreach {key item} $value {
-        if {[nested $item]} {
+        if {!$text && $key ni $text_keys && [nested $item]} {
             lappend lines "$indent[list $key] \{"
-            lappend lines [format_dict $item [expr {$depth + 1}]]
+            lappend lines [format_dict $item [expr {$depth + 1}] [expr {$key eq $reason_key}]]
             lappend lines "$indent\}"
         } else {
             lappend lines "$indent[list $key] [list $item]"
@@ -37,8 +43,9 @@ proc lusna::record::format_dict {value depth} {
     return [join $lines \n]
 }
 
+# a dict of named entries, each a number, a word or a dict itself
 proc lusna::record::nested {item} {
-    if {[catch {dict size $item} size] || $size == 0} {
+    if {[catch {dict size $item} size] || $size == 0 || [llength $item] == 2 && [llength [lindex $item 1]] == 1} {
         return 0
     }
     foreach {key inner} $item {
@@ -46,7 +53,7 @@ proc lusna::record::nested {item} {
             return 0
         }
     }
-    return [expr {[llength $item] > 2 || [llength [lindex $item 1]] > 1}]
+    return 1
 }
 
 # the op-amp's devices from a record, with its sizes block checked for shape

@@ -17,7 +17,6 @@ namespace eval lusna::size {
         tail         200e-6
         cmfb_tail    40e-6
         stage_margin 1.6
-        lift_gmid    10
         stage_gmid   15
         mirror_gmid  10
         cmfb_gmid    4
@@ -178,7 +177,7 @@ proc lusna::size::opamp {spec directory} {
     set out_high [expr {$supply - $vdsat_p - $headroom - $margin}]
     set rf_max [expr {($out_high - $out_low) / (2 * $image)}]
     set lift [expr {(($out_low + $out_high) / 2 - $vcm) / $rf_max}]
-    dict set why rf_max "swing: (pi/4)*Ib*RF inside $out_low to $out_high V at the largest trimmed RF"
+    dict set why rf_max [format "swing: (pi/4)*Ib*RF inside %.3f to %.3f V at the largest trimmed RF" $out_low $out_high]
 
     # second stage carries the lift and the blocker image with margin
     set stage [expr {[dict get $budget stage_margin] * ($lift + $image)}]
@@ -231,14 +230,10 @@ proc lusna::size::opamp {spec directory} {
         set gm1 [expr {[dict get $point gm_id] * $tail / 2}]
         dict set corners $name [dict create cap_factor $cap_factor gm1 $gm1 pair $point]
     }
-    set worst_ratio 0
-    dict for {name entry} $corners {
-        set ratio [expr {[dict get $entry gm1] / [dict get $entry cap_factor]}]
-        if {$ratio > $worst_ratio} {
-            set worst_ratio $ratio
-            set rf_corner $name
-        }
-    }
+    set ratios [dict map {name entry} $corners {
+        dict create ratio [expr {[dict get $entry gm1] / [dict get $entry cap_factor]}]
+    }]
+    lassign [worst $ratios ratio max] rf_corner worst_ratio
     set capacitance [expr {$inductance * $worst_ratio / $rf_max}]
     set mim [mim_units $capacitance]
     set capacitance [dict get $mim value]
@@ -286,14 +281,14 @@ proc lusna::size::opamp {spec directory} {
         image_current_a $image image_current_max_a [dict get $blocker_max image_a] \
         quiescent_a $quiescent why $why]
     # lead capacitor across each RF, equal to the baseband capacitance it drives
-    set input [expr {[input_capacitance [dict get $tables tt] $sizes $currents]}]
+    set input [input_capacitance [dict get $tables tt] $sizes $currents]
     set lead [expr {[dict get $budget lead_ratio] * ([dict get $spec baseband_capacitance] * 1e-12 + $input)}]
     dict set opamp lead_f [format %.3g $lead]
     dict set why lead "follower margin: Cf across RF cancels the pole of RF and the baseband capacitance"
     dict set opamp why $why
     dict set opamp predicted [predict $spec $tables $opamp]
     dict set opamp margins [margins $spec $opamp]
-    return [dict create generator "written by lusna size from [dict get $spec path]" \
+    return [dict create generator "written by lusna size" specification [dict get $spec path] \
         spec [dict get $spec design] opamp $opamp]
 }
 
