@@ -102,4 +102,133 @@ test spec-not-evaluated "a command in a value is data, not run" -body {
     file exists $marker
 } -result 0
 
+test spec-twice-key "a key set twice fails" -body {
+    load_error [variant {^supply .*$} "supply {1.8 V}\nsupply {1.9 V}"]
+} -match glob -result {LUSNA {*variant.spec: key 'supply' is set twice}}
+
+test spec-twice-same "a key set twice to the same value fails" -body {
+    load_error [variant {^inductance .*$} "inductance {4 uH}\ninductance {4 uH}"]
+} -match glob -result {LUSNA {*variant.spec: key 'inductance' is set twice}}
+
+test spec-twice-design "the design name set twice fails" -body {
+    load_error [variant {^design .*$} "design notch433\ndesign other"]
+} -match glob -result {LUSNA {*variant.spec: key 'design' is set twice}}
+
+test spec-twice-corners "the corners set twice fail" -body {
+    load_error [variant {^kit .*$} "kit sky130A\ncorners {tt {process tt temp 27 res nom cap nom}}"]
+} -match glob -result {LUSNA {*variant.spec: key 'corners' is set twice}}
+
+test spec-twice-corner "a corner named twice fails" -body {
+    load_error [variant {^    ss_125 .*$} {    tt {process ss temp 125 res high cap high}}]
+} -match glob -result {LUSNA {*variant.spec: key 'corners': corner 'tt' is set twice}}
+
+test spec-twice-field "a corner field given twice fails" -body {
+    load_error [variant {^    tt .*$} {    tt {process tt temp 27 res nom cap nom temp 30}}]
+} -match glob -result {LUSNA {*variant.spec: key 'corners tt': field 'temp' is set twice}}
+
+test spec-inf "infinity is not a number" -body {
+    load_error [variant {^inductance .*$} {inductance {Inf uH}}]
+} -match glob -result {LUSNA {*key 'inductance': 'Inf' is not a number}}
+
+test spec-minus-inf "minus infinity is not a number" -body {
+    load_error [variant {^desired_power .*$} {desired_power {-inf dBm}}]
+} -match glob -result {LUSNA {*key 'desired_power': '-inf' is not a number}}
+
+test spec-nan "NaN is not a number" -body {
+    load_error [variant {^inductance .*$} {inductance {NaN uH}}]
+} -match glob -result {LUSNA {*key 'inductance': 'NaN' is not a number}}
+
+test spec-list-spaces "spaces between the list elements are fine" -body {
+    dict get [lusna::spec::load [variant {^inductance .*$} {inductance {  4   uH }}]] inductance
+} -result 4
+
+test spec-number-spaces "spaces inside the number fail" -body {
+    load_error [variant {^inductance .*$} {inductance {{ 4} uH}}]
+} -match glob -result {LUSNA {*key 'inductance': ' 4' is not a plain decimal number}}
+
+test spec-plain-integer "a plain integer loads" -body {
+    dict get [lusna::spec::load [file join $cases good.spec]] clock_frequency
+} -result 474
+
+test spec-plain-negative "a negative plain integer loads" -body {
+    dict get [lusna::spec::load [variant {^desired_power .*$} {desired_power {-40 dBm}}]] desired_power
+} -result -40
+
+test spec-plain-decimal "a plain decimal loads" -body {
+    dict get [lusna::spec::load [variant {^common_mode .*$} {common_mode {0.35 V}}]] common_mode
+} -result 0.35
+
+test spec-plain-negative-decimal "a negative plain decimal loads" -body {
+    dict get [lusna::spec::load [variant {^desired_power .*$} {desired_power {-50.5 dBm}}]] desired_power
+} -result -50.5
+
+test spec-plain-zero "a lone zero loads" -body {
+    dict get [lusna::spec::load [variant {^swing_margin .*$} {swing_margin {0 mV}}]] swing_margin
+} -result 0
+
+test spec-hex "a hexadecimal number fails" -body {
+    load_error [variant {^clock_frequency .*$} {clock_frequency {0x1DA MHz}}]
+} -match glob -result {LUSNA {*variant.spec: key 'clock_frequency': '0x1DA' is not a plain decimal number}}
+
+test spec-octal "an octal number fails" -body {
+    load_error [variant {^inductance .*$} {inductance {0o4 uH}}]
+} -match glob -result {LUSNA {*key 'inductance': '0o4' is not a plain decimal number}}
+
+test spec-binary "a binary number fails" -body {
+    load_error [variant {^inductance .*$} {inductance {0b100 uH}}]
+} -match glob -result {LUSNA {*key 'inductance': '0b100' is not a plain decimal number}}
+
+test spec-leading-zero "a leading zero fails" -body {
+    load_error [variant {^inductance .*$} {inductance {010 uH}}]
+} -match glob -result {LUSNA {*key 'inductance': '010' is not a plain decimal number}}
+
+test spec-leading-zero-eight "a leading zero before 8 fails the same way" -body {
+    load_error [variant {^inductance .*$} {inductance {08 uH}}]
+} -match glob -result {LUSNA {*key 'inductance': '08' is not a plain decimal number}}
+
+test spec-exponent "an exponent fails" -body {
+    load_error [variant {^inductance .*$} {inductance {4e0 uH}}]
+} -match glob -result {LUSNA {*key 'inductance': '4e0' is not a plain decimal number}}
+
+test spec-plus "a leading plus fails" -body {
+    load_error [variant {^inductance .*$} {inductance {+4 uH}}]
+} -match glob -result {LUSNA {*key 'inductance': '+4' is not a plain decimal number}}
+
+test spec-bare-fraction "a fraction without its zero fails" -body {
+    load_error [variant {^common_mode .*$} {common_mode {.5 V}}]
+} -match glob -result {LUSNA {*key 'common_mode': '.5' is not a plain decimal number}}
+
+test spec-bare-point "a trailing point fails" -body {
+    load_error [variant {^inductance .*$} {inductance {4. uH}}]
+} -match glob -result {LUSNA {*key 'inductance': '4.' is not a plain decimal number}}
+
+test spec-separator "a digit separator fails" -body {
+    load_error [variant {^swing_margin .*$} {swing_margin {1_00 mV}}]
+} -match glob -result {LUSNA {*key 'swing_margin': '1_00' is not a plain decimal number}}
+
+test spec-temperature-plain "corner temperatures in plain decimals load" -body {
+    set corners [dict get [lusna::spec::load [variant {^    tt .*$} {    tt {process tt temp 27.5 res nom cap nom}}]] corners]
+    list [dict get $corners tt temp] [dict get $corners ff_m40 temp]
+} -result {27.5 -40}
+
+test spec-temperature-hex "a corner temperature in hexadecimal fails" -body {
+    load_error [variant {^    ss_125 .*$} {    ss_125 {process ss temp 0x7D res high cap high}}]
+} -match glob -result {LUSNA {*variant.spec: key 'corners ss_125': temp '0x7D' is not a plain decimal number}}
+
+test spec-temperature-exponent "a corner temperature with an exponent fails" -body {
+    load_error [variant {^    ss_125 .*$} {    ss_125 {process ss temp 1.25e2 res high cap high}}]
+} -match glob -result {LUSNA {*key 'corners ss_125': temp '1.25e2' is not a plain decimal number}}
+
+test spec-temperature-plus "a corner temperature with a leading plus fails" -body {
+    load_error [variant {^    tt .*$} {    tt {process tt temp +27 res nom cap nom}}]
+} -match glob -result {LUSNA {*key 'corners tt': temp '+27' is not a plain decimal number}}
+
+test spec-temperature-nan "a corner temperature of NaN fails" -body {
+    load_error [variant {^    tt .*$} {    tt {process tt temp NaN res nom cap nom}}]
+} -match glob -result {LUSNA {*key 'corners tt': temp 'NaN' is not a number}}
+
+test spec-temperature-bottom "just below the coldest corner temperature fails" -body {
+    load_error [variant {^    ff_m40 .*$} {    ff_m40 {process ff temp -55.5 res low cap low}}]
+} -match glob -result {LUSNA {*key 'corners ff_m40': temp '-55.5' is not a temperature from -55 to 150 C}}
+
 cleanupTests

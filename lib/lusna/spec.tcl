@@ -45,6 +45,9 @@ proc lusna::spec::load {path} {
 
     set spec [dict create]
     foreach {key value} $text {
+        if {[dict exists $spec $key]} {
+            lusna::fail "$path: key '$key' is set twice"
+        }
         switch -- $key {
             design {
                 if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
@@ -97,9 +100,7 @@ proc lusna::spec::check_quantity {path key value} {
         lusna::fail "$path: key '$key': expected {value $unit}, got '$value'"
     }
     lassign $value number given
-    if {![string is double -strict $number]} {
-        lusna::fail "$path: key '$key': '$number' is not a number"
-    }
+    check_number "$path: key '$key':" $number
     if {$given ne $unit} {
         lusna::fail "$path: key '$key': unit '$given', expected '$unit'"
     }
@@ -107,6 +108,20 @@ proc lusna::spec::check_quantity {path key value} {
         lusna::fail "$path: key '$key': $number $unit is outside $least to $greatest $unit"
     }
     return $number
+}
+
+# plain decimals only, where Tcl would also take hex, exponents, Inf and NaN
+proc lusna::spec::check_number {where number} {
+    if {[regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$} $number]} {
+        return
+    }
+
+    # 08 is bad octal to Tcl 8.6 and 1_000 a number only to Tcl 9, so both are tidied first
+    set tidied [string map {_ {}} [regsub {^([-+]?)0+([0-9])} $number {\1\2}]]
+    if {[string is double -strict $tidied] && ![regexp -nocase {inf|nan} $number]} {
+        lusna::fail "$where '$number' is not a plain decimal number"
+    }
+    lusna::fail "$where '$number' is not a number"
 }
 
 proc lusna::spec::check_corners {path value} {
@@ -118,16 +133,24 @@ proc lusna::spec::check_corners {path value} {
     set corners [dict create]
     foreach {name corner} $value {
         set where "$path: key 'corners $name'"
+        if {[dict exists $corners $name]} {
+            lusna::fail "$path: key 'corners': corner '$name' is set twice"
+        }
         if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
             lusna::fail "$where: not a lower-case name"
         }
         if {[catch {dict size $corner}]} {
             lusna::fail "$where: not a dict"
         }
-        foreach field [dict keys $corner] {
+        set fields {}
+        foreach {field -} $corner {
             if {$field ni {process temp res cap}} {
                 lusna::fail "$where: unknown field '$field'"
             }
+            if {$field in $fields} {
+                lusna::fail "$where: field '$field' is set twice"
+            }
+            lappend fields $field
         }
         foreach field {process temp res cap} {
             if {![dict exists $corner $field]} {
@@ -138,7 +161,8 @@ proc lusna::spec::check_corners {path value} {
             lusna::fail "$where: process '[dict get $corner process]' is not one of $processes"
         }
         set temp [dict get $corner temp]
-        if {![string is double -strict $temp] || $temp < -55 || $temp > 150} {
+        check_number "$where: temp" $temp
+        if {$temp < -55 || $temp > 150} {
             lusna::fail "$where: temp '$temp' is not a temperature from -55 to 150 C"
         }
         foreach field {res cap} {
