@@ -10,6 +10,9 @@ set work [file join $root build tests layout]
 file delete -force $work
 file mkdir $work
 
+set opamp [lusna::cell::find lusna_opamp]
+set pair [lusna::cell::load [file join $cases lusna_pair.cell]]
+
 proc sample {} {
     global cases
     return [lusna::record::load [file join $cases opamp.record]]
@@ -28,9 +31,32 @@ proc resized {device key value} {
     return $record
 }
 
-proc script_of {record name} {
+proc script_of {record name {cell ""}} {
+    if {$cell eq ""} {
+        set cell $::opamp
+    }
     set path [write_record $name $record]
-    return [lusna::layout::script [lusna::layout::devices_of $path] $path]
+    return [lusna::layout::script $cell [lusna::layout::devices_of $path $cell] $path]
+}
+
+proc pair_sample {} {
+    global cases
+    return [lusna::record::load [file join $cases pair.record]]
+}
+
+proc pair_resized {device key value} {
+    set record [pair_sample]
+    dict set record pair sizes $device $key $value
+    return $record
+}
+
+# the test cell written to a folder of its own, after a script has changed its dict
+proc pair_variant {folder change} {
+    global cases work
+    set text [lusna::files::slurp [file join $cases lusna_pair.cell]]
+    set path [file join $work $folder lusna_pair.cell]
+    lusna::files::write $path [apply [list cell "$change\nreturn \$cell"] $text]
+    return $path
 }
 
 # cell_device lines of a script as name model parameters x y orient
@@ -73,84 +99,82 @@ proc with_fake {folder script} {
 test layout-record-1 {a record missing a device fails naming it} -body {
     set record [sample]
     dict unset record opamp sizes M5
-    lusna::layout::devices_of [write_record no_m5 $record]
+    lusna::layout::devices_of [write_record no_m5 $record] $opamp
 } -returnCodes error -match glob -result {*no_m5.record*M5*}
 
 test layout-record-2 {a device without a length fails naming device and key} -body {
     set record [sample]
     dict unset record opamp sizes M7 l
-    lusna::layout::devices_of [write_record no_l $record]
+    lusna::layout::devices_of [write_record no_l $record] $opamp
 } -returnCodes error -match glob -result {*no_l.record: opamp sizes M7 has no 'l'}
 
 test layout-record-3 {a garbled record fails naming the file} -body {
-    lusna::layout::devices_of [write_record garbled "spec notch433\nopamp \{sizes \{M1 \{w 10"]
+    lusna::layout::devices_of [write_record garbled "spec notch433\nopamp \{sizes \{M1 \{w 10"] $opamp
 } -returnCodes error -match glob -result {*garbled.record: not a sizing record*}
 
 test layout-record-4 {a size that is not a number fails naming device and key} -body {
-    lusna::layout::devices_of [write_record word_w [resized M3 w wide]]
+    lusna::layout::devices_of [write_record word_w [resized M3 w wide]] $opamp
 } -returnCodes error -match glob -result {*word_w.record: opamp sizes M3 w is 'wide', not a number}
 
 test layout-record-5 {a finger count that is not an integer fails} -body {
-    lusna::layout::devices_of [write_record half_nf [resized M3 nf 1.5]]
+    lusna::layout::devices_of [write_record half_nf [resized M3 nf 1.5]] $opamp
 } -returnCodes error -match glob -result {*half_nf.record: opamp sizes M3 nf is '1.5', not an integer}
 
 test layout-record-6 {a size entry that is not a dict fails naming the device} -body {
     set record [sample]
     dict set record opamp sizes M4 {w 4 l}
-    lusna::layout::devices_of [write_record odd_m4 $record]
+    lusna::layout::devices_of [write_record odd_m4 $record] $opamp
 } -returnCodes error -match glob -result {*odd_m4.record: opamp sizes M4 is not a dict}
 
 test layout-limit-1 {the narrowest finger passes, one step narrower fails} -body {
-    set inside [catch {lusna::layout::devices_of [write_record w_in [resized MNB w 0.42]]}]
-    set outside [catch {lusna::layout::devices_of [write_record w_out [resized MNB w 0.41]]} message]
+    set inside [catch {lusna::layout::devices_of [write_record w_in [resized MNB w 0.42]] $opamp}]
+    set outside [catch {lusna::layout::devices_of [write_record w_out [resized MNB w 0.41]] $opamp} message]
     list $inside $outside [string match {*MNB w is 0.41, outside 0.42 to 25} $message]
 } -result {0 1 1}
 
 test layout-limit-2 {an lvt pfet takes its own shortest length} -body {
-    set inside [catch {lusna::layout::devices_of [write_record lvt_in [resized MD l 0.35]]}]
-    set outside [catch {lusna::layout::devices_of [write_record lvt_out [resized MD l 0.34]]} message]
+    set inside [catch {lusna::layout::devices_of [write_record lvt_in [resized MD l 0.35]] $opamp}]
+    set outside [catch {lusna::layout::devices_of [write_record lvt_out [resized MD l 0.34]] $opamp} message]
     list $inside $outside [string match {*MD l is 0.34, outside 0.35 to 10} $message]
 } -result {0 1 1}
 
 test layout-limit-3 {a MiM unit up to 30 um passes, one step wider fails} -body {
     set record [resized CC1 w 30]
     dict set record opamp sizes CC2 w 30
-    set inside [catch {lusna::layout::devices_of [write_record cap_in $record]}]
+    set inside [catch {lusna::layout::devices_of [write_record cap_in $record] $opamp}]
     dict set record opamp sizes CC1 w 30.01
     dict set record opamp sizes CC2 w 30.01
-    set outside [catch {lusna::layout::devices_of [write_record cap_out $record]} message]
+    set outside [catch {lusna::layout::devices_of [write_record cap_out $record] $opamp} message]
     list $inside $outside [string match {*CC1 w is 30.01, outside 2 to 30} $message]
 } -result {0 1 1}
 
 test layout-limit-4 {a width off the 0.01 um grid fails} -body {
-    lusna::layout::devices_of [write_record off_grid [resized M5 w 1.005]]
+    lusna::layout::devices_of [write_record off_grid [resized M5 w 1.005]] $opamp
 } -returnCodes error -match glob -result {*off_grid.record: opamp sizes M5 w is 1.005, off the 0.01 um grid}
 
 test layout-mirror-1 {a right-hand device that differs from its left twin fails naming both} -body {
-    lusna::layout::devices_of [write_record uneven [resized M8 m 34]]
+    lusna::layout::devices_of [write_record uneven [resized M8 m 34]] $opamp
 } -returnCodes error -match glob -result {*uneven.record: M8 m differs from M7;*}
 
 test layout-mirror-2 {the check holds in the other order too} -body {
-    lusna::layout::devices_of [write_record uneven_left [resized M7 m 34]]
+    lusna::layout::devices_of [write_record uneven_left [resized M7 m 34]] $opamp
 } -returnCodes error -match glob -result {*uneven_left.record: M8 m differs from M7;*}
 
 test layout-mirror-3 {unequal capacitors fail} -body {
-    lusna::layout::devices_of [write_record uneven_cap [resized CC2 m 5]]
+    lusna::layout::devices_of [write_record uneven_cap [resized CC2 m 5]] $opamp
 } -returnCodes error -match glob -result {*uneven_cap.record: CC2 m differs from CC1;*}
 
 test layout-mirror-4 {the two halves of the input pair must match} -body {
-    lusna::layout::devices_of [write_record uneven_pair [resized M2 nf 3]]
+    lusna::layout::devices_of [write_record uneven_pair [resized M2 nf 3]] $opamp
 } -returnCodes error -match glob -result {*uneven_pair.record: M2 nf differs from M1;*}
 
-test layout-floorplan-1 {a device the floorplan does not know fails naming it} -body {
-    set saved $lusna::opamp::topology
-    lappend lusna::opamp::topology MX nfet_01v8 {VSS VSS VSS VSS}
-    set record [sample]
-    dict set record opamp sizes MX {w 1 l 1 nf 1 m 1}
-    set status [catch {lusna::layout::devices_of [write_record extra $record]} message]
-    set lusna::opamp::topology $saved
-    list $status [string match {*extra.record: device MX has no place in the layout floorplan} $message]
-} -result {1 1}
+test layout-floorplan-1 {a device the floorplan does not place fails naming the file, the key and the device} -body {
+    set path [pair_variant extra {
+        dict lappend cell topology MX pfet_01v8 {VDDA IREF VDDA VDDA}
+        dict set cell schematic placement MX {4 top}
+    }]
+    lusna::command::layout [file join $cases pair.record] --cell $path --out [file join $work extra out]
+} -returnCodes error -match glob -result {*extra/lusna_pair.cell: key 'layout floorplan': device MX has no place}
 
 test layout-script-1 {the script draws the substrate guard ring in its own procedure} -body {
     set text [script_of [sample] ring]
@@ -158,14 +182,14 @@ test layout-script-1 {the script draws the substrate guard ring in its own proce
         [regexp -line {^\s+guard_ring_n( -?\d+){4}$} $text]
 } -result {1 1}
 
-test layout-script-2 {the eight ports are labelled in order, VSS on the guard ring} -body {
+test layout-script-2 {the nine ports are labelled in order, VSS on the guard ring} -body {
     set ports {}
     foreach {- name index layer} [regexp -all -inline -line \
             {^\s+cell_port (\S+) (\d+) (\S+)} [script_of [sample] ports]] {
         lappend ports $name $index $layer
     }
     set ports
-} -result {VDDA 1 metal3 VSS 2 metal1 INP 3 metal3 INN 4 metal3 OUTP 5 metal3 OUTN 6 metal3 VCM 7 metal3 IREF 8 metal3}
+} -result {VDDA 1 metal3 VSS 2 metal1 INP 3 metal3 INN 4 metal3 OUTP 5 metal3 OUTN 6 metal3 VCM 7 metal3 ITAIL 8 metal3 IBIAS 9 metal3}
 
 test layout-script-3 {the first line names the generator} -body {
     lindex [split [script_of [sample] stamp] \n] 0
@@ -176,7 +200,7 @@ test layout-script-4 {every finger of every mosfet is drawn} -body {
     set fingers [dict create]
     foreach device [placed [script_of $record fingers]] {
         lassign $device name model parameters
-        if {![string match *cap_mim* $model]} {
+        if {[string match *fet_* $model]} {
             dict incr fingers [regsub {_\d+$} $name {}] [dict get $parameters nf]
         }
     }
@@ -195,21 +219,27 @@ test layout-script-4 {every finger of every mosfet is drawn} -body {
 test layout-script-5 {every MiM unit is drawn} -body {
     set record [resized CC1 m 7]
     dict set record opamp sizes CC2 m 7
-    set units 0
+    set units [dict create]
     foreach device [placed [script_of $record mim_units]] {
         lassign $device name model parameters
-        if {[string match CC1_* $name]} {
-            incr units [expr {[dict get $parameters nx] * [dict get $parameters ny]}]
+        if {[string match *cap_mim* $model]} {
+            dict incr units [regsub {_\d+$} $name {}] \
+                [expr {[dict get $parameters nx] * [dict get $parameters ny]}]
         }
     }
-    set units
-} -result 7
+    lsort -stride 2 $units
+} -result {CC1 7 CC2 7 CO 4 CS1 2 CS2 2}
 
 test layout-script-6 {right-hand devices mirror the left ones about the axis} -body {
     set devices [placed [script_of [sample] mirror]]
     set wrong {}
-    foreach {left right} {M7 M8 MCT1 MCT2 MC1 MC3 MC2 MC4 M3 M4 M3F M4F M5 M6 M9 M10 CC1 CC2} {
-        foreach device [lsearch -all -inline -index 0 -glob $devices ${left}_*] {
+    foreach {left right} {M7 M8 M11 M12 M11C M12C MCT1 MCT2 MC1 MC3 MC2 MC4 MK1 MK2 M3C M4C M3 M4
+            M3F M4F M3T M4T M5 M6 M9 M10 RS1 RS2 RZ1 RZ2 CC1 CC2 CS1 CS2} {
+        set lefts [lsearch -all -inline -index 0 -glob $devices ${left}_*]
+        if {[llength $lefts] == 0} {
+            lappend wrong $left
+        }
+        foreach device $lefts {
             lassign $device name model parameters x y orient
             regsub {^[^_]+} $name $right twin
             set other [lsearch -inline -index 0 $devices $twin]
@@ -247,6 +277,196 @@ test layout-script-8 {short gates keep every gate contact on top} -body {
     list [dict get $parameters l] [dict get $parameters topc] [dict get $parameters botc] \
         [dict get $parameters min_allc]
 } -result {0.15 1 0 0}
+
+test layout-script-9 {every copy of every resistor is drawn by the generator for its width} -body {
+    set record [resized RS1 m 3]
+    dict set record opamp sizes RS2 m 3
+    set copies [dict create]
+    foreach device [placed [script_of $record resistor_copies]] {
+        lassign $device name generator parameters
+        if {[string match *res_high_po* $generator]} {
+            dict lappend copies [regsub {_\d+$} $name {}] \
+                [list [string range $generator 22 end] [dict get $parameters w] [dict get $parameters l]]
+        }
+    }
+    lsort -stride 2 $copies
+} -result {RS1 {{res_high_po_0p69 0.69 20} {res_high_po_0p69 0.69 20} {res_high_po_0p69 0.69 20}} RS2 {{res_high_po_0p69 0.69 20} {res_high_po_0p69 0.69 20} {res_high_po_0p69 0.69 20}} RZ1 {{res_high_po_5p73 5.73 2.51}} RZ2 {{res_high_po_5p73 5.73 2.51}}}
+
+test layout-pair-1 {each copy of a resistor comes from the kit's generator for its width} -body {
+    set drawn {}
+    foreach device [placed [script_of [pair_sample] pair_generators $pair]] {
+        lassign $device name generator parameters
+        if {[string match R* $name]} {
+            lappend drawn $name [string range $generator 22 end] $parameters
+        }
+    }
+    set drawn
+} -result {RS1_0 res_high_po_1p41 {w 1.41 l 10 m 1 nx 1 guard 1} RS2_0 res_high_po_1p41 {w 1.41 l 10 m 1 nx 1 guard 1} RC_0 res_high_po_0p69 {w 0.69 l 4 m 1 nx 1 guard 1} RC_1 res_high_po_0p69 {w 0.69 l 4 m 1 nx 1 guard 1}}
+
+test layout-pair-2 {a mirrored resistor sits at its twin's mirror place, flipped} -body {
+    set devices [placed [script_of [pair_sample] pair_mirror $pair]]
+    lassign [lsearch -inline -index 0 $devices RS1_0] - - - x y orient
+    lassign [lsearch -inline -index 0 $devices RS2_0] - - - twin_x twin_y twin_orient
+    list [expr {$x < 0 && $twin_x == -$x && $twin_y == $y}] $orient $twin_orient
+} -result {1 N h}
+
+test layout-pair-3 {resistor rows lie below the n-well and inside the substrate guard ring} -body {
+    set path [write_record pair_rows [pair_sample]]
+    set plan [lusna::layout::plan $pair [lusna::layout::devices_of $path $pair]]
+    set well [lindex [lsearch -inline -index 0 [dict get $plan shapes] nwell] 2]
+    set ring [expr {[lindex [dict get $plan p_ring] 1] + [lusna::layout::rule ring] / 2.0}]
+    set outside {}
+    set count 0
+    foreach device [dict get $plan devices] {
+        lassign $device name model sizes x y
+        if {[string match res_high_po_* $model]} {
+            incr count
+            set half [expr {[dict get $sizes l] / 2.0 + 2.91}]
+            if {$y + $half >= $well || $y - $half <= $ring} {
+                lappend outside $name
+            }
+        }
+    }
+    list $count $outside
+} -result {4 {}}
+
+test layout-pair-4 {the single capacitor sits left of the channel, every unit drawn} -body {
+    set units 0
+    set sides {}
+    foreach device [placed [script_of [pair_sample] pair_single $pair]] {
+        lassign $device name model parameters x
+        if {[string match CO_* $name]} {
+            incr units [expr {[dict get $parameters nx] * [dict get $parameters ny]}]
+            lappend sides [expr {$x < 0 ? "left" : "right"}]
+        }
+    }
+    list $units [lsort -unique $sides]
+} -result {2 left}
+
+test layout-pair-5 {a single capacitor on a right-hand net is drawn right of the channel} -body {
+    set path [pair_variant cap_right {
+        set topology [dict get $cell topology]
+        lset topology [expr {[lsearch -exact $topology CO] + 2}] {OUTP VSS}
+        dict set cell topology $topology
+    }]
+    set cell [lusna::cell::load $path]
+    set sides {}
+    foreach device [placed [script_of [pair_sample] cap_right $cell]] {
+        lassign $device name model parameters x
+        if {[string match CO_* $name]} {
+            lappend sides [expr {$x < 0 ? "left" : "right"}]
+        }
+    }
+    lsort -unique $sides
+} -result right
+
+test layout-pair-6 {the test cell's ports are labelled in order, VSS on the guard ring} -body {
+    set ports {}
+    foreach {- name index layer} [regexp -all -inline -line \
+            {^\s+cell_port (\S+) (\d+) (\S+)} [script_of [pair_sample] pair_ports $pair]] {
+        lappend ports $name $index $layer
+    }
+    set ports
+} -result {VDDA 1 metal3 VSS 2 metal1 INP 3 metal3 INN 4 metal3 IREF 5 metal3 OUTP 6 metal3 OUTN 7 metal3 OC 8 metal3}
+
+test layout-pair-7 {the test cell's script names its own cell} -body {
+    set text [script_of [pair_sample] pair_name $pair]
+    list [regexp -line {^proc draw_lusna_pair \{\} \{$} $text] [regexp -line {^cell_run draw_lusna_pair lusna_pair$} $text]
+} -result {1 1}
+
+test layout-pair-magic {Magic draws the test cell with the kit's resistor and capacitor cells} -body {
+    set out [file join $work pair_magic]
+    lusna::command::layout [file join $cases pair.record] --cell [file join $cases lusna_pair.cell] --out $out
+    set used {}
+    foreach {- cell name} [regexp -all -inline -line {^use (\S+)\s+(\S+)} \
+            [lusna::files::slurp [file join $out lusna_pair.mag]]] {
+        if {[regexp {^sky130_fd_pr__(res_high_po_\dp\d+|cap_mim_m3_1)_} $cell -> model]} {
+            lappend used $name $model
+        }
+    }
+    list [file exists [file join $out lusna_pair.gds]] [lsort -stride 2 $used]
+} -result {1 {CO_0 cap_mim_m3_1 RC_0 res_high_po_0p69 RC_1 res_high_po_0p69 RS1_0 res_high_po_1p41 RS2_0 res_high_po_1p41}}
+
+test layout-resistor-1 {a resistor width the kit has no generator for fails naming the widths} -body {
+    set record [pair_resized RS1 w 1]
+    dict set record pair sizes RS2 w 1
+    lusna::layout::devices_of [write_record odd_width $record] $pair
+} -returnCodes error -match glob -result {*odd_width.record: pair sizes RS1 w is 1, not one of the kit's res_high_po widths (0.35, 0.69, 1.41, 2.85, 5.73)}
+
+test layout-resistor-2 {a resistor shorter than the generator's least length fails} -body {
+    lusna::layout::devices_of [write_record short_resistor [pair_resized RC l 0.4]] $pair
+} -returnCodes error -match glob -result {*short_resistor.record: pair sizes RC l is 0.4, outside 0.5 to 100}
+
+test layout-resistor-3 {a mirrored resistor of another length than its twin fails naming both} -body {
+    lusna::layout::devices_of [write_record uneven_resistor [pair_resized RS2 l 12]] $pair
+} -returnCodes error -match glob -result {*uneven_resistor.record: RS2 l differs from RS1;*}
+
+test layout-resistor-4 {a record without the cell's block fails naming it} -body {
+    lusna::layout::devices_of [file join $cases opamp.record] $pair
+} -returnCodes error -match glob -result {*opamp.record: sizing record has no 'pair sizes'}
+
+test layout-cell-1 {a missing cell file fails naming it, before anything is written} -body {
+    set out [file join $work no_cell out]
+    set status [catch {lusna::command::layout [file join $cases pair.record] --cell nosuch --out $out} message]
+    list $status [string match {*lib/lusna/cells/nosuch.cell: no cell description} $message] [file exists $out]
+} -result {1 1 0}
+
+test layout-cell-2 {a garbled cell file fails naming it and keeps the last good script} -body {
+    set out [file join $work garbled out]
+    lusna::files::write [file join $out lusna_pair.tcl] "last good\n"
+    set path [file join $work garbled lusna_pair.cell]
+    lusna::files::write $path "name lusna_pair\nports \{VDDA \{pin iopin"
+    set status [catch {lusna::command::layout [file join $cases pair.record] --cell $path --out $out} message]
+    list $status [string match {*garbled/lusna_pair.cell: not a cell description*} $message] \
+        [lusna::files::slurp [file join $out lusna_pair.tcl]] [glob -tails -directory $out *]
+} -result [list 1 1 "last good\n" lusna_pair.tcl]
+
+test layout-cell-3 {a right-hand device that is not the mirror image of its twin fails} -body {
+    set path [pair_variant crossed {
+        set topology [dict get $cell topology]
+        lset topology [expr {[lsearch -exact $topology M2] + 2}] {OUTP INN IREF VDDA}
+        dict set cell topology $topology
+    }]
+    lusna::cell::load $path
+} -returnCodes error -match glob -result {*crossed/lusna_pair.cell: key 'layout floorplan p': M2 is not the mirror image of M1 (pfet_01v8 {OUTP INN TAIL VDDA})}
+
+test layout-cell-4 {a net without a trunk on its side fails naming net and device} -body {
+    set path [pair_variant no_tail {
+        dict set cell layout channel [dict remove [dict get $cell layout channel] TAIL]
+    }]
+    lusna::cell::load $path
+} -returnCodes error -match glob -result {*no_tail/lusna_pair.cell: key 'layout channel': net TAIL of M1 has no trunk on its side}
+
+test layout-cell-5 {a single capacitor between a left-only and a right-only net fails} -body {
+    set path [pair_variant cap_across {
+        set topology [dict get $cell topology]
+        lset topology [expr {[lsearch -exact $topology CO] + 2}] {OUTN OUTP}
+        dict set cell topology $topology
+    }]
+    lusna::cell::load $path
+} -returnCodes error -match glob -result {*cap_across/lusna_pair.cell: key 'layout channel': CO has no side with a trunk for each of OUTN, OUTP}
+
+test layout-cell-6 {a resistor in a p row fails naming the region} -body {
+    set path [pair_variant resistor_in_p {
+        dict set cell layout floorplan p {{side {M1} {M2}} {center {MB MT RC}}}
+        dict set cell layout floorplan resistors {{side {RS1} {RS2}}}
+    }]
+    lusna::cell::load $path
+} -returnCodes error -match glob -result {*resistor_in_p/lusna_pair.cell: key 'layout floorplan p': RC (res_high_po) does not belong in this region}
+
+test layout-cell-7 {an unknown layout key fails naming it} -body {
+    lusna::cell::load [pair_variant colour {dict set cell layout colour red}]
+} -returnCodes error -match glob -result {*colour/lusna_pair.cell: unknown key 'layout colour'}
+
+test layout-cell-8 {a device placed twice fails naming it} -body {
+    lusna::cell::load [pair_variant twice {
+        dict set cell layout floorplan resistors {{side {RS1} {RS2}} {center {RC RS1}}}
+    }]
+} -returnCodes error -match glob -result {*twice/lusna_pair.cell: key 'layout floorplan': device RS1 is placed 2 times}
+
+test layout-cell-9 {the op-amp's cell description is read from the package's cells folder} -body {
+    list [dict get $opamp name] [expr {[llength [dict get $opamp topology]] / 3}] [dict get $opamp sizes]
+} -result {lusna_opamp 58 {opamp sizes}}
 
 test layout-chunks-1 {fingers split into rows add up and differ by at most one} -body {
     set device {name M7 model pfet_01v8 w 8 l 1 nf 2 m 35}

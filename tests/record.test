@@ -40,8 +40,23 @@ test record-no-opamp "a record without the op-amp fails naming the key" -body {
 
 test record-opamp-sizes "a size entry that is no dict fails naming the device" -body {
     set path [makeFile "spec notch433 opamp {sizes {M1 {w 1 l}}}" bad_size.record]
-    catch {lusna::record::opamp_devices $path} message
+    catch {lusna::record::devices $path [lusna::cell::find lusna_opamp]} message
     set message
 } -match glob -result {*bad_size.record: opamp sizes M1 is not a dict}
+
+test record-cell-block "a cell's sizes come from the block that its description names" -body {
+    set cases [file join [file dirname [file normalize [info script]]] cases]
+    set cell [lusna::cell::load [file join $cases lusna_pair.cell]]
+    set path [makeFile "spec pair opamp {} pair {sizes {MB {w 4 l 1 nf 2 m 1}}}" pair_short.record]
+    catch {lusna::record::devices $path $cell} message
+    list [llength [lusna::record::devices [file join $cases pair.record] $cell]] $message
+} -match glob -result {8 {*pair_short.record: sizing record has no size for MT}}
+
+test record-cell-missing "a record without the block that the cell names fails naming it" -body {
+    set path [makeFile "spec pair opamp {sizes {}}" no_block.record]
+    set cases [file join [file dirname [file normalize [info script]]] cases]
+    catch {lusna::record::devices $path [lusna::cell::load [file join $cases lusna_pair.cell]]} message
+    set message
+} -match glob -result {*no_block.record: sizing record has no 'pair sizes'}
 
 cleanupTests

@@ -1,44 +1,20 @@
 namespace eval lusna::layout {
-    variable cell lusna_opamp
     variable library [file join [file dirname [file normalize [info script]]] magic]
 
-    # left and right names of the mirrored nets; every other net is shared
-    variable pairs {X1 X2 OUTP OUTN INP INN CT1 CT2}
-
-    # nets that carry supply or output current get 2 um wires
-    variable wide {VDDA VSS OUTP OUTN}
-
-    # rows from the top; a side row holds a left group and its mirror image
-    variable floorplan {
-        p {
-            {side {M7} {M8}}
-            {side {MCT1} {MCT2}}
-            {side {MC1 MC2} {MC3 MC4}}
-            {center {MPB MPT MPN}}
-            {quad M1 M2 MD}
-        }
-        n {
-            {side {M3 M3F} {M4 M4F}}
-            {center {MNB MND}}
-            {side {M5} {M6}}
-            {side {M9} {M10}}
-        }
-        caps {CC1 CC2}
-    }
-
-    # vertical met3 trunks of the left half, from the axis outward, and their widths
-    variable channel {
-        TAIL 0.6 VCM 0.6 IREF 0.6 NBIAS 0.6 NLOAD 0.6 CT1 0.6 INP 0.6 X1 0.6
-        OUTP 2.0 VSS 2.0 VDDA 2.0
-    }
+    # the layout part of the cell description being planned
+    variable layout {}
 
     # sizes the generators and this floorplan accept; a finger wider than 25 um would
     # leave its middle beyond the 15 um latch-up distance from both tap strips
     variable limits {
         mos {w {0.42 25} l {0.15 10} nf {1 16} m {1 100}}
-        cap {w {2 30} l {2 30} m {1 400}}
+        capacitor {w {2 30} l {2 30} m {1 400}}
+        resistor {w {0.35 5.73} l {0.5 100} m {1 100}}
     }
     variable lmin {pfet_01v8_lvt 0.35}
+
+    # the kit draws res_high_po in five widths, each by a generator of its own
+    variable resistor_widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
 
     # rule values shared by the planner, in um
     variable rules {
@@ -48,40 +24,44 @@ namespace eval lusna::layout {
 }
 
 proc lusna::command::layout {args} {
-    set usage "usage: lusna layout RECORD ?--out DIR?"
+    set usage "usage: lusna layout RECORD ?--out DIR? ?--cell NAME|FILE.cell?"
     if {[llength $args] < 1 || [llength $args] % 2 != 1} {
         lusna::fail $usage
     }
     set record_path [lindex $args 0]
-    set out build/layout
+    set options [dict create --out build/layout --cell lusna_opamp]
     foreach {option value} [lrange $args 1 end] {
-        if {$option ne "--out" || $value eq ""} {
+        if {![dict exists $options $option] || $value eq ""} {
             lusna::fail "bad option '$option'\n$usage"
         }
-        set out $value
+        dict set options $option $value
     }
 
-    set devices [lusna::layout::devices_of $record_path]
-    set text [lusna::layout::script $devices $record_path]
-    set cell $lusna::layout::cell
-    set script [lusna::files::write [file join $out $cell.tcl] $text]
+    set cell [lusna::cell::find [dict get $options --cell]]
+    set devices [lusna::layout::devices_of $record_path $cell]
+    set text [lusna::layout::script $cell $devices $record_path]
+    set out [dict get $options --out]
+    set name [dict get $cell name]
+    set script [lusna::files::write [file join $out $name.tcl] $text]
     set gds [lusna::layout::run_magic $script $out]
-    puts "wrote $script, [file join $out $cell.mag] and $gds"
+    puts "wrote $script, [file join $out $name.mag] and $gds"
 }
 
 # devices of the record, each size present, numeric and inside the generators' range
-proc lusna::layout::devices_of {record_path} {
+proc lusna::layout::devices_of {record_path cell} {
     variable limits
     variable lmin
-    set devices [lusna::record::opamp_devices $record_path]
+    variable resistor_widths
+    set devices [lusna::record::devices $record_path $cell]
+    set block [join [dict get $cell sizes]]
 
     foreach device $devices {
         set name [dict get $device name]
         set model [dict get $device model]
-        set kind [expr {$model eq "cap_mim_m3_1" ? "cap" : "mos"}]
+        set kind [lusna::cell::kind $model]
         dict for {key range} [dict get $limits $kind] {
             if {![dict exists $device $key]} {
-                lusna::fail "$record_path: opamp sizes $name has no '$key'"
+                lusna::fail "$record_path: $block $name has no '$key'"
             }
             set value [dict get $device $key]
             lassign $range low high
@@ -90,54 +70,51 @@ proc lusna::layout::devices_of {record_path} {
             }
             if {$key in {nf m}} {
                 if {![string is entier -strict $value]} {
-                    lusna::fail "$record_path: opamp sizes $name $key is '$value', not an integer"
+                    lusna::fail "$record_path: $block $name $key is '$value', not an integer"
                 }
             } elseif {![string is double -strict $value]} {
-                lusna::fail "$record_path: opamp sizes $name $key is '$value', not a number"
+                lusna::fail "$record_path: $block $name $key is '$value', not a number"
             } elseif {abs($value * 100 - round($value * 100)) > 1e-6} {
-                lusna::fail "$record_path: opamp sizes $name $key is $value, off the 0.01 um grid"
+                lusna::fail "$record_path: $block $name $key is $value, off the 0.01 um grid"
             }
             if {$value < $low || $value > $high} {
-                lusna::fail "$record_path: opamp sizes $name $key is $value, outside $low to $high"
+                lusna::fail "$record_path: $block $name $key is $value, outside $low to $high"
             }
         }
+        if {$kind eq "resistor" && [resistor_tag [dict get $device w]] eq ""} {
+            set widths [join [dict keys $resistor_widths] {, }]
+            lusna::fail "$record_path: $block $name w is [dict get $device w], not one of the kit's res_high_po widths ($widths)"
+        }
     }
-    check_floorplan $record_path $devices
+    check_twins $record_path $cell $devices
     return $devices
 }
 
-# every device placed exactly once, and mirrored devices of equal size
-proc lusna::layout::check_floorplan {record_path devices} {
-    variable floorplan
-    set named [by_name $devices]
-    set placed {}
-    foreach polarity {p n} {
-        foreach entry [dict get $floorplan $polarity] {
-            set kind [lindex $entry 0]
-            set pairs {}
-            if {$kind eq "side"} {
-                foreach left [lindex $entry 1] right [lindex $entry 2] {
-                    lappend placed $left $right
-                    lappend pairs $left $right
-                }
-            } elseif {$kind eq "center"} {
-                lappend placed {*}[lindex $entry 1]
-            } else {
-                lassign $entry - a b dummy
-                lappend placed $a $b $dummy
-                set pairs [list $a $b]
-            }
-            foreach {left right} $pairs {
-                same $record_path $named $left $right {model w l nf m}
-            }
+# the name part of the res_high_po generator for a width, empty for a width the kit has none for
+proc lusna::layout::resistor_tag {width} {
+    variable resistor_widths
+    dict for {fixed tag} $resistor_widths {
+        if {abs($width - $fixed) < 1e-6} {
+            return $tag
         }
     }
-    lassign [dict get $floorplan caps] left right
-    lappend placed $left $right
-    same $record_path $named $left $right {w l m}
-    foreach name [dict keys $named] {
-        if {$name ni $placed} {
-            lusna::fail "$record_path: device $name has no place in the layout floorplan"
+    return ""
+}
+
+# mirrored devices of equal size; the cell description has placed every device once
+proc lusna::layout::check_twins {record_path cell devices} {
+    set named [by_name $devices]
+    set keys {mos {model w l nf m} capacitor {w l m} resistor {w l m}}
+    dict for {region entries} [dict get $cell layout floorplan] {
+        foreach entry $entries {
+            if {[lindex $entry 0] ni {side quad}} {
+                continue
+            }
+            lassign $entry - lefts rights
+            foreach left $lefts right $rights {
+                set kind [lusna::cell::kind [dict get $named $left model]]
+                same $record_path $named $left $right [dict get $keys $kind]
+            }
         }
     }
 }
@@ -160,16 +137,14 @@ proc lusna::layout::by_name {devices} {
 }
 
 proc lusna::layout::mirror {net} {
-    variable pairs
-    foreach {left right} $pairs {
-        if {$net eq $left} {
-            return $right
-        }
-        if {$net eq $right} {
-            return $left
-        }
-    }
-    return $net
+    variable layout
+    return [lusna::cell::mirror [dict get $layout pairs] $net]
+}
+
+# the net of the well or the substrate, the one a row's sources tie its tap strip to
+proc lusna::layout::supply {region} {
+    variable layout
+    return [dict get $layout [expr {$region eq "p" ? "well" : "substrate"}]]
 }
 
 proc lusna::layout::rule {name} {
@@ -178,8 +153,8 @@ proc lusna::layout::rule {name} {
 }
 
 proc lusna::layout::bus_width {net} {
-    variable wide
-    return [expr {$net in $wide ? 2.0 : [rule bus]}]
+    variable layout
+    return [expr {$net in [dict get $layout wide] ? 2.0 : [rule bus]}]
 }
 
 # finger geometry of a generated mosfet, in the cell's own coordinates
@@ -212,8 +187,24 @@ proc lusna::layout::finger {device fingers} {
         poly_pad [expr {max($l, 0.33) / 2.0}]]
 }
 
-# finger counts of one device split into rows no wider than the limit
+# a generated res_high_po about its own centre, as the kit's generator draws it: the metal of
+# each end contact spans l/2 to l/2 + 2 um, and its p-well w/2 + 0.83 um across and l/2 + 2.91 um along
+proc lusna::layout::resistor {device} {
+    set w [dict get $device w]
+    set l [dict get $device l]
+    return [dict create w $w l $l contact [expr {$l / 2.0 + 1.0}] \
+        half_width [expr {$w / 2.0 + 0.83}] half_height [expr {$l / 2.0 + 2.91}]]
+}
+
+proc lusna::layout::resistive {device} {
+    return [expr {[lusna::cell::kind [dict get $device model]] eq "resistor"}]
+}
+
+# finger counts of one device split into rows no wider than the limit; a resistor is one a copy
 proc lusna::layout::chunks {device limit} {
+    if {[resistive $device]} {
+        return [lrepeat [dict get $device m] 1]
+    }
     set total [expr {[dict get $device nf] * [dict get $device m]}]
     set geometry [finger $device 2]
     set pitch [expr {[dict get $geometry half_width] - [dict get [finger $device 1] half_width]}]
@@ -228,11 +219,16 @@ proc lusna::layout::chunks {device limit} {
 }
 
 proc lusna::layout::instance {name device fingers nets} {
+    set geometry [expr {[resistive $device] ? [resistor $device] : [finger $device $fingers]}]
     return [dict create name $name device $device fingers $fingers nets $nets \
-        geometry [finger $device $fingers] x 0 orient N side C]
+        geometry $geometry x 0 orient N side C]
 }
 
 proc lusna::layout::nets_of {device} {
+    if {[resistive $device]} {
+        lassign [dict get $device terminals] p n
+        return [dict create p $p n $n]
+    }
     lassign [dict get $device terminals] d g s
     return [dict create d $d g $g s $s]
 }
@@ -331,12 +327,12 @@ proc lusna::layout::quad_row {named a b dummy} {
     return [center $instances]
 }
 
-# every row of the cell from the top, polarity p first
+# every row of the cell from the top: p rows, n rows, then resistor rows
 proc lusna::layout::rows {named edge} {
-    variable floorplan
+    variable layout
     set result {}
-    foreach polarity {p n} {
-        foreach entry [dict get $floorplan $polarity] {
+    foreach region {p n resistors} {
+        foreach entry [dict get $layout floorplan $region] {
             set kind [lindex $entry 0]
             switch -- $kind {
                 side {
@@ -355,18 +351,18 @@ proc lusna::layout::rows {named edge} {
                             regsub {^[^_]+} $name $twin name
                             lappend instances [mirrored $instance $name [dict get $named $twin]]
                         }
-                        lappend result [dict create kind side polarity $polarity instances $instances]
+                        lappend result [dict create kind side region $region instances $instances]
                     }
                 }
                 center {
                     foreach group [pack $named [lindex $entry 1] [rule center_width]] {
-                        lappend result [dict create kind center polarity $polarity \
+                        lappend result [dict create kind center region $region \
                             instances [center $group]]
                     }
                 }
                 quad {
                     lassign $entry - a b dummy
-                    lappend result [dict create kind center polarity $polarity \
+                    lappend result [dict create kind center region $region \
                         instances [quad_row $named $a $b $dummy]]
                 }
             }
@@ -385,6 +381,9 @@ proc lusna::layout::level_net {instance net} {
 
 # bus levels of a row: gate nets above the gate bar, drain and source nets below the diffusion
 proc lusna::layout::levels {row} {
+    if {[dict get $row region] eq "resistors"} {
+        return [resistor_levels $row]
+    }
     set gate {}
     set channel {}
     set tallest 0
@@ -439,12 +438,55 @@ proc lusna::layout::levels {row} {
     return $row
 }
 
+# bus levels of a resistor row about its centre line: nets of the first ends above the row,
+# nets of the second ends below it; the generator's own guard ring taps the substrate
+proc lusna::layout::resistor_levels {row} {
+    set above {}
+    set below {}
+    set tallest 0
+    foreach instance [dict get $row instances] {
+        if {[dict get $instance side] eq "R"} {
+            continue
+        }
+        set nets [dict get $instance nets]
+        if {[dict get $nets p] ni $above} {
+            lappend above [dict get $nets p]
+        }
+        if {[dict get $nets n] ni $below} {
+            lappend below [dict get $nets n]
+        }
+        set tallest [expr {max($tallest, [dict get $instance geometry half_height])}]
+    }
+
+    set levels [dict create]
+    set cursor [expr {$tallest + [rule bus_gap]}]
+    foreach net $above {
+        set width [bus_width $net]
+        dict set levels p $net [list [expr {$cursor + $width / 2.0}] $width]
+        set cursor [expr {$cursor + $width + [rule bus_gap]}]
+    }
+    set top [expr {$cursor - [rule bus_gap]}]
+
+    set cursor [expr {-$tallest - [rule bus_gap]}]
+    foreach net $below {
+        set width [bus_width $net]
+        dict set levels n $net [list [expr {$cursor - $width / 2.0}] $width]
+        set cursor [expr {$cursor - $width - [rule bus_gap]}]
+    }
+    set bottom [expr {$cursor + [rule bus_gap]}]
+    dict set row levels $levels
+    dict set row taps {}
+    dict set row top $top
+    dict set row bottom $bottom
+    return $row
+}
+
 # trunk positions: the left list from the axis outward, mirrored on the right
 proc lusna::layout::trunks {} {
-    variable channel
+    variable layout
     set result {}
     set cursor [rule trunk_gap]
-    foreach {net width} $channel {
+    foreach {net width} [dict get $layout channel] {
         set x [expr {$cursor + $width / 2.0}]
         lappend result [dict create net $net x [expr {-$x}] width $width side L]
         lappend result [dict create net [mirror $net] x $x width $width side R]
@@ -504,7 +546,7 @@ proc lusna::layout::draw::row {row trunks} {
     set vias [dict create]
     set straps [dict create]
     set spans [dict create]
-    set supply [expr {[dict get $row polarity] eq "p" ? "VDDA" : "VSS"}]
+    set supply [supply [dict get $row region]]
 
     foreach instance [dict get $row instances] {
         set geometry [dict get $instance geometry]
@@ -570,8 +612,8 @@ proc lusna::layout::draw::row {row trunks} {
     }
 
     # tap strips on li, tied to the supply strips that cross them
-    set diffusion [expr {[dict get $row polarity] eq "p" ? "nsd" : "psd"}]
-    set contact [expr {[dict get $row polarity] eq "p" ? "nsc" : "psc"}]
+    set diffusion [expr {[dict get $row region] eq "p" ? "nsd" : "psd"}]
+    set contact [expr {[dict get $row region] eq "p" ? "nsc" : "psc"}]
     foreach tap [dict get $row taps] {
         set tap_y [expr {$top + $tap}]
         dict for {side xs} $spans {
@@ -588,12 +630,14 @@ proc lusna::layout::draw::row {row trunks} {
         }
     }
 
-    # buses reach from their vias to the trunks of their net; a side row's stay on their side
-    foreach part {g sd} {
-        if {![dict exists $levels $part]} {
-            continue
-        }
-        dict for {name level} [dict get $levels $part] {
+    buses $row $vias $trunks
+}
+
+# buses reach from their vias to the trunks of their net; a side row's stay on their side
+proc lusna::layout::draw::buses {row vias trunks} {
+    set top [dict get $row ytop]
+    dict for {part nets} [dict get $row levels] {
+        dict for {name level} $nets {
             lassign $level y width
             set y [expr {$top + $y}]
             foreach side {L R} {
@@ -624,8 +668,36 @@ proc lusna::layout::draw::row {row trunks} {
     }
 }
 
+# one resistor row: devices about the row's centre line, and met1 straps from both ends to their buses
+proc lusna::layout::draw::resistors {row trunks} {
+    variable devices
+    set center [dict get $row ytop]
+    set levels [dict get $row levels]
+    set vias [dict create]
+    foreach instance [dict get $row instances] {
+        set geometry [dict get $instance geometry]
+        set device [dict get $instance device]
+        set x [dict get $instance x]
+        set side [expr {[dict get $instance side] eq "R" ? "R" : "L"}]
+        set w [dict get $device w]
+        lappend devices [list [dict get $instance name] res_high_po_[resistor_tag $w] \
+            [list w $w l [dict get $device l] m 1 nx 1 guard 1] $x $center [dict get $instance orient]]
+        foreach terminal {p n} sign {1 -1} {
+            set net [level_net $instance [dict get $instance nets $terminal]]
+            lassign [dict get $levels $terminal $net] level width
+            set level [expr {$center + $level}]
+            set height [expr {max(0.26, $width - 0.2)}]
+            set end [expr {$center + $sign * [dict get $geometry contact]}]
+            rect metal1 [expr {$x - 0.13}] $end [expr {$x + 0.13}] $level
+            via1 $x $level $height
+            dict lappend vias $side,[dict get $instance nets $terminal] $x
+        }
+    }
+    buses $row $vias $trunks
+}
+
 # capacitor array of one side: generator columns, top plates strapped above, bottom plates below
-proc lusna::layout::draw::caps {device sign right top trunks} {
+proc lusna::layout::draw::caps {device sign right top trunks side} {
     variable devices
     set w [dict get $device w]
     set l [dict get $device l]
@@ -658,7 +730,7 @@ proc lusna::layout::draw::caps {device sign right top trunks} {
     }
     foreach net [list $top_net $bottom_net] xs [list $top_xs $bottom_xs] \
             y [list $strap_top $strap_bottom] height {0.8 2.0} {
-        set index [trunk_of $trunks $net]
+        set index [trunk_of $trunks $net $side]
         set trunk [lindex $trunks $index]
         set tx [dict get $trunk x]
         set half [expr {[dict get $trunk width] / 2.0}]
@@ -757,9 +829,16 @@ proc lusna::layout::extent {instances} {
     return $most
 }
 
+# the bottom edge of the n-well ring under the last row inside it, and where the next row starts
+proc lusna::layout::leave_well {cursor} {
+    set ring [rule ring]
+    set ring_bottom [expr {$cursor + [rule row_gap] - 1.5 - $ring / 2.0}]
+    return [list $ring_bottom [expr {$ring_bottom - $ring / 2.0 - 0.5 - 2.5}]]
+}
+
 # the whole cell as devices, shapes, rings and ports, in um
-proc lusna::layout::plan {devices} {
-    variable floorplan
+proc lusna::layout::plan {cell devices} {
+    variable layout [dict get $cell layout]
     set named [by_name $devices]
     lassign [trunks] trunks channel_half
     set edge [expr {$channel_half + [rule device_gap]}]
@@ -772,57 +851,75 @@ proc lusna::layout::plan {devices} {
     # rows stacked from the top, p rows inside the n-well ring
     set ring [rule ring]
     set cursor [expr {-$ring / 2.0 - 1.5}]
-    set polarity p
-    set reach(p) $channel_half
-    set reach(n) $channel_half
+    set where inside
+    set reach(inside) $channel_half
+    set reach(outside) $channel_half
     set placed {}
     foreach row $rows {
-        if {[dict get $row polarity] ne $polarity} {
-            set ring_bottom [expr {$cursor + [rule row_gap] - 1.5 - $ring / 2.0}]
-            set cursor [expr {$ring_bottom - $ring / 2.0 - 0.5 - 2.5}]
-            set polarity [dict get $row polarity]
+        if {$where eq "inside" && [dict get $row region] ne "p"} {
+            lassign [leave_well $cursor] ring_bottom cursor
+            set where outside
         }
         dict set row ytop [expr {$cursor - [dict get $row top]}]
         set cursor [expr {[dict get $row ytop] + [dict get $row bottom] - [rule row_gap]}]
-        set reach($polarity) [expr {max($reach($polarity), [extent [dict get $row instances]])}]
+        set reach($where) [expr {max($reach($where), [extent [dict get $row instances]])}]
         lappend placed $row
     }
+    if {$where eq "inside"} {
+        lassign [leave_well $cursor] ring_bottom cursor
+    }
     foreach row $placed {
-        draw::row $row $trunks
+        if {[dict get $row region] eq "resistors"} {
+            draw::resistors $row $trunks
+        } else {
+            draw::row $row $trunks
+        }
     }
 
-    # compensation capacitors below the n rows, outside the channel
-    lassign [dict get $floorplan caps] left right
-    set cap_top [expr {$cursor + [rule row_gap] - 4.0}]
-    lassign [draw::caps [dict get $named $left] 1 [expr {-$edge - 2.0}] $cap_top $trunks] \
-        strap_bottom cap_extent
-    draw::caps [dict get $named $right] -1 [expr {-$edge - 2.0}] $cap_top $trunks
-    set reach(n) [expr {max($reach(n), $cap_extent + 0.5)}]
+    # capacitors below the rows, outside the channel, an entry a row
+    set lowest [expr {$cursor + [rule row_gap]}]
+    set inner [expr {-$edge - 2.0}]
+    foreach entry [dict get $layout floorplan capacitors] {
+        set top [expr {$lowest - 4.0}]
+        if {[lindex $entry 0] eq "side"} {
+            lassign $entry - left right
+            lassign [draw::caps [dict get $named $left] 1 $inner $top $trunks L] strap_bottom extent
+            draw::caps [dict get $named $right] -1 $inner $top $trunks R
+        } else {
+            set device [dict get $named [lindex $entry 1]]
+            set side [lusna::cell::capacitor_side $layout [dict get $device terminals]]
+            lassign [draw::caps $device [expr {$side eq "L" ? 1 : -1}] $inner $top $trunks $side] \
+                strap_bottom extent
+        }
+        set reach(outside) [expr {max($reach(outside), $extent + 0.5)}]
+        set lowest [expr {$strap_bottom - 1.0}]
+    }
 
     # guard rings, by their centre lines
-    set n_half [expr {$reach(p) + 1.0 + $ring / 2.0}]
+    set n_half [expr {$reach(inside) + 1.0 + $ring / 2.0}]
     set n_ring [list [expr {-$n_half}] $ring_bottom $n_half 0.0]
     set well [expr {$ring / 2.0 + 0.5}]
     draw::rect nwell [expr {-$n_half - $well}] [expr {$ring_bottom - $well}] \
         [expr {$n_half + $well}] $well
-    set p_half [expr {max($n_half + $well + 1.5, $reach(n) + 1.5) + $ring / 2.0}]
-    set p_bottom [expr {$strap_bottom - 1.0 - 1.5 - $ring / 2.0}]
+    set p_half [expr {max($n_half + $well + 1.5, $reach(outside) + 1.5) + $ring / 2.0}]
+    set p_bottom [expr {$lowest - 1.5 - $ring / 2.0}]
     set p_ring [list [expr {-$p_half}] $p_bottom $p_half [expr {$well + 1.5 + $ring / 2.0}]]
-    draw::ring_tap $trunks VDDA $ring_bottom
-    draw::ring_tap $trunks VSS $p_bottom
+    set substrate [dict get $layout substrate]
+    draw::ring_tap $trunks [dict get $layout well] $ring_bottom
+    draw::ring_tap $trunks $substrate $p_bottom
 
     set tops [draw::trunks $trunks]
     draw::links $trunks $tops
 
-    # ports on the left trunk of each net, the right one for right-only nets; VSS sits on
-    # the guard ring so that a cell drawn without the ring loses its VSS port in LVS
+    # ports on the left trunk of each net, the right one for right-only nets; the substrate's
+    # sits on the guard ring so that a cell drawn without the ring loses that port in LVS
     set ports {}
-    foreach net $lusna::opamp::ports {
+    foreach net [dict keys [dict get $cell ports]] {
         set index [draw::trunk_of $trunks $net]
         set trunk [lindex $trunks $index]
         set x [dict get $trunk x]
         set half [expr {[dict get $trunk width] / 2.0}]
-        if {$net eq "VSS"} {
+        if {$net eq $substrate} {
             lappend ports [list $net metal1 [expr {$x - $half - 3.0}] [expr {$p_bottom - 0.3}] \
                 [expr {$x - $half - 1.0}] [expr {$p_bottom + 0.3}]]
             continue
@@ -851,6 +948,9 @@ proc lusna::layout::parameters {model sizes} {
     if {$model eq "cap_mim_m3_1"} {
         return [dict merge $sizes {dummy 0 bconnect 1 tconnect 1}]
     }
+    if {[string match res_high_po_* $model]} {
+        return $sizes
+    }
     set poly_contact [dict get $sizes poly_contact]
     set sizes [dict remove $sizes poly_contact]
     # one row of fingers with the gate contacts on top only; on-grid offsets keep the
@@ -860,13 +960,13 @@ proc lusna::layout::parameters {model sizes} {
 }
 
 # the Magic script that draws the cell; coordinates in Magic's internal units (5 nm)
-proc lusna::layout::script {devices record_path} {
-    variable cell
+proc lusna::layout::script {cell devices record_path} {
     variable library
-    set plan [plan $devices]
+    set plan [plan $cell $devices]
+    set cell_name [dict get $cell name]
     set lines [list "# written by lusna layout from $record_path" \
-        [list source [file join $library cell.tcl]] "" "proc draw_$cell {} \{" \
-        "    cell_begin $cell"]
+        [list source [file join $library cell.tcl]] "" "proc draw_$cell_name {} \{" \
+        "    cell_begin $cell_name"]
 
     lappend lines "" "    # devices"
     foreach device [dict get $plan devices] {
@@ -894,13 +994,13 @@ proc lusna::layout::script {devices record_path} {
     foreach port [dict get $plan ports] {
         lappend lines "    cell_port [lindex $port 0] [incr index] [lindex $port 1] [units [lrange $port 2 end]]"
     }
-    lappend lines "\}" "" "cell_run draw_$cell $cell" ""
+    lappend lines "\}" "" "cell_run draw_$cell_name $cell_name" ""
     return [join $lines \n]
 }
 
 # Magic in batch on the script, run from the output folder so that its cells land there
 proc lusna::layout::run_magic {script out {limit 900}} {
-    variable cell
+    set cell [file rootname [file tail $script]]
     if {![info exists ::env(PDK_ROOT)]} {
         lusna::fail "PDK_ROOT is not set; Magic needs \$PDK_ROOT/sky130A"
     }

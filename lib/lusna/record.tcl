@@ -56,22 +56,23 @@ proc lusna::record::nested {item} {
     return 1
 }
 
-# the op-amp's devices from a record, with its sizes block checked for shape
-proc lusna::record::opamp_devices {path} {
+# the devices of a cell, sized by the record's block that the cell names, checked for shape
+proc lusna::record::devices {path cell} {
     set record [load $path]
-    if {![dict exists $record opamp sizes]} {
-        lusna::fail "$path: sizing record has no 'opamp sizes'"
+    set key [dict get $cell sizes]
+    if {![dict exists $record {*}$key]} {
+        lusna::fail "$path: sizing record has no '[join $key]'"
     }
-    set sizes [dict get $record opamp sizes]
+    set sizes [dict get $record {*}$key]
     if {[catch {dict size $sizes}]} {
-        lusna::fail "$path: 'opamp sizes' is not a dict"
+        lusna::fail "$path: '[join $key]' is not a dict"
     }
     dict for {name size} $sizes {
         if {[catch {dict size $size}]} {
-            lusna::fail "$path: opamp sizes $name is not a dict"
+            lusna::fail "$path: [join $key] $name is not a dict"
         }
     }
-    if {[catch {lusna::opamp::devices $sizes} devices]} {
+    if {[catch {lusna::cell::devices $cell $sizes} devices]} {
         lusna::fail "$path: $devices"
     }
     return $devices

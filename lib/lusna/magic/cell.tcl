@@ -64,12 +64,12 @@ proc cell_ring {diffusion contact x1 y1 x2 y2} {
     }
 }
 
-# substrate guard ring round the whole cell, tied to VSS through the trunks
+# substrate guard ring round the whole cell, tied to the substrate net through the trunks
 proc guard_ring_p {x1 y1 x2 y2} {
     cell_ring psd psc $x1 $y1 $x2 $y2
 }
 
-# n-well tap ring round the p devices, tied to VDDA through the trunks
+# n-well tap ring round the p devices, tied to the well net through the trunks
 proc guard_ring_n {x1 y1 x2 y2} {
     cell_ring nsd nsc $x1 $y1 $x2 $y2
 }
