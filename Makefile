@@ -14,20 +14,20 @@ build/devices/.done: $(SPEC) lib/lusna/devices.tcl
 	touch $@
 
 size: $(RECORD)
-$(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/opamp.tcl lib/lusna/spec.tcl lib/lusna/record.tcl
+$(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/spec.tcl lib/lusna/record.tcl
 	$(LUSNA) size $(SPEC)
 
 schematic: build/xschem/lusna_opamp.spice
-build/xschem/lusna_opamp.spice: $(RECORD) lib/lusna/schematic.tcl
+build/xschem/lusna_opamp.spice: $(RECORD) lib/lusna/schematic.tcl lib/lusna/cell.tcl lib/lusna/cells/lusna_opamp.cell
 	$(LUSNA) schematic $(RECORD) --out build/xschem --netlist build/xschem
 
 layout: build/layout/lusna_opamp.gds
-build/layout/lusna_opamp.gds: $(RECORD) lib/lusna/layout.tcl lib/lusna/magic/cell.tcl
+build/layout/lusna_opamp.gds: $(RECORD) lib/lusna/layout.tcl lib/lusna/magic/cell.tcl lib/lusna/cell.tcl lib/lusna/cells/lusna_opamp.cell
 	$(LUSNA) layout $(RECORD) --out build/layout
 
 benches: build/benches/.done
-build/benches/.done: $(RECORD) lib/lusna/benches.tcl
-	$(LUSNA) benches $(RECORD) --out build/benches
+build/benches/.done: $(RECORD) lib/lusna/benches.tcl build/xschem/lusna_opamp.spice
+	$(LUSNA) benches $(RECORD) --out build/benches --schematic build/xschem/lusna_opamp.spice
 	touch $@
 
 # committed views are copies of the built ones; signoff's rebuilt check compares them

@@ -54,7 +54,7 @@ test size-worst-max-last "the greatest value is found when it comes last" -body 
 proc margin_of {row figure value} {
     set spec [dict create clock_frequency 474 desired_frequency 434 series_loss_max 30 \
         phase_margin_min 60 quiescent_current_max 3]
-    set figures [dict create a0_db 60 zin_dc_ohm 2 fu_mhz 50 pm_follower_deg 70 pm_cm_deg 70 iq_ma 2]
+    set figures [dict create a0_db 60 zin_dc_ohm 2 fu_mhz 50 pm_follower_deg 70 pm_cm_deg 70 pm_port_deg 70 iq_ma 2]
     dict set figures $figure $value
     set opamp [dict create rf_max_ohm 1000 predicted [dict create tt $figures]]
     dict get [lusna::size::margins $spec $opamp] $row margin
@@ -84,6 +84,65 @@ test size-margin-gain "the gain limit holds RF/A0 within the 3.75 ohm left by th
 test size-margin-resistance "the dc resistance just past 3.75 ohm is a predicted miss" -body {
     list [margin_of opamp_dc_resistance zin_dc_ohm 3.74] [margin_of opamp_dc_resistance zin_dc_ohm 3.76]
 } -result {0.01 -0.01}
+
+test size-margin-port "the notch-on common-mode margin just past 60 degrees" -body {
+    list [margin_of opamp_pm_cm_port pm_port_deg 60.01] [margin_of opamp_pm_cm_port pm_port_deg 59.99]
+} -result {0.01 -0.01}
+
+test size-res-factor "res_high_po at high R and 125 C against typical at 27 C, by hand" -body {
+    # 370/325 = 1.13846; (1 + 0.514e-3 95 + 0.122e-5 9025) / (1 - 0.514e-3 3 + 0.122e-5 9) = 1.05984 / 0.99847
+    near [lusna::size::res_factor {res high temp 125}] 1.20844 1e-4
+} -result 1
+
+test size-reference-factors "the flat reference goes as 1/R and the tail's as T/R" -body {
+    set cold [lusna::size::reference_factors {res low temp -40}]
+    # R = 280/325 (1 - 0.514e-3 70 + 0.122e-5 4900) / 0.99847 = 0.83697
+    list [near [dict get $cold flat] [expr {1 / 0.83697}] 2e-4] \
+        [near [dict get $cold tail] [expr {233.15 / 300.15 / 0.83697}] 2e-4]
+} -result {1 1}
+
+test size-res-length "a resistance gives a drawn length with the heads taken off" -body {
+    # 23333 - 345.8 / (0.69 + 0.156) = 22924.3 ohm of body, 22924.3 x 0.69 / 325 - 0.247 = 48.42 um
+    lusna::size::res_length 23333 0.69
+} -result 48.42
+
+test size-res-length-short "a resistance below the heads fails" -body {
+    catch {lusna::size::res_length 50 5.73} message options
+    list [dict get $options -errorcode] $message
+} -match glob -result {LUSNA {*50 ohm is below the head resistance*}}
+
+# corners for the compensation bounds: gm1/cap ratios in S/F-free units and gm2
+proc bounds {first second {rf 1762}} {
+    set corners [dict create a [dict create ratio $first gm2 0.01] b [dict create ratio $second gm2 0.01]]
+    lusna::size::compensation $corners 4e-6 $rf 40e6
+}
+
+test size-compensation-order "the fast and slow corners are found in either order" -body {
+    set one [bounds 1.2e-3 0.8e-3]
+    set two [bounds 0.8e-3 1.2e-3]
+    list [dict get $one fast_corner] [dict get $one slow_corner] [dict get $two fast_corner] \
+        [dict get $two slow_corner] [format %.2f [dict get $one spread]]
+} -result {a b b a 1.50}
+
+test size-compensation-bounds "Cc bounds by hand" -body {
+    # lowest 4e-6 x 1.2e-3 / (1762 + 100) = 2.578e-12, highest 0.8e-3 / (2 pi 40e6) = 3.183e-12
+    set result [bounds 1.2e-3 0.8e-3]
+    list [near [dict get $result lowest] 2.578e-12 1e-15] [near [dict get $result highest] 3.183e-12 1e-15]
+} -result {1 1}
+
+test size-compensation-just-inside "a spread just inside the joint bound leaves a Cc" -body {
+    # highest = 0.8e-3 / (2 pi 40e6) = 3.1831e-12; lowest reaches it at a ratio of 1.4814e-3
+    dict get [bounds 1.481e-3 0.8e-3] spread
+} -match glob -result 1.85*
+
+test size-compensation-just-outside "a spread just past the joint bound fails naming both corners" -body {
+    catch {bounds 1.482e-3 0.8e-3} message options
+    list [dict get $options -errorcode] $message
+} -match glob -result {LUSNA {compensation: no Cc meets both the swing at a * and fu 40 MHz at b *}}
+
+test size-compensation-garbled "a corner without gm2 fails" -body {
+    catch {lusna::size::compensation {a {ratio 1e-3} b {ratio 2e-3 gm2 0.01}} 4e-6 1762 40e6}
+} -result 1
 
 test size-mim-units "a capacitance is split into an even number of square units" -body {
     set mim [lusna::size::mim_units 3.7e-12]

@@ -1,18 +1,28 @@
 namespace eval lusna::benches {}
 
 proc lusna::command::benches {args} {
-    set out build/benches
-    if {[llength $args] == 3 && [lindex $args 1] eq "--out"} {
-        set out [lindex $args 2]
-    } elseif {[llength $args] != 1} {
-        lusna::fail "usage: lusna benches RECORD ?--out DIR?"
+    set usage "usage: lusna benches RECORD ?--out DIR? ?--schematic NETLIST?"
+    if {[llength $args] < 1 || [llength $args] % 2 != 1} {
+        lusna::fail $usage
     }
+    set options [dict create --out build/benches --schematic ""]
+    foreach {option value} [lrange $args 1 end] {
+        if {![dict exists $options $option] || $value eq ""} {
+            lusna::fail "bad option '$option'\n$usage"
+        }
+        dict set options $option $value
+    }
+    set out [dict get $options --out]
     set record [lusna::record::load [lindex $args 0]]
     if {![dict exists $record specification]} {
         lusna::fail "[lindex $args 0]: sizing record has no 'specification'"
     }
     set spec [lusna::spec::load [dict get $record specification]]
-    dict for {name text} [lusna::benches::decks $spec $record] {
+    set rest {}
+    if {[dict get $options --schematic] ne ""} {
+        set rest [lusna::benches::rest $spec $record [dict get $options --schematic] [file join $out rest]]
+    }
+    dict for {name text} [lusna::benches::decks $spec $record $rest] {
         lusna::files::write [file join $out $name.sp] $text
         puts "lusna benches: wrote [file join $out $name.sp]"
     }
@@ -23,15 +33,26 @@ proc lusna::benches::parameters {spec record} {
     set predicted [dict get $opamp predicted tt]
     set input [expr {[dict get $predicted input_pf] * 1e-12}]
     set edge [expr {[dict get $opamp image_current_a] + [dict get $spec swing_margin] * 1e-3 / [dict get $opamp rf_max_ohm]}]
+    set kit $lusna::size::kit
+    set top [dict get $opamp rf_top_nominal_ohm]
+    set coupling [lusna::size::mim_units [expr {[dict get $spec coupling_capacitance] * 1e-12}]]
     return [dict create \
         rf [dict get $opamp rf_max_ohm] \
         cbb [format %.3g [expr {[dict get $spec baseband_capacitance] * 1e-12}]] \
-        cac [format %.3g [expr {[dict get $spec coupling_capacitance] * 1e-12}]] \
         cin [format %.3g $input] \
         cf [dict get $opamp lead_f] \
         iref [format %.3g [expr {[dict get $spec bias_current] * 1e-6}]] \
         vcm [dict get $spec common_mode] \
-        iedge [format %.4g $edge]]
+        iedge [format %.4g $edge] \
+        rtop_w 1.41 \
+        rtop_l [lusna::size::res_length $top 1.41] \
+        cac_side [dict get $coupling w] \
+        cac_units [dict get $coupling m] \
+        rport [format %.4g [expr {[dict get $spec port_resistance] * pow([dict get $spec port_turns_ratio], 2) / 2}]] \
+        sheet [dict get $kit res_sheet_ohm] \
+        tc1 [dict get $kit res_tc1] \
+        tc2 [dict get $kit res_tc2] \
+        tnom [dict get $kit res_tnom]]
 }
 
 proc lusna::benches::header {title spec record} {
@@ -42,45 +63,129 @@ proc lusna::benches::header {title spec record} {
     return $lines
 }
 
-# one op-amp with its reference and the feedback network from each output to a node of the other sign
-proc lusna::benches::instance {copy positive negative} {
+# one op-amp with its reference currents and the feedback network from each output to a node of
+# the other sign. Until the bias cell exists the references are stand-ins that follow the kit's
+# res_high_po corner and temperature: a voltage over the resistor for IBIAS, kT/q over it for ITAIL.
+proc lusna::benches::instance {copy positive negative {supply ""} {feedback ideal}} {
+    if {$supply eq ""} {
+        set supply vdda$copy
+    }
+    if {$feedback eq "top"} {
+        set rfp "XRfp$copy outn$copy $positive 0 sky130_fd_pr__res_high_po w={rtop_w} l={rtop_l}"
+        set rfn "XRfn$copy outp$copy $negative 0 sky130_fd_pr__res_high_po w={rtop_w} l={rtop_l}"
+    } else {
+        set rfp "Rfp$copy outn$copy $positive {rf}"
+        set rfn "Rfn$copy outp$copy $negative {rf}"
+    }
+    set resistance "((1+tc1*(temper-tnom)+tc2*(temper-tnom)^2)/(1+tc1*(27-tnom)+tc2*(27-tnom)^2))"
     return [list \
         "Vcm$copy vcm$copy 0 {vcm}" \
-        "Iref$copy iref$copy 0 {iref}" \
-        "X$copy vdda$copy 0 inp$copy inn$copy outp$copy outn$copy vcm$copy iref$copy lusna_opamp" \
-        "Rfp$copy outn$copy $positive {rf}" \
-        "Rfn$copy outp$copy $negative {rf}" \
+        "Bt$copy itail$copy 0 I=\{iref*sheet/sw_sky130_fd_pr__res_high_po_rs\}*(temper+273.15)/300.15/$resistance*min(1,v($supply)/1.2)" \
+        "Bb$copy ibias$copy 0 I=\{iref*sheet/sw_sky130_fd_pr__res_high_po_rs\}/$resistance*min(1,v($supply)/1.2)" \
+        "X$copy $supply 0 inp$copy inn$copy outp$copy outn$copy vcm$copy itail$copy ibias$copy lusna_opamp" \
+        $rfp \
+        $rfn \
         "Cxp$copy outn$copy $positive {cf}" \
         "Cxn$copy outp$copy $negative {cf}"]
 }
 
-proc lusna::benches::decks {spec record} {
+proc lusna::benches::decks {spec record {rest {}}} {
     return [dict create \
-        opamp_loop [loop $spec $record] \
+        opamp_loop [loop $spec $record $rest] \
         opamp_start [start $spec $record] \
         opamp_offset [offset $spec $record]]
 }
 
+# inner nets of the cell at rest in closed loop, from one operating point of its schematic netlist at typical
+proc lusna::benches::rest {spec record netlist folder} {
+    if {![file readable $netlist]} {
+        lusna::fail "$netlist: no schematic netlist to take the operating point from"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        lusna::fail "ngspice is not on PATH, so the operating point of $netlist can't be found"
+    }
+    set cell [lusna::cell::find lusna_opamp]
+    set ports [dict keys [dict get $cell ports]]
+    set nets {}
+    foreach {name model terminals} [dict get $cell topology] {
+        foreach net $terminals {
+            if {$net ni $ports && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lines [header "lusna_opamp operating point at rest" $spec $record]
+    lappend lines ".lib $library tt" ".param vdd=1.8" ".include [file normalize $netlist]" \
+        "Vdd vdda 0 {vdd}" {*}[instance "" inp inn] "Cbp inp 0 {cbb}" "Cbn inn 0 {cbb}" \
+        ".control" "op"
+    foreach net $nets {
+        lappend lines "echo \"rest [string tolower $net] = \$&v(x.[string tolower $net])\""
+    }
+    lappend lines ".endc" ".end"
+
+    file mkdir $folder
+    lusna::files::write [file join $folder rest.sp] [join $lines \n]\n
+    lusna::files::write [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+    set command [list ngspice -b rest.sp]
+    set timeout [auto_execok timeout]
+    if {$timeout ne ""} {
+        set command [list {*}$timeout 300 {*}$command]
+    }
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec {*}$command < /dev/null 2>@1} output]
+    cd $here
+    lusna::files::write [file join $folder rest.log] $output
+    set rest [dict create]
+    foreach net $nets {
+        set key [string tolower $net]
+        if {![regexp -line "^rest $key = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+            lusna::fail "[file join $folder rest.log]: no operating point of net $net"
+        }
+        dict set rest $key [format %.4g $value]
+    }
+    return $rest
+}
+
+# the loop is broken at the inputs: dc closes through the inductors, the test signal enters through the capacitors
+proc lusna::benches::broken {copy plus minus} {
+    return [list \
+        "Lbp$copy fbp$copy inp$copy 1G" \
+        "Lbn$copy fbn$copy inn$copy 1G" \
+        "Cbp$copy inp$copy sp$copy 1" \
+        "Cbn$copy inn$copy sn$copy 1" \
+        "Vsp$copy sp$copy 0 dc 0 ac $plus" \
+        "Vsn$copy sn$copy 0 dc 0 ac $minus"]
+}
+
 # loop broken at the inputs: dc closes through the inductors, the test signal enters through the capacitors
-proc lusna::benches::loop {spec record} {
+proc lusna::benches::loop {spec record {rest {}}} {
     set lines [header "lusna_opamp open-loop gain, follower and common-mode loops" $spec $record]
     lappend lines {
-* differential drive (d), common-mode drive (c), differential drive at the swing edge (s),
-* common-mode drive with the coupling capacitors of a notch whose port common mode is grounded (p)
+* differential drive (d), common-mode drive (c), differential drive at the swing edge (s)
 }
-    foreach {copy plus minus image port} {d 0.5 -0.5 0 0 c 0.5 0.5 0 0 s 0.5 -0.5 iedge 0 p 0.5 0.5 0 cac} {
+    foreach {copy plus minus image} {d 0.5 -0.5 0 c 0.5 0.5 0 s 0.5 -0.5 iedge} {
         lappend lines "Vdd$copy vdda$copy 0 {vdd}" {*}[instance $copy fbp$copy fbn$copy]
-        lappend lines \
-            "Cfp$copy fbp$copy 0 {cbb+cin+$port}" \
-            "Cfn$copy fbn$copy 0 {cbb+cin+$port}" \
-            "Lbp$copy fbp$copy inp$copy 1G" \
-            "Lbn$copy fbn$copy inn$copy 1G" \
-            "Cbp$copy inp$copy sp$copy 1" \
-            "Cbn$copy inn$copy sn$copy 1" \
-            "Vsp$copy sp$copy 0 dc 0 ac $plus" \
-            "Vsn$copy sn$copy 0 dc 0 ac $minus"
+        lappend lines {*}[broken $copy $plus $minus]
+        lappend lines "Cfp$copy fbp$copy 0 {cbb+cin}" "Cfn$copy fbn$copy 0 {cbb+cin}"
         if {$image ne "0"} {
             lappend lines "Iimg$copy inn$copy inp$copy dc {$image}"
+        }
+    }
+    lappend lines {
+* common-mode drive with the notch on, at the top code's res_high_po and the MIM coupling capacitors,
+* with the port common mode grounded (p) and at the port's own termination of half its resistance (t)}
+    foreach {copy far} {p 0 t termp} {
+        lappend lines "Vdd$copy vdda$copy 0 {vdd}" {*}[instance $copy fbp$copy fbn$copy "" top]
+        lappend lines {*}[broken $copy 0.5 0.5]
+        lappend lines "Cfp$copy fbp$copy 0 {cbb+cin}" "Cfn$copy fbn$copy 0 {cbb+cin}"
+        foreach side {p n} {
+            set end [expr {$far eq "0" ? "0" : "term$side$copy"}]
+            lappend lines "XCac$side$copy fb$side$copy $end sky130_fd_pr__cap_mim_m3_1 W={cac_side} L={cac_side} MF={cac_units} m={cac_units}"
+            if {$far ne "0"} {
+                lappend lines "Rport$side$copy $end 0 {rport}"
+            }
         }
     }
     lappend lines {
@@ -91,6 +196,26 @@ proc lusna::benches::loop {spec record} {
             "Cbp$copy inp$copy 0 {cbb}" \
             "Cbn$copy inn$copy 0 {cbb}" \
             "Iac$copy inn$copy inp$copy dc {$image} ac 1"
+    }
+
+    # the extracted cell does not find its operating point unaided, so every copy starts from the
+    # schematic's operating point at typical
+    set level [dict get $record opamp predicted tt out_cm_v]
+    set guesses {}
+    foreach copy {d c s p t z e} {
+        foreach net {inp inn} {
+            lappend guesses "v($net$copy)=[dict get $spec common_mode]"
+        }
+        foreach net {outp outn} {
+            lappend guesses "v($net$copy)=$level"
+        }
+        dict for {net value} $rest {
+            lappend guesses "v(x$copy.$net)=$value"
+        }
+    }
+    lappend lines ""
+    for {set first 0} {$first < [llength $guesses]} {incr first 8} {
+        lappend lines ".nodeset [join [lrange $guesses $first [expr {$first + 7}]]]"
     }
     lappend lines {
 .control
@@ -117,6 +242,9 @@ let sdb = db((v(outps)-v(outns))/(v(inps)-v(inns)))
 let tp = -(v(fbpp)+v(fbnp))/(v(inpp)+v(innp))
 let tpdb = db(tp)
 let tpph = 180/pi*cph(tp)
+let tt = -(v(fbpt)+v(fbnt))/(v(inpt)+v(innt))
+let ttdb = db(tt)
+let ttph = 180/pi*cph(tt)
 let zr = real(v(inpz)-v(innz))/2
 let er = real(v(inpe)-v(inne))/2
 
@@ -129,6 +257,8 @@ meas ac phase_cm find tcph when tcdb=0
 meas ac swing_gain_db find sdb at=10
 meas ac ugf_port_hz when tpdb=0
 meas ac phase_port find tpph when tpdb=0
+meas ac ugf_term_hz when ttdb=0
+meas ac phase_term find ttph when ttdb=0
 meas ac zin_dc_ohm find zr at=10
 meas ac zin_swing_ohm find er at=10
 
@@ -139,6 +269,8 @@ let pm_diff_deg = 180+phase_diff
 let pm_cm_deg = 180+phase_cm
 let ugf_port_mhz = ugf_port_hz/1e6
 let pm_port_deg = 180+phase_port
+let ugf_term_mhz = ugf_term_hz/1e6
+let pm_term_deg = 180+phase_term
 echo "a0_db = $&a0_db"
 echo "fu_mhz = $&fu_mhz"
 echo "ugf_diff_mhz = $&ugf_diff_mhz"
@@ -147,6 +279,8 @@ echo "ugf_cm_mhz = $&ugf_cm_mhz"
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "ugf_port_mhz = $&ugf_port_mhz"
 echo "pm_port_deg = $&pm_port_deg"
+echo "ugf_term_mhz = $&ugf_term_mhz"
+echo "pm_term_deg = $&pm_term_deg"
 echo "swing_gain_db = $&swing_gain_db"
 echo "zin_dc_ohm = $&zin_dc_ohm"
 echo "zin_swing_ohm = $&zin_swing_ohm"

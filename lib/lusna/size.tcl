@@ -6,34 +6,64 @@ namespace eval lusna::size {
         mim_area_ff_um2     2.0
         mim_perimeter_ff_um 0.19
         mim_spread          0.115
+        res_sheet_ohm       325
+        res_corner_ohm      45
+        res_tc1             0.514e-3
+        res_tc2             0.122e-5
+        res_tnom            30
+        res_head_ohm        345.8
+        res_head_dw         0.156
+        res_end_l           0.247
         lvt_avt_mv_um       14
         mim_side_max        25
         finger_width_max    10
         grid                0.01
     }
 
-    # the op-amp's share of the supply budget, in A
+    # the op-amp's share of the supply budget, in A, and its design ratios
     variable budget {
-        tail         200e-6
-        cmfb_tail    40e-6
-        stage_margin 1.6
-        stage_gmid   15
-        mirror_gmid  10
-        cmfb_gmid    4
-        latch_ratio  1.5
-        headroom     0.15
-        lead_ratio   1.0
-        loop_budget  18.5
-        switch_share 11
-        bias_share   0.3e-3
+        tail           160e-6
+        top            80e-6
+        fixed_ratio    0.75
+        inner_tail     40e-6
+        inner_share    0.6
+        outer_tail     5e-6
+        outer_gmid     4
+        stage_gmid     15
+        mirror_gmid    10
+        sink_gmid      10
+        source_gmid    8
+        outer_load_gmid 14
+        sense_cap      0.5e-12
+        fu_margin      1.15
+        pair_share     0.65
+        catch_share    0.1
+        cascode_gmid   16
+        pcascode_gmid  12
+        cascode_room   0.3
+        headroom       0.1
+        lead_ratio     1.45
+        loop_budget    18.5
+        switch_share   11
+        bias_share     0.3e-3
+        opamp_share    2.7e-3
+        swing_floor    1.2
+        outer_fraction 0.25
+        sense_units    2
+        nulling_ratio  3
     }
 
     variable lengths {
-        pair     1
-        cmfb     2
+        pair     2
         stage    0.5
+        cascode  0.5
         pmirror  1
         nmirror  2
+        control  2
+        source   2
+        inner    2
+        outer    4
+        outer_load 2
     }
 }
 
@@ -149,6 +179,45 @@ proc lusna::size::blocker_current {spec power_key} {
         short_a $short_circuit image_a [expr {$pi / 4 * $short_circuit}]]
 }
 
+# res_high_po body resistance at a corner, relative to typical at 27 C
+proc lusna::size::res_factor {corner} {
+    variable kit
+    dict with kit {}
+    set step [dict get {low -1 nom 0 high 1} [dict get $corner res]]
+    set sheet [expr {($res_sheet_ohm + $step * $res_corner_ohm) / double($res_sheet_ohm)}]
+    set hot [expr {[dict get $corner temp] - $res_tnom}]
+    set room [expr {27 - $res_tnom}]
+    return [expr {$sheet * (1 + $res_tc1 * $hot + $res_tc2 * $hot * $hot) \
+        / (1 + $res_tc1 * $room + $res_tc2 * $room * $room)}]
+}
+
+# drawn length of a res_high_po of a resistance, with the kit's head resistance at both ends taken off
+proc lusna::size::res_length {resistance width} {
+    variable kit
+    dict with kit {}
+    set body [expr {$resistance - $res_head_ohm / ($width + $res_head_dw)}]
+    if {$body <= 0} {
+        lusna::fail "res_high_po: $resistance ohm is below the head resistance of a $width um wide resistor"
+    }
+    return [format %.2f [expr {$body * $width / $res_sheet_ohm - $res_end_l}]]
+}
+
+# reference currents relative to typical. The flat one is a voltage over res_high_po. The tail's
+# is kT/q over res_high_po, a constant-gm reference for a pair in weak inversion, whose gm1 then
+# follows 1/R as the compensation needs.
+proc lusna::size::reference_factors {corner} {
+    set resistance [res_factor $corner]
+    set kelvin [expr {[dict get $corner temp] + 273.15}]
+    return [dict create flat [format %.4f [expr {1.0 / $resistance}]] \
+        tail [format %.4f [expr {$kelvin / 300.15 / $resistance}]]]
+}
+
+# width of a diode that sits at a gate voltage with one reference current
+proc lusna::size::diode_for {table length current vgs} {
+    set point [lusna::devices::at $table $length 0.9 vgs $vgs]
+    return [expr {$current / [dict get $point id_per_w]}]
+}
+
 proc lusna::size::opamp {spec directory} {
     variable kit
     variable budget
@@ -162,6 +231,12 @@ proc lusna::size::opamp {spec directory} {
     set inductance [expr {[dict get $spec inductance] * 1e-6}]
     set reference [expr {[dict get $spec bias_current] * 1e-6}]
     set why [dict create]
+    dict with budget {}
+
+    # reference currents per corner
+    set factors [dict map {name corner} [dict get $spec corners] {reference_factors $corner}]
+    lassign [worst $factors flat max] flat_high_corner flat_high
+    lassign [worst $factors flat min] flat_low_corner flat_low
 
     # blocker image on each output
     set blocker [blocker_current $spec blocker_power]
@@ -170,119 +245,249 @@ proc lusna::size::opamp {spec directory} {
 
     # output range from the saturation voltages of the second stage
     set margin [expr {[dict get $spec swing_margin] * 1e-3}]
-    set vdsat_n [expr {2.0 / [dict get $budget stage_gmid]}]
-    set vdsat_p [expr {2.0 / [dict get $budget mirror_gmid]}]
-    set headroom [dict get $budget headroom]
+    set vdsat_n [expr {2.0 / $stage_gmid}]
+    set vdsat_p [expr {2.0 / $mirror_gmid}]
     set out_low [expr {$vdsat_n + $headroom + $margin}]
     set out_high [expr {$supply - $vdsat_p - $headroom - $margin}]
     set rf_max [expr {($out_high - $out_low) / (2 * $image)}]
-    set lift [expr {(($out_low + $out_high) / 2 - $vcm) / $rf_max}]
     dict set why rf_max [format "swing: (pi/4)*Ib*RF inside %.3f to %.3f V at the largest trimmed RF" $out_low $out_high]
 
-    # second stage carries the lift and the blocker image with margin
-    set stage [expr {[dict get $budget stage_margin] * ($lift + $image)}]
-    set stage_units [expr {int(ceil($stage / $reference))}]
-    set lift_units [expr {int(ceil($lift / $reference))}]
-    set stage [expr {$stage_units * $reference}]
-    set lift [expr {$lift_units * $reference}]
-    dict set why stage "second stage: [dict get $budget stage_margin] x (lift + (pi/4)*Ib) at [dict get $spec blocker_power] dBm"
-
-    # input pair from the offset budget
-    set sigma [expr {[dict get $spec offset_sigma_max]}]
-    set area [expr {pow([dict get $kit lvt_avt_mv_um] / (0.8 * $sigma), 2)}]
-    set tail [dict get $budget tail]
-    set pair_length [dict get $lengths pair]
-    set pair_width [expr {$area / $pair_length}]
-    set pair [fingers $pair_width 2]
-    set pair_width [expr {[dict get $pair w] * [dict get $pair nf] * 2}]
-    dict set why pair "offset: Avt/sqrt(WL) at 0.8 of sigma(dVos) <= $sigma mV, Avt [dict get $kit lvt_avt_mv_um] mV.um"
+    # lift centres the outputs at the largest RF
+    set nunit_current [expr {$reference / 2}]
+    set lift_units [expr {int(round((($out_low + $out_high) / 2 - $vcm) / $rf_max / $nunit_current))}]
+    set lift [expr {$lift_units * $nunit_current}]
 
     # mirror units
     set pmirror_length [dict get $lengths pmirror]
     set nmirror_length [dict get $lengths nmirror]
-    set punit [fingers [width_for [dict get $typical pfet_01v8] $pmirror_length 0.9 $reference [dict get $budget mirror_gmid]] 1]
-    set nunit [fingers [width_for [dict get $typical nfet_01v8] $nmirror_length 0.9 [expr {$reference / 2}] [dict get $budget mirror_gmid]] 1]
+    set punit [fingers [width_for [dict get $typical pfet_01v8] $pmirror_length 0.9 $reference $mirror_gmid] 1]
+    set nunit [fingers [width_for [dict get $typical nfet_01v8] $nmirror_length 0.9 $nunit_current $sink_gmid] 1]
+    set tunit [fingers [width_for [dict get $typical pfet_01v8] [dict get $lengths source] 0.9 $reference $source_gmid] 1]
+    dict set why mirrors "offset: the fold's sinks and top sources run at gm/Id $sink_gmid and $source_gmid on long devices, so their mismatch stays small at the input"
 
-    # loads: the fixed part stays below what the cmfb can inject, so a latched state is left
-    set cmfb_tail [dict get $budget cmfb_tail]
-    set fixed_units 2
-    set fixed [expr {$fixed_units * $reference / 2}]
-    if {$cmfb_tail < [dict get $budget latch_ratio] * $fixed} {
-        lusna::fail "cmfb tail [expr {$cmfb_tail * 1e6}] uA cannot release the fixed load [expr {$fixed * 1e6}] uA"
+    # input pair from the offset budget
+    set sigma [dict get $spec offset_sigma_max]
+    set area [expr {pow([dict get $kit lvt_avt_mv_um] / ($pair_share * $sigma), 2)}]
+    set pair_length [dict get $lengths pair]
+    set pair [fingers [expr {$area / $pair_length}] 2]
+    set pair_width [expr {[dict get $pair w] * [dict get $pair nf] * 2}]
+    dict set why pair "offset: Avt/sqrt(WL) at $pair_share of sigma(dVos) <= $sigma mV, Avt [dict get $kit lvt_avt_mv_um] mV.um"
+
+    # folding branches: the fixed sink stays below the top source, so a stage whose pair is cut off is released
+    set tail_units [expr {int(round($tail / $reference))}]
+    set tail [expr {$tail_units * $reference}]
+    set top_units [expr {int(round($top / $reference))}]
+    set top [expr {$top_units * $reference}]
+    set fixed_units [expr {int(floor($fixed_ratio * $top / $nunit_current))}]
+    set fixed [expr {$fixed_units * $nunit_current}]
+    dict set why fixed "release: fixed sink [format %.0f [expr {$fixed * 1e6}]] uA below the top source [format %.0f [expr {$top * 1e6}]] uA"
+
+    # sinks: a copy of the tail's current takes the pair's half, so the inner loop's sink only trims
+    # the difference between the top source and the fixed sink, and stays small and fast
+    set track_units [expr {int(round($tail / 2 / $nunit_current))}]
+    set control_length [dict get $lengths control]
+    set cunit [fingers [width_for [dict get $typical nfet_01v8] $control_length 0.3 [expr {$top - $fixed}] $sink_gmid] 1]
+    set ratio 1
+    set inner_units [expr {int(round($inner_tail / $reference))}]
+    set share [expr {($top - $fixed) / $inner_tail}]
+    if {$share > $inner_share} {
+        lusna::fail [format "common mode: the inner loop's sink carries %.2f of the inner tail, above %.2f" $share $inner_share]
     }
-    set controlled [expr {$tail / 2 + $cmfb_tail / 2 - $fixed}]
-    set diode [expr {$cmfb_tail}]
-    set diode_units [expr {int(round($diode / ($reference / 2)))}]
-    set controlled_units [expr {int(round($controlled / ($reference / 2)))}]
+    dict set why control [format "common mode: the tail's copy takes the pair's half; the inner loop trims %.0f uA, %.2f of its tail" \
+        [expr {($top - $fixed) * 1e6}] $share]
 
-    # cmfb pairs
-    set cmfb [fingers [width_for [dict get $typical pfet_01v8_lvt] [dict get $lengths cmfb] 0.9 [expr {$cmfb_tail / 2}] [dict get $budget cmfb_gmid]] 1]
+    # catch devices take the tail into the fold nodes when the pair is cut off, so a latched stage is released
+    set catch [fingers [expr {$catch_share * $area / $pair_length}] 1]
 
-    # second-stage nmos
-    set stage_width [width_for [dict get $typical nfet_01v8_lvt] [dict get $lengths stage] 0.9 [expr {$stage - $lift}] [dict get $budget stage_gmid]]
+    # cascodes at the branch current, biased from diodes that leave room across the devices below
+    set cascode_length [dict get $lengths cascode]
+    set ncascode_width [width_for [dict get $typical nfet_01v8] $cascode_length 0.3 $top $cascode_gmid]
+    set pcascode_width [width_for [dict get $typical pfet_01v8] $cascode_length 0.9 $top $pcascode_gmid]
+    set ncascode [fingers $ncascode_width 1]
+    set pcascode [fingers $pcascode_width 1]
+    set vbn [expr {[dict get [lusna::devices::at [dict get $typical nfet_01v8] $cascode_length 0.3 gm_id $cascode_gmid] vgs] + $cascode_room}]
+    set vsgp [expr {[dict get [lusna::devices::at [dict get $typical pfet_01v8] $cascode_length 0.9 gm_id $pcascode_gmid] vgs] + $cascode_room}]
+    set nbias_width [snap [diode_for [dict get $typical nfet_01v8] $nmirror_length $reference $vbn]]
+    set pbias_width [snap [diode_for [dict get $typical pfet_01v8] $pmirror_length $reference $vsgp]]
+    dict set why cascode [format "headroom: cascode diodes %.0f mV above the cascodes' vgs, gm/Id %s (n) and %s (p)" \
+        [expr {$cascode_room * 1e3}] $cascode_gmid $pcascode_gmid]
+
+    # second stage: the rest of the op-amp's current at the corner with the highest flat reference
+    set stage_max Inf
+    dict for {name factor} $factors {
+        set flat [dict get $factor flat]
+        set others [expr {[dict get $factor tail] * (2 * $reference + $tail) + $flat * (5 * $reference + 2 * $top + $inner_tail + 2 * $outer_tail)}]
+        set room [expr {($opamp_share - $others) / (2 * $flat)}]
+        if {$room < $stage_max} {
+            set stage_max $room
+            set stage_corner $name
+        }
+    }
+    set stage_units [expr {int(floor($stage_max / $reference))}]
+    set stage [expr {$stage_units * $reference}]
+    set floor_ratio [expr {$stage * $flat_low / ($lift * $flat_low + $image)}]
+    if {$floor_ratio < $swing_floor} {
+        lusna::fail "second stage: [format %.0f [expr {$stage * 1e6}]] uA is [format %.2f $floor_ratio] times lift and image at $flat_low_corner, below $swing_floor"
+    }
+    dict set why stage [format "current: the %.1f mA share at %s leaves %.2f times lift and image at %s" \
+        [expr {$opamp_share * 1e3}] $stage_corner $floor_ratio $flat_low_corner]
+    set stage_width [width_for [dict get $typical nfet_01v8] [dict get $lengths stage] 0.9 [expr {$stage - $lift}] $stage_gmid]
     set second [fingers $stage_width 4]
 
-    # compensation from the inductance at the corner that needs the largest RF
+    # inner loop senses the output common mode, shifted down to the outer mirror's diode voltage so that
+    # both halves of that mirror sit at one drain voltage
+    set outer_load_length [dict get $lengths outer_load]
+    set outer_load [fingers [width_for [dict get $typical nfet_01v8] $outer_load_length 0.9 $outer_tail $outer_load_gmid] 1]
+    set mirror_level [dict get [lusna::devices::at [dict get $typical nfet_01v8] $outer_load_length 0.9 gm_id $outer_load_gmid] vgs]
+    set sense [expr {$sense_units * $nunit_current}]
+    set shift [expr {($out_low + $out_high) / 2 - $mirror_level}]
+    set sense_mim [mim_units $sense_cap]
+    set sense_ohm [expr {2 * $shift / $sense}]
+    set sense_width 0.69
+    set sense_length [res_length $sense_ohm $sense_width]
+    set inner_length [dict get $lengths inner]
+    set inner_pair [fingers [width_for [dict get $typical pfet_01v8_lvt] $inner_length 0.9 [expr {$inner_tail / 2}] 8] 1]
+    dict set why sense [format "common mode: %.1f kohm a side shifts the output common mode %.0f mV down to the outer mirror's %.0f mV, with %.2f pF across each for the inner loop's margin" \
+        [expr {$sense_ohm / 1e3}] [expr {$shift * 1e3}] [expr {$mirror_level * 1e3}] [expr {[dict get $sense_mim value] * 1e12}]]
+
+    # outer loop: long pairs of low gm integrate on CO, well below the pole of the top RF and the coupling capacitors
+    set outer_length [dict get $lengths outer]
+    set outer_pair [fingers [width_for [dict get $typical pfet_01v8_lvt] $outer_length 0.9 [expr {$outer_tail / 2}] $outer_gmid] 1]
+    set outer_source [dict replace $punit w [format %.2f [snap [expr {[dict get $punit w] * $outer_tail / $reference}]]]]
+
+    set resistances [dict map {name corner} [dict get $spec corners] {res_factor $corner}]
+    lassign [worst [dict map {name value} $resistances {dict create r $value}] r min] - res_low
+    lassign [worst [dict map {name value} $resistances {dict create r $value}] r max] res_high_corner res_high
+    set rf_top [expr {$rf_max / $res_low * $res_high}]
+    set coupling_high [expr {[dict get $spec coupling_capacitance] * 1e-12 * [cap_factor high]}]
+    set port_bound [expr {0.5 / (2 * $pi * $rf_top * $coupling_high)}]
+    set gm_outer 0
+    dict for {name corner} [dict get $spec corners] {
+        set width [expr {[dict get $outer_pair w] * [dict get $outer_pair nf]}]
+        set current [expr {$outer_tail / 2 * [dict get $factors $name flat]}]
+        set point [at_density [dict get $tables $name pfet_01v8_lvt] $outer_length 0.9 [expr {$current / $width}]]
+        set gm_outer [expr {max($gm_outer, [dict get $point gm_id] * $current)}]
+    }
+    set outer_cap [mim_units [expr {4 * $gm_outer / (2 * $pi * $outer_fraction * 2 * $port_bound)}]]
+    dict set why outer [format "common mode: crossover at most %.2f of 0.5/(2 pi R_top C_ac) = %.2f MHz, R_top %.0f ohm at %s" \
+        [expr {$outer_fraction * 2}] [expr {$port_bound / 1e6}] $rf_top $res_high_corner]
+
+    # compensation: the fu floor at the slowest corner and the swing at the fastest bound Cc together
     set corners {}
     dict for {name corner} [dict get $spec corners] {
-        set cap_factor [cap_factor [dict get $corner cap]]
-        set point [at_density [dict get $tables $name pfet_01v8_lvt] $pair_length 0.3 [expr {$tail / 2 / $pair_width}]]
-        set gm1 [expr {[dict get $point gm_id] * $tail / 2}]
-        dict set corners $name [dict create cap_factor $cap_factor gm1 $gm1 pair $point]
+        set current [expr {$tail / 2 * [dict get $factors $name tail]}]
+        set point [at_density [dict get $tables $name pfet_01v8_lvt] $pair_length 0.9 [expr {$current / $pair_width}]]
+        set gm1 [expr {[dict get $point gm_id] * $current}]
+        set drive [expr {($stage - $lift) * [dict get $factors $name flat]}]
+        set driver [at_density [dict get $tables $name nfet_01v8] [dict get $lengths stage] 0.9 [expr {$drive / ([dict get $second w] * [dict get $second nf] * [dict get $second m])}]]
+        set gm2 [expr {[dict get $driver gm_id] * $drive}]
+        dict set corners $name [dict create ratio [expr {$gm1 / [cap_factor [dict get $corner cap]]}] gm2 $gm2]
     }
-    set ratios [dict map {name entry} $corners {
-        dict create ratio [expr {[dict get $entry gm1] / [dict get $entry cap_factor]}]
-    }]
-    lassign [worst $ratios ratio max] rf_corner worst_ratio
-    set capacitance [expr {$inductance * $worst_ratio / $rf_max}]
-    set mim [mim_units $capacitance]
+    set fu_floor [expr {abs([dict get $spec clock_frequency] - [dict get $spec desired_frequency]) * 1e6}]
+    set bounds [compensation $corners $inductance $rf_max [expr {$fu_floor * $fu_margin}]]
+    dict with bounds {}
+    set mim [mim_units [expr {sqrt($lowest * $highest)}]]
     set capacitance [dict get $mim value]
-    dict set why compensation "inductance: L = (RF + 1/gm2) Cc/gm1 reaches [format %.0f $rf_max] ohm of RF at $rf_corner"
+    dict set why compensation [format "inductance and fu: Cc between %.3g F (4 uH at RF %.0f ohm at %s) and %.3g F (fu %.0f MHz at %s), spread S = %.2f" \
+        $lowest $rf_max $fast_corner $highest [expr {$fu_floor / 1e6}] $slow_corner $spread]
+
+    # lift: the output swing at every corner's trimmed RF inside the range, the lift following IBIAS
+    set window [lift_window $corners $factors $inductance [dict get $mim value] $image $vcm $out_low $out_high]
+    dict with window {}
+    set lift_units [expr {int(round(($lift_low + $lift_high) / 2 / $nunit_current))}]
+    set lift [expr {$lift_units * $nunit_current}]
+    dict set why lift [format "swing: %.0f uA between %.0f uA (the low edge at %s) and %.0f uA (the high edge at %s)" \
+        [expr {$lift * 1e6}] [expr {$lift_low * 1e6}] $low_corner [expr {$lift_high * 1e6}] $high_corner]
+
+    # nulling resistor moves the right half-plane zero of Cc into the left half-plane, near p2
+    set nulling_ohm [expr {$nulling_ratio / [dict get $corners tt gm2]}]
+    set nulling_width 5.73
+    set nulling_length [res_length $nulling_ohm $nulling_width]
+    dict set why nulling [format "follower margin: %.0f ohm, %s/gm2 at tt, in series with each Cc" $nulling_ohm $nulling_ratio]
 
     set sizes [dict create \
         MPB  $punit \
-        MPT  [dict replace $punit m [expr {int(round($tail / $reference))}]] \
-        M1   $pair \
-        M2   $pair \
-        MD   [dict create w [dict get $pair w] l $pair_length nf 1 m 2] \
+        MPT  [dict replace $punit m $tail_units] \
+        MPF  $punit \
         MPN  $punit \
         MNB  [dict replace $nunit m 2] \
+        MPBN $punit \
+        MBN  [dict create w $nbias_width nf 1 m 1] \
+        MNBP [dict replace $nunit m 2] \
+        MBP  [dict create w $pbias_width nf 1 m 1] \
+        M1   $pair \
+        M2   $pair \
+        MD   [dict create w [dict get $pair w] nf 1 m 2] \
+        MPTN $punit \
+        MNBT [dict replace $nunit m 2] \
         M3F  [dict replace $nunit m $fixed_units] \
         M4F  [dict replace $nunit m $fixed_units] \
-        M3   [dict replace $nunit m $controlled_units] \
-        M4   [dict replace $nunit m $controlled_units] \
-        MND  [dict replace $nunit m $diode_units] \
-        MCT1 [dict replace $punit m [expr {int(round($cmfb_tail / $reference))}]] \
-        MCT2 [dict replace $punit m [expr {int(round($cmfb_tail / $reference))}]] \
-        MC1  $cmfb MC2 $cmfb MC3 $cmfb MC4 $cmfb \
+        M3T  [dict replace $nunit m $track_units] \
+        M4T  [dict replace $nunit m $track_units] \
+        MK1  $catch \
+        MK2  $catch \
+        M3   [dict replace $cunit m $ratio] \
+        M4   [dict replace $cunit m $ratio] \
+        M3C  $ncascode \
+        M4C  $ncascode \
+        MNS  [dict replace $nunit m 2] \
+        MPS  $tunit \
+        M11  [dict replace $tunit m $top_units] \
+        M12  [dict replace $tunit m $top_units] \
+        M11C $pcascode \
+        M12C $pcascode \
         M5   $second \
         M6   $second \
         M7   [dict replace $punit m $stage_units] \
         M8   [dict replace $punit m $stage_units] \
-        M9   [dict replace $nunit m [expr {2 * $lift_units}]] \
-        M10  [dict replace $nunit m [expr {2 * $lift_units}]] \
         CC1  [dict remove $mim value] \
-        CC2  [dict remove $mim value]]
+        CC2  [dict remove $mim value] \
+        RZ1  [dict create w $nulling_width l $nulling_length m 1] \
+        RZ2  [dict create w $nulling_width l $nulling_length m 1] \
+        M9   [dict replace $nunit m $lift_units] \
+        M10  [dict replace $nunit m $lift_units] \
+        RS1  [dict create w $sense_width l $sense_length m 1] \
+        RS2  [dict create w $sense_width l $sense_length m 1] \
+        CS1  [dict remove $sense_mim value] \
+        CS2  [dict remove $sense_mim value] \
+        MQS  [dict replace $nunit m $sense_units] \
+        MQT  [dict replace $punit m $inner_units] \
+        MQ1  $inner_pair \
+        MQ2  $inner_pair \
+        MQD  $cunit \
+        MCT1 $outer_source \
+        MCT2 $outer_source \
+        MC1  $outer_pair MC2 $outer_pair MC3 $outer_pair MC4 $outer_pair \
+        MOD  $outer_load \
+        MOM  $outer_load \
+        CO   [dict remove $outer_cap value]]
     foreach {name length} {
-        MPB pmirror MPT pmirror MPN pmirror MCT1 pmirror MCT2 pmirror M7 pmirror M8 pmirror
-        MNB nmirror M3F nmirror M4F nmirror M3 nmirror M4 nmirror MND nmirror M9 nmirror M10 nmirror
-        MC1 cmfb MC2 cmfb MC3 cmfb MC4 cmfb M5 stage M6 stage M1 pair M2 pair
+        MPB pmirror MPT pmirror MPF pmirror MPN pmirror MPBN pmirror MBP pmirror MPS source M11 source M12 source MNS nmirror
+        M7 pmirror M8 pmirror MQT pmirror MCT1 pmirror MCT2 pmirror
+        MPTN pmirror MNBT nmirror M3T nmirror M4T nmirror MK1 pair MK2 pair
+        MNB nmirror MBN nmirror MNBP nmirror M3F nmirror M4F nmirror M9 nmirror M10 nmirror MQS nmirror
+        M3 control M4 control MQD control M3C cascode M4C cascode M11C cascode M12C cascode
+        M5 stage M6 stage M1 pair M2 pair MD pair MQ1 inner MQ2 inner
+        MC1 outer MC2 outer MC3 outer MC4 outer MOD outer_load MOM outer_load
     } {
         dict set sizes $name l [dict get $lengths $length]
     }
 
-    set currents [dict create reference $reference tail $tail cmfb_tail $cmfb_tail \
-        fixed_load $fixed controlled_load $controlled stage $stage lift $lift]
-    set quiescent [expr {2 * $reference + $tail + 2 * $cmfb_tail + 2 * $stage}]
+    set currents [dict create reference $reference tail $tail top $top fixed_load $fixed \
+        inner_tail [expr {$inner_units * $reference}] outer_tail $outer_tail sense $sense \
+        stage $stage lift $lift control_ratio $ratio]
+    set opamp [dict create sizes $sizes currents $currents references $factors \
+        rf_max_ohm [format %.0f $rf_max] rf_top_ohm [format %.0f $rf_top] rf_corner $fast_corner \
+        rf_top_nominal_ohm [format %.0f [expr {$rf_max / $res_low}]] \
+        spread [format %.2f $spread] cc_f $capacitance co_f [dict get $outer_cap value] \
+        sense_ohm [format %.0f $sense_ohm] nulling_ohm [format %.0f $nulling_ohm] vbn_v [format %.3f $vbn] vsgp_v [format %.3f $vsgp] \
+        output_low_v [format %.3f $out_low] output_high_v [format %.3f $out_high] \
+        image_current_a [format %.4g $image] image_current_max_a [format %.4g [dict get $blocker_max image_a]] \
+        why $why]
 
-    set opamp [dict create sizes $sizes currents $currents \
-        rf_max_ohm [format %.0f $rf_max] rf_corner $rf_corner cc_f $capacitance \
-        output_low_v $out_low output_high_v $out_high \
-        image_current_a $image image_current_max_a [dict get $blocker_max image_a] \
-        quiescent_a $quiescent why $why]
     # lead capacitor across each RF, equal to the baseband capacitance it drives
-    set input [input_capacitance [dict get $tables tt] $sizes $currents]
-    set lead [expr {[dict get $budget lead_ratio] * ([dict get $spec baseband_capacitance] * 1e-12 + $input)}]
+    set input [input_capacitance $typical $sizes [dict get $factors tt] $currents]
+    set lead [expr {$lead_ratio * ([dict get $spec baseband_capacitance] * 1e-12 + $input)}]
     dict set opamp lead_f [format %.3g $lead]
     dict set why lead "follower margin: Cf across RF cancels the pole of RF and the baseband capacitance"
     dict set opamp why $why
@@ -290,6 +495,54 @@ proc lusna::size::opamp {spec directory} {
     dict set opamp margins [margins $spec $opamp]
     return [dict create generator "written by lusna size" specification [dict get $spec path] \
         spec [dict get $spec design] opamp $opamp]
+}
+
+# Cc bounds: 4 uH within the largest RF at the corner of the largest gm1/Cc, and fu above the
+# floor at the corner of the smallest; corners maps a name to its gm1/cap_factor ratio and gm2
+proc lusna::size::compensation {corners inductance rf_max fu_floor} {
+    variable pi
+    lassign [worst $corners ratio max] fast_corner fast
+    lassign [worst $corners ratio min] slow_corner slow
+    set spread [expr {$fast / $slow}]
+    set lowest [expr {$inductance * $fast / ($rf_max + 1.0 / [dict get $corners $fast_corner gm2])}]
+    set highest [expr {$slow / (2 * $pi * $fu_floor)}]
+    if {$lowest > $highest} {
+        lusna::fail [format "compensation: no Cc meets both the swing at %s (%.3g F) and fu %.0f MHz at %s (%.3g F); spread S = %.2f" \
+            $fast_corner $lowest [expr {$fu_floor / 1e6}] $slow_corner $highest $spread]
+    }
+    return [dict create fast_corner $fast_corner slow_corner $slow_corner spread $spread \
+        lowest $lowest highest $highest]
+}
+
+# lift currents at typical that keep every corner's trimmed swing inside the output range; the
+# window is empty when lift_low exceeds lift_high
+proc lusna::size::lift_window {corners factors inductance capacitance image vcm out_low out_high} {
+    set lift_low -Inf
+    set lift_high Inf
+    dict for {name corner} $corners {
+        set rf [expr {$inductance * [dict get $corner ratio] / $capacitance - 1.0 / [dict get $corner gm2]}]
+        set scale [expr {[dict get $factors $name flat] * $rf}]
+        set low [expr {($out_low - $vcm + $image * $rf) / $scale}]
+        set high [expr {($out_high - $vcm - $image * $rf) / $scale}]
+        if {$low > $lift_low} {
+            set lift_low $low
+            set low_corner $name
+        }
+        if {$high < $lift_high} {
+            set lift_high $high
+            set high_corner $name
+        }
+    }
+    return [dict create lift_low $lift_low lift_high $lift_high low_corner $low_corner high_corner $high_corner]
+}
+
+# supply current of the op-amp with its two reference diodes, at the corner's reference factors
+proc lusna::size::quiescent {currents factor} {
+    dict with currents {}
+    set flat [dict get $factor flat]
+    set tailing [dict get $factor tail]
+    return [expr {$tailing * (2 * $reference + $tail) \
+        + $flat * (5 * $reference + 2 * $top + $inner_tail + 2 * $outer_tail + 2 * $stage)}]
 }
 
 # closed-form figures per corner, for the sizing record and the comparison with ngspice
@@ -303,72 +556,94 @@ proc lusna::size::predict {spec tables opamp} {
     set external [expr {[dict get $spec baseband_capacitance] * 1e-12}]
     set vcm [dict get $spec common_mode]
     set image [dict get $opamp image_current_a]
+    set sense_ohm [dict get $opamp sense_ohm]
     set predicted [dict create]
 
     dict for {name corner} [dict get $spec corners] {
+        set factor [dict get $opamp references $name]
+        set flat [dict get $factor flat]
         set nfet [dict get $tables $name nfet_01v8]
         set pfet [dict get $tables $name pfet_01v8]
         set lvt [dict get $tables $name pfet_01v8_lvt]
-        set cap_factor [cap_factor [dict get $corner cap]]
-        set cc [expr {[dict get $opamp cc_f] * $cap_factor}]
+        set cc [expr {[dict get $opamp cc_f] * [cap_factor [dict get $corner cap]]}]
 
-        # first stage
-        set pair_width [width $sizes M1]
-        set half [expr {$tail / 2}]
-        set pair [at_density $lvt [dict get $lengths pair] 0.3 [expr {$half / $pair_width}]]
+        # first stage: the pair into the fold nodes, cascoded both ways
+        set half [expr {$tail * [dict get $factor tail] / 2}]
+        set branch [expr {$top * $flat}]
+        set pair [at_density $lvt [dict get $lengths pair] 0.9 [expr {$half / [width $sizes M1]}]]
         set gm1 [expr {[dict get $pair gm_id] * $half}]
-        set load_width [expr {[width $sizes M3] + [width $sizes M3F]}]
-        set load [at_density $nfet [dict get $lengths nmirror] 0.9 [expr {($controlled_load + $fixed_load) / $load_width}]]
-        set cmfb_width [width $sizes MC1]
-        set cmfb [at_density $lvt [dict get $lengths cmfb] 0.9 [expr {$cmfb_tail / 2 / $cmfb_width}]]
-        set gds_x [expr {[dict get $pair gds_id] * $half + [dict get $load gds_id] * ($controlled_load + $fixed_load) \
-            + [dict get $cmfb gds_id] * $cmfb_tail / 2}]
-        set a1 [expr {$gm1 / $gds_x}]
+        set fixed [expr {$fixed_load * $flat}]
+        set controlled [expr {$branch - $fixed}]
+        set track [at_density $nfet [dict get $lengths nmirror] 0.3 [expr {$half / [width $sizes M3T]}]]
+        set sink [at_density $nfet [dict get $lengths nmirror] 0.3 [expr {$fixed / [width $sizes M3F]}]]
+        set control [at_density $nfet [dict get $lengths control] 0.3 [expr {$controlled / [width $sizes M3]}]]
+        set ncascode [at_density $nfet [dict get $lengths cascode] 0.3 [expr {$branch / [width $sizes M3C]}]]
+        set source [at_density $pfet [dict get $lengths source] 0.3 [expr {$branch / [width $sizes M11]}]]
+        set pcascode [at_density $pfet [dict get $lengths cascode] 0.9 [expr {$branch / [width $sizes M11C]}]]
+        set below [expr {[dict get $pair gds_id] * $half + [dict get $sink gds_id] * $fixed \
+            + [dict get $track gds_id] * $half + [dict get $control gds_id] * $controlled}]
+        set down [expr {[dict get $ncascode gm_id] / ([dict get $ncascode gds_id] * $below)}]
+        set up [expr {[dict get $pcascode gm_id] / ([dict get $pcascode gds_id] * [dict get $source gds_id] * $branch)}]
+        set node [expr {$down * $up / ($down + $up)}]
+        set a1 [expr {$gm1 * $node}]
 
-        # second stage
-        set stage_width [width $sizes M5]
-        set driver [at_density [dict get $tables $name nfet_01v8_lvt] [dict get $lengths stage] 0.9 [expr {($stage - $lift) / $stage_width}]]
-        set source [at_density $pfet [dict get $lengths pmirror] 0.9 [expr {$stage / [width $sizes M7]}]]
-        set gm2 [expr {[dict get $driver gm_id] * ($stage - $lift)}]
-        set gds_out [expr {[dict get $driver gds_id] * ($stage - $lift) + [dict get $source gds_id] * $stage}]
+        # second stage, loaded by the sense resistor
+        set drive [expr {($stage - $lift) * $flat}]
+        set driver [at_density $nfet [dict get $lengths stage] 0.9 [expr {$drive / [width $sizes M5]}]]
+        set load [at_density $pfet [dict get $lengths pmirror] 0.9 [expr {$stage * $flat / [width $sizes M7]}]]
+        set gm2 [expr {[dict get $driver gm_id] * $drive}]
+        set gds_out [expr {[dict get $driver gds_id] * $drive + [dict get $load gds_id] * $stage * $flat \
+            + 1.0 / ($sense_ohm * [res_factor $corner])}]
         set a2 [expr {$gm2 / $gds_out}]
         set a0 [expr {$a1 * $a2}]
         set resistance [expr {$rf / $a0 + 1.0 / ($a1 * $gm2)}]
 
         # poles: the drain capacitance is taken as 0.4 of the gate capacitance of the same width
-        set c1 [expr {[dict get $driver cgg_per_w] * $stage_width + 0.4 * [dict get $load cgg_per_w] * $load_width}]
-        set c2 [expr {0.4 * ([dict get $driver cgg_per_w] * $stage_width + [dict get $source cgg_per_w] * [width $sizes M7])}]
+        set c1 [expr {[dict get $driver cgg_per_w] * [width $sizes M5] \
+            + 0.4 * ([dict get $ncascode cgg_per_w] * [width $sizes M3C] + [dict get $pcascode cgg_per_w] * [width $sizes M11C])}]
+        set c2 [expr {0.4 * ([dict get $driver cgg_per_w] * [width $sizes M5] + [dict get $load cgg_per_w] * [width $sizes M7])}]
         set fu [expr {$gm1 / (2 * $pi * $cc)}]
         set p2 [expr {$gm2 * $cc / (2 * $pi * ($c1 * $c2 + $cc * ($c1 + $c2)))}]
-        set zero [expr {$gm2 / (2 * $pi * $cc)}]
-        set input [input_capacitance [dict get $tables $name] $sizes $currents]
+        set nulled [expr {1.0 / $gm2 - [dict get $opamp nulling_ohm] * [res_factor $corner]}]
+        set zero [expr {abs($nulled) > 1e-9 ? 1.0 / (2 * $pi * $cc * $nulled) : 1e30}]
+        set input [input_capacitance [dict get $tables $name] $sizes $factor $currents]
         set baseband [expr {$external + $input}]
         set lead [dict get $opamp lead_f]
         set feedback [dict create \
             pole [expr {1.0 / (2 * $pi * $rf * ($baseband + $lead))}] \
             zero [expr {$lead > 0 ? 1.0 / (2 * $pi * $rf * $lead) : 1e30}]]
-
-        # follower and common-mode loops
         set follower [loop_margin $a0 $fu $p2 $zero $feedback]
-        set k [expr {double($controlled_load) / $cmfb_tail}]
-        set gm_cm [expr {[dict get $cmfb gm_id] * $cmfb_tail / 2 * (1 + 2 * $k)}]
-        set common [loop_margin [expr {$gm_cm / $gds_x * $a2}] [expr {$gm_cm / (2 * $pi * $cc)}] $p2 $zero $feedback]
+
+        # common mode: the inner loop holds the outputs, the outer one integrates on CO
+        set inner_current [expr {$controlled / $control_ratio}]
+        set inner [at_density $lvt [dict get $lengths inner] 0.9 [expr {$inner_current / [width $sizes MQ1]}]]
+        set inner_ugf [expr {[dict get $inner gm_id] * $inner_current * $control_ratio / (2 * $pi * $cc)}]
+        set outer_current [expr {$outer_tail / 2 * $flat}]
+        set outer [at_density $lvt [dict get $lengths outer] 0.9 [expr {$outer_current / [width $sizes MC1]}]]
+        set outer_ugf [expr {4 * [dict get $outer gm_id] * $outer_current / (2 * $pi * [dict get $opamp co_f] * [cap_factor [dict get $corner cap]])}]
+        set top_here [expr {[dict get $opamp rf_top_nominal_ohm] * [res_factor $corner]}]
+        set port_pole [expr {1.0 / (2 * $pi * $top_here * [dict get $spec coupling_capacitance] * 1e-12 * [cap_factor [dict get $corner cap]])}]
+        set pm_cm [expr {90 - atan($outer_ugf / $inner_ugf) * 180 / $pi}]
+        set pm_port [expr {$pm_cm - atan($outer_ugf / $port_pole) * 180 / $pi}]
 
         # inductance seen at the input, with the second stage's output impedance
         set rf_needed [expr {[dict get $spec inductance] * 1e-6 * $gm1 / $cc - 1.0 / $gm2}]
-        set level [expr {$vcm + $lift * $rf}]
+        set level [expr {$vcm + $lift * $flat * $rf}]
 
         dict set predicted $name [dict create \
             a0_db [format %.1f [expr {20 * log10($a0)}]] \
-            zin_dc_ohm [format %.2f $resistance] \
+            a1_db [format %.1f [expr {20 * log10($a1)}]] \
+            zin_dc_ohm [format %.3f $resistance] \
             fu_mhz [format %.1f [expr {$fu / 1e6}]] \
             p2_mhz [format %.1f [expr {$p2 / 1e6}]] \
             zero_mhz [format %.1f [expr {$zero / 1e6}]] \
             feedback_pole_mhz [format %.1f [expr {[dict get $feedback pole] / 1e6}]] \
             pm_follower_deg [format %.1f [dict get $follower margin]] \
             ugf_follower_mhz [format %.1f [expr {[dict get $follower crossover] / 1e6}]] \
-            pm_cm_deg [format %.1f [dict get $common margin]] \
-            ugf_cm_mhz [format %.1f [expr {[dict get $common crossover] / 1e6}]] \
+            ugf_inner_mhz [format %.1f [expr {$inner_ugf / 1e6}]] \
+            ugf_cm_mhz [format %.2f [expr {$outer_ugf / 1e6}]] \
+            pm_cm_deg [format %.1f $pm_cm] \
+            pm_port_deg [format %.1f $pm_port] \
             gm1_ms [format %.3f [expr {$gm1 * 1e3}]] \
             gm2_ms [format %.3f [expr {$gm2 * 1e3}]] \
             input_pf [format %.3f [expr {$input * 1e12}]] \
@@ -376,7 +651,9 @@ proc lusna::size::predict {spec tables opamp} {
             out_cm_v [format %.3f $level] \
             out_low_v [format %.3f [expr {$level - $image * $rf}]] \
             out_high_v [format %.3f [expr {$level + $image * $rf}]] \
-            iq_ma [format %.3f [expr {[dict get $opamp quiescent_a] * 1e3}]]]
+            itail_ua [format %.2f [expr {$reference * [dict get $factor tail] * 1e6}]] \
+            ibias_ua [format %.2f [expr {$reference * $flat * 1e6}]] \
+            iq_ma [format %.3f [expr {[quiescent $currents $factor] * 1e3}]]]
     }
     return $predicted
 }
@@ -423,15 +700,15 @@ proc lusna::size::gain_at {f a0 p1 p2 zero feedback lead} {
     return [expr {$a0 * $numerator / $denominator}]
 }
 
-# gate capacitance on one baseband node: one side of the pair (both halves) and one cmfb device
-proc lusna::size::input_capacitance {tables sizes currents} {
+# gate capacitance on one baseband node: one side of the pair (both halves) and one outer-loop device
+proc lusna::size::input_capacitance {tables sizes factor currents} {
     variable lengths
     set lvt [dict get $tables pfet_01v8_lvt]
-    set pair_width [width $sizes M1]
-    set pair [at_density $lvt [dict get $lengths pair] 0.3 [expr {[dict get $currents tail] / 2 / $pair_width}]]
-    set cmfb_width [width $sizes MC1]
-    set cmfb [at_density $lvt [dict get $lengths cmfb] 0.9 [expr {[dict get $currents cmfb_tail] / 2 / $cmfb_width}]]
-    return [expr {[dict get $pair cgg_per_w] * $pair_width + [dict get $cmfb cgg_per_w] * $cmfb_width}]
+    set half [expr {[dict get $currents tail] * [dict get $factor tail] / 2}]
+    set pair [at_density $lvt [dict get $lengths pair] 0.9 [expr {$half / [width $sizes M1]}]]
+    set sense [expr {[dict get $currents outer_tail] * [dict get $factor flat] / 2}]
+    set outer [at_density $lvt [dict get $lengths outer] 0.9 [expr {$sense / [width $sizes MC1]}]]
+    return [expr {[dict get $pair cgg_per_w] * [width $sizes M1] + [dict get $outer cgg_per_w] * [width $sizes MC1]}]
 }
 
 # the worst predicted corner of each own row against its limit; a negative margin is a predicted miss
@@ -441,13 +718,14 @@ proc lusna::size::margins {spec opamp} {
     set resistance [expr {([dict get $budget loop_budget] - [dict get $budget switch_share]) / 2.0}]
     set gain [expr {20 * log10([dict get $opamp rf_max_ohm] / $resistance)}]
     set margin_min [dict get $spec phase_margin_min]
-    set current [expr {[dict get $spec quiescent_current_max] - [dict get $budget bias_share] * 1e3}]
+    set current [expr {[dict get $budget opamp_share] * 1e3}]
     set rows [list \
         opamp_dc_resistance zin_dc_ohm max $resistance \
         opamp_gain a0_db min $gain \
         opamp_fu fu_mhz min $offset \
         opamp_pm_follower pm_follower_deg min $margin_min \
         opamp_pm_cm pm_cm_deg min $margin_min \
+        opamp_pm_cm_port pm_port_deg min $margin_min \
         opamp_current iq_ma max $current]
     set result [dict create]
     foreach {row figure sense limit} $rows {

@@ -1,5 +1,5 @@
 * ideal fully differential op-amp: A0 60 dB, fu 50 MHz, common-mode gain 40 dB with a 10 MHz unity frequency
-.subckt lusna_opamp VDDA VSS INP INN OUTP OUTN VCM IREF
+.subckt lusna_opamp VDDA VSS INP INN OUTP OUTN VCM ITAIL IBIAS
 Gin 0 x INP INN 1m
 Rx x 0 1meg
 Cx x 0 3.1831p
@@ -11,4 +11,6 @@ Eoutp OUTP 0 value={0.9 + V(y) + 0.5*V(x)}
 Eoutn OUTN 0 value={0.9 + V(y) - 0.5*V(x)}
 Rin1 INP VCM 1g
 Rin2 INN VCM 1g
+Rtail VDDA ITAIL 10k
+Rbias VDDA IBIAS 10k
 .ends
