@@ -24,7 +24,7 @@ First review
      - Two single-ended op-amps each form a common-mode inductor that rings with the coupling capacitors near 18 MHz, with 15° to 38° of margin.
      - critical
      - One fully differential op-amp. Its common-mode loop senses the baseband and is slower than the differential loop.
-     - opamp_pm_cm with both clocks low; notch on and a grounded port common mode (todo)
+     - opamp_pm_cm with both clocks low; opamp_pm_cm_port and opamp_pm_cm_term with the notch on, at every CI corner
    * - 3
      - The chopped offset of the baseband nodes reaches the port in phase with the blocker. Input devices of 20 µm² give σ(ΔVos) of 4 to 6 mV, and one part in two misses 12 dB.
      - critical
@@ -86,8 +86,8 @@ Second review
    * - 1
      - At ss_m40 with a 1 µs ramp the baseband overshoots, the input pair cuts off, and with the common-mode feedback on the first-stage loads nothing pulls the second-stage gates up. Both outputs stay at VDDA.
      - critical
-     - The common-mode feedback pairs compare each baseband node with VCM. The VCM side of each pair injects its current into a first-stage output, and the fixed part of the load is held below that current, so a latched op-amp is pulled out.
-     - opamp_release (baseband and outputs start at VDDA) and opamp_start at every corner; start-up of the whole notch (todo)
+     - With the folded cascode, catch devices on the tail with their gates at VCM take the tail into the fold nodes when the pair is cut off, and the fixed sink stays below the top source, so a latched op-amp is pulled out.
+     - opamp_release (baseband and outputs start at VDDA) and opamp_start at every CI corner after extraction, and at all eleven corners on the schematic; start-up of the whole notch (todo)
    * - 2
      - An offset servo that senses the outputs takes the blocker's DC image for offset and opens the notch after the bench has ended.
      - major
@@ -106,8 +106,8 @@ Second review
    * - 5
      - The class-A second stage had 0.5 mA for the lift and the blocker image of 0.33 mA, and less at cold slow corners, so the output runs out of current.
      - major
-     - Each second stage carries 1.6 times the lift plus (π/4)·Ib at −20 dBm, mirrored from the reference. The flatter reference for the second stages comes with the bias cell.
-     - opamp_swing (the DC resistance with the image current at the edge of the swing, at every corner); the −15 dBm stretch level is listed as a miss
+     - The second stages are on the flat reference and take the rest of the op-amp's 2.7 mA share at its highest corner, which leaves 1.36 times lift and image at the weakest corner (ss_125). The folded cascode's gain keeps the swing resistance low with less second-stage current.
+     - opamp_swing (the DC resistance with the image current at the edge of the swing) at every corner, at most 1.10 Ω after extraction; the −15 dBm stretch level is listed as a miss
 
 Review of the op-amp change
 ---------------------------
@@ -158,3 +158,74 @@ The op-amp's circuit, its common-mode feedback, the lead capacitor across RF, th
      - minor
      - Every sample is also held within ±4.4 mV, and the 40-sample full run judges σ.
      - opamp_offset_each; miss:opamp_offset_samples
+
+Review of the op-amp repair
+---------------------------
+
+After the first op-amp cell was drawn and extracted, the amended op-amp section of the plan and the repair it asks for were reviewed from the requirements, the plan and the cell's sizing record. The folded cascode, the common-mode loops and the two references answer these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Cascoded loads leave the pair's drain at the second-stage Vgs, so the pair keeps 0.25 to 0.29 V and the dc resistance stays above 3.75 Ω at fs_125.
+     - serious
+     - A folded cascode. The pair keeps about 0.9 V at tt, and the dc resistance reads 0.11 to 0.25 Ω at every corner of the full set on the schematic.
+     - opamp_dc_resistance and opamp_swing at every CI corner after extraction; the full set on the schematic (doc/opamp.rst)
+   * - 13
+     - With gm1 on a constant-gm reference, fu spreads 1.8:1, and 4 µH at ff_m40 needs more RF than the swing allows.
+     - critical
+     - The tail's reference is kT/q over res_high_po, so gm1 of the weak-inversion pair follows 1/R. The output range is widened to 0.283 to 1.450 V (largest RF 1762 Ω), and Cc sits between the two bounds of the joint inequality, whose spread S the sizing prints (1.44 predicted, 1.56 from fu after extraction).
+     - opamp_fu at every CI corner (42.6 MHz at ss_125 after extraction); the lift window in the sizing record; inductance at ff_m40 (todo)
+   * - 14
+     - The common-mode loop crossed near 10 MHz, above the pole of the top code's RF and the coupling capacitors.
+     - serious
+     - The baseband loop integrates on CO and crosses at 0.2 to 0.5 MHz. An inner loop holds the output common mode, so the baseband sees RF into a low impedance in common mode.
+     - opamp_pm_cm_port and opamp_pm_cm_term at every CI corner, with the top code's res_high_po and MIM coupling capacitors (81.7° at worst)
+   * - 15
+     - With every current on a constant-gm reference the op-amp drew 2.91 mA at fs_125 against 2.7 mA.
+     - serious
+     - Only the tail follows the constant-gm reference. The second stages take what the 2.7 mA share leaves at the corner with the highest flat reference.
+     - opamp_current at every CI corner (2.64 mA at ff_m40 after extraction); quiescent_current with the bias cell (todo)
+
+Review of the folded-cascode departure
+--------------------------------------
+
+The op-amp departs from the plan's op-amp section in its two references, its two common-mode loops, the nulling resistor, the regular-threshold second stage and the second-stage current rule. These were reviewed against the requirements and the plan by a reviewer who had no part in them. The reviewer ran the sized schematic with the kit's models at the corners, with 40 mismatch samples, and with the inner loop broken at the gate of MQ1. The first fixes below changed the design further, and the cases were rerun on the final cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Over 40 samples at tt the chopped offset had a σ of 3.5 mV, and 9 of 40 samples lay beyond 4.4 mV. The controlled fold-node sinks (2.4 mV referred to the input), the top sources (1.3 mV), the fixed sinks (0.7 mV) and the pair (1.4 mV) all count.
+     - critical
+     - Partly fixed. A copy of the tail's half now takes the pair's current in the sinks, so the inner loop's sink carries 20 µA, and the top sources run at gm/Id 8 on 2 µm. The pair is 322 µm² a side. The σ is 1.45 mV over the 10 fixed samples after extraction. Larger sinks at gm/Id 5 on 4 µm starved the fold node, and a pair large enough for 1.2 mV would add about 2 pF to each baseband node. An offset servo sensing the baseband is next.
+     - opamp_offset and opamp_offset_each (pending with the attempts)
+   * - 17
+     - The inner common-mode loop had 48.7° to 58.8° of margin at the largest RF, and no testbench measured it. The pole at OC, where the sense resistors drive MQ1's gate, is the cause.
+     - serious
+     - A 0.5 pF MIM across each sense resistor, and the inner loop's sink now small, so its mirror pole is far above the crossover. A second simulation on the schematic, broken at the gate of MQ1 with VR held, gives 85° at 4 to 8 MHz.
+     - todo:inner_loop_margin, since the loop can only be broken inside the cell
+   * - 18
+     - The outer loop held the baseband 10 to 69 mV above VCM, because the mirror's output device sat at VR while its diode sat near 0.85 V.
+     - major
+     - The sense shift puts OC, and with it VR, at the mirror diode's voltage. The baseband now sits within 7 mV of VCM at every CI corner.
+     - bb_cm_v, printed by the loop testbench, and opamp_start and opamp_release
+   * - 19
+     - The lift on the flat reference put the upper swing 20 mV above the range at ff_m40's trimmed code, and the window for a fixed lift was under 1 % wide.
+     - major
+     - The lift is now the middle of the window that the predicted trimmed RF of every corner leaves (259 to 270 µA). A lift that follows the trim code stays open for the trim bank.
+     - the lift window in the sizing record; todo:swing_trimmed_code
+

@@ -1,7 +1,7 @@
 lusna_opamp
 ===========
 
-``lusna_opamp`` is the fully differential two-stage Miller op-amp of the synthesised inductor. Its inputs are the baseband nodes, and a feedback resistor RF runs from each output back to the input of the opposite sign, so that each baseband node looks into L ≈ (RF + 1/gm2)·Cc/gm1. Every size is set by ``lusna size`` from the specification and the device tables, and the sizing record names the bound behind each one.
+``lusna_opamp`` is the fully differential op-amp of the synthesised inductor. Its inputs are the baseband nodes, and a feedback resistor RF runs from each output back to the input of the opposite sign, so that each baseband node looks into L ≈ (RF + Zout)/(2π·fu). The first stage is a folded cascode, the second a Miller stage on each side, and the common mode is held by two loops. Every size is set by ``lusna size`` from the specification and the device tables, and the sizing record names the bound behind each one. The topology, schematic placement and floorplan are in ``lib/lusna/cells/lusna_opamp.cell``.
 
 Ports
 -----
@@ -20,38 +20,51 @@ Ports
      - substrate and analog ground
    * - INP, INN
      - input
-     - baseband nodes, held at VCM by the common-mode feedback
+     - baseband nodes, held at VCM by the outer common-mode loop
    * - OUTP, OUTN
      - output
      - outputs, OUTN feeds INP through RF and OUTP feeds INN
    * - VCM
      - input
      - common-mode reference, 0.4 V, drives gates only
-   * - IREF
+   * - ITAIL
      - inout
-     - reference current of 20 µA drawn out of the op-amp by the bias cell
+     - 20 µA drawn out by the constant-gm reference of the bias cell, for the input pair's tail only
+   * - IBIAS
+     - inout
+     - 20 µA drawn out by the flat reference of the bias cell, for every other current
 
 Circuit
 -------
 
-The first stage is a pfet_01v8_lvt pair (M1, M2) on a pfet_01v8 tail (MPT), drawn as a common-centroid quad with a dummy at each end. Each second stage is an nfet_01v8_lvt common source (M5, M6) with a pfet_01v8 current source (M7, M8), compensated by a cap_mim_m3_1 array (CC1, CC2) from its gate to its drain. Every current is mirrored from the reference diode MPB, and the nfet bias NBIAS comes from MPN into the diode MNB.
+The input pair (M1, M2) is pfet_01v8_lvt, drawn as a common-centroid quad with dummies (MD), on the tail MPT. It folds into the nodes F1 and F2. Each fold node has three nfet_01v8 sinks: a fixed one (M3F) on the flat reference, a copy of the tail's half (M3T) on ITAIL through MPTN and MNBT, and a small sink (M3) set by the inner common-mode loop. An nfet_01v8 cascode (M3C) leads to the first-stage output X1, and a pfet_01v8 top source (M11) with its cascode (M11C) feeds X1 from above. The cascode gates VBN and VBP come from diodes (MBN, MBP) that sit 0.3 V beyond the cascodes' own gate voltage. Because the tail's copy takes the pair's half in the sinks, the inner loop only trims the difference between the top source and the fixed sink.
 
-A lift sink (M9, M10) draws a fixed current from each baseband node. That current flows from the output through RF, so the output common mode sits at VCM + I_lift·RF, near the middle of the output range, while the baseband stays at VCM.
+Each second stage is an nfet_01v8 common source (M5) with a pfet_01v8 current source (M7), compensated by a cap_mim_m3_1 array (CC1) in series with a res_high_po nulling resistor (RZ1). The regular-threshold driver keeps X1 near 0.7 V, which leaves the nfet cascode about 0.4 V.
 
-The common-mode feedback uses two pfet_01v8_lvt pairs. Each compares one baseband node with VCM (MC1 against MC2, MC3 against MC4). The baseband sides feed the diode MND, which sets the controlled part of the first-stage loads (M3, M4). The VCM sides inject their current straight into the first-stage outputs X1 and X2. Both paths push the same way, since a high baseband common mode lowers the controlled load and raises the injected current, and both raise X1 and X2, which pulls the outputs down.
+A lift sink (M9, M10) draws a fixed current from each baseband node. It flows from the output through RF, so the output common mode sits at VCM + I_lift·RF while the baseband stays at VCM.
 
-The injection is what lets the op-amp leave a latched state. With the baseband and both outputs at VDDA the input pair is cut off, and the controlled loads are off as well. The VCM side of each pair then carries its whole tail current into X1 and X2, against only the fixed loads M3F and M4F, whose current is held below two thirds of that tail. The second stages turn on and pull the outputs down. The ``opamp_release`` row starts a testbench in that state at every corner.
+The catch devices MK1 and MK2 are small pfet_01v8_lvt devices on the tail with their gates at VCM. In normal operation they carry a few percent of the tail into both fold nodes alike. When the baseband rises far above VCM the pair is cut off, and the catch devices take the whole tail into the fold nodes, so the first stage does not lose the pair's current and a latched op-amp is released. ``opamp_release`` starts a testbench with the baseband and both outputs at VDDA.
 
-The differential offset at the baseband nodes is set by the size of the input pair rather than by an offset servo. A servo that senses the outputs would take the DC image of the blocker for offset and cancel it.
+Common-mode feedback
+--------------------
 
-The second-stage drivers are low-threshold devices so that X1 and X2 sit lower. That leaves the input pair more drain-source voltage and raises the first-stage gain, which sets the DC resistance of the synthesised inductor.
+The common mode is held by two loops. The inner loop holds the output common mode. Two res_high_po sense resistors (RS1, RS2) with a MIM capacitor across each (CS1, CS2) average the outputs at OC, and the sink MQS shifts OC down to the voltage of the outer loop's mirror diode. The pfet_01v8_lvt pair MQ1 and MQ2 compares OC with VR and sets the fold-node sinks M3 and M4 through the diode MQD. It crosses between 4 and 8 MHz.
 
-No nulling resistor is used. The right half-plane zero gm2/(2π·Cc) lies above 8·fu at every corner, and the follower margin is set by the feedback path instead.
+The outer loop senses the baseband common mode and holds it at VCM. Two long pfet_01v8_lvt pairs (MC1 to MC4) compare INP and INN with VCM on 5 µA tails, and their mirror (MOD, MOM) integrates the difference on CO at VR, the inner loop's reference. This is the dominant pole the plan asks for. The loop crosses between 0.2 and 0.5 MHz, below half of 0.5/(2π·R_top·C_ac) = 1.40 MHz with the top code's resistance (2.5 kΩ) and the coupling capacitors at ss_125. Because the output common mode is held by the inner loop, a common-mode current at the baseband sees RF into a low impedance, which is resistive and does not ring with the coupling capacitors.
+
+The folded cascode needs the inner loop for a reason of range. The tail follows the constant-gm reference and the sinks the flat one, so the fold nodes are out of balance by tens of µA from corner to corner. A single loop slow enough for the coupling capacitors would need a transconductance near 30 µS with that range.
+
+References
+----------
+
+The tail is the only current on the constant-gm reference. Its law is kT/q over res_high_po, the constant-gm reference for a pair in weak inversion, so the pair's gm1 follows 1/R as the compensation needs. Every other current is on the flat reference, a voltage over res_high_po. Relative to typical, the flat reference runs from 0.83 (ss_125) to 1.19 (ff_m40) and the tail from 0.70 (ss_m40) to 1.45 (ff_125). The sizing record holds both factors per corner.
+
+Until the bias cell exists, the testbenches draw both reference currents with stand-ins that follow the kit's res_high_po sheet resistance and temperature by the same laws. They are behavioural sources in the testbenches only.
 
 Feedback network
 ----------------
 
-With both clocks low the baseband nodes see only capacitance, and the loop through RF into that capacitance has a pole at 1/(2π·RF·Cbb) close to fu. A lead capacitor Cf across each RF, equal to the baseband capacitance (the 0.6 pF of the specification plus the op-amp's own input of about 0.8 pF), places a zero under that pole. It belongs to the feedback network of ``lusna_inductor``, and the op-amp testbenches include it as an ideal capacitor. Cf also turns RF into RF/(1 + jω·RF·Cf) above about 70 MHz at the largest RF, so the inductor reads about 13 % lower at the 40 MHz offset of the desired tone. A larger Cf buys follower margin at the cost of that impedance, and 1.5 times the baseband capacitance would cost 24 %.
+With both clocks low the baseband nodes see only capacitance, and the loop through RF into that capacitance has a pole near fu. A lead capacitor Cf across each RF places a zero under that pole. Cf is 1.45 times the baseband capacitance (the 0.6 pF of the specification plus the op-amp's own input of about 1.4 pF), together with the nulling resistor at 3/gm2, because the follower margin at ff_125 read 59.8° after extraction with 1.35 times and 2/gm2. Cf belongs to the feedback network of ``lusna_inductor``, and the op-amp testbenches include it as an ideal capacitor. It also turns RF into RF/(1 + jω·RF·Cf) at high frequency, so the inductor reads lower at the 40 MHz offset of the desired tone, which the notch testbench will measure.
 
 Sizing
 ------
@@ -63,31 +76,37 @@ Sizing
      - Rule
      - Bound
    * - largest RF
-     - (π/4)·Ib·RF stays inside the output range, which is the saturation voltage of each output device plus 0.15 V of headroom plus the 50 mV swing margin from each rail
-     - swing, at the corner that needs the largest RF
-   * - lift current
-     - centres the output common mode at the largest RF
+     - (π/4)·Ib·RF stays inside 0.283 to 1.450 V, each output device's saturation voltage plus 0.1 V of headroom plus the 50 mV margin from each rail
      - swing
-   * - second-stage current
-     - 1.6 × (lift + (π/4)·Ib) at −20 dBm, with gm/Id of 15 in M5 and M6
-     - DC resistance with the blocker image at the binding level
+   * - lift current
+     - the middle of the window that keeps the swing inside the range at every corner's predicted trimmed RF, with the lift on the flat reference
+     - swing at the trimmed code
    * - input pair area
-     - W·L = (Avt / (0.8·σ))² with Avt = 14 mV·µm and σ = 1.2 mV
+     - W·L = (Avt / (0.65·σ))² with Avt = 14 mV·µm and σ = 1.2 mV, at L = 2 µm
      - chopped offset
+   * - top source, fixed sink
+     - 80 µA and 60 µA
+     - release from a latched state
+   * - fold-node sinks
+     - the tail's copy takes the pair's half, the inner loop's sink the remaining 20 µA
+     - inner loop range and speed
+   * - second-stage current
+     - the rest of the op-amp's 2.7 mA share at the corner with the highest flat reference, 1.36 times lift and image at the weakest corner
+     - quiescent current
    * - Cc
-     - L = (RF + 1/gm2)·Cc/gm1 reaches 4 µH at the largest RF, at the corner with the largest gm1/Cc
-     - inductance and swing
-   * - common-mode feedback
-     - tails of 40 µA, gm/Id of 4 at L = 2 µm, fixed load of 20 µA a side
-     - common-mode margin and release from a latched state
-   * - tail
-     - 200 µA
-     - current budget of the first stage and the common-mode feedback
+     - the geometric mean of the bound from 4 µH at the largest RF at the fastest corner and the bound from fu of 1.15 × 40 MHz at the slowest; ``lusna size`` prints the spread S of gm1/Cc
+     - inductance and fu
+   * - CO
+     - outer crossover at most a quarter of 1/(2π·R_top·C_ac) at the highest R and C
+     - common-mode margin with the notch on
+   * - sense resistors
+     - shift the output common mode down to the outer mirror's diode voltage with 20 µA
+     - equal drain voltages in the outer mirror
 
 Limits
 ------
 
-The op-amp's own rows in ``signoff/notch433.toml`` are judged on the extracted cell at every corner, and each limit comes from what the inductor needs. The testbenches drive RF at its largest value, where the swing and the follower margin are worst.
+The op-amp's own rows in ``signoff/notch433.toml`` are judged on the extracted cell at every corner, and each limit comes from what the inductor needs. The testbenches drive RF at its largest trimmed value, where the swing and the follower margin are worst.
 
 .. list-table::
    :header-rows: 1
@@ -103,16 +122,16 @@ The op-amp's own rows in ``signoff/notch433.toml`` are judged on the extracted c
      - the same resistance with the blocker image (π/4)·Ib and 50 mV of margin driven through RF
    * - opamp_gain
      - at least 52.7 dB
-     - RF/A0 alone stays within 3.75 Ω at RF = 1611 Ω
+     - RF/A0 alone within 3.75 Ω at the largest RF
    * - opamp_fu
      - at least 40 MHz
-     - the offset of the desired tone, above which the inductor reads resistive
+     - the offset of the desired tone
    * - opamp_pm_follower, opamp_pm_cm
      - at least 60°
-     - margin with both clocks low
-   * - opamp_pm_cm_port
+     - margins with both clocks low
+   * - opamp_pm_cm_port, opamp_pm_cm_term
      - at least 60°
-     - common-mode margin with the notch on and the port common mode grounded, with 20 pF of coupling capacitance on each baseband node
+     - common-mode margin with the notch on, at the top code's res_high_po and the MIM coupling capacitors of the corner, with the port common mode grounded and at half the port's resistance
    * - opamp_current
      - at most 2.7 mA
      - the 3 mA row less 0.3 mA for the bias and VCM
@@ -129,7 +148,7 @@ The op-amp's own rows in ``signoff/notch433.toml`` are judged on the extracted c
 Results
 -------
 
-The cell measures 35,420 µm², and extraction adds 3.75 pF of wiring capacitance over all its nets. The figures below come from ``signoff run signoff/notch433.toml`` on commit 56396b0, on the extracted cell, with the prediction of the sizing record beside each simulated value at tt. Rows that miss stand in ``signoff/pending`` with their reasons.
+The cell measures 129,900 µm², and extraction adds 6.9 pF of wiring capacitance over all its nets. The figures come from ``signoff run signoff/notch433.toml`` on the sources of commit 86b7fc7, on the extracted cell, with wiring capacitance only (the resistance extraction gives a netlist that ngspice cannot solve, see the pending list). The prediction of the sizing record stands beside each figure at tt.
 
 .. list-table::
    :header-rows: 1
@@ -141,58 +160,66 @@ The cell measures 35,420 µm², and extraction adds 3.75 pF of wiring capacitanc
      - ff_125
      - Predicted at tt
    * - opamp_dc_resistance (Ω)
-     - 2.86
-     - 3.79
-     - 2.38
-     - 5.03
-     - 4.46
+     - 0.134
+     - 0.224
+     - 0.106
+     - 0.238
+     - 0.140
    * - opamp_swing (Ω)
-     - 4.17
-     - 5.99
-     - 3.37
-     - 8.07
+     - 0.270
+     - 1.097
+     - 0.190
+     - 0.626
      -
    * - opamp_gain (dB)
-     - 68.9
-     - 67.3
-     - 69.5
-     - 64.6
-     - 65.0
+     - 95.7
+     - 92.7
+     - 96.2
+     - 90.4
+     - 95.3
    * - opamp_fu (MHz)
-     - 48.1
-     - 36.7
-     - 63.8
-     - 44.8
-     - 49.1
+     - 53.0
+     - 42.6
+     - 66.4
+     - 62.7
+     - 57.5
    * - opamp_pm_follower (°)
-     - 61.2
-     - 62.0
-     - 60.8
-     - 60.6
-     - 62.4
+     - 67.6
+     - 65.7
+     - 69.0
+     - 63.3
+     - 78.6
    * - opamp_pm_cm (°)
-     - 69.7
-     - 72.3
-     - 66.7
-     - 69.6
-     - 73.0
+     - 86.2
+     - 85.8
+     - 86.4
+     - 89.2
+     - 87.5
    * - opamp_pm_cm_port (°)
-     - 32.9
-     - 37.3
-     - 29.3
-     - 33.6
+     - 82.2
+     - 83.2
+     - 81.7
+     - 87.9
+     - 79.3
+   * - opamp_pm_cm_term (°)
+     - 82.3
+     - 83.2
+     - 81.8
+     - 87.9
      -
    * - opamp_current (mA)
-     - 2.30
-     - 2.31
-     - 2.30
-     - 2.31
-     - 2.32
+     - 2.25
+     - 1.93
+     - 2.64
+     - 2.57
+     - 2.27
    * - opamp_start, opamp_release (V)
-     - 0.387
-     - 0.382
-     - 0.390
-     - 0.379
+     - 0.401
+     - 0.401
+     - 0.399
+     - 0.393
      -
 
-Over 10 mismatch samples at tt the offset has a σ of 0.67 mV, and the largest sample is 1.24 mV.
+The predicted dc resistance agrees within 5 % at tt and 14 % at ff_m40, but it is 50 % high at ss_125 and 125 % high at ff_125, and both stand as ``model:`` rows in the pending list. The offset over the 10 fixed samples at tt has a σ of 1.45 mV against 1.2 mV, with every sample inside ±4.4 mV (largest 2.36 mV). It stands in the pending list with the sizes tried.
+
+On the schematic netlist the same testbenches pass every op-amp row at all eleven corners of the full set. The worst figures there are 0.247 Ω of dc resistance (sf_125), 1.08 Ω of swing resistance (ss_125), 44.8 MHz of fu (ss_125), 65.7° of follower margin (ff_125), 81.5° of common-mode margin with the notch on (ff_m40 and fs_m40) and 2.64 mA (ff_m40). These were run with the generated testbenches and the kit's corner models outside ``signoff``, since the full configuration does not exist yet.

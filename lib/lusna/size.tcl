@@ -307,8 +307,8 @@ proc lusna::size::opamp {spec directory} {
     set pcascode [fingers $pcascode_width 1]
     set vbn [expr {[dict get [lusna::devices::at [dict get $typical nfet_01v8] $cascode_length 0.3 gm_id $cascode_gmid] vgs] + $cascode_room}]
     set vsgp [expr {[dict get [lusna::devices::at [dict get $typical pfet_01v8] $cascode_length 0.9 gm_id $pcascode_gmid] vgs] + $cascode_room}]
-    set nbias_width [snap [diode_for [dict get $typical nfet_01v8] $nmirror_length $reference $vbn]]
-    set pbias_width [snap [diode_for [dict get $typical pfet_01v8] $pmirror_length $reference $vsgp]]
+    set nbias_width [format %.2f [snap [diode_for [dict get $typical nfet_01v8] $nmirror_length $reference $vbn]]]
+    set pbias_width [format %.2f [snap [diode_for [dict get $typical pfet_01v8] $pmirror_length $reference $vsgp]]]
     dict set why cascode [format "headroom: cascode diodes %.0f mV above the cascodes' vgs, gm/Id %s (n) and %s (p)" \
         [expr {$cascode_room * 1e3}] $cascode_gmid $pcascode_gmid]
 
