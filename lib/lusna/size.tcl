@@ -89,6 +89,7 @@ proc lusna::command::size {args} {
     set path [file join [dict get $options --out] [dict get $spec design].record]
     lusna::record::save $path $record
     puts "lusna size: wrote $path"
+    puts "lusna size: corner spread S of gm1/Cc is [dict get $record opamp spread]"
     dict for {row entry} [dict get $record opamp margins] {
         if {[dict get $entry margin] < 0} {
             puts "lusna size: $row is predicted to miss: [dict get $entry predicted] at [dict get $entry corner], limit [dict get $entry sense] [dict get $entry limit]"

@@ -40,13 +40,13 @@ The kit is sky130A under `$PDK_ROOT`. CI installs the Debian packages it needs (
 | `lusna size SPEC` | specification, device tables | the sizing record `build/size/notch433.record` |
 | `lusna schematic RECORD` | sizing record, cell description | xschem schematic and symbol, and the netlist in `build/xschem` |
 | `lusna layout RECORD` | sizing record, cell description | the Magic script and the layout in `build/layout` |
-| `lusna benches RECORD` | sizing record | ngspice testbenches in `build/benches` |
+| `lusna benches RECORD --schematic NETLIST` | sizing record, the op-amp's schematic netlist | ngspice testbenches in `build/benches`, started from the netlist's operating point at typical |
 
 The specification `spec/notch433.spec` is a Tcl dict that is read as data and never evaluated. Every quantity is written with its unit, and a missing, unknown, malformed or out-of-range key stops the tool with the file, the key and the reason before anything is written. Every output is written under a temporary name and then renamed, so an interrupted run keeps the last good files.
 
 Each cell is described by one file, `lib/lusna/cells/NAME.cell`: its ports, its topology, where the schematic places each device and how the layout's floorplan rows, mirrored nets and met3 trunks are arranged. It is a Tcl dict read as data, checked as a whole before anything is written. `lusna schematic` and `lusna layout` take `--cell NAME` (default `lusna_opamp`) or the path of a `.cell` file, and the step code names no device of any cell.
 
-The sizing record answers why each size was chosen. Each entry names the row or budget that set it, and the record also holds the predicted figures of every corner, which the testbenches are compared against.
+The sizing record answers why each size was chosen, and `lusna size` prints the corner spread S of gm1/Cc that bounds the compensation. Each entry names the row or budget that set it, and the record also holds the predicted figures of every corner, which the testbenches are compared against.
 
 ## Layout of the repository
 
