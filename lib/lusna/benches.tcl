@@ -217,6 +217,9 @@ proc lusna::benches::loop {spec record {rest {}}} {
     for {set first 0} {$first < [llength $guesses]} {incr first 8} {
         lappend lines ".nodeset [join [lrange $guesses $first [expr {$first + 7}]]]"
     }
+
+    # a teraohm from every node to ground lets the operating point converge at the corners far from tt
+    lappend lines ".option rshunt=1e12"
     lappend lines {
 .control
 op

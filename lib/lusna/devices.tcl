@@ -2,7 +2,7 @@ namespace eval lusna::devices {
     variable ngspice ngspice
     variable timeout 900
     variable processes {tt ss ff sf fs}
-    variable drains {0.9 0.3}
+    variable drains {0.9 0.6 0.45 0.3}
     variable width 10
     variable step 0.01
     variable points 181

@@ -41,6 +41,7 @@ namespace eval lusna::size {
         cascode_gmid   16
         pcascode_gmid  12
         cascode_room   0.3
+        pcascode_room  0.4
         headroom       0.1
         lead_ratio     1.45
         loop_budget    18.5
@@ -127,6 +128,41 @@ proc lusna::size::at_density {table length vds density} {
         }
     }
     return $point
+}
+
+# operating point at a drain voltage between the swept ones: gds interpolated in its logarithm,
+# the other columns linearly, and the drain voltage held inside the swept range
+proc lusna::size::at_density_vds {table length vds density} {
+    set drains [lsort -real -unique [lmap key [dict keys [dict get $table data]] {lindex $key 0}]]
+    set vds [expr {min(max($vds, [lindex $drains 0]), [lindex $drains end])}]
+    set below [lindex $drains 0]
+    set above [lindex $drains end]
+    foreach drain $drains {
+        if {$drain <= $vds} {
+            set below $drain
+        }
+    }
+    foreach drain [lreverse $drains] {
+        if {$drain >= $vds} {
+            set above $drain
+        }
+    }
+    set low [at_density $table $length $below $density]
+    if {$above == $below} {
+        return $low
+    }
+    set high [at_density $table $length $above $density]
+    set fraction [expr {($vds - $below) / ($above - $below)}]
+    set result [dict create]
+    dict for {column value} $low {
+        set other [dict get $high $column]
+        if {$column eq "gds_id" && $value > 0 && $other > 0} {
+            dict set result $column [expr {exp(log($value) + $fraction * (log($other) - log($value)))}]
+        } else {
+            dict set result $column [expr {$value + $fraction * ($other - $value)}]
+        }
+    }
+    return $result
 }
 
 proc lusna::size::snap {value} {
@@ -307,11 +343,11 @@ proc lusna::size::opamp {spec directory} {
     set ncascode [fingers $ncascode_width 1]
     set pcascode [fingers $pcascode_width 1]
     set vbn [expr {[dict get [lusna::devices::at [dict get $typical nfet_01v8] $cascode_length 0.3 gm_id $cascode_gmid] vgs] + $cascode_room}]
-    set vsgp [expr {[dict get [lusna::devices::at [dict get $typical pfet_01v8] $cascode_length 0.9 gm_id $pcascode_gmid] vgs] + $cascode_room}]
+    set vsgp [expr {[dict get [lusna::devices::at [dict get $typical pfet_01v8] $cascode_length 0.9 gm_id $pcascode_gmid] vgs] + $pcascode_room}]
     set nbias_width [format %.2f [snap [diode_for [dict get $typical nfet_01v8] $nmirror_length $reference $vbn]]]
     set pbias_width [format %.2f [snap [diode_for [dict get $typical pfet_01v8] $pmirror_length $reference $vsgp]]]
-    dict set why cascode [format "headroom: cascode diodes %.0f mV above the cascodes' vgs, gm/Id %s (n) and %s (p)" \
-        [expr {$cascode_room * 1e3}] $cascode_gmid $pcascode_gmid]
+    dict set why cascode [format "headroom: cascode diodes %.0f mV (n) and %.0f mV (p) beyond the cascodes' vgs, which sit at gm/Id %s and %s" \
+        [expr {$cascode_room * 1e3}] [expr {$pcascode_room * 1e3}] $cascode_gmid $pcascode_gmid]
 
     # second stage: the rest of the op-amp's current at the corner with the highest flat reference
     set stage_max Inf
@@ -571,16 +607,26 @@ proc lusna::size::predict {spec tables opamp} {
         # first stage: the pair into the fold nodes, cascoded both ways
         set half [expr {$tail * [dict get $factor tail] / 2}]
         set branch [expr {$top * $flat}]
-        set pair [at_density $lvt [dict get $lengths pair] 0.9 [expr {$half / [width $sizes M1]}]]
-        set gm1 [expr {[dict get $pair gm_id] * $half}]
         set fixed [expr {$fixed_load * $flat}]
         set controlled [expr {$branch - $fixed}]
-        set track [at_density $nfet [dict get $lengths nmirror] 0.3 [expr {$half / [width $sizes M3T]}]]
-        set sink [at_density $nfet [dict get $lengths nmirror] 0.3 [expr {$fixed / [width $sizes M3F]}]]
-        set control [at_density $nfet [dict get $lengths control] 0.3 [expr {$controlled / [width $sizes M3]}]]
-        set ncascode [at_density $nfet [dict get $lengths cascode] 0.3 [expr {$branch / [width $sizes M3C]}]]
-        set source [at_density $pfet [dict get $lengths source] 0.3 [expr {$branch / [width $sizes M11]}]]
+
+        # fold node and top source voltages from the cascode diodes, body effect left out
+        set unit [expr {$reference * $flat}]
+        set vbn [dict get [at_density $nfet [dict get $lengths nmirror] 0.9 [expr {$unit / [width $sizes MBN]}]] vgs]
+        set ncascode [at_density $nfet [dict get $lengths cascode] 0.45 [expr {$branch / [width $sizes M3C]}]]
+        set fold [expr {$vbn - [dict get $ncascode vgs]}]
+        set vsgp [dict get [at_density $pfet [dict get $lengths pmirror] 0.9 [expr {$unit / [width $sizes MBP]}]] vgs]
         set pcascode [at_density $pfet [dict get $lengths cascode] 0.9 [expr {$branch / [width $sizes M11C]}]]
+        set room [expr {$vsgp - [dict get $pcascode vgs]}]
+
+        set pair [at_density $lvt [dict get $lengths pair] 0.9 [expr {$half / [width $sizes M1]}]]
+        set span [expr {$vcm + [dict get $pair vgs] - $fold}]
+        set pair [at_density_vds $lvt [dict get $lengths pair] $span [expr {$half / [width $sizes M1]}]]
+        set gm1 [expr {[dict get $pair gm_id] * $half}]
+        set sink [at_density_vds $nfet [dict get $lengths nmirror] $fold [expr {$fixed / [width $sizes M3F]}]]
+        set control [at_density_vds $nfet [dict get $lengths control] $fold [expr {$controlled / [width $sizes M3]}]]
+        set track [at_density_vds $nfet [dict get $lengths nmirror] $fold [expr {$half / [width $sizes M3T]}]]
+        set source [at_density_vds $pfet [dict get $lengths source] $room [expr {$branch / [width $sizes M11]}]]
         set below [expr {[dict get $pair gds_id] * $half + [dict get $sink gds_id] * $fixed \
             + [dict get $track gds_id] * $half + [dict get $control gds_id] * $controlled}]
         set down [expr {[dict get $ncascode gm_id] / ([dict get $ncascode gds_id] * $below)}]
