@@ -107,7 +107,7 @@ Second review
      - The class-A second stage had 0.5 mA for the lift and the blocker image of 0.33 mA, and less at cold slow corners, so the output runs out of current.
      - major
      - The second stages are on the flat reference and take the rest of the op-amp's 2.7 mA share at its highest corner, which leaves 1.36 times lift and image at the weakest corner (ss_125). The folded cascode's gain keeps the swing resistance low with less second-stage current.
-     - opamp_swing (the DC resistance with the image current at the edge of the swing) at every corner, at most 1.10 Ω after extraction; the −15 dBm stretch level is listed as a miss
+     - opamp_swing (the DC resistance with the image current at the edge of the swing) at every corner, at most 0.96 Ω after extraction; the −15 dBm stretch level is listed as a miss
 
 Review of the op-amp change
 ---------------------------
@@ -176,7 +176,7 @@ After the first op-amp cell was drawn and extracted, the amended op-amp section 
    * - 12
      - Cascoded loads leave the pair's drain at the second-stage Vgs, so the pair keeps 0.25 to 0.29 V and the dc resistance stays above 3.75 Ω at fs_125.
      - serious
-     - A folded cascode. The pair keeps about 0.9 V at tt, and the dc resistance reads 0.11 to 0.25 Ω at every corner of the full set on the schematic.
+     - A folded cascode. The pair keeps about 0.9 V at tt, and the dc resistance reads 0.07 to 0.22 Ω at every corner of the full set on the schematic.
      - opamp_dc_resistance and opamp_swing at every CI corner after extraction; the full set on the schematic (doc/opamp.rst)
    * - 13
      - With gm1 on a constant-gm reference, fu spreads 1.8:1, and 4 µH at ff_m40 needs more RF than the swing allows.
@@ -192,7 +192,7 @@ After the first op-amp cell was drawn and extracted, the amended op-amp section 
      - With every current on a constant-gm reference the op-amp drew 2.91 mA at fs_125 against 2.7 mA.
      - serious
      - Only the tail follows the constant-gm reference. The second stages take what the 2.7 mA share leaves at the corner with the highest flat reference.
-     - opamp_current at every CI corner (2.64 mA at ff_m40 after extraction); quiescent_current with the bias cell (todo)
+     - opamp_current at every CI corner (2.65 mA at ff_m40 after extraction); quiescent_current with the bias cell (todo)
 
 Review of the folded-cascode departure
 --------------------------------------
@@ -211,7 +211,7 @@ The op-amp departs from the plan's op-amp section in its two references, its two
    * - 16
      - Over 40 samples at tt the chopped offset had a σ of 3.5 mV, and 9 of 40 samples lay beyond 4.4 mV. The controlled fold-node sinks (2.4 mV referred to the input), the top sources (1.3 mV), the fixed sinks (0.7 mV) and the pair (1.4 mV) all count.
      - critical
-     - Partly fixed. A copy of the tail's half now takes the pair's current in the sinks, so the inner loop's sink carries 20 µA, and the top sources run at gm/Id 8 on 2 µm. The pair is 322 µm² a side. The σ is 1.45 mV over the 10 fixed samples after extraction. Larger sinks at gm/Id 5 on 4 µm starved the fold node, and a pair large enough for 1.2 mV would add about 2 pF to each baseband node. An offset servo sensing the baseband is next.
+     - Partly fixed. A copy of the tail's half now takes the pair's current in the sinks, so the inner loop's sink carries 20 µA, and the top sources run at gm/Id 8 on 2 µm. The pair is 322 µm² a side. The σ is 1.48 mV over the 10 fixed samples after extraction. Larger sinks at gm/Id 5 on 4 µm starved the fold node, and a pair large enough for 1.2 mV would add about 2 pF to each baseband node. An offset servo sensing the baseband is next.
      - opamp_offset and opamp_offset_each (pending with the attempts)
    * - 17
      - The inner common-mode loop had 48.7° to 58.8° of margin at the largest RF, and no testbench measured it. The pole at OC, where the sense resistors drive MQ1's gate, is the cause.

@@ -37,7 +37,7 @@ Ports
 Circuit
 -------
 
-The input pair (M1, M2) is pfet_01v8_lvt, drawn as a common-centroid quad with dummies (MD), on the tail MPT. It folds into the nodes F1 and F2. Each fold node has three nfet_01v8 sinks: a fixed one (M3F) on the flat reference, a copy of the tail's half (M3T) on ITAIL through MPTN and MNBT, and a small sink (M3) set by the inner common-mode loop. An nfet_01v8 cascode (M3C) leads to the first-stage output X1, and a pfet_01v8 top source (M11) with its cascode (M11C) feeds X1 from above. The cascode gates VBN and VBP come from diodes (MBN, MBP) that sit 0.3 V beyond the cascodes' own gate voltage. Because the tail's copy takes the pair's half in the sinks, the inner loop only trims the difference between the top source and the fixed sink.
+The input pair (M1, M2) is pfet_01v8_lvt, drawn as a common-centroid quad with dummies (MD), on the tail MPT. It folds into the nodes F1 and F2. Each fold node has three nfet_01v8 sinks: a fixed one (M3F) on the flat reference, a copy of the tail's half (M3T) on ITAIL through MPTN and MNBT, and a small sink (M3) set by the inner common-mode loop. An nfet_01v8 cascode (M3C) leads to the first-stage output X1, and a pfet_01v8 top source (M11) with its cascode (M11C) feeds X1 from above. The cascode gates VBN and VBP come from diodes (MBN, MBP) that sit 0.3 V (n) and 0.4 V (p) beyond the cascodes' own gate voltage, so the top source keeps about 0.3 V after the cascode's body effect. Because the tail's copy takes the pair's half in the sinks, the inner loop only trims the difference between the top source and the fixed sink.
 
 Each second stage is an nfet_01v8 common source (M5) with a pfet_01v8 current source (M7), compensated by a cap_mim_m3_1 array (CC1) in series with a res_high_po nulling resistor (RZ1). The regular-threshold driver keeps X1 near 0.7 V, which leaves the nfet cascode about 0.4 V.
 
@@ -148,7 +148,7 @@ The op-amp's own rows in ``signoff/notch433.toml`` are judged on the extracted c
 Results
 -------
 
-The cell measures 129,900 µm², and extraction adds 6.9 pF of wiring capacitance over all its nets. The figures come from ``signoff run signoff/notch433.toml`` on the sources of commit 86b7fc7, on the extracted cell, with wiring capacitance only (the resistance extraction gives a netlist that ngspice cannot solve, see the pending list). The prediction of the sizing record stands beside each figure at tt.
+The cell measures 129,900 µm², and extraction adds 6.9 pF of wiring capacitance over all its nets. The figures come from ``signoff run signoff/notch433.toml`` on the sources of commit da6b578, on the extracted cell, with wiring capacitance only (the resistance extraction gives a netlist that ngspice cannot solve, see the pending list). The prediction of the sizing record stands beside each figure at tt.
 
 .. list-table::
    :header-rows: 1
@@ -160,66 +160,66 @@ The cell measures 129,900 µm², and extraction adds 6.9 pF of wiring capacitanc
      - ff_125
      - Predicted at tt
    * - opamp_dc_resistance (Ω)
-     - 0.134
-     - 0.224
-     - 0.106
-     - 0.238
-     - 0.140
-   * - opamp_swing (Ω)
-     - 0.270
-     - 1.097
+     - 0.096
      - 0.190
-     - 0.626
+     - 0.068
+     - 0.211
+     - 0.089
+   * - opamp_swing (Ω)
+     - 0.199
+     - 0.957
+     - 0.124
+     - 0.570
      -
    * - opamp_gain (dB)
-     - 95.7
-     - 92.7
-     - 96.2
-     - 90.4
-     - 95.3
+     - 98.6
+     - 94.2
+     - 100.1
+     - 91.4
+     - 99.3
    * - opamp_fu (MHz)
      - 53.0
      - 42.6
      - 66.4
-     - 62.7
+     - 62.8
      - 57.5
    * - opamp_pm_follower (°)
      - 67.6
      - 65.7
-     - 69.0
-     - 63.3
+     - 69.1
+     - 63.4
      - 78.6
    * - opamp_pm_cm (°)
      - 86.2
      - 85.8
-     - 86.4
-     - 89.2
+     - 86.5
+     - 90.1
      - 87.5
    * - opamp_pm_cm_port (°)
-     - 82.2
-     - 83.2
-     - 81.7
-     - 87.9
+     - 82.4
+     - 83.5
+     - 81.9
+     - 89.3
      - 79.3
    * - opamp_pm_cm_term (°)
-     - 82.3
-     - 83.2
-     - 81.8
-     - 87.9
+     - 82.4
+     - 83.5
+     - 82.0
+     - 89.3
      -
    * - opamp_current (mA)
      - 2.25
      - 1.93
-     - 2.64
+     - 2.65
      - 2.57
      - 2.27
    * - opamp_start, opamp_release (V)
-     - 0.401
-     - 0.401
+     - 0.400
+     - 0.400
      - 0.399
-     - 0.393
+     - 0.391
      -
 
-The predicted dc resistance agrees within 5 % at tt and 14 % at ff_m40, but it is 50 % high at ss_125 and 125 % high at ff_125, and both stand as ``model:`` rows in the pending list. The offset over the 10 fixed samples at tt has a σ of 1.45 mV against 1.2 mV, with every sample inside ±4.4 mV (largest 2.36 mV). It stands in the pending list with the sizes tried.
+The predicted dc resistance agrees within 7 % at tt and 9 % at ff_m40, but it is 16 % low at ss_125 and 25 % low at ff_125, and both stand as ``model:`` rows in the pending list. The predicted fu lies within 14 % at every CI corner. The offset over the 10 fixed samples at tt has a σ of 1.48 mV against 1.2 mV, with every sample inside ±4.4 mV (largest 2.98 mV). It stands in the pending list with the sizes tried.
 
-On the schematic netlist the same testbenches pass every op-amp row at all eleven corners of the full set. The worst figures there are 0.247 Ω of dc resistance (sf_125), 1.08 Ω of swing resistance (ss_125), 44.8 MHz of fu (ss_125), 65.7° of follower margin (ff_125), 81.5° of common-mode margin with the notch on (ff_m40 and fs_m40) and 2.64 mA (ff_m40). These were run with the generated testbenches and the kit's corner models outside ``signoff``, since the full configuration does not exist yet.
+On the schematic netlist the same testbenches pass every op-amp row at all eleven corners of the full set. The worst figures there are 0.216 Ω of dc resistance (sf_125), 0.956 Ω of swing resistance (ss_125), 44.8 MHz of fu (ss_125), 65.7° of follower margin (ff_125), 81.6° of common-mode margin with the notch on (ff_m40) and 2.65 mA (ff_m40). These were run with the generated testbenches and the kit's corner models outside ``signoff``, since the full configuration does not exist yet.
