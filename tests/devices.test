@@ -119,7 +119,7 @@ test devices-load-header "a wrong header fails" -body {
     failure {lusna::devices::load [small 2 "vds l vgs id gm_id gds_id vth cgg_per_w"] tt nfet_01v8}
 } -match glob -result {LUSNA {*nfet_01v8.tbl line 2: expected the header *}}
 
-test devices-deck "the deck sweeps 40 devices of 10 um in its own run folder" -body {
+test devices-deck "the deck sweeps 80 devices of 10 um, four drain voltages, in its own run folder" -body {
     set out [file join [temporaryDirectory] devices_deck]
     set job [lusna::devices::prepare {name ss_hot process ss temp 125} $out]
     set deck [lusna::files::slurp [dict get $job deck]]
@@ -131,7 +131,7 @@ test devices-deck "the deck sweeps 40 devices of 10 um in its own run folder" -b
         [string match "*set num_threads=1*" [lusna::files::slurp [file join [dict get $job run] .spiceinit]]] \
         [regexp -line {^\.lib \S+/sky130A/libs\.tech/combined/sky130\.lib\.spice ss$} $deck] \
         [regexp -line {^\.temp 125$} $deck] [regexp -line {^dc vgate 0 1.8 0.01$} $deck] $lengths
-} -result {run 1 1 1 1 {nfet_01v8 {0.15 0.5 1 2 4 0.15 0.5 1 2 4} nfet_01v8_lvt {0.15 0.5 1 2 4 0.15 0.5 1 2 4} pfet_01v8 {0.15 0.5 1 2 4 0.15 0.5 1 2 4} pfet_01v8_lvt {0.35 0.5 1 2 4 0.35 0.5 1 2 4}}}
+} -result {run 1 1 1 1 {nfet_01v8 {0.15 0.5 1 2 4 0.15 0.5 1 2 4 0.15 0.5 1 2 4 0.15 0.5 1 2 4} nfet_01v8_lvt {0.15 0.5 1 2 4 0.15 0.5 1 2 4 0.15 0.5 1 2 4 0.15 0.5 1 2 4} pfet_01v8 {0.15 0.5 1 2 4 0.15 0.5 1 2 4 0.15 0.5 1 2 4 0.15 0.5 1 2 4} pfet_01v8_lvt {0.35 0.5 1 2 4 0.35 0.5 1 2 4 0.35 0.5 1 2 4 0.35 0.5 1 2 4}}}
 
 # ngspice output parsing, from files written here
 proc data {rows {names {v-sweep @a[id] @a[gm]}}} {
@@ -250,7 +250,7 @@ test devices-jobs-timeout "a sweep that hangs fails as timed out" -body {
 
 # real sweep of the tt corner, with an independent operating point run alongside
 set sweep {}
-test devices-sweep-tt "a tt sweep writes three tables of 1810 rows" -body {
+test devices-sweep-tt "a tt sweep writes three tables of 3620 rows, 181 a length and drain voltage" -body {
     set out [file join [temporaryDirectory] devices_sweep]
     file delete -force $out
 
@@ -294,7 +294,7 @@ test devices-sweep-tt "a tt sweep writes three tables of 1810 rows" -body {
     }
     dict set sweep check $text
     set rows
-} -result {1810 1810 1810}
+} -result {3620 3620 3620}
 
 test devices-op-check "the table agrees with a separate operating point (id 1 %, gm 2 %)" -body {
     if {![regexp -line {^result (\S+) (\S+) (\S+)$} [dict get $sweep check] -> current slope count]} {

@@ -177,4 +177,31 @@ test size-garbled-table "a garbled device table fails naming the line" -body {
     removeDirectory garbled
 } -match glob -result {LUSNA {*nfet_01v8.tbl line 3: gm_id 'abc' is not a number}}
 
+# the two-drain table placed as corner tt, model nfet_01v8
+proc drains_table {} {
+    set folder [makeDirectory drains]
+    set cases [file join [file dirname [file normalize [info script]]] cases]
+    file mkdir [file join $folder tt]
+    file copy -force [file join $cases devices_drains.tbl] [file join $folder tt nfet_01v8.tbl]
+    return [lusna::devices::load $folder tt nfet_01v8]
+}
+
+test size-vds-between "halfway between two drain voltages gds is their geometric mean" -body {
+    # sqrt(0.4 x 0.1) = 0.2
+    near [dict get [lusna::size::at_density_vds [drains_table] 1 0.6 1e-6] gds_id] 0.2 1e-9
+} -result 1
+
+test size-vds-below "below the lowest drain voltage the lowest one is used" -body {
+    near [dict get [lusna::size::at_density_vds [drains_table] 1 0.1 1e-6] gds_id] 0.4 1e-9
+} -result 1
+
+test size-vds-above "above the highest drain voltage the highest one is used" -body {
+    near [dict get [lusna::size::at_density_vds [drains_table] 1 1.5 1e-6] gds_id] 0.1 1e-9
+} -result 1
+
+test size-vds-length "a length the table lacks fails" -body {
+    catch {lusna::size::at_density_vds [drains_table] 2 0.6 1e-6} message options
+    list [dict get $options -errorcode] $message
+} -match glob -result {LUSNA {*length 2 was not swept*}}
+
 cleanupTests
