@@ -106,7 +106,7 @@ Second review
    * - 5
      - The class-A second stage had 0.5 mA for the lift and the blocker image of 0.33 mA, and less at cold slow corners, so the output runs out of current.
      - major
-     - The second stages are on the flat reference and take the rest of the op-amp's 2.7 mA share at its highest corner, which leaves 1.36 times lift and image at the weakest corner (ss_125). The folded cascode's gain keeps the swing resistance low with less second-stage current.
+     - The second stages are on the flat reference and take the rest of the op-amp's 2.7 mA share at its highest corner, which leaves 1.33 times lift and image at the weakest corner (ss_125). The folded cascode's gain keeps the swing resistance low with less second-stage current.
      - opamp_swing (the DC resistance with the image current at the edge of the swing) at every corner, at most 0.96 Ω after extraction; the −15 dBm stretch level is listed as a miss
 
 Review of the op-amp change

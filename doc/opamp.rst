@@ -91,7 +91,7 @@ Sizing
      - the tail's copy takes the pair's half, the inner loop's sink the remaining 20 µA
      - inner loop range and speed
    * - second-stage current
-     - the rest of the op-amp's 2.7 mA share at the corner with the highest flat reference, 1.36 times lift and image at the weakest corner
+     - the rest of the op-amp's 2.7 mA share at the corner with the highest flat reference, 1.33 times lift and image at the weakest corner
      - quiescent current
    * - Cc
      - the geometric mean of the bound from 4 µH at the largest RF at the fastest corner and the bound from fu of 1.15 × 40 MHz at the slowest; ``lusna size`` prints the spread S of gm1/Cc

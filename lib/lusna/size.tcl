@@ -289,7 +289,7 @@ proc lusna::size::opamp {spec directory} {
     set rf_max [expr {($out_high - $out_low) / (2 * $image)}]
     dict set why rf_max [format "swing: (pi/4)*Ib*RF inside %.3f to %.3f V at the largest trimmed RF" $out_low $out_high]
 
-    # lift centres the outputs at the largest RF
+    # first lift, centring the outputs at the largest RF; the swing window below sets the final one
     set nunit_current [expr {$reference / 2}]
     set lift_units [expr {int(round((($out_low + $out_high) / 2 - $vcm) / $rf_max / $nunit_current))}]
     set lift [expr {$lift_units * $nunit_current}]
@@ -300,7 +300,7 @@ proc lusna::size::opamp {spec directory} {
     set punit [fingers [width_for [dict get $typical pfet_01v8] $pmirror_length 0.9 $reference $mirror_gmid] 1]
     set nunit [fingers [width_for [dict get $typical nfet_01v8] $nmirror_length 0.9 $nunit_current $sink_gmid] 1]
     set tunit [fingers [width_for [dict get $typical pfet_01v8] [dict get $lengths source] 0.9 $reference $source_gmid] 1]
-    dict set why mirrors "offset: the fold's sinks and top sources run at gm/Id $sink_gmid and $source_gmid on long devices, so their mismatch stays small at the input"
+    dict set why mirrors "offset: the top sources have a diode of their own at gm/Id $source_gmid on [dict get $lengths source] um, the sinks are mirror units at gm/Id $sink_gmid"
 
     # input pair from the offset budget
     set sigma [dict get $spec offset_sigma_max]
@@ -362,12 +362,6 @@ proc lusna::size::opamp {spec directory} {
     }
     set stage_units [expr {int(floor($stage_max / $reference))}]
     set stage [expr {$stage_units * $reference}]
-    set floor_ratio [expr {$stage * $flat_low / ($lift * $flat_low + $image)}]
-    if {$floor_ratio < $swing_floor} {
-        lusna::fail "second stage: [format %.0f [expr {$stage * 1e6}]] uA is [format %.2f $floor_ratio] times lift and image at $flat_low_corner, below $swing_floor"
-    }
-    dict set why stage [format "current: the %.1f mA share at %s leaves %.2f times lift and image at %s" \
-        [expr {$opamp_share * 1e3}] $stage_corner $floor_ratio $flat_low_corner]
     set stage_width [width_for [dict get $typical nfet_01v8] [dict get $lengths stage] 0.9 [expr {$stage - $lift}] $stage_gmid]
     set second [fingers $stage_width 4]
 
@@ -425,8 +419,8 @@ proc lusna::size::opamp {spec directory} {
     dict with bounds {}
     set mim [mim_units [expr {sqrt($lowest * $highest)}]]
     set capacitance [dict get $mim value]
-    dict set why compensation [format "inductance and fu: Cc between %.3g F (4 uH at RF %.0f ohm at %s) and %.3g F (fu %.0f MHz at %s), spread S = %.2f" \
-        $lowest $rf_max $fast_corner $highest [expr {$fu_floor / 1e6}] $slow_corner $spread]
+    dict set why compensation [format "inductance and fu: Cc between %.3g F (4 uH at RF %.0f ohm at %s) and %.3g F (fu %.0f MHz, %s times the %.0f MHz offset, at %s), spread S = %.2f" \
+        $lowest $rf_max $fast_corner $highest [expr {$fu_floor * $fu_margin / 1e6}] $fu_margin [expr {$fu_floor / 1e6}] $slow_corner $spread]
 
     # lift: the output swing at every corner's trimmed RF inside the range, the lift following IBIAS
     set window [lift_window $corners $factors $inductance [dict get $mim value] $image $vcm $out_low $out_high]
@@ -435,6 +429,14 @@ proc lusna::size::opamp {spec directory} {
     set lift [expr {$lift_units * $nunit_current}]
     dict set why lift [format "swing: %.0f uA between %.0f uA (the low edge at %s) and %.0f uA (the high edge at %s)" \
         [expr {$lift * 1e6}] [expr {$lift_low * 1e6}] $low_corner [expr {$lift_high * 1e6}] $high_corner]
+
+    # the second stage must still carry lift and image with margin at the weakest flat corner
+    set floor_ratio [expr {$stage * $flat_low / ($lift * $flat_low + $image)}]
+    if {$floor_ratio < $swing_floor} {
+        lusna::fail "second stage: [format %.0f [expr {$stage * 1e6}]] uA is [format %.2f $floor_ratio] times lift and image at $flat_low_corner, below $swing_floor"
+    }
+    dict set why stage [format "current: the %.1f mA share at %s leaves %.2f times lift and image at %s" \
+        [expr {$opamp_share * 1e3}] $stage_corner $floor_ratio $flat_low_corner]
 
     # nulling resistor moves the right half-plane zero of Cc into the left half-plane, near p2
     set nulling_ohm [expr {$nulling_ratio / [dict get $corners tt gm2]}]
