@@ -27,13 +27,14 @@ namespace eval lusna::size {
         fixed_ratio    0.75
         inner_tail     40e-6
         inner_share    0.6
-        outer_tail     5e-6
-        outer_gmid     4
+        inner_gmid     14
+        outer_tail     2.5e-6
+        outer_gmid     8
         stage_gmid     15
         mirror_gmid    10
         sink_gmid      10
         source_gmid    8
-        outer_load_gmid 14
+        outer_load_gmid 20
         sense_cap      0.5e-12
         fu_margin      1.15
         pair_share     0.65
@@ -377,7 +378,7 @@ proc lusna::size::opamp {spec directory} {
     set sense_width 0.69
     set sense_length [res_length $sense_ohm $sense_width]
     set inner_length [dict get $lengths inner]
-    set inner_pair [fingers [width_for [dict get $typical pfet_01v8_lvt] $inner_length 0.9 [expr {$inner_tail / 2}] 8] 1]
+    set inner_pair [fingers [width_for [dict get $typical pfet_01v8_lvt] $inner_length 0.9 [expr {$inner_tail / 2}] $inner_gmid] 2]
     dict set why sense [format "common mode: %.1f kohm a side shifts the output common mode %.0f mV down to the outer mirror's %.0f mV, with %.2f pF across each for the inner loop's margin" \
         [expr {$sense_ohm / 1e3}] [expr {$shift * 1e3}] [expr {$mirror_level * 1e3}] [expr {[dict get $sense_mim value] * 1e12}]]
 
