@@ -107,7 +107,7 @@ Second review
      - The class-A second stage had 0.5 mA for the lift and the blocker image of 0.33 mA, and less at cold slow corners, so the output runs out of current.
      - major
      - The second stages are on the flat reference and take the rest of the op-amp's 2.7 mA share at its highest corner, which leaves 1.33 times lift and image at the weakest corner (ss_125). The folded cascode's gain keeps the swing resistance low with less second-stage current.
-     - opamp_swing (the DC resistance with the image current at the edge of the swing) at every corner, at most 0.96 Ω after extraction; the −15 dBm stretch level is listed as a miss
+     - opamp_swing (the DC resistance with the image current at the edge of the swing) at every corner, at most 0.88 Ω after extraction; the −15 dBm stretch level is listed as a miss
 
 Review of the op-amp change
 ---------------------------
@@ -192,7 +192,7 @@ After the first op-amp cell was drawn and extracted, the amended op-amp section 
      - With every current on a constant-gm reference the op-amp drew 2.91 mA at fs_125 against 2.7 mA.
      - serious
      - Only the tail follows the constant-gm reference. The second stages take what the 2.7 mA share leaves at the corner with the highest flat reference.
-     - opamp_current at every CI corner (2.65 mA at ff_m40 after extraction); quiescent_current with the bias cell (todo)
+     - opamp_current at every CI corner (2.64 mA at ff_m40 after extraction); quiescent_current with the bias cell (todo)
 
 Review of the folded-cascode departure
 --------------------------------------
@@ -211,7 +211,7 @@ The op-amp departs from the plan's op-amp section in its two references, its two
    * - 16
      - Over 40 samples at tt the chopped offset had a σ of 3.5 mV, and 9 of 40 samples lay beyond 4.4 mV. The controlled fold-node sinks (2.4 mV referred to the input), the top sources (1.3 mV), the fixed sinks (0.7 mV) and the pair (1.4 mV) all count.
      - critical
-     - Partly fixed. A copy of the tail's half now takes the pair's current in the sinks, so the inner loop's sink carries 20 µA, and the top sources run at gm/Id 8 on 2 µm. The pair is 322 µm² a side. The σ is 1.48 mV over the 10 fixed samples after extraction. Larger sinks at gm/Id 5 on 4 µm starved the fold node, and a pair large enough for 1.2 mV would add about 2 pF to each baseband node. An offset servo sensing the baseband is next.
+     - Partly fixed. A copy of the tail's half now takes the pair's current in the sinks, so the inner loop's sink carries 20 µA, and the top sources run at gm/Id 8 on 2 µm. The pair is 322 µm² a side. The σ is 1.21 mV over 40 samples after extraction, and the row now runs 40 samples. Larger sinks at gm/Id 5 on 4 µm starved the fold node, and a pair large enough for 1.2 mV would add about 2 pF to each baseband node. An offset servo sensing the baseband is next.
      - opamp_offset and opamp_offset_each (pending with the attempts)
    * - 17
      - The inner common-mode loop had 48.7° to 58.8° of margin at the largest RF, and no testbench measured it. The pole at OC, where the sense resistors drive MQ1's gate, is the cause.
@@ -221,11 +221,36 @@ The op-amp departs from the plan's op-amp section in its two references, its two
    * - 18
      - The outer loop held the baseband 10 to 69 mV above VCM, because the mirror's output device sat at VR while its diode sat near 0.85 V.
      - major
-     - The sense shift puts OC, and with it VR, at the mirror diode's voltage. The baseband now sits within 7 mV of VCM at every CI corner.
+     - The sense shift puts OC, and with it VR, at the mirror diode's voltage. The baseband now sits within 4 mV of VCM at every CI corner after extraction.
      - bb_cm_v, printed by the loop testbench, and opamp_start and opamp_release
    * - 19
      - The lift on the flat reference put the upper swing 20 mV above the range at ff_m40's trimmed code, and the window for a fixed lift was under 1 % wide.
      - major
      - The lift is now the middle of the window that the predicted trimmed RF of every corner leaves (259 to 270 µA). A lift that follows the trim code stays open for the trim bank.
      - the lift window in the sizing record; todo:swing_trimmed_code
+
+Second review of the final op-amp
+---------------------------------
+
+The op-amp as it stood after the fixes above, with the tail copy, the catch devices and the top sources on their own diode, was reviewed once more by a second reviewer who had no part in it, from the requirements, the plan and a description of the design. The reviewer ran the schematic at all eleven corners with VCM at 0.35, 0.4 and 0.5 V, with both VDDA ramps and with the outputs latched high and low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - At the top code the output common mode is about VCM + 0.53 V, and the inner pair's tail ran into triode at sf_m40 once VCM passed 0.40 V. At 0.5 V the inner loop had no range left and the baseband sat 53 mV low.
+     - serious
+     - The outer mirror runs at gm/Id 20, so its diode and with it OC sit lower, and the inner pair runs at gm/Id 14, which lowers its gate-source voltage.
+     - the schematic at all eleven corners with VCM 0.35, 0.4 and 0.5 V (doc/opamp.rst); miss:loop_bench_ss_m40_vcm_0p5
+   * - 21
+     - The outer loop's tail sources left saturation at cold corners (29 mV into triode at sf_m40 with VCM 0.4 V), which added up to 28 mV of common-mode error.
+     - minor
+     - The outer pairs run at gm/Id 8 on 2.5 µA tails, which lowers their gate-source voltage at the same transconductance.
+     - bb_cm_v within 6 mV of VCM on the schematic at every corner and VCM
 

@@ -48,9 +48,9 @@ The catch devices MK1 and MK2 are small pfet_01v8_lvt devices on the tail with t
 Common-mode feedback
 --------------------
 
-The common mode is held by two loops. The inner loop holds the output common mode. Two res_high_po sense resistors (RS1, RS2) with a MIM capacitor across each (CS1, CS2) average the outputs at OC, and the sink MQS shifts OC down to the voltage of the outer loop's mirror diode. The pfet_01v8_lvt pair MQ1 and MQ2 compares OC with VR and sets the fold-node sinks M3 and M4 through the diode MQD. It crosses between 4 and 8 MHz.
+The common mode is held by two loops. The inner loop holds the output common mode. Two res_high_po sense resistors (RS1, RS2) with a MIM capacitor across each (CS1, CS2) average the outputs at OC, and the sink MQS shifts OC down to the voltage of the outer loop's mirror diode, so that both halves of that mirror sit at one drain voltage. The pfet_01v8_lvt pair MQ1 and MQ2 (gm/Id 14) compares OC with VR and sets the fold-node sinks M3 and M4 through the diode MQD. It crosses between 2 and 8 MHz with more than 80° of margin.
 
-The outer loop senses the baseband common mode and holds it at VCM. Two long pfet_01v8_lvt pairs (MC1 to MC4) compare INP and INN with VCM on 5 µA tails, and their mirror (MOD, MOM) integrates the difference on CO at VR, the inner loop's reference. This is the dominant pole the plan asks for. The loop crosses between 0.2 and 0.5 MHz, below half of 0.5/(2π·R_top·C_ac) = 1.40 MHz with the top code's resistance (2.5 kΩ) and the coupling capacitors at ss_125. Because the output common mode is held by the inner loop, a common-mode current at the baseband sees RF into a low impedance, which is resistive and does not ring with the coupling capacitors.
+The outer loop senses the baseband common mode and holds it at VCM. Two long pfet_01v8_lvt pairs (MC1 to MC4) compare INP and INN with VCM on 2.5 µA tails, and their mirror (MOD, MOM, at gm/Id 20) integrates the difference on CO at VR, the inner loop's reference. This is the dominant pole the plan asks for. The loop crosses between 0.2 and 0.5 MHz, below half of 0.5/(2π·R_top·C_ac) = 1.40 MHz with the top code's resistance (2.5 kΩ) and the coupling capacitors at ss_125. Because the output common mode is held by the inner loop, a common-mode current at the baseband sees RF into a low impedance, which is resistive and does not ring with the coupling capacitors.
 
 The folded cascode needs the inner loop for a reason of range. The tail follows the constant-gm reference and the sinks the flat one, so the fold nodes are out of balance by tens of µA from corner to corner. A single loop slow enough for the coupling capacitors would need a transconductance near 30 µS with that range.
 
@@ -136,7 +136,7 @@ The op-amp's own rows in ``signoff/notch433.toml`` are judged on the extracted c
      - at most 2.7 mA
      - the 3 mA row less 0.3 mA for the bias and VCM
    * - opamp_offset
-     - σ at most 1.2 mV over 10 samples
+     - σ at most 1.2 mV over 40 samples
      - chopped offset
    * - opamp_offset_each
      - every sample within ±4.4 mV
@@ -148,7 +148,7 @@ The op-amp's own rows in ``signoff/notch433.toml`` are judged on the extracted c
 Results
 -------
 
-The cell measures 129,900 µm², and extraction adds 6.9 pF of wiring capacitance over all its nets. The figures come from ``signoff run signoff/notch433.toml`` on the sources of commit da6b578, on the extracted cell, with wiring capacitance only (the resistance extraction gives a netlist that ngspice cannot solve, see the pending list). The prediction of the sizing record stands beside each figure at tt.
+The cell measures 140,400 µm², and extraction adds 7.5 pF of wiring capacitance over all its nets. The figures come from ``signoff run signoff/notch433.toml`` on the sources of commit 3183839, on the extracted cell, with wiring capacitance only (the resistance extraction gives a netlist that ngspice cannot solve, see the pending list). The prediction of the sizing record stands beside each figure at tt.
 
 .. list-table::
    :header-rows: 1
@@ -160,66 +160,66 @@ The cell measures 129,900 µm², and extraction adds 6.9 pF of wiring capacitanc
      - ff_125
      - Predicted at tt
    * - opamp_dc_resistance (Ω)
-     - 0.096
-     - 0.190
-     - 0.068
-     - 0.211
-     - 0.089
+     - 0.094
+     - 0.186
+     - 0.067
+     - 0.206
+     - 0.087
    * - opamp_swing (Ω)
-     - 0.199
-     - 0.957
-     - 0.124
-     - 0.570
+     - 0.188
+     - 0.881
+     - 0.119
+     - 0.544
      -
    * - opamp_gain (dB)
-     - 98.6
-     - 94.2
-     - 100.1
-     - 91.4
-     - 99.3
+     - 99.6
+     - 95.2
+     - 101.0
+     - 92.4
+     - 100.2
    * - opamp_fu (MHz)
-     - 53.0
-     - 42.6
+     - 53.1
+     - 42.7
      - 66.4
-     - 62.8
+     - 62.7
      - 57.5
    * - opamp_pm_follower (°)
-     - 67.6
+     - 67.7
      - 65.7
      - 69.1
      - 63.4
-     - 78.6
+     - 78.7
    * - opamp_pm_cm (°)
-     - 86.2
-     - 85.8
-     - 86.5
-     - 90.1
      - 87.5
+     - 86.7
+     - 87.9
+     - 88.2
+     - 88.6
    * - opamp_pm_cm_port (°)
-     - 82.4
-     - 83.5
+     - 81.8
+     - 81.8
      - 81.9
-     - 89.3
-     - 79.3
+     - 84.9
+     - 80.5
    * - opamp_pm_cm_term (°)
-     - 82.4
-     - 83.5
-     - 82.0
-     - 89.3
+     - 81.8
+     - 81.8
+     - 81.9
+     - 84.9
      -
    * - opamp_current (mA)
      - 2.25
-     - 1.93
-     - 2.65
-     - 2.57
+     - 1.92
+     - 2.64
+     - 2.56
      - 2.27
    * - opamp_start, opamp_release (V)
      - 0.400
      - 0.400
-     - 0.399
-     - 0.391
+     - 0.400
+     - 0.397
      -
 
-The predicted dc resistance agrees within 7 % at tt and 9 % at ff_m40, but it is 16 % low at ss_125 and 25 % low at ff_125, and both stand as ``model:`` rows in the pending list. The predicted fu lies within 14 % at every CI corner. The offset over the 10 fixed samples at tt has a σ of 1.48 mV against 1.2 mV, with every sample inside ±4.4 mV (largest 2.98 mV). It stands in the pending list with the sizes tried.
+The predicted dc resistance agrees within 7 % at tt and 10 % at ff_m40, but it is 16 % low at ss_125 and 25 % low at ff_125, and the hot corners stand as ``model:`` rows in the pending list. The predicted fu lies within 14 % at every CI corner. Over 40 samples at tt the offset has a σ of 1.21 mV against 1.2 mV, with every sample inside ±2.4 mV. It stands in the pending list with the sizes tried. On the schematic netlist the same 40 samples read twice that, and the cause is listed as a miss.
 
-On the schematic netlist the same testbenches pass every op-amp row at all eleven corners of the full set. The worst figures there are 0.216 Ω of dc resistance (sf_125), 0.956 Ω of swing resistance (ss_125), 44.8 MHz of fu (ss_125), 65.7° of follower margin (ff_125), 81.6° of common-mode margin with the notch on (ff_m40) and 2.65 mA (ff_m40). These were run with the generated testbenches and the kit's corner models outside ``signoff``, since the full configuration does not exist yet.
+On the schematic netlist the same testbenches pass every op-amp row at all eleven corners of the full set with VCM at 0.35, 0.4 and 0.5 V, and the baseband settles within 6 mV of VCM in every case. At 0.4 V the worst figures are 0.211 Ω of dc resistance (sf_125), 0.881 Ω of swing resistance (ss_125), 44.9 MHz of fu (ss_125), 65.8° of follower margin (ff_125), 79.9° of common-mode margin with the notch on (ss_m40) and 2.64 mA (ff_m40). At 0.35 and 0.5 V the swing resistance reaches 1.62 Ω (ss_125) and 2.11 Ω (ff_125), and the loop testbench finds no operating point at ss_m40 with 0.5 V (listed as a miss), where the start-up testbench settles at 0.500 V. These were run with the generated testbenches and the kit's corner models outside ``signoff``, since the full configuration does not exist yet.
