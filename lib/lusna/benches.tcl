@@ -104,6 +104,9 @@ proc lusna::benches::rest {spec record netlist folder} {
     if {[auto_execok ngspice] eq ""} {
         lusna::fail "ngspice is not on PATH, so the operating point of $netlist can't be found"
     }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        lusna::fail "PDK_ROOT is not set, so the operating point of $netlist can't be found"
+    }
     set cell [lusna::cell::find lusna_opamp]
     set ports [dict keys [dict get $cell ports]]
     set nets {}
@@ -134,7 +137,7 @@ proc lusna::benches::rest {spec record netlist folder} {
     }
     set here [pwd]
     cd $folder
-    set failed [catch {exec {*}$command < /dev/null 2>@1} output]
+    catch {exec {*}$command < /dev/null 2>@1} output
     cd $here
     lusna::files::write [file join $folder rest.log] $output
     set rest [dict create]
