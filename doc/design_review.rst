@@ -226,7 +226,7 @@ The op-amp departs from the plan's op-amp section in its two references, its two
    * - 19
      - The lift on the flat reference put the upper swing 20 mV above the range at ff_m40's trimmed code, and the window for a fixed lift was under 1 % wide.
      - major
-     - The lift is now the middle of the window that the predicted trimmed RF of every corner leaves (259 to 270 µA). A lift that follows the trim code stays open for the trim bank.
+     - The lift is set from the window that the predicted trimmed RF of every corner leaves. With the final sizing that window is empty by 18 µA (the low edge at ss_125 needs 268 µA, the high edge at ff_m40 allows 250 µA), and ``lusna size`` says so; the lift sits in the middle at 260 µA. A lift that follows the trim code stays open for the trim bank.
      - the lift window in the sizing record; todo:swing_trimmed_code
 
 Second review of the final op-amp

@@ -79,7 +79,7 @@ Sizing
      - (π/4)·Ib·RF stays inside 0.283 to 1.450 V, each output device's saturation voltage plus 0.1 V of headroom plus the 50 mV margin from each rail
      - swing
    * - lift current
-     - the middle of the window that keeps the swing inside the range at every corner's predicted trimmed RF, with the lift on the flat reference
+     - the middle of the window that keeps the swing inside the range at every corner's predicted trimmed RF, with the lift on the flat reference; the window is empty by 18 µA with the final sizing, which ``lusna size`` reports
      - swing at the trimmed code
    * - input pair area
      - W·L = (Avt / (0.65·σ))² with Avt = 14 mV·µm and σ = 1.2 mV, at L = 2 µm

@@ -204,4 +204,44 @@ test size-vds-length "a length the table lacks fails" -body {
     list [dict get $options -errorcode] $message
 } -match glob -result {LUSNA {*length 2 was not swept*}}
 
+# two corners for the lift window: 900 ohm of RF at a flat factor of 1, 1700 ohm at 1.2
+proc window {order {high 1.45}} {
+    set corners [dict create a {ratio 0.5e-3 gm2 0.01} b {ratio 0.9e-3 gm2 0.01}]
+    set factors [dict create a {flat 1.0} b {flat 1.2}]
+    if {$order eq "reversed"} {
+        set corners [dict create b [dict get $corners b] a [dict get $corners a]]
+    }
+    lusna::size::lift_window $corners $factors 4e-6 2e-12 0.331e-3 0.4 0.283 $high
+}
+
+test size-lift-window "the lift window by hand, in either order of the corners" -body {
+    # low edge at b: (0.283 - 0.4 + 0.331e-3 x 1700) / (1.2 x 1700) = 218.5 uA
+    # high edge at b: (1.45 - 0.4 - 0.331e-3 x 1700) / 2040 = 238.9 uA; a allows 835.7 uA
+    set result {}
+    foreach order {given reversed} {
+        set w [window $order]
+        lappend result [format %.1f [expr {[dict get $w lift_low] * 1e6}]] [dict get $w low_corner] \
+            [format %.1f [expr {[dict get $w lift_high] * 1e6}]] [dict get $w high_corner]
+    }
+    set result
+} -result {218.5 b 238.9 b 218.5 b 238.9 b}
+
+test size-lift-window-edge "the window closes when the range top passes 1.4084 V" -body {
+    set open [window given 1.4085]
+    set shut [window given 1.4083]
+    list [expr {[dict get $open lift_low] <= [dict get $open lift_high]}] \
+        [expr {[dict get $shut lift_low] <= [dict get $shut lift_high]}]
+} -result {1 0}
+
+test size-lift-window-garbled "a corner without its flat factor fails" -body {
+    catch {lusna::size::lift_window {a {ratio 0.5e-3 gm2 0.01}} {} 4e-6 2e-12 0.331e-3 0.4 0.283 1.45}
+} -result 1
+
+test size-stage-floor "the second stage against its floor, by hand and just past it" -body {
+    # 0.88 mA x 0.8275 / (0.26 mA x 0.8275 + 0.3312 mA) = 0.7282 / 0.54635 = 1.3328
+    set ratio [lusna::size::stage_floor 0.88e-3 0.26e-3 0.3312e-3 0.8275 ss_125 1.3328]
+    catch {lusna::size::stage_floor 0.88e-3 0.26e-3 0.3312e-3 0.8275 ss_125 1.3329} message options
+    list [format %.4f $ratio] [dict get $options -errorcode] $message
+} -result {1.3328 LUSNA {second stage: 880 uA is 1.33 times lift and image at ss_125, below 1.3329}}
+
 cleanupTests

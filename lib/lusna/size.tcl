@@ -92,6 +92,9 @@ proc lusna::command::size {args} {
     lusna::record::save $path $record
     puts "lusna size: wrote $path"
     puts "lusna size: corner spread S of gm1/Cc is [dict get $record opamp spread]"
+    if {[dict get $record opamp lift_window_short_ua] > 0} {
+        puts "lusna size: the swing at the trimmed code is predicted to miss: [dict get $record opamp why lift]"
+    }
     dict for {row entry} [dict get $record opamp margins] {
         if {[dict get $entry margin] < 0} {
             puts "lusna size: $row is predicted to miss: [dict get $entry predicted] at [dict get $entry corner], limit [dict get $entry sense] [dict get $entry limit]"
@@ -428,14 +431,17 @@ proc lusna::size::opamp {spec directory} {
     dict with window {}
     set lift_units [expr {int(round(($lift_low + $lift_high) / 2 / $nunit_current))}]
     set lift [expr {$lift_units * $nunit_current}]
-    dict set why lift [format "swing: %.0f uA between %.0f uA (the low edge at %s) and %.0f uA (the high edge at %s)" \
-        [expr {$lift * 1e6}] [expr {$lift_low * 1e6}] $low_corner [expr {$lift_high * 1e6}] $high_corner]
+    if {$lift_low <= $lift_high} {
+        dict set why lift [format "swing: %.0f uA between %.0f uA (the low edge at %s) and %.0f uA (the high edge at %s)" \
+            [expr {$lift * 1e6}] [expr {$lift_low * 1e6}] $low_corner [expr {$lift_high * 1e6}] $high_corner]
+    } else {
+        dict set why lift [format "swing: no fixed lift holds both edges; %.0f uA, the low edge at %s needs %.0f uA and the high edge at %s allows %.0f uA" \
+            [expr {$lift * 1e6}] $low_corner [expr {$lift_low * 1e6}] $high_corner [expr {$lift_high * 1e6}]]
+    }
+    set window_short [expr {max(0.0, $lift_low - $lift_high)}]
 
     # the second stage must still carry lift and image with margin at the weakest flat corner
-    set floor_ratio [expr {$stage * $flat_low / ($lift * $flat_low + $image)}]
-    if {$floor_ratio < $swing_floor} {
-        lusna::fail "second stage: [format %.0f [expr {$stage * 1e6}]] uA is [format %.2f $floor_ratio] times lift and image at $flat_low_corner, below $swing_floor"
-    }
+    set floor_ratio [stage_floor $stage $lift $image $flat_low $flat_low_corner $swing_floor]
     dict set why stage [format "current: the %.1f mA share at %s leaves %.2f times lift and image at %s" \
         [expr {$opamp_share * 1e3}] $stage_corner $floor_ratio $flat_low_corner]
 
@@ -520,6 +526,7 @@ proc lusna::size::opamp {spec directory} {
         rf_max_ohm [format %.0f $rf_max] rf_top_ohm [format %.0f $rf_top] rf_corner $fast_corner \
         rf_top_nominal_ohm [format %.0f [expr {$rf_max / $res_low}]] \
         spread [format %.2f $spread] cc_f $capacitance co_f [dict get $outer_cap value] \
+        lift_window_short_ua [format %.1f [expr {$window_short * 1e6}]] \
         sense_ohm [format %.0f $sense_ohm] nulling_ohm [format %.0f $nulling_ohm] vbn_v [format %.3f $vbn] vsgp_v [format %.3f $vsgp] \
         output_low_v [format %.3f $out_low] output_high_v [format %.3f $out_high] \
         image_current_a [format %.4g $image] image_current_max_a [format %.4g [dict get $blocker_max image_a]] \
@@ -554,8 +561,18 @@ proc lusna::size::compensation {corners inductance rf_max fu_floor} {
         lowest $lowest highest $highest]
 }
 
-# lift currents at typical that keep every corner's trimmed swing inside the output range; the
-# window is empty when lift_low exceeds lift_high
+# second-stage current over lift and image at the weakest flat reference, which must reach the floor
+proc lusna::size::stage_floor {stage lift image flat corner floor} {
+    set ratio [expr {$stage * $flat / ($lift * $flat + $image)}]
+    if {$ratio < $floor} {
+        lusna::fail [format "second stage: %.0f uA is %.2f times lift and image at %s, below %s" \
+            [expr {$stage * 1e6}] $ratio $corner $floor]
+    }
+    return $ratio
+}
+
+# lift currents at typical that keep every corner's trimmed swing inside the output range; where
+# lift_low exceeds lift_high no fixed lift does, and the middle misses both edges by the same amount
 proc lusna::size::lift_window {corners factors inductance capacitance image vcm out_low out_high} {
     set lift_low -Inf
     set lift_high Inf
