@@ -93,7 +93,10 @@ proc lusna::benches::decks {spec record {rest {}}} {
     return [dict create \
         opamp_loop [loop $spec $record $rest] \
         opamp_start [start $spec $record] \
-        opamp_offset [offset $spec $record]]
+        opamp_offset [offset $spec $record] \
+        inductor [inductor $spec $record] \
+        trim [trim $spec $record] \
+        supply [supply $spec $record]]
 }
 
 # inner nets of the cell at rest in closed loop, from one operating point of its schematic netlist at typical
@@ -336,5 +339,175 @@ let vos_mv = (v(inp)-v(inn))*1e3
 echo "vos_mv = $&vos_mv"
 .endc
 .end}
+    return [join $lines \n]\n
+}
+
+# trim inputs from one parameter a bit, so that a search can step the code with alterparam
+proc lusna::benches::trim_inputs {} {
+    return [list \
+        ".param bit0=0 bit1=0 bit2=0" \
+        "Vt0 trim0 0 {bit0*vdd}" \
+        "Vt1 trim1 0 {bit1*vdd}" \
+        "Vt2 trim2 0 {bit2*vdd}"]
+}
+
+# the inductor with its bias, both as the layout draws them
+proc lusna::benches::inductor_pair {} {
+    return [list \
+        "Vdd vdda 0 {vdd}" \
+        "Xb vdda 0 itail ibias vcm lusna_bias" \
+        "Xi vdda 0 bbp bbn vcm itail ibias trim0 trim1 trim2 lusna_inductor" \
+        ".option rshunt=1e12"]
+}
+
+# the bits of the code in the control block's vector c
+proc lusna::benches::set_code {} {
+    return {  let b0 = c - 2*floor(c/2)
+  let b1 = floor(c/2) - 2*floor(c/4)
+  let b2 = floor(c/4)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  reset}
+}
+
+# every code's inductance (half Im(Zdiff)/w at the inductance frequency) and loss (half Re(Zdiff)
+# at the loss frequency) from a differential current into the baseband nodes; the code nearest the
+# target is the trimmed one
+proc lusna::benches::inductor {spec record} {
+    set ftarget [expr {[dict get $spec inductance_frequency] * 1e6}]
+    set floss [expr {[dict get $spec loss_frequency] * 1e3}]
+    set ltarget [expr {[dict get $spec inductance] * 1e-6}]
+    set lines [header "lusna_inductor inductance and loss at every trim code" $spec $record]
+    lappend lines {*}[trim_inputs] {*}[inductor_pair] \
+        "Cbp bbp 0 {cbb}" \
+        "Cbn bbn 0 {cbb}" \
+        "Iac bbn bbp dc 0 ac 1" \
+        "" ".control" "setplot const" "let lval = vector(8)" "let rval = vector(8)" \
+        "foreach code 0 1 2 3 4 5 6 7" \
+        "  let const.c = \$code" \
+        [set_code] \
+        "  ac lin 1 $ftarget $ftarget" \
+        "  let const.lval\[\$code\] = imag(v(bbp)-v(bbn))/2/(2*pi*$ftarget)" \
+        "  ac lin 1 $floss $floss" \
+        "  let const.rval\[\$code\] = real(v(bbp)-v(bbn))/2" \
+        "end" \
+        "setplot const" \
+        {*}[nearest lval $ltarget code] \
+        "let l_trimmed_uh = lval\[code\]*1e6" \
+        "let r_series_ohm = rval\[code\]" \
+        "let trim_span = vecmax(lval)/vecmin(lval)"
+    for {set k 0} {$k < 8} {incr k} {
+        lappend lines "let l$k = lval\[$k\]*1e6" "let r$k = rval\[$k\]" \
+            "echo \"l_code${k}_uh = \$&l$k\"" "echo \"r_code${k}_ohm = \$&r$k\""
+    }
+    foreach figure {code l_trimmed_uh r_series_ohm trim_span} {
+        lappend lines "echo \"$figure = \$&$figure\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# index of the entry of an eight-entry vector nearest a target, into a vector of that name
+proc lusna::benches::nearest {values target result} {
+    return [list \
+        "let $result = 0" \
+        "let error = abs($values\[0\]-$target)" \
+        "let k = 1" \
+        "while k < 8" \
+        "  if abs($values\[k\]-$target) < error" \
+        "    let error = abs($values\[k\]-$target)" \
+        "    let $result = k" \
+        "  end" \
+        "  let k = k + 1" \
+        "end"]
+}
+
+# the op-amp with a continuous feedback resistance: bisection for the resistance that gives the
+# target inductance, and the tap of the bank, measured alone at the loss frequency, nearest to it
+proc lusna::benches::trim {spec record} {
+    set ftarget [expr {[dict get $spec inductance_frequency] * 1e6}]
+    set floss [expr {[dict get $spec loss_frequency] * 1e3}]
+    set ltarget [expr {[dict get $spec inductance] * 1e-6}]
+    set lead [lindex [dict values [dict get $record inductor sizes]] 0]
+    set mim "sky130_fd_pr__cap_mim_m3_1 W=[dict get $lead w] L=[dict get $lead l] MF=[dict get $lead m] m=[dict get $lead m]"
+    set lines [header "lusna_opamp feedback resistance for the target inductance, and the bank's tap nearest to it" $spec $record]
+    lappend lines \
+        ".param rfx=1000 tap=0" \
+        "Vdd vdda 0 {vdd}" \
+        "Xb vdda 0 itail ibias vcm lusna_bias" \
+        "Xa vdda 0 bbp bbn outp outn vcm itail ibias lusna_opamp" \
+        "Rfp outn bbp {rfx}" \
+        "Rfn outp bbn {rfx}" \
+        "XCfp outn bbp $mim" \
+        "XCfn outp bbn $mim" \
+        "Cbp bbp 0 {cbb}" \
+        "Cbn bbn 0 {cbb}" \
+        "Iac bbn bbp dc 0 ac 1"
+    set gates {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend lines "Vg$k kg$k 0 {vdd*max(0,1-abs(tap-$k))}"
+        lappend gates kg$k
+    }
+    lappend lines \
+        "Vkb kbb 0 {vcm}" \
+        "Xk kout kbb [join $gates] 0 lusna_bank" \
+        "Ik 0 kout dc 0 ac 1" \
+        ".option rshunt=1e12" \
+        "" ".control" "setplot const" \
+        "let low = 100" "let high = 20000" "let n = 0" \
+        "while n < 30" \
+        "  setplot const" \
+        "  let middle = sqrt(low*high)" \
+        "  alterparam rfx = \$&middle" \
+        "  reset" \
+        "  ac lin 1 $ftarget $ftarget" \
+        "  let inductance = imag(v(bbp)-v(bbn))/2/(2*pi*$ftarget)" \
+        "  if inductance < $ltarget" \
+        "    let const.low = const.middle" \
+        "  else" \
+        "    let const.high = const.middle" \
+        "  end" \
+        "  let const.n = const.n + 1" \
+        "end" \
+        "setplot const" \
+        "let rf_ohm = sqrt(low*high)" \
+        "let rtap = vector(8)" \
+        "foreach k 0 1 2 3 4 5 6 7" \
+        "  alterparam tap = \$k" \
+        "  reset" \
+        "  ac lin 1 $floss $floss" \
+        "  let const.rtap\[\$k\] = real(v(kout)-v(kbb))" \
+        "end" \
+        "setplot const" \
+        {*}[nearest rtap rf_ohm code]
+    for {set k 0} {$k < 8} {incr k} {
+        lappend lines "let r$k = rtap\[$k\]" "echo \"r_tap${k}_ohm = \$&r$k\""
+    }
+    foreach figure {rf_ohm code} {
+        lappend lines "echo \"$figure = \$&$figure\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# supply current of the inductor and its bias at typical's trimmed code, the clocks static
+proc lusna::benches::supply {spec record} {
+    set code [dict get $record inductor predicted tt code]
+    set lines [header "lusna_inductor and lusna_bias supply current" $spec $record]
+    lappend lines {*}[trim_inputs] {*}[inductor_pair] \
+        "Cbp bbp 0 {cbb}" \
+        "Cbn bbn 0 {cbb}" \
+        "" ".control" \
+        "alterparam bit0 = [expr {$code & 1}]" \
+        "alterparam bit1 = [expr {($code >> 1) & 1}]" \
+        "alterparam bit2 = [expr {($code >> 2) & 1}]" \
+        "reset" \
+        "op" \
+        "let iq_ma = -i(vdd)*1e3" \
+        "let bb_cm_v = (v(bbp)+v(bbn))/2" \
+        "echo \"iq_ma = \$&iq_ma\"" \
+        "echo \"bb_cm_v = \$&bb_cm_v\"" \
+        ".endc" ".end"
     return [join $lines \n]\n
 }

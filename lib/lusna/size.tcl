@@ -55,6 +55,17 @@ namespace eval lusna::size {
         nulling_ratio  3
     }
 
+    # the trim bank's design ratios
+    variable trim {
+        unit_width      5.73
+        switch_length   0.15
+        switch_share_of_unit 0.5
+        step_max        1.16
+        length_min      0.5
+        logic_width     1.0
+        logic_length    0.15
+    }
+
     variable lengths {
         pair     2
         stage    0.5
@@ -88,6 +99,12 @@ proc lusna::command::size {args} {
     }
     set spec [lusna::spec::load [lindex $positional 0]]
     set record [lusna::size::opamp $spec [dict get $options --devices]]
+    set cells [dict create]
+    foreach {part name} {bank lusna_bank decoder lusna_decoder inductor lusna_inductor} {
+        dict set cells $part [lusna::cell::find $name]
+    }
+    set tables [lusna::size::tables $spec [dict get $options --devices]]
+    set record [dict merge $record [lusna::size::inductor $spec $tables [dict get $record opamp] $cells]]
     set path [file join [dict get $options --out] [dict get $spec design].record]
     lusna::record::save $path $record
     puts "lusna size: wrote $path"
@@ -95,7 +112,7 @@ proc lusna::command::size {args} {
     if {[dict get $record opamp lift_window_short_ua] > 0} {
         puts "lusna size: the swing at the trimmed code is predicted to miss: [dict get $record opamp why lift]"
     }
-    dict for {row entry} [dict get $record opamp margins] {
+    dict for {row entry} [dict merge [dict get $record opamp margins] [dict get $record inductor margins]] {
         if {[dict get $entry margin] < 0} {
             puts "lusna size: $row is predicted to miss: [dict get $entry predicted] at [dict get $entry corner], limit [dict get $entry sense] [dict get $entry limit]"
         }
@@ -815,4 +832,349 @@ proc lusna::size::worst {predicted figure sense} {
         }
     }
     return [list $chosen $best]
+}
+
+# complex numbers as {re im}
+proc lusna::size::cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc lusna::size::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc lusna::size::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+# impedance into one baseband node, (Zf + Zout)/(1 + A), with A of two poles and a zero, Zout
+# falling from ro2 to 1/gm2 above the dominant pole and Zf the feedback resistance with its lead
+# capacitor; frequencies in Hz
+proc lusna::size::zin {f opamp rf lead} {
+    variable pi
+    dict with opamp {}
+    set p1 [expr {$fu / $a0}]
+    set ro2 [expr {$a0 / $a1 / $gm2}]
+    set jw [list 0.0 [expr {2 * $pi * $f}]]
+    set gain [cdiv [cmul [list $a0 0.0] [list 1.0 [expr {-$f / $zero}]]] \
+        [cmul [list 1.0 [expr {$f / $p1}]] [list 1.0 [expr {$f / $p2}]]]]
+    set falling [cdiv [list [expr {$ro2 - 1.0 / $gm2}] 0.0] [list 1.0 [expr {$f / $p1}]]]
+    set zout [cadd [list [expr {1.0 / $gm2}] 0.0] $falling]
+    set zf [cdiv [list $rf 0.0] [cadd {1.0 0.0} [cmul $jw [list [expr {$rf * $lead}] 0.0]]]]
+    return [cdiv [cadd $zf $zout] [cadd {1.0 0.0} $gain]]
+}
+
+# units of the string from the output to each tap, in code order, read from the bank's topology:
+# the switch on gate Gk takes code k, and the string is the chain of resistors from OUT
+proc lusna::size::taps {cell} {
+    set name [dict get $cell name]
+    set chain [dict create OUT 0]
+    set links {}
+    set switches [dict create]
+    foreach {device model terminals} [dict get $cell topology] {
+        switch -- [lusna::cell::kind $model] {
+            resistor {
+                lassign $terminals p n
+                if {$p ne "VSS" || $n ne "VSS"} {
+                    lappend links $p $n
+                }
+            }
+            mos {
+                lassign $terminals drain gate source
+                if {$source ne "BB" || ![regexp {^G([0-9]+)$} $gate - code]} {
+                    lusna::fail "$name: $device is not a tap switch (drain on the string, gate Gk, source BB)"
+                }
+                dict set switches $code $drain
+            }
+        }
+    }
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach {p n} $links {
+            if {[dict exists $chain $p] && ![dict exists $chain $n]} {
+                dict set chain $n [expr {[dict get $chain $p] + 1}]
+                set grown 1
+            }
+        }
+    }
+    set counts {}
+    for {set code 0} {$code < [dict size $switches]} {incr code} {
+        if {![dict exists $switches $code]} {
+            lusna::fail "$name: no switch on G$code"
+        }
+        set tap [dict get $switches $code]
+        if {![dict exists $chain $tap]} {
+            lusna::fail "$name: the tap of G$code ($tap) is not on the string from OUT"
+        }
+        set count [dict get $chain $tap]
+        if {[llength $counts] > 0 && $count <= [lindex $counts end]} {
+            lusna::fail "$name: the tap of G$code is not beyond the tap of G[expr {$code - 1}]"
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
+# the code whose inductance lies nearest the target, and the ratio of the largest to the smallest
+proc lusna::size::nearest_code {inductances target} {
+    set chosen -1
+    set code 0
+    foreach value $inductances {
+        if {$chosen < 0 || abs($value - $target) < abs($best - $target)} {
+            set chosen $code
+            set best $value
+        }
+        incr code
+    }
+    if {$chosen < 0} {
+        lusna::fail "nearest code: no inductance"
+    }
+    return $chosen
+}
+
+# largest ratio of neighbouring effective resistances, taps on R_k + Zout
+proc lusna::size::largest_step {resistances} {
+    set largest 0
+    foreach low [lrange $resistances 0 end-1] high [lrange $resistances 1 end] {
+        if {$low <= 0} {
+            lusna::fail "tap steps: resistance $low is not positive"
+        }
+        set largest [expr {max($largest, double($high) / $low)}]
+    }
+    return $largest
+}
+
+# the trim bank: a unit segment that centres the taps on the corners' needs, and a tap switch
+# whose resistance stays a small part of a unit
+proc lusna::size::bank {spec tables opamp cell} {
+    variable trim
+    dict with trim {}
+    set counts [taps $cell]
+    set frequency [expr {[dict get $spec inductance_frequency] * 1e6}]
+    set target [expr {[dict get $spec inductance] * 1e-6}]
+    set why [dict create]
+
+    # switch: the resistance at 0.3 V across bounds the small-signal one from above
+    set gate [expr {[dict get $spec supply] - [dict get $spec common_mode]}]
+    set worst_ohm_um 0
+    dict for {name corner} [dict get $spec corners] {
+        set point [lusna::devices::at [dict get $tables $name nfet_01v8] $switch_length 0.3 vgs $gate]
+        set ohm_um [expr {0.3 / [dict get $point id_per_w]}]
+        if {$ohm_um > $worst_ohm_um} {
+            set worst_ohm_um $ohm_um
+            set worst_corner $name
+        }
+    }
+
+    # effective resistance each corner needs for the target, with a placeholder switch first
+    set needs [dict create]
+    dict for {name corner} [dict get $spec corners] {
+        set model [opamp_model $opamp $name]
+        set lead [expr {[dict get $opamp lead_f] * [cap_factor [dict get $corner cap]]}]
+        dict set needs $name [rf_for $frequency $target $model $lead]
+    }
+
+    # unit segment: the taps' geometric centre on the geometric centre of the needs, switch included
+    set switch_w 0
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set nominal [dict create]
+        dict for {name corner} [dict get $spec corners] {
+            set ron [expr {$switch_w > 0 ? [switch_ohm $tables $name $switch_length $gate $switch_w] : 0}]
+            dict set nominal $name [expr {([dict get $needs $name] - $ron) / [res_factor $corner]}]
+        }
+        lassign [worst [value_of_entries $nominal] value_of min] low_corner low
+        lassign [worst [value_of_entries $nominal] value_of max] high_corner high
+        set unit [expr {sqrt($low * $high / ([lindex $counts 0] * [lindex $counts end]))}]
+        set length [unit_length $unit]
+        set unit [unit_ohm $length $unit_width]
+        set switch_w [snap [expr {$worst_ohm_um / ($switch_share_of_unit * $unit)}]]
+    }
+    set switch [fingers $switch_w 1]
+    dict set switch l $switch_length
+    dict set why unit [format "trim: unit %.0f ohm (w %.2f l %.2f) puts taps %s on %.0f to %.0f ohm nominal, the needs of %s and %s" \
+        $unit $unit_width $length [join $counts ,] [expr {[lindex $counts 0] * $unit}] [expr {[lindex $counts end] * $unit}] $low_corner $high_corner]
+    dict set why switch [format "trim: switch %.1f um at l %.2f keeps its resistance under %.2f of a unit at %s" \
+        [width [dict create S $switch] S] $switch_length $switch_share_of_unit $worst_corner]
+
+    set sizes [dict create]
+    foreach {device model terminals} [dict get $cell topology] {
+        switch -- [lusna::cell::kind $model] {
+            resistor {dict set sizes $device [dict create w $unit_width l $length m 1]}
+            mos {dict set sizes $device $switch}
+            default {lusna::fail "[dict get $cell name]: $device ($model) has no size rule in the bank"}
+        }
+    }
+    return [dict create sizes $sizes unit_ohm [format %.1f $unit] taps $counts \
+        switch_ohm_um [format %.1f $worst_ohm_um] needs $nominal why $why]
+}
+
+# value of a plain number, so that worst can pick among plain entries
+proc lusna::size::value_of_entries {entries} {
+    return [dict map {name value} $entries {dict create value_of $value}]
+}
+
+# drawn length of a unit segment, which the generator draws no shorter than its minimum
+proc lusna::size::unit_length {unit} {
+    variable trim
+    dict with trim {}
+    set length [res_length $unit $unit_width]
+    if {$length < $length_min} {
+        lusna::fail [format "trim: a unit of %.0f ohm needs %.2f um of res_high_po at w %.2f, below %.2f um; the bank's string needs fewer units" \
+            $unit $length $unit_width $length_min]
+    }
+    return $length
+}
+
+proc lusna::size::unit_ohm {length width} {
+    variable kit
+    dict with kit {}
+    return [expr {$res_sheet_ohm * ($length + $res_end_l) / $width + $res_head_ohm / ($width + $res_head_dw)}]
+}
+
+proc lusna::size::switch_ohm {tables corner length gate width} {
+    set point [lusna::devices::at [dict get $tables $corner nfet_01v8] $length 0.3 vgs $gate]
+    return [expr {0.3 / ([dict get $point id_per_w] * $width)}]
+}
+
+# the op-amp's small-signal model at a corner from its predicted figures
+proc lusna::size::opamp_model {opamp corner} {
+    set figures [dict get $opamp predicted $corner]
+    return [dict create \
+        a0 [expr {pow(10, [dict get $figures a0_db] / 20.0)}] \
+        a1 [expr {pow(10, [dict get $figures a1_db] / 20.0)}] \
+        fu [expr {[dict get $figures fu_mhz] * 1e6}] \
+        p2 [expr {[dict get $figures p2_mhz] * 1e6}] \
+        zero [expr {[dict get $figures zero_mhz] * 1e6}] \
+        gm2 [expr {[dict get $figures gm2_ms] * 1e-3}]]
+}
+
+proc lusna::size::inductance_at {frequency model rf lead} {
+    variable pi
+    return [expr {[lindex [zin $frequency $model $rf $lead] 1] / (2 * $pi * $frequency)}]
+}
+
+# feedback resistance that gives the target inductance, by bisection; L rises with RF
+proc lusna::size::rf_for {frequency target model lead} {
+    set low 1.0
+    set high 1e5
+    if {[inductance_at $frequency $model $high $lead] < $target} {
+        lusna::fail [format "inductance: %.3g H is out of reach below %.0f ohm" $target $high]
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[inductance_at $frequency $model $middle $lead] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# predicted inductance and loss of every code at every corner, the code the trim picks there,
+# the steps between the taps and the span at typical
+proc lusna::size::trim_predict {spec tables opamp bank} {
+    variable trim
+    variable pi
+    set frequency [expr {[dict get $spec inductance_frequency] * 1e6}]
+    set loss_frequency [expr {[dict get $spec loss_frequency] * 1e3}]
+    set target [expr {[dict get $spec inductance] * 1e-6}]
+    set gate [expr {[dict get $spec supply] - [dict get $spec common_mode]}]
+    set switch [dict get $bank sizes [lindex [dict keys [dict filter [dict get $bank sizes] script {name size} {dict exists $size nf}]] 0]]
+    set switch_w [expr {[dict get $switch w] * [dict get $switch nf] * [dict get $switch m]}]
+    set unit [dict get $bank unit_ohm]
+
+    set predicted [dict create]
+    dict for {name corner} [dict get $spec corners] {
+        set model [opamp_model $opamp $name]
+        set lead [expr {[dict get $opamp lead_f] * [cap_factor [dict get $corner cap]]}]
+        set ron [switch_ohm $tables $name [dict get $trim switch_length] $gate $switch_w]
+        set inductances {}
+        set losses {}
+        set effective {}
+        foreach count [dict get $bank taps] {
+            set rf [expr {$count * $unit * [res_factor $corner] + $ron}]
+            lappend inductances [inductance_at $frequency $model $rf $lead]
+            lappend losses [lindex [zin $loss_frequency $model $rf $lead] 0]
+            lappend effective [expr {$rf + 1.0 / [dict get $model gm2]}]
+        }
+        set code [nearest_code $inductances $target]
+        dict set predicted $name [dict create \
+            code $code \
+            l_trimmed_uh [format %.3f [expr {[lindex $inductances $code] * 1e6}]] \
+            r_series_ohm [format %.3f [lindex $losses $code]] \
+            rf_ohm [format %.0f [expr {[lindex [dict get $bank taps] $code] * $unit * [res_factor $corner] + $ron}]] \
+            switch_ohm [format %.1f $ron] \
+            step_max [format %.3f [largest_step $effective]] \
+            span [format %.3f [expr {[lindex $inductances end] / [lindex $inductances 0]}]] \
+            l_codes_uh [lmap value $inductances {format %.3f [expr {$value * 1e6}]}] \
+            r_codes_ohm [lmap value $losses {format %.3f $value}]]
+    }
+    return $predicted
+}
+
+# every device of a cell by its kind: logic at the smallest size, capacitors at one value
+proc lusna::size::by_kind {cell rules} {
+    set sizes [dict create]
+    foreach {device model terminals} [dict get $cell topology] {
+        set kind [lusna::cell::kind $model]
+        if {$kind eq "mos"} {
+            set kind [string index $model 0]fet
+        }
+        if {![dict exists $rules $kind]} {
+            lusna::fail "[dict get $cell name]: $device ($model) has no size rule"
+        }
+        dict set sizes $device [dict get $rules $kind]
+    }
+    return $sizes
+}
+
+# the synthesised inductor: bank, decoder and lead capacitors, with the predicted trim
+proc lusna::size::inductor {spec tables opamp cells} {
+    variable trim
+    set bank [bank $spec $tables $opamp [dict get $cells bank]]
+    set logic [dict create w [dict get $trim logic_width] nf 1 m 1 l [dict get $trim logic_length]]
+    set decoder [dict create \
+        sizes [by_kind [dict get $cells decoder] [dict create nfet $logic pfet $logic]] \
+        why {{static inputs: every gate at the smallest device}}]
+    set lead [mim_units [dict get $opamp lead_f]]
+    set inductor [dict create \
+        sizes [by_kind [dict get $cells inductor] [dict create capacitor [dict remove $lead value]]] \
+        why [dict create lead [format "follower margin: %.2f pF from each output to its baseband node" [expr {[dict get $lead value] * 1e12}]]]]
+    dict set inductor predicted [trim_predict $spec $tables $opamp $bank]
+    dict set inductor margins [trim_margins $spec [dict get $inductor predicted]]
+    return [dict create bank $bank decoder $decoder inductor $inductor]
+}
+
+# the worst corner of each inductance row against its limit; span at typical only
+proc lusna::size::trim_margins {spec predicted} {
+    variable trim
+    set target [dict get $spec inductance]
+    set tolerance [expr {[dict get $spec inductance_tolerance] / 100.0}]
+    set rows [list \
+        inductance_low l_trimmed_uh min [expr {$target * (1 - $tolerance)}] \
+        inductance_high l_trimmed_uh max [expr {$target * (1 + $tolerance)}] \
+        series_loss r_series_ohm max [dict get $spec series_loss_max] \
+        trim_step step_max max [dict get $trim step_max]]
+    set result [dict create]
+    foreach {row figure sense limit} $rows {
+        lassign [worst $predicted $figure $sense] corner value
+        set margin [expr {$sense eq "min" ? $value - $limit : $limit - $value}]
+        dict set result $row [dict create figure $figure corner $corner predicted $value \
+            limit [format %.3f $limit] sense $sense margin [format %.3f $margin]]
+    }
+    if {![dict exists $predicted tt]} {
+        lusna::fail "trim span: the specification has no tt corner"
+    }
+    set span [dict get $predicted tt span]
+    set limit [dict get $spec trim_span_min]
+    dict set result trim_span [dict create figure span corner tt predicted $span \
+        limit [format %.3f $limit] sense min margin [format %.3f [expr {$span - $limit}]]]
+    return $result
 }
