@@ -551,4 +551,187 @@ test layout-magic-6 {a missing magic fails the command} -body {
     list $status $message
 } -result {1 {magic is not on PATH}}
 
+set twin [lusna::cell::load [file join $cases lusna_twin.cell]]
+set wrap [lusna::cell::load [file join $cases lusna_wrap.cell]]
+
+proc composed_sample {} {
+    global cases
+    return [lusna::record::load [file join $cases composed.record]]
+}
+
+proc named {devices name} {
+    foreach device $devices {
+        if {[dict get $device name] eq $name} {
+            return $device
+        }
+    }
+    error "no device $name"
+}
+
+# a composed test cell changed by a script, written to a folder of its own beside the test pair
+proc composed_variant {name folder change} {
+    global cases work
+    set text [lusna::files::slurp [file join $cases $name.cell]]
+    set path [file join $work $folder $name.cell]
+    lusna::files::write $path [apply [list cell "$change\nreturn \$cell"] $text]
+    file copy -force [file join $cases lusna_pair.cell] [file join $work $folder]
+    return $path
+}
+
+test layout-compose-1 {an instance's devices are named INSTANCE+NAME, its inner nets INSTANCE_NET, its ports as the map says} -body {
+    set flat {}
+    foreach device [lusna::cell::flatten $wrap] {
+        lappend flat [dict get $device name] [dict get $device terminals] [dict get $device source]
+    }
+    set flat
+} -result {CN {OUTN VSS} {wrap sizes CN} CP {OUTP VSS} {wrap sizes CP} AMB {IREF IREF VDDA VDDA} {pair sizes MB} AMT {A_TAIL IREF VDDA VDDA} {pair sizes MT} AM1 {OUTN INP A_TAIL VDDA} {pair sizes M1} AM2 {OUTP INN A_TAIL VDDA} {pair sizes M2} ARS1 {OUTN CM VSS} {pair sizes RS1} ARS2 {OUTP CM VSS} {pair sizes RS2} ARC {CM VSS VSS} {pair sizes RC} ACO {CM VSS} {pair sizes CO}}
+
+test layout-compose-2 {each device is sized by the record's block of its own cell} -body {
+    set record [composed_sample]
+    dict set record pair sizes MT m 6
+    set devices [lusna::layout::devices_of [write_record composed_sizes $record] $wrap]
+    list [dict get [named $devices AMT] m] [dict get [named $devices CN] w] [llength $devices]
+} -result {6 6 10}
+
+test layout-compose-3 {a record without the block of an instance's cell fails naming the block} -body {
+    set record [composed_sample]
+    dict unset record pair
+    lusna::layout::devices_of [write_record composed_no_pair $record] $wrap
+} -returnCodes error -match glob -result {*composed_no_pair.record: sizing record has no 'pair sizes'}
+
+test layout-compose-4 {a missing size of an instance's device names the block and the instance} -body {
+    set record [composed_sample]
+    dict unset record pair sizes RC
+    lusna::layout::devices_of [write_record composed_no_rc $record] $wrap
+} -returnCodes error -match glob -result {*composed_no_rc.record: sizing record has no size for RC in 'pair sizes' (instance A)}
+
+test layout-compose-5 {a bad size of an instance's device names its entry in the record} -body {
+    set record [composed_sample]
+    dict set record pair sizes M1 w 0.3
+    dict set record pair sizes M2 w 0.3
+    lusna::layout::devices_of [write_record composed_narrow $record] $twin
+} -returnCodes error -match glob -result {*composed_narrow.record: pair sizes M1 w is 0.3, outside 0.42 to 25}
+
+test layout-compose-6 {an instance drawn on its own brings its rows, pairs and channel under the cell's names} -body {
+    set layout [lusna::cell::layout_of $wrap]
+    list [dict get $layout floorplan] [dict get $layout pairs] [dict get $layout channel] [dict get $layout wide]
+} -result {{p {{side AM1 AM2} {center {AMB AMT}}} n {} resistors {{side ARS1 ARS2} {center ARC}} capacitors {{single ACO} {side CN CP}}} {INP INN OUTN OUTP} {A_TAIL 0.6 IREF 0.6 CM 0.6 INP 0.6 OUTN 0.6 VSS 2.0 VDDA 2.0} {VDDA VSS}}
+
+test layout-compose-7 {a mirrored pair: each row of the left instance whole on the left, the right one's devices as its mirror image} -body {
+    dict get [lusna::cell::layout_of $twin] floorplan
+} -result {p {{side {LM1 LM2} {RM1 RM2}} {side {LMB LMT} {RMB RMT}}} n {} resistors {{side {LRS1 LRS2} {RRS1 RRS2}} {side LRC RRC}} capacitors {{side LCO RCO} {side CL CR}}}
+
+test layout-compose-8 {a mirrored pair pairs inner nets by name and ports by their maps; the channel holds both halves of the left one} -body {
+    set layout [lusna::cell::layout_of $twin]
+    list [dict get $layout pairs] [dict get $layout channel]
+} -result {{OCL OCR L_TAIL R_TAIL OPL OPR ONL ONR} {OCL 0.6 IREF 0.6 L_TAIL 0.6 INP 0.6 INN 0.6 ONL 0.6 OPL 0.6 VSS 2.0 VDDA 2.0}}
+
+test layout-compose-9 {the wider of the cell's and an instance's trunk for one net is kept, in either order} -body {
+    set wider [lusna::cell::load [composed_variant lusna_twin wider_own {dict set cell layout channel {OCL 1.2 IREF 0.6}}]]
+    set narrower [lusna::cell::load [composed_variant lusna_twin narrower_own {dict set cell layout channel {OCL 0.4 IREF 0.6}}]]
+    list [dict get [lusna::cell::layout_of $wider] channel OCL] [dict get [lusna::cell::layout_of $narrower] channel OCL]
+} -result {1.2 0.6}
+
+test layout-compose-10 {the right instance's devices sit at the mirror places of the left one's, flipped} -body {
+    set devices [placed [script_of [composed_sample] twin_mirror $twin]]
+    set count 0
+    set wrong {}
+    foreach device [lsearch -all -inline -index 0 -glob $devices L*] {
+        lassign $device name model parameters x y orient
+        set other [lsearch -inline -index 0 $devices R[string range $name 1 end]]
+        incr count
+        if {$other eq "" || [lindex $other 3] != -$x || [lindex $other 4] != $y
+                || [lindex $other 2] ne $parameters || [lindex $other 5] eq $orient} {
+            lappend wrong $name
+        }
+    }
+    list $count $wrong
+} -result {9 {}}
+
+test layout-compose-11 {a cell of instances only has no topology of its own} -body {
+    set path [composed_variant lusna_wrap instances_only {
+        dict set cell topology {}
+        dict set cell schematic placement {A {0 middle}}
+        dict set cell layout floorplan capacitors {{rows A capacitors}}
+        dict set cell ports [dict remove [dict get $cell ports] OUTP OUTN]
+    }]
+    set cell [lusna::cell::load $path]
+    list [llength [lusna::cell::flatten $cell]] [llength [lusna::layout::devices_of [file join $cases composed.record] $cell]]
+} -result {8 8}
+
+test layout-compose-12 {a rows entry naming no instance fails} -body {
+    lusna::cell::load [composed_variant lusna_twin rows_unknown {dict set cell layout floorplan p {{rows Q p R}}}]
+} -returnCodes error -match glob -result {*rows_unknown/lusna_twin.cell: key 'layout floorplan p': 'rows Q p R': Q is not an instance}
+
+test layout-compose-13 {a rows entry naming no region fails} -body {
+    lusna::cell::load [composed_variant lusna_twin rows_region {dict set cell layout floorplan p {{rows L top R}}}]
+} -returnCodes error -match glob -result {*rows_region/lusna_twin.cell: key 'layout floorplan p': 'rows L top R': 'top' is not one of p n resistors capacitors}
+
+test layout-compose-14 {a rows entry without its region fails} -body {
+    lusna::cell::load [composed_variant lusna_twin rows_short {dict set cell layout floorplan p {{rows L}}}]
+} -returnCodes error -match glob -result {*rows_short/lusna_twin.cell: key 'layout floorplan p': 'rows L' needs an instance, one of its regions and, to mirror it, a second instance}
+
+test layout-compose-15 {a mirrored pair of instances of two cells fails} -body {
+    set path [composed_variant lusna_twin two_cells {dict set cell instances R cell lusna_other}]
+    lusna::files::write [file join [file dirname $path] lusna_other.cell] \
+        [string map {"name lusna_pair" "name lusna_other"} [lusna::files::slurp [file join $cases lusna_pair.cell]]]
+    lusna::cell::load $path
+} -returnCodes error -match glob -result {*two_cells/lusna_twin.cell: key 'layout floorplan p': 'rows L p R': L and R are not two instances of one cell}
+
+test layout-compose-16 {an instance mirrored onto itself fails} -body {
+    lusna::cell::load [composed_variant lusna_twin self_mirror {dict set cell layout floorplan p {{rows L p L}}}]
+} -returnCodes error -match glob -result {*self_mirror/lusna_twin.cell: key 'layout floorplan p': 'rows L p L': L and L are not two instances of one cell}
+
+test layout-compose-17 {an instance drawn both mirrored and on its own fails naming both entries} -body {
+    lusna::cell::load [composed_variant lusna_twin two_ways {dict set cell layout floorplan resistors {{rows L resistors}}}]
+} -returnCodes error -match glob -result {*two_ways/lusna_twin.cell: key 'layout floorplan resistors': 'rows L resistors' draws L otherwise than 'rows L p R'}
+
+test layout-compose-18 {an instance whose well net maps elsewhere fails} -body {
+    lusna::cell::load [composed_variant lusna_twin well_moved {dict set cell instances L nets {VDDA VPWR OUTP OPL OUTN ONL OC OCL}}]
+} -returnCodes error -match glob -result {*well_moved/lusna_twin.cell: key 'instances L': the well net of lusna_pair becomes VPWR, not the cell's VDDA}
+
+test layout-compose-19 {an instance's substrate net must be the cell's} -body {
+    lusna::cell::load [composed_variant lusna_twin substrate_moved {dict set cell instances R nets {VSS GND OUTP OPR OUTN ONR OC OCR}}]
+} -returnCodes error -match glob -result {*substrate_moved/lusna_twin.cell: key 'instances R': the substrate net of lusna_pair becomes GND, not the cell's VSS}
+
+test layout-compose-20 {a net that the cell and an instance pair with two others fails} -body {
+    lusna::cell::load [composed_variant lusna_twin crossed_pairs {dict set cell layout pairs {OCL OCR ONL ONX}}]
+} -returnCodes error -match glob -result {*crossed_pairs/lusna_twin.cell: key 'layout pairs': ONL is paired with ONX, and an instance pairs it with ONR}
+
+test layout-compose-21 {a channel entry that an instance's pair makes right-hand fails} -body {
+    lusna::cell::load [composed_variant lusna_twin right_channel {
+        dict set cell layout pairs {}
+        dict set cell layout channel {OCR 0.6}
+    }]
+} -returnCodes error -match glob -result {*right_channel/lusna_twin.cell: key 'layout channel': OCR is a right-hand name once the instances' pairs are added; the channel lists the left half}
+
+test layout-compose-22 {an instance's region that no rows entry draws leaves its devices without a place} -body {
+    lusna::cell::load [composed_variant lusna_twin no_resistors {dict set cell layout floorplan resistors {}}]
+} -returnCodes error -match glob -result {*no_resistors/lusna_twin.cell: key 'layout floorplan': device LRS1 has no place}
+
+test layout-compose-23 {an instance's rows drawn in a region they do not belong to fail} -body {
+    lusna::cell::load [composed_variant lusna_twin wrong_region {
+        dict set cell layout floorplan n {{rows L p R}}
+        dict set cell layout floorplan p {{side CL CR}}
+    }]
+} -returnCodes error -match glob -result {*wrong_region/lusna_twin.cell: key 'layout floorplan p': CL (cap_mim_m3_1) does not belong in this region}
+
+test layout-compose-24 {a garbled row in a composed cell's floorplan fails naming the region} -body {
+    set path [composed_variant lusna_twin garbled_row {}]
+    set text [lusna::files::slurp $path]
+    lusna::files::write $path [string map [list "{rows L resistors R}" "{rows L \"resistors R}"] $text]
+    lusna::cell::load $path
+} -returnCodes error -match glob -result {*garbled_row/lusna_twin.cell: key 'layout floorplan resistors': 'rows L "resistors R' is not a row}
+
+test layout-compose-magic {Magic draws the composed test cell, both instances and its own capacitors} -body {
+    set out [file join $work twin_magic]
+    lusna::command::layout [file join $cases composed.record] --cell [file join $cases lusna_twin.cell] --out $out
+    set used {}
+    foreach {- cell name} [regexp -all -inline -line {^use (\S+)\s+(\S+)} \
+            [lusna::files::slurp [file join $out lusna_twin.mag]]] {
+        lappend used $name
+    }
+    list [file exists [file join $out lusna_twin.gds]] [lsort $used]
+} -result {1 {CL_0 CR_0 LCO_0 LM1_0 LM2_0 LMB_0 LMT_0 LRC_0 LRC_1 LRS1_0 LRS2_0 RCO_0 RM1_0 RM2_0 RMB_0 RMT_0 RRC_0 RRC_1 RRS1_0 RRS2_0}}
+
 cleanupTests

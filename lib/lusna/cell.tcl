@@ -40,8 +40,9 @@ proc lusna::cell::find {name} {
     return [load [file join $folder $name.cell]]
 }
 
-# the cell description is a dict written as text and read as data, never evaluated
-proc lusna::cell::load {path} {
+# the cell description is a dict written as text and read as data, never evaluated; a composed
+# cell comes back with two keys of its own: the cells of its instances and its merged layout
+proc lusna::cell::load {path {parent ""}} {
     if {![file readable $path]} {
         lusna::fail "$path: no cell description"
     }
@@ -49,7 +50,14 @@ proc lusna::cell::load {path} {
     if {[catch {dict size $text}]} {
         lusna::fail "$path: not a cell description (not a list of keys and values)"
     }
-    set cell [table $path {} $text {name description sizes ports topology schematic layout}]
+    set known {name description sizes ports topology schematic layout}
+    if {[dict exists $text instances]} {
+        if {$parent ne ""} {
+            lusna::fail "$parent: [file rootname [file tail $path]] has instances of its own; cells nest one level only"
+        }
+        lappend known instances
+    }
+    set cell [table $path {} $text $known]
 
     set name [dict get $cell name]
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
@@ -73,8 +81,20 @@ proc lusna::cell::load {path} {
 
     check_ports $path $cell
     set devices [check_topology $path $cell]
-    check_schematic $path $cell $devices
-    check_layout $path $cell $devices
+    set own $devices
+    if {[dict exists $cell instances]} {
+        dict set cell subcells [check_instances $path $cell $devices]
+        set devices [dict create]
+        foreach device [flatten $cell] {
+            dict set devices [dict get $device name] [list [dict get $device model] [dict get $device terminals]]
+        }
+    }
+    check_port_nets $path $cell $devices
+    check_schematic $path $cell $own
+    set layout [check_layout $path $cell $devices]
+    if {[dict exists $cell instances]} {
+        dict set cell flat_layout $layout
+    }
     return $cell
 }
 
@@ -151,11 +171,11 @@ proc lusna::cell::numbers {values} {
 proc lusna::cell::check_topology {path cell} {
     variable models
     set topology [dict get $cell topology]
-    if {[catch {llength $topology} count] || $count == 0 || $count % 3 != 0} {
+    set needed [expr {[dict exists $cell instances] ? 0 : 1}]
+    if {[catch {llength $topology} count] || $count < $needed || $count % 3 != 0} {
         lusna::fail "$path: key 'topology': not a list of name, model and terminals"
     }
     set devices [dict create]
-    set nets {}
     foreach {name model terminals} $topology {
         # the layout names a device's pieces NAME_INDEX, so a name holds no underscore
         if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $name]} {
@@ -173,16 +193,361 @@ proc lusna::cell::check_topology {path cell} {
         }
         foreach net $terminals {
             net_name $path topology $net
-            lappend nets $net
         }
         dict set devices $name [list $model [lrange $terminals 0 end]]
     }
+    return $devices
+}
+
+proc lusna::cell::check_port_nets {path cell devices} {
+    set nets [dict create]
+    foreach {name entry} $devices {
+        foreach net [lindex $entry 1] {
+            dict set nets $net 1
+        }
+    }
     foreach port [dict keys [dict get $cell ports]] {
-        if {$port ni $nets} {
+        if {![dict exists $nets $port]} {
             lusna::fail "$path: key 'ports': port $port is not a terminal of any device"
         }
     }
-    return $devices
+}
+
+# an instance's cell is looked for beside the file that names it, then in the package's cells folder
+proc lusna::cell::locate {path name} {
+    variable folder
+    foreach place [list [file dirname $path] $folder] {
+        set candidate [file join $place $name.cell]
+        if {[file readable $candidate]} {
+            return $candidate
+        }
+    }
+    return ""
+}
+
+# each instance names a cell and maps some of its ports to nets of this cell; returns the cells by name
+proc lusna::cell::check_instances {path cell devices} {
+    variable folder
+    set instances [table $path instances [dict get $cell instances]]
+    set subcells [dict create]
+    dict for {instance entry} $instances {
+        if {![regexp {^[A-Z]+$} $instance]} {
+            lusna::fail "$path: key 'instances': '$instance' is not an instance name (upper-case letters)"
+        }
+        if {[dict exists $devices $instance]} {
+            lusna::fail "$path: key 'instances': $instance is also the name of a device"
+        }
+        set entry [table $path "instances $instance" $entry {cell nets}]
+        set name [dict get $entry cell]
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            lusna::fail "$path: key 'instances $instance cell': '$name' is not a cell name"
+        }
+        if {![dict exists $subcells $name]} {
+            set file [locate $path $name]
+            if {$file eq ""} {
+                lusna::fail "$path: key 'instances $instance cell': no cell $name beside this file or in $folder"
+            }
+            dict set subcells $name [load $file "$path: key 'instances $instance cell'"]
+        }
+        set ports [dict get $subcells $name ports]
+        dict for {port net} [table $path "instances $instance nets" [dict get $entry nets]] {
+            if {![dict exists $ports $port]} {
+                lusna::fail "$path: key 'instances $instance nets': $name has no port $port"
+            }
+            net_name $path "instances $instance nets" $net
+        }
+    }
+
+    # nets the cell names itself, which no inner net of an instance may take
+    set named [dict create]
+    foreach port [dict keys [dict get $cell ports]] {
+        dict set named $port 1
+    }
+    foreach {name entry} $devices {
+        foreach net [lindex $entry 1] {
+            dict set named $net 1
+        }
+    }
+    dict for {instance entry} $instances {
+        set ports [dict get $subcells [dict get $entry cell] ports]
+        foreach port [dict keys $ports] {
+            set net [expr {[dict exists $entry nets $port] ? [dict get $entry nets $port] : $port}]
+            dict set named $net 1
+        }
+    }
+
+    set owners [dict create]
+    foreach name [dict keys $devices] {
+        dict set owners $name "a device of the cell"
+    }
+    dict for {instance entry} $instances {
+        set subcell [dict get $subcells [dict get $entry cell]]
+        foreach {name model terminals} [dict get $subcell topology] {
+            if {[dict exists $owners $instance$name]} {
+                lusna::fail "$path: key 'instances $instance': device $name becomes $instance$name,\
+                    which is also [dict get $owners $instance$name]"
+            }
+            dict set owners $instance$name "device $name of instance $instance"
+        }
+        foreach net [inner_nets $subcell] {
+            if {[dict exists $named ${instance}_$net]} {
+                lusna::fail "$path: key 'instances $instance': net $net becomes ${instance}_$net, which the cell names already"
+            }
+        }
+    }
+    return $subcells
+}
+
+# nets of a cell that are not ports, in the order of the topology
+proc lusna::cell::inner_nets {cell} {
+    set ports [dict get $cell ports]
+    set nets {}
+    foreach {name model terminals} [dict get $cell topology] {
+        foreach net $terminals {
+            if {![dict exists $ports $net] && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# the net of the cell that a net inside one of its instances becomes
+proc lusna::cell::net_of {cell instance net} {
+    set entry [dict get $cell instances $instance]
+    if {[dict exists $entry nets $net]} {
+        return [dict get $entry nets $net]
+    }
+    if {[dict exists $cell subcells [dict get $entry cell] ports $net]} {
+        return $net
+    }
+    return ${instance}_$net
+}
+
+# the devices of a cell and of its instances, each with the record entry that sizes it
+proc lusna::cell::flatten {cell} {
+    set result {}
+    foreach {name model terminals} [dict get $cell topology] {
+        lappend result [dict create name $name model $model terminals $terminals instance "" \
+            source [concat [dict get $cell sizes] [list $name]]]
+    }
+    if {![dict exists $cell instances]} {
+        return $result
+    }
+    dict for {instance entry} [dict get $cell instances] {
+        set subcell [dict get $cell subcells [dict get $entry cell]]
+        foreach {name model terminals} [dict get $subcell topology] {
+            set nets [lmap net $terminals {net_of $cell $instance $net}]
+            lappend result [dict create name $instance$name model $model terminals $nets \
+                instance $instance source [concat [dict get $subcell sizes] [list $name]]]
+        }
+    }
+    return $result
+}
+
+# the devices that belong to the cell itself, not to an instance
+proc lusna::cell::own {devices} {
+    set result {}
+    foreach device $devices {
+        if {![dict exists $device instance] || [dict get $device instance] eq ""} {
+            lappend result $device
+        }
+    }
+    return $result
+}
+
+# an instance's devices under their names and nets in its own cell
+proc lusna::cell::local_devices {cell devices instance} {
+    set subcell [dict get $cell subcells [dict get $cell instances $instance cell]]
+    set topology [dict create]
+    foreach {name model terminals} [dict get $subcell topology] {
+        dict set topology $name $terminals
+    }
+    set result {}
+    foreach device $devices {
+        if {[dict exists $device instance] && [dict get $device instance] eq $instance} {
+            set name [lindex [dict get $device source] end]
+            dict set device name $name
+            dict set device terminals [dict get $topology $name]
+            dict set device instance ""
+            lappend result $device
+        }
+    }
+    return $result
+}
+
+# the layout keys the engine draws from: merged ones for a composed cell
+proc lusna::cell::layout_of {cell} {
+    if {[dict exists $cell flat_layout]} {
+        return [dict get $cell flat_layout]
+    }
+    return [dict get $cell layout]
+}
+
+# a pair of nets added to the mirror pairs, unless it is there already
+proc lusna::cell::pair_up {path pairs left right} {
+    if {$left eq $right || [mirror $pairs $left] eq $right} {
+        return $pairs
+    }
+    foreach net [list $left $right] other [list $right $left] {
+        set twin [mirror $pairs $net]
+        if {$twin ne $net} {
+            lusna::fail "$path: key 'layout pairs': $net is paired with $twin, and an instance pairs it with $other"
+        }
+    }
+    return [concat $pairs [list $left $right]]
+}
+
+# rows of an instance's floorplan region under the names of the cell; with a right instance, each
+# row of the left one is drawn whole on the left and the right one's devices mirror it
+proc lusna::cell::expand_rows {entries left right region} {
+    set result {}
+    foreach entry $entries {
+        set groups [lrange $entry 1 end]
+        if {$right eq ""} {
+            set row [list [lindex $entry 0]]
+            foreach group $groups {
+                lappend row [lmap name $group {string cat $left $name}]
+            }
+            lappend result $row
+            continue
+        }
+        set names [concat {*}$groups]
+        if {$region eq "capacitors"} {
+            foreach name $names {
+                lappend result [list side $left$name $right$name]
+            }
+        } else {
+            lappend result [list side [lmap name $names {string cat $left $name}] \
+                [lmap name $names {string cat $right $name}]]
+        }
+    }
+    return $result
+}
+
+# the layout of a composed cell: its own keys merged with its instances', and their rows in place
+proc lusna::cell::compose_layout {path cell} {
+    set layout [dict get $cell layout]
+    set instances [dict get $cell instances]
+    set regions {p n resistors capacitors}
+
+    # how each instance is drawn: on its own, or as the left or right half of a mirrored pair
+    set roles [dict create]
+    dict for {region entries} [dict get $layout floorplan] {
+        set key "layout floorplan $region"
+        if {[catch {llength $entries}]} {
+            lusna::fail "$path: key '$key': not a list of rows"
+        }
+        foreach entry $entries {
+            if {[catch {llength $entry}]} {
+                lusna::fail "$path: key '$key': '$entry' is not a row"
+            }
+            if {[lindex $entry 0] ne "rows"} {
+                continue
+            }
+            if {[llength $entry] ni {3 4}} {
+                lusna::fail "$path: key '$key': '$entry' needs an instance, one of its regions and, to mirror it, a second instance"
+            }
+            lassign $entry - left from right
+            foreach instance [list $left $right] {
+                if {$instance ne "" && ![dict exists $instances $instance]} {
+                    lusna::fail "$path: key '$key': '$entry': $instance is not an instance"
+                }
+            }
+            if {$from ni $regions} {
+                lusna::fail "$path: key '$key': '$entry': '$from' is not one of $regions"
+            }
+            set wanted [list $left [list alone ""]]
+            if {$right ne ""} {
+                set cells [list [dict get $instances $left cell] [dict get $instances $right cell]]
+                if {$left eq $right || [lindex $cells 0] ne [lindex $cells 1]} {
+                    lusna::fail "$path: key '$key': '$entry': $left and $right are not two instances of one cell"
+                }
+                set wanted [list $left [list left $right] $right [list right $left]]
+            }
+            foreach {instance role} $wanted {
+                if {[dict exists $roles $instance] && [lindex [dict get $roles $instance] 0] ne $role} {
+                    lusna::fail "$path: key '$key': '$entry' draws $instance otherwise than\
+                        '[lindex [dict get $roles $instance] 1]'"
+                }
+                dict set roles $instance [list $role $entry]
+            }
+        }
+    }
+
+    # well and substrate
+    dict for {instance entry} $instances {
+        set subcell [dict get $cell subcells [dict get $entry cell]]
+        foreach key {well substrate} {
+            set net [net_of $cell $instance [dict get $subcell layout $key]]
+            if {$net ne [dict get $layout $key]} {
+                lusna::fail "$path: key 'instances $instance': the $key net of [dict get $entry cell]\
+                    becomes $net, not the cell's [dict get $layout $key]"
+            }
+        }
+    }
+
+    # pairs, wide nets and the channel's left half
+    set pairs [dict get $layout pairs]
+    set wide [dict get $layout wide]
+    set channel [dict get $layout channel]
+    dict for {instance entry} $instances {
+        set subcell [dict get $cell subcells [dict get $entry cell]]
+        set role [expr {[dict exists $roles $instance] ? [lindex [dict get $roles $instance] 0] : {alone ""}}]
+        lassign $role side twin
+        switch -- $side {
+            alone {
+                foreach {left right} [dict get $subcell layout pairs] {
+                    set pairs [pair_up $path $pairs [net_of $cell $instance $left] [net_of $cell $instance $right]]
+                }
+            }
+            left {
+                foreach net [concat [inner_nets $subcell] [dict keys [dict get $subcell ports]]] {
+                    set pairs [pair_up $path $pairs [net_of $cell $instance $net] [net_of $cell $twin $net]]
+                }
+            }
+        }
+        foreach net [dict get $subcell layout wide] {
+            set net [net_of $cell $instance $net]
+            if {$net ni $wide} {
+                lappend wide $net
+            }
+        }
+        if {$side eq "right"} {
+            continue
+        }
+        set inner_pairs [dict get $subcell layout pairs]
+        dict for {net width} [dict get $subcell layout channel] {
+            set nets [list $net]
+            if {$side eq "left" && [mirror $inner_pairs $net] ne $net} {
+                lappend nets [mirror $inner_pairs $net]
+            }
+            foreach net $nets {
+                set net [net_of $cell $instance $net]
+                if {![dict exists $channel $net] || $width > [dict get $channel $net]} {
+                    dict set channel $net $width
+                }
+            }
+        }
+    }
+
+    # the floorplan with every instance's rows in place
+    set floorplan [dict create]
+    foreach region $regions {
+        set rows {}
+        foreach entry [dict get $layout floorplan $region] {
+            if {[lindex $entry 0] ne "rows"} {
+                lappend rows $entry
+                continue
+            }
+            lassign $entry - left from right
+            set subcell [dict get $cell subcells [dict get $instances $left cell]]
+            lappend rows {*}[expand_rows [dict get $subcell layout floorplan $from] $left $right $from]
+        }
+        dict set floorplan $region $rows
+    }
+    return [dict create well [dict get $layout well] substrate [dict get $layout substrate] \
+        pairs $pairs wide $wide channel $channel floorplan $floorplan]
 }
 
 proc lusna::cell::check_schematic {path cell devices} {
@@ -201,10 +566,12 @@ proc lusna::cell::check_schematic {path cell devices} {
     }
 
     set placement [table $path "schematic placement" [dict get $schematic placement]]
+    set instances [expr {[dict exists $cell instances] ? [dict keys [dict get $cell instances]] : {}}]
     set taken [dict create]
     dict for {name place} $placement {
-        if {![dict exists $devices $name]} {
-            lusna::fail "$path: key 'schematic placement': $name is not in the topology"
+        if {![dict exists $devices $name] && $name ni $instances} {
+            set where [expr {[llength $instances] ? "the topology or the instances" : "the topology"}]
+            lusna::fail "$path: key 'schematic placement': $name is not in $where"
         }
         if {[catch {llength $place} count] || $count != 2} {
             lusna::fail "$path: key 'schematic placement': $name needs a column and a row"
@@ -224,6 +591,11 @@ proc lusna::cell::check_schematic {path cell devices} {
     foreach name [dict keys $devices] {
         if {![dict exists $placement $name]} {
             lusna::fail "$path: key 'schematic placement': device $name has no place"
+        }
+    }
+    foreach name $instances {
+        if {![dict exists $placement $name]} {
+            lusna::fail "$path: key 'schematic placement': instance $name has no place"
         }
     }
 }
@@ -302,6 +674,16 @@ proc lusna::cell::check_layout {path cell devices} {
             lusna::fail "$path: key 'layout channel': $net has width '$width', not a positive number"
         }
     }
+    if {[dict exists $cell instances]} {
+        table $path "layout floorplan" [dict get $layout floorplan] {p n resistors capacitors}
+        set layout [compose_layout $path $cell]
+        set rights [lmap {left right} [dict get $layout pairs] {set right}]
+        foreach net [dict keys [dict get $layout channel]] {
+            if {$net in $rights} {
+                lusna::fail "$path: key 'layout channel': $net is a right-hand name once the instances' pairs are added; the channel lists the left half"
+            }
+        }
+    }
     foreach key {well substrate} {
         if {![dict exists $layout channel [dict get $layout $key]]} {
             lusna::fail "$path: key 'layout channel': the $key net [dict get $layout $key] has no trunk"
@@ -333,6 +715,7 @@ proc lusna::cell::check_layout {path cell devices} {
             lusna::fail "$path: key 'layout floorplan': device $name is placed $count times"
         }
     }
+    return $layout
 }
 
 # one row of a region: its devices exist, belong there, mirror their twins and reach their trunks
@@ -452,10 +835,11 @@ proc lusna::cell::devices {cell sizes} {
     return $result
 }
 
-# reference netlist of the cell, the one the xschem netlist must equal
+# reference netlist of the cell, the one the xschem netlist must equal; a composed cell's
+# instances call the subcircuits of their cells, which follow it
 proc lusna::cell::spice {cell devices} {
     set lines [list ".subckt [dict get $cell name] [join [dict keys [dict get $cell ports]]]"]
-    foreach device $devices {
+    foreach device [own $devices] {
         dict with device {
             switch -- [kind $model] {
                 capacitor {
@@ -473,6 +857,24 @@ proc lusna::cell::spice {cell devices} {
             }
         }
     }
+    if {![dict exists $cell instances]} {
+        lappend lines ".ends"
+        return [join $lines \n]\n
+    }
+
+    set first [dict create]
+    dict for {instance entry} [dict get $cell instances] {
+        set subcell [dict get $cell subcells [dict get $entry cell]]
+        set nets [lmap port [dict keys [dict get $subcell ports]] {net_of $cell $instance $port}]
+        lappend lines "X$instance [join $nets] [dict get $entry cell]"
+        if {![dict exists $first [dict get $entry cell]]} {
+            dict set first [dict get $entry cell] $instance
+        }
+    }
     lappend lines ".ends"
-    return [join $lines \n]\n
+    set text [join $lines \n]\n
+    dict for {name instance} $first {
+        append text \n [spice [dict get $cell subcells $name] [local_devices $cell $devices $instance]]
+    }
+    return $text
 }

@@ -53,10 +53,11 @@ proc lusna::layout::devices_of {record_path cell} {
     variable lmin
     variable resistor_widths
     set devices [lusna::record::devices $record_path $cell]
-    set block [join [dict get $cell sizes]]
 
+    # an instance's device is named as in its own cell's block of the record
     foreach device $devices {
-        set name [dict get $device name]
+        set block [join [lrange [dict get $device source] 0 end-1]]
+        set name [lindex [dict get $device source] end]
         set model [dict get $device model]
         set kind [lusna::cell::kind $model]
         dict for {key range} [dict get $limits $kind] {
@@ -105,7 +106,7 @@ proc lusna::layout::resistor_tag {width} {
 proc lusna::layout::check_twins {record_path cell devices} {
     set named [by_name $devices]
     set keys {mos {model w l nf m} capacitor {w l m} resistor {w l m}}
-    dict for {region entries} [dict get $cell layout floorplan] {
+    dict for {region entries} [dict get [lusna::cell::layout_of $cell] floorplan] {
         foreach entry $entries {
             if {[lindex $entry 0] ni {side quad}} {
                 continue
@@ -838,7 +839,7 @@ proc lusna::layout::leave_well {cursor} {
 
 # the whole cell as devices, shapes, rings and ports, in um
 proc lusna::layout::plan {cell devices} {
-    variable layout [dict get $cell layout]
+    variable layout [lusna::cell::layout_of $cell]
     set named [by_name $devices]
     lassign [trunks] trunks channel_half
     set edge [expr {$channel_half + [rule device_gap]}]

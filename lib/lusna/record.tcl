@@ -56,10 +56,30 @@ proc lusna::record::nested {item} {
     return 1
 }
 
-# the devices of a cell, sized by the record's block that the cell names, checked for shape
+# the devices of a cell and of its instances, each sized by the record's block that its own cell names
 proc lusna::record::devices {path cell} {
     set record [load $path]
-    set key [dict get $cell sizes]
+    set blocks [dict create]
+    set result {}
+    foreach device [lusna::cell::flatten $cell] {
+        set source [dict get $device source]
+        set key [lrange $source 0 end-1]
+        set name [lindex $source end]
+        if {![dict exists $blocks $key]} {
+            dict set blocks $key [block $path $record $key]
+        }
+        if {![dict exists $blocks $key $name]} {
+            set instance [dict get $device instance]
+            set owner [expr {$instance eq "" ? "" : " in '[join $key]' (instance $instance)"}]
+            lusna::fail "$path: sizing record has no size for $name$owner"
+        }
+        lappend result [dict merge [dict get $blocks $key $name] $device]
+    }
+    return $result
+}
+
+# one block of sizes, checked for shape
+proc lusna::record::block {path record key} {
     if {![dict exists $record {*}$key]} {
         lusna::fail "$path: sizing record has no '[join $key]'"
     }
@@ -72,8 +92,5 @@ proc lusna::record::devices {path cell} {
             lusna::fail "$path: [join $key] $name is not a dict"
         }
     }
-    if {[catch {lusna::cell::devices $cell $sizes} devices]} {
-        lusna::fail "$path: $devices"
-    }
-    return $devices
+    return $sizes
 }

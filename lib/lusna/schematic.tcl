@@ -32,6 +32,10 @@ proc lusna::command::schematic {args} {
     set cell [lusna::cell::find [dict get $options --cell]]
     set devices [lusna::schematic::devices_of $record_path $cell]
     set out [dict get $options --out]
+    foreach {subcell instance} [lusna::schematic::subcells $cell] {
+        set written [lusna::schematic::write $subcell [lusna::cell::local_devices $cell $devices $instance] $out]
+        puts "wrote $written and [file rootname $written].sym"
+    }
     set schematic [lusna::schematic::write $cell $devices $out]
     set netlist [lusna::schematic::netlist $schematic [dict get $options --netlist]]
     lusna::schematic::compare $netlist $cell $devices
@@ -41,10 +45,11 @@ proc lusna::command::schematic {args} {
 # devices of the record, with every size present and numeric
 proc lusna::schematic::devices_of {record_path cell} {
     set devices [lusna::record::devices $record_path $cell]
-    set block [join [dict get $cell sizes]]
 
+    # an instance's device is named as in its own cell's block of the record
     foreach device $devices {
-        set name [dict get $device name]
+        set block [join [lrange [dict get $device source] 0 end-1]]
+        set name [lindex [dict get $device source] end]
         set keys {w l m}
         if {[lusna::cell::kind [dict get $device model]] eq "mos"} {
             lappend keys nf
@@ -74,6 +79,22 @@ proc lusna::schematic::number {value} {
         return 0
     }
     return $text
+}
+
+# each cell a composed cell places, with the first instance of it
+proc lusna::schematic::subcells {cell} {
+    set result {}
+    set seen {}
+    if {[dict exists $cell instances]} {
+        dict for {instance entry} [dict get $cell instances] {
+            set name [dict get $entry cell]
+            if {$name ni $seen} {
+                lappend seen $name
+                lappend result [dict get $cell subcells $name] $instance
+            }
+        }
+    }
+    return $result
 }
 
 proc lusna::schematic::write {cell devices out} {
@@ -112,7 +133,7 @@ proc lusna::schematic::drawing {cell devices} {
     }
 
     # devices
-    foreach device $devices {
+    foreach device [lusna::cell::own $devices] {
         lassign [dict get $placement [dict get $device name]] column row
         set x [expr {$column * $pitch}]
         set y [dict get $rows $row]
@@ -128,7 +149,28 @@ proc lusna::schematic::drawing {cell devices} {
             }
         }
     }
+
+    # instances
+    if {[dict exists $cell instances]} {
+        foreach instance [dict keys [dict get $cell instances]] {
+            lassign [dict get $placement $instance] column row
+            lappend lines {*}[subcell $cell $instance [expr {$column * $pitch}] [dict get $rows $row]]
+        }
+    }
     return [join $lines \n]\n
+}
+
+# an instance as its cell's own symbol, a label of the net on each pin
+proc lusna::schematic::subcell {cell instance x y} {
+    set name [dict get $cell instances $instance cell]
+    set lines [list "C {$name.sym} $x $y 0 0 {name=X$instance}"]
+    dict for {port entry} [dict get $cell subcells $name ports] {
+        lassign [dict get $entry symbol] dx dy
+        set side [expr {$dx < 0 ? "left" : $dx > 0 ? "right" : $dy < 0 ? "up" : "down"}]
+        set net [lusna::cell::net_of $cell $instance $port]
+        lappend lines {*}[label [expr {$x + $dx}] [expr {$y + $dy}] $net $side]
+    }
+    return $lines
 }
 
 # a label on a pin, led out on a short wire above or below it
@@ -273,8 +315,12 @@ proc lusna::schematic::netlist {schematic folder} {
     }
     file mkdir [file join $::env(HOME) .xschem]
 
+    # the schematic's own folder goes first on the symbol path, so that xschem finds the symbols and
+    # schematics of a composed cell's instances there and netlists them as subcircuits
+    set here [list [file dirname [file normalize $schematic]]]
     set command [list xschem -n -s -q -x -r --rcfile $rcfile \
-        --tcl "set undo_type memory; set bespice_listen_port {}; set lvs_netlist 1; set top_is_subckt 1; set spiceprefix 1" \
+        --tcl "set undo_type memory; set bespice_listen_port {}; set lvs_netlist 1; set top_is_subckt 1; set spiceprefix 1;\
+            set XSCHEM_LIBRARY_PATH \[join \[list $here \$XSCHEM_LIBRARY_PATH\] :\]" \
         -o $folder --netlist_filename $cell.spice [file normalize $schematic]]
     set timeout [auto_execok timeout]
     if {$timeout ne ""} {
@@ -293,8 +339,9 @@ proc lusna::schematic::netlist {schematic folder} {
     return $netlist
 }
 
-# device lines of a SPICE subckt: name {model nets W L nf m}, continuations joined
-proc lusna::schematic::parse {text path cell} {
+# device lines of a SPICE subckt: name {model nets W L nf m}, continuations joined; an instance
+# of one of the subcircuits named is name {subcircuit nets}
+proc lusna::schematic::parse {text path cell {subcircuits {}}} {
     set joined {}
     foreach line [split $text \n] {
         if {[string match +* $line]} {
@@ -327,6 +374,14 @@ proc lusna::schematic::parse {text path cell} {
         if {!$inside || [string index $first 0] eq "."} {
             continue
         }
+        set name [regsub {^[Xx]} [lindex $words 0] {}]
+        if {[lindex $words end] in $subcircuits} {
+            if {[dict exists $devices $name]} {
+                lusna::fail "$path: device $name appears twice"
+            }
+            dict set devices $name [list [lindex $words end] [lrange $words 1 end-1]]
+            continue
+        }
         set parameters [dict create W "" L "" nf 1 m 1]
         set nets {}
         set model ""
@@ -347,7 +402,6 @@ proc lusna::schematic::parse {text path cell} {
         if {$model eq ""} {
             lusna::fail "$path: no kit model in '$line'"
         }
-        set name [regsub {^[Xx]} [lindex $words 0] {}]
         if {[dict exists $devices $name]} {
             lusna::fail "$path: device $name appears twice"
         }
@@ -364,28 +418,34 @@ proc lusna::schematic::parse {text path cell} {
     return [dict create ports $ports devices $devices]
 }
 
-# the netlist must hold exactly the devices of the topology
+# the netlist must hold exactly the devices of the topology, and those of each instance's cell
+# in the subcircuit of that cell
 proc lusna::schematic::compare {netlist cell devices} {
-    set name [dict get $cell name]
-    set drawn [parse [lusna::files::slurp $netlist] $netlist $name]
-    set reference [parse [lusna::cell::spice $cell $devices] "reference netlist" $name]
-    if {[dict get $drawn ports] ne [dict get $reference ports]} {
-        lusna::fail "$netlist: ports are '[dict get $drawn ports]', not '[dict get $reference ports]'"
-    }
-    set problems {}
-    dict for {name expected} [dict get $reference devices] {
-        if {![dict exists $drawn devices $name]} {
-            lappend problems "$name is missing"
-        } elseif {[dict get $drawn devices $name] ne $expected} {
-            lappend problems "$name is '[dict get $drawn devices $name]', not '$expected'"
+    set text [lusna::files::slurp $netlist]
+    set reference [lusna::cell::spice $cell $devices]
+    set subcircuits [lmap {subcell instance} [subcells $cell] {dict get $subcell name}]
+    foreach name [list [dict get $cell name] {*}$subcircuits] {
+        set drawn [parse $text $netlist $name $subcircuits]
+        set expected [parse $reference "reference netlist" $name $subcircuits]
+        set what [expr {$name eq [dict get $cell name] ? "" : " of $name"}]
+        if {[dict get $drawn ports] ne [dict get $expected ports]} {
+            lusna::fail "$netlist: ports$what are '[dict get $drawn ports]', not '[dict get $expected ports]'"
         }
-    }
-    foreach name [dict keys [dict get $drawn devices]] {
-        if {![dict exists $reference devices $name]} {
-            lappend problems "$name is not in the topology"
+        set problems {}
+        dict for {device entry} [dict get $expected devices] {
+            if {![dict exists $drawn devices $device]} {
+                lappend problems "$device is missing"
+            } elseif {[dict get $drawn devices $device] ne $entry} {
+                lappend problems "$device is '[dict get $drawn devices $device]', not '$entry'"
+            }
         }
-    }
-    if {[llength $problems] > 0} {
-        lusna::fail "$netlist differs from the topology: [join $problems {; }]"
+        foreach device [dict keys [dict get $drawn devices]] {
+            if {![dict exists $expected devices $device]} {
+                lappend problems "$device is not in the topology"
+            }
+        }
+        if {[llength $problems] > 0} {
+            lusna::fail "$netlist differs from the topology$what: [join $problems {; }]"
+        }
     }
 }

@@ -46,6 +46,19 @@ The specification `spec/notch433.spec` is a Tcl dict that is read as data and ne
 
 Each cell is described by one file, `lib/lusna/cells/NAME.cell`: its ports, its topology, where the schematic places each device and how the layout's floorplan rows, mirrored nets and met3 trunks are arranged. It is a Tcl dict read as data, checked as a whole before anything is written. `lusna schematic` and `lusna layout` take `--cell NAME` (default `lusna_opamp`) or the path of a `.cell` file, and the step code names no device of any cell.
 
+A cell can be composed of other cells. Its `instances` key names each instance in upper-case letters, with the instance's cell and a map from ports of that cell to nets of the parent (`A {cell lusna_opamp nets {INP BBP INN BBN}}`). A port that the map leaves out keeps its own name in the parent, so supplies and trim lines join by name. A composed cell may still have devices of its own, and its topology may be empty. Composition is one level deep, and an instance's cell is looked for beside the file that names it before the package's cells folder.
+
+The schematic is hierarchical. Each instance is placed as its cell's own symbol, at the column and row that `schematic placement` gives the instance name, and `lusna schematic` writes the schematic and symbol of every such cell into the same folder. xschem then netlists each one as a subcircuit, and the netlist is compared with the reference netlist of the parent and of each of those cells.
+
+The layout is flat. The device NAME of instance X is drawn as XNAME (AM1), its inner net NET becomes X_NET (A_TAIL), and each device is sized by the sizing-record block that its own cell names. Two floorplan entries, allowed in any region, insert the rows of an instance:
+
+| Entry | Rows drawn |
+|---|---|
+| `{rows X REGION}` | the rows of that region of X's floorplan, with X's device names |
+| `{rows X REGION Y}` | each such row of X whole on the left of the axis, with the same devices of Y as its mirror image on the right (X and Y are instances of one cell) |
+
+The instances' layout keys are merged with the parent's. Their pairs are taken under the parent's names, except for a mirrored pair of instances, where every inner net X_NET is paired with Y_NET and every port with the nets that the two maps give it. Their channel entries are added under the parent's names (for a mirrored pair, both halves of X), and the wider entry is kept where two name one net. Wide nets are joined, and every instance's well and substrate must map to the parent's. The parent's own channel lists the nets of its own devices.
+
 The sizing record answers why each size was chosen, and `lusna size` prints the corner spread S of gm1/Cc that bounds the compensation. Each entry names the row or budget that set it, and the record also holds the predicted figures of every corner, which the testbenches are compared against.
 
 ## Layout of the repository
