@@ -723,6 +723,24 @@ test layout-compose-24 {a garbled row in a composed cell's floorplan fails namin
     lusna::cell::load $path
 } -returnCodes error -match glob -result {*garbled_row/lusna_twin.cell: key 'layout floorplan resistors': 'rows L "resistors R' is not a row}
 
+test layout-compose-25 {a cell whose one instance has its ports and rows is drawn exactly as that instance's cell} -body {
+    set path [composed_variant lusna_wrap solo {
+        dict set cell name lusna_solo
+        dict set cell ports [dict get [lusna::cell::load [file join $::cases lusna_pair.cell]] ports]
+        dict set cell instances {A {cell lusna_pair nets {}}}
+        dict set cell topology {}
+        dict set cell schematic placement {A {0 middle}}
+        dict set cell layout floorplan {p {{rows A p}} n {} resistors {{rows A resistors}} capacitors {{rows A capacitors}}}
+    }]
+    file rename -force $path [file join [file dirname $path] lusna_solo.cell]
+    set solo [lusna::cell::load [file join [file dirname $path] lusna_solo.cell]]
+    set record [file join $cases composed.record]
+    set drawn [lusna::layout::script $solo [lusna::layout::devices_of $record $solo] $record]
+    set alone [lusna::layout::script $pair [lusna::layout::devices_of $record $pair] $record]
+    set renamed [regsub -all -line {^(\s+cell_device )A} [string map {lusna_solo lusna_pair} $drawn] {\1}]
+    list [regexp -all -line {^\s+cell_device A} $drawn] [expr {$renamed eq $alone}]
+} -result {9 1}
+
 test layout-compose-magic {Magic draws the composed test cell, both instances and its own capacitors} -body {
     set out [file join $work twin_magic]
     lusna::command::layout [file join $cases composed.record] --cell [file join $cases lusna_twin.cell] --out $out
