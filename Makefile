@@ -4,7 +4,7 @@ RECORD  := build/size/$(DESIGN).record
 LUSNA   := tclsh bin/lusna
 JOBS    ?= 2
 
-.PHONY: all devices size schematic layout benches views signoff unit test clean
+.PHONY: all devices size schematic layout benches views signoff compare unit test clean
 
 all: signoff
 
@@ -40,10 +40,21 @@ views: schematic benches
 signoff: schematic layout benches
 	signoff run signoff/$(DESIGN).toml
 
+VALUES  := build/signoff/$(DESIGN)/spec/values.csv
+
+# reads the values of the last sign-off run and starts no run of its own;
+# the second command runs even when the first fails, to show both tables
+compare:
+	status=0; \
+	$(LUSNA) compare $(RECORD) $(VALUES) signoff/pending || status=1; \
+	$(LUSNA) trim $(VALUES) signoff/pending || status=1; \
+	exit $$status
+
 unit:
 	tclsh tests/all.tcl
 
 test: unit signoff
+	$(MAKE) compare
 
 clean:
 	rm -rf build

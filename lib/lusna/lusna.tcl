@@ -3,7 +3,7 @@ namespace eval lusna {
     variable root [file dirname [file dirname $library]]
 }
 
-foreach part {files spec record cell devices size schematic layout benches} {
+foreach part {files spec record cell devices size schematic layout benches compare} {
     source [file join $lusna::library $part.tcl]
 }
 
@@ -15,7 +15,7 @@ proc lusna::fail {message} {
 }
 
 proc lusna::usage {} {
-    return "usage: lusna devices|size|schematic|layout|benches ?options?"
+    return "usage: lusna devices|size|schematic|layout|benches|compare|trim ?options?"
 }
 
 proc lusna::main {arguments} {

@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up and work:
 | Command | What it does |
 |---|---|
 | `make` | characterises the devices, sizes, draws and signs off the notch |
-| `make test` | runs the tool's tests, then builds every layout and netlist from source and runs `signoff run signoff/notch433.toml` whole |
+| `make test` | runs the tool's tests, then builds every layout and netlist from source, runs `signoff run signoff/notch433.toml` whole and checks its results with `make compare` |
 
 `make unit` runs the tool's own tests alone, in well under a minute.
 
@@ -47,6 +47,19 @@ The specification `spec/notch433.spec` is a Tcl dict that is read as data and ne
 Each cell is described by one file, `lib/lusna/cells/NAME.cell`: its ports, its topology, where the schematic places each device and how the layout's floorplan rows, mirrored nets and met3 trunks are arranged. It is a Tcl dict read as data, checked as a whole before anything is written. `lusna schematic` and `lusna layout` take `--cell NAME` (default `lusna_opamp`) or the path of a `.cell` file, and the step code names no device of any cell.
 
 The sizing record answers why each size was chosen, and `lusna size` prints the corner spread S of gm1/Cc that bounds the compensation. Each entry names the row or budget that set it, and the record also holds the predicted figures of every corner, which the testbenches are compared against.
+
+## Checks of the sign-off results
+
+Two commands hold the results of the last sign-off run against the sizing record and against each other. Both read `build/signoff/notch433/spec/values.csv` and `signoff/pending`, and `make compare` runs both after `signoff run`.
+
+| Command | Compares | Key of a disagreement |
+|---|---|---|
+| `lusna compare RECORD VALUES PENDING` | the predicted inductance and loss at the code the bench chose (`l_codes_uh` and `r_codes_ohm` of `inductor predicted`) against the simulated `inductance` and `series_loss` | `model:inductance_CORNER`, `model:series_loss_CORNER` |
+| `lusna trim VALUES PENDING` | the bench's `trim_code` against the code of the independent bisection, `trim_bisection` | `trim:CORNER`, `trim:tt_sample_N` |
+
+A prediction disagrees with the simulation when it is more than 15 % away from it. Every disagreement must have its row in the pending list, and every row of these keys must have a disagreement under it, or else the command fails and names each key. A row's key may hold `*`. Other `model:` rows, such as the op-amp's, are left alone.
+
+Both commands fail with the file and the line or key when an input is missing or garbled, a code is not a whole number from 0 to 7, a corner lacks one of the figures or the record has no prediction for it. A run with nothing to compare fails as well. When a figure is printed more than once for one corner, the line farthest from the prediction is compared, and repeated codes must be equal. Mismatch samples are compared by `lusna trim` only.
 
 ## Layout of the repository
 
