@@ -3,8 +3,9 @@ DESIGN  := notch433
 RECORD  := build/size/$(DESIGN).record
 LUSNA   := tclsh bin/lusna
 JOBS    ?= 2
+TRIM    := lusna_bank lusna_decoder
 
-.PHONY: all devices size schematic layout benches views signoff unit test clean
+.PHONY: all devices size schematic layout bank decoder benches views signoff unit test clean
 
 all: signoff
 
@@ -17,13 +18,23 @@ size: $(RECORD)
 $(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/spec.tcl lib/lusna/record.tcl
 	$(LUSNA) size $(SPEC)
 
-schematic: build/xschem/lusna_opamp.spice
+schematic: build/xschem/lusna_opamp.spice $(TRIM:%=build/xschem/%.spice)
 build/xschem/lusna_opamp.spice: $(RECORD) lib/lusna/schematic.tcl lib/lusna/cell.tcl lib/lusna/cells/lusna_opamp.cell
 	$(LUSNA) schematic $(RECORD) --out build/xschem --netlist build/xschem
 
-layout: build/layout/lusna_opamp.gds
+layout: build/layout/lusna_opamp.gds $(TRIM:%=build/layout/%.gds)
 build/layout/lusna_opamp.gds: $(RECORD) lib/lusna/layout.tcl lib/lusna/magic/cell.tcl lib/lusna/cell.tcl lib/lusna/cells/lusna_opamp.cell
 	$(LUSNA) layout $(RECORD) --out build/layout
+
+# trim bank and decoder
+bank: build/xschem/lusna_bank.spice build/layout/lusna_bank.gds
+decoder: build/xschem/lusna_decoder.spice build/layout/lusna_decoder.gds
+
+$(TRIM:%=build/xschem/%.spice): build/xschem/%.spice: $(RECORD) lib/lusna/schematic.tcl lib/lusna/cell.tcl lib/lusna/cells/%.cell
+	$(LUSNA) schematic $(RECORD) --cell $* --out build/xschem --netlist build/xschem
+
+$(TRIM:%=build/layout/%.gds): build/layout/%.gds: $(RECORD) lib/lusna/layout.tcl lib/lusna/magic/cell.tcl lib/lusna/cell.tcl lib/lusna/cells/%.cell
+	$(LUSNA) layout $(RECORD) --cell $* --out build/layout
 
 benches: build/benches/.done
 build/benches/.done: $(RECORD) lib/lusna/benches.tcl build/xschem/lusna_opamp.spice

@@ -393,9 +393,9 @@ test layout-resistor-1 {a resistor width the kit has no generator for fails nami
     lusna::layout::devices_of [write_record odd_width $record] $pair
 } -returnCodes error -match glob -result {*odd_width.record: pair sizes RS1 w is 1, not one of the kit's res_high_po widths (0.35, 0.69, 1.41, 2.85, 5.73)}
 
-test layout-resistor-2 {a resistor shorter than the generator's least length fails} -body {
-    lusna::layout::devices_of [write_record short_resistor [pair_resized RC l 0.4]] $pair
-} -returnCodes error -match glob -result {*short_resistor.record: pair sizes RC l is 0.4, outside 0.5 to 100}
+test layout-resistor-2 {a resistor at the generator's own least length fails, since its body is too short} -body {
+    lusna::layout::devices_of [write_record short_resistor [pair_resized RC l 0.5]] $pair
+} -returnCodes error -match glob -result {*short_resistor.record: pair sizes RC l is 0.5, outside 0.51 to 100}
 
 test layout-resistor-3 {a mirrored resistor of another length than its twin fails naming both} -body {
     lusna::layout::devices_of [write_record uneven_resistor [pair_resized RS2 l 12]] $pair

@@ -273,7 +273,8 @@ proc lusna::cell::capacitor_side {layout nets} {
 proc lusna::cell::check_layout {path cell devices} {
     set layout [table $path layout [dict get $cell layout] {well substrate pairs wide channel floorplan}]
     set ports [dict get $cell ports]
-    foreach key {well substrate} {
+    set supplies [supply_keys $layout]
+    foreach key $supplies {
         set net [dict get $layout $key]
         if {![dict exists $ports $net]} {
             lusna::fail "$path: key 'layout $key': '$net' is not a port"
@@ -302,7 +303,7 @@ proc lusna::cell::check_layout {path cell devices} {
             lusna::fail "$path: key 'layout channel': $net has width '$width', not a positive number"
         }
     }
-    foreach key {well substrate} {
+    foreach key $supplies {
         if {![dict exists $layout channel [dict get $layout $key]]} {
             lusna::fail "$path: key 'layout channel': the $key net [dict get $layout $key] has no trunk"
         }
@@ -314,8 +315,11 @@ proc lusna::cell::check_layout {path cell devices} {
     }
 
     set floorplan [table $path "layout floorplan" [dict get $layout floorplan] {p n resistors capacitors}]
-    if {[llength [dict get $floorplan p]] == 0} {
+    if {"well" in $supplies && [llength [dict get $floorplan p]] == 0} {
         lusna::fail "$path: key 'layout floorplan p': no row; the n-well and its ring are drawn round the p rows"
+    }
+    if {"well" ni $supplies && [llength [dict get $floorplan p]] > 0} {
+        lusna::fail "$path: key 'layout well': empty, but p rows need an n-well"
     }
     set placed {}
     foreach region {p n resistors capacitors} {
@@ -335,9 +339,17 @@ proc lusna::cell::check_layout {path cell devices} {
     }
 }
 
+# the supply keys the layout draws; a cell without p rows may leave its well empty
+proc lusna::cell::supply_keys {layout} {
+    if {[dict get $layout well] eq ""} {
+        return substrate
+    }
+    return {well substrate}
+}
+
 # one row of a region: its devices exist, belong there, mirror their twins and reach their trunks
 proc lusna::cell::check_entry {path key region entry layout devices} {
-    set kinds {p {side center quad} n {side center quad} resistors {side center} capacitors {side single}}
+    set kinds {p {side center quad} n {side center quad} resistors {side center string} capacitors {side single}}
     set kind [lindex $entry 0]
     if {$kind ni [dict get $kinds $region]} {
         lusna::fail "$path: key '$key': '$entry' is not a row of [join [dict get $kinds $region] {, }]"
@@ -355,7 +367,7 @@ proc lusna::cell::check_entry {path key region entry layout devices} {
                 lusna::fail "$path: key '$key': '$entry' needs one capacitor on each side"
             }
         }
-        center - single {
+        center - single - string {
             if {[llength $entry] != 2 || [llength [lindex $entry 1]] == 0} {
                 lusna::fail "$path: key '$key': '$entry' needs a list of devices"
             }

@@ -5,11 +5,13 @@ namespace eval lusna::layout {
     variable layout {}
 
     # sizes the generators and this floorplan accept; a finger wider than 25 um would
-    # leave its middle beyond the 15 um latch-up distance from both tap strips
+    # leave its middle beyond the 15 um latch-up distance from both tap strips.
+    # The kit's res_high_po generator draws the body 0.16 um shorter than l, so at its
+    # own least l of 0.5 um the body breaks Magic's 0.35 um rule (P+ poly.1a).
     variable limits {
         mos {w {0.42 25} l {0.15 10} nf {1 16} m {1 100}}
         capacitor {w {2 30} l {2 30} m {1 400}}
-        resistor {w {0.35 5.73} l {0.5 100} m {1 100}}
+        resistor {w {0.35 5.73} l {0.51 100} m {1 100}}
     }
     variable lmin {pfet_01v8_lvt 0.35}
 
@@ -87,6 +89,7 @@ proc lusna::layout::devices_of {record_path cell} {
         }
     }
     check_twins $record_path $cell $devices
+    check_strings $record_path $cell $devices
     return $devices
 }
 
@@ -114,6 +117,25 @@ proc lusna::layout::check_twins {record_path cell devices} {
             foreach left $lefts right $rights {
                 set kind [lusna::cell::kind [dict get $named $left model]]
                 same $record_path $named $left $right [dict get $keys $kind]
+            }
+        }
+    }
+}
+
+# every segment of a resistor string has the size of its first one
+proc lusna::layout::check_strings {record_path cell devices} {
+    set named [by_name $devices]
+    foreach entry [dict get $cell layout floorplan resistors] {
+        if {[lindex $entry 0] ne "string"} {
+            continue
+        }
+        set first [lindex $entry 1 0]
+        foreach name [lrange [lindex $entry 1] 1 end] {
+            foreach key {w l m} {
+                if {[dict get $named $first $key] != [dict get $named $name $key]} {
+                    lusna::fail "$record_path: $name $key differs from $first;\
+                        the layout draws one resistor string of equal segments"
+                }
             }
         }
     }
@@ -327,6 +349,21 @@ proc lusna::layout::quad_row {named a b dummy} {
     return [center $instances]
 }
 
+# one resistor row in the order given, never split and never flipped, so that every segment
+# keeps one orientation and the string its dummies at both ends
+proc lusna::layout::string_row {named names} {
+    set instances {}
+    foreach name $names {
+        set device [dict get $named $name]
+        set index 0
+        foreach fingers [chunks $device 0] {
+            lappend instances [instance ${name}_$index $device $fingers [nets_of $device]]
+            incr index
+        }
+    }
+    return [line_up $instances [expr {-[line_width $instances] / 2.0}]]
+}
+
 # every row of the cell from the top: p rows, n rows, then resistor rows
 proc lusna::layout::rows {named edge} {
     variable layout
@@ -364,6 +401,10 @@ proc lusna::layout::rows {named edge} {
                     lassign $entry - a b dummy
                     lappend result [dict create kind center region $region \
                         instances [quad_row $named $a $b $dummy]]
+                }
+                string {
+                    lappend result [dict create kind center region $region \
+                        instances [string_row $named [lindex $entry 1]]]
                 }
             }
         }
@@ -836,6 +877,22 @@ proc lusna::layout::leave_well {cursor} {
     return [list $ring_bottom [expr {$ring_bottom - $ring / 2.0 - 0.5 - 2.5}]]
 }
 
+# the n-well and its tap ring round the p rows, tied to the well net; returns the ring's centre
+# lines and the least half width it leaves the substrate ring, or nothing and 0 without a well
+proc lusna::layout::n_well {trunks ring_bottom reach} {
+    variable layout
+    if {[dict get $layout well] eq ""} {
+        return {{} 0}
+    }
+    set ring [rule ring]
+    set n_half [expr {$reach + 1.0 + $ring / 2.0}]
+    set well [expr {$ring / 2.0 + 0.5}]
+    draw::rect nwell [expr {-$n_half - $well}] [expr {$ring_bottom - $well}] \
+        [expr {$n_half + $well}] $well
+    draw::ring_tap $trunks [dict get $layout well] $ring_bottom
+    return [list [list [expr {-$n_half}] $ring_bottom $n_half 0.0] [expr {$n_half + $well + 1.5}]]
+}
+
 # the whole cell as devices, shapes, rings and ports, in um
 proc lusna::layout::plan {cell devices} {
     variable layout [dict get $cell layout]
@@ -851,7 +908,8 @@ proc lusna::layout::plan {cell devices} {
     # rows stacked from the top, p rows inside the n-well ring
     set ring [rule ring]
     set cursor [expr {-$ring / 2.0 - 1.5}]
-    set where inside
+    set where [expr {[dict get $layout well] eq "" ? "outside" : "inside"}]
+    set ring_bottom {}
     set reach(inside) $channel_half
     set reach(outside) $channel_half
     set placed {}
@@ -896,16 +954,12 @@ proc lusna::layout::plan {cell devices} {
     }
 
     # guard rings, by their centre lines
-    set n_half [expr {$reach(inside) + 1.0 + $ring / 2.0}]
-    set n_ring [list [expr {-$n_half}] $ring_bottom $n_half 0.0]
     set well [expr {$ring / 2.0 + 0.5}]
-    draw::rect nwell [expr {-$n_half - $well}] [expr {$ring_bottom - $well}] \
-        [expr {$n_half + $well}] $well
-    set p_half [expr {max($n_half + $well + 1.5, $reach(outside) + 1.5) + $ring / 2.0}]
+    lassign [n_well $trunks $ring_bottom $reach(inside)] n_ring inner
+    set p_half [expr {max($inner, $reach(outside) + 1.5) + $ring / 2.0}]
     set p_bottom [expr {$lowest - 1.5 - $ring / 2.0}]
     set p_ring [list [expr {-$p_half}] $p_bottom $p_half [expr {$well + 1.5 + $ring / 2.0}]]
     set substrate [dict get $layout substrate]
-    draw::ring_tap $trunks [dict get $layout well] $ring_bottom
     draw::ring_tap $trunks $substrate $p_bottom
 
     set tops [draw::trunks $trunks]
@@ -987,7 +1041,9 @@ proc lusna::layout::script {cell devices record_path} {
 
     lappend lines "" "    # guard rings"
     lappend lines "    guard_ring_p [units [dict get $plan p_ring]]"
-    lappend lines "    guard_ring_n [units [dict get $plan n_ring]]"
+    if {[llength [dict get $plan n_ring]] > 0} {
+        lappend lines "    guard_ring_n [units [dict get $plan n_ring]]"
+    }
 
     lappend lines "" "    # ports"
     set index 0
