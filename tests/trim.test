@@ -105,12 +105,12 @@ test trim-unit-round-trip "the drawn length of a unit gives the unit back" -body
     near [lusna::size::unit_ohm [lusna::size::unit_length 130] 5.73] 130 0.05
 } -result 1
 
-test trim-unit-short "a unit shorter than the generator's 0.5 um fails" -body {
+test trim-unit-short "a unit shorter than the 0.51 um the generator draws cleanly fails" -body {
     lusna::size::unit_length 100
-} -returnCodes error -match glob -result {trim: a unit of 100 ohm needs 0.* um of res_high_po at w 5.73, below 0.50 um*}
+} -returnCodes error -match glob -result {trim: a unit of 100 ohm needs 0.* um of res_high_po at w 5.73, below 0.51 um*}
 
-test trim-unit-just-long "a unit just above 0.5 um is drawn" -body {
-    expr {[lusna::size::unit_length [lusna::size::unit_ohm 0.51 5.73]] >= 0.5}
+test trim-unit-just-long "a unit just above 0.51 um is drawn" -body {
+    expr {[lusna::size::unit_length [lusna::size::unit_ohm 0.52 5.73]] >= 0.51}
 } -result 1
 
 # two corners' predicted trim figures around the limits

@@ -61,7 +61,7 @@ namespace eval lusna::size {
         switch_length   0.15
         switch_share_of_unit 0.5
         step_max        1.16
-        length_min      0.5
+        length_min      0.51
         logic_width     1.0
         logic_length    0.15
     }
