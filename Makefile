@@ -3,9 +3,8 @@ DESIGN  := notch433
 RECORD  := build/size/$(DESIGN).record
 LUSNA   := tclsh bin/lusna
 JOBS    ?= 2
-TRIM    := lusna_bank lusna_decoder
 
-.PHONY: all devices size schematic layout bank decoder benches views signoff compare unit test clean
+.PHONY: all devices size schematic layout benches views signoff compare unit test clean
 
 all: signoff
 
@@ -18,22 +17,16 @@ size: $(RECORD)
 $(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/spec.tcl lib/lusna/record.tcl
 	$(LUSNA) size $(SPEC)
 
-schematic: build/xschem/lusna_opamp.spice $(TRIM:%=build/xschem/%.spice)
-build/xschem/lusna_opamp.spice: $(RECORD) lib/lusna/schematic.tcl lib/lusna/cell.tcl lib/lusna/cells/lusna_opamp.cell
-	$(LUSNA) schematic $(RECORD) --out build/xschem --netlist build/xschem
+CELLS   := lusna_opamp lusna_bank lusna_decoder lusna_inductor
+CELL_FILES := $(CELLS:%=lib/lusna/cells/%.cell)
 
-layout: build/layout/lusna_opamp.gds $(TRIM:%=build/layout/%.gds)
-build/layout/lusna_opamp.gds: $(RECORD) lib/lusna/layout.tcl lib/lusna/magic/cell.tcl lib/lusna/cell.tcl lib/lusna/cells/lusna_opamp.cell
-	$(LUSNA) layout $(RECORD) --out build/layout
-
-# trim bank and decoder
-bank: build/xschem/lusna_bank.spice build/layout/lusna_bank.gds
-decoder: build/xschem/lusna_decoder.spice build/layout/lusna_decoder.gds
-
-$(TRIM:%=build/xschem/%.spice): build/xschem/%.spice: $(RECORD) lib/lusna/schematic.tcl lib/lusna/cell.tcl lib/lusna/cells/%.cell
+# the composed inductor is drawn from its subcells' files as well as its own
+schematic: $(CELLS:%=build/xschem/%.spice)
+$(CELLS:%=build/xschem/%.spice): build/xschem/%.spice: $(RECORD) lib/lusna/schematic.tcl lib/lusna/cell.tcl $(CELL_FILES)
 	$(LUSNA) schematic $(RECORD) --cell $* --out build/xschem --netlist build/xschem
 
-$(TRIM:%=build/layout/%.gds): build/layout/%.gds: $(RECORD) lib/lusna/layout.tcl lib/lusna/magic/cell.tcl lib/lusna/cell.tcl lib/lusna/cells/%.cell
+layout: $(CELLS:%=build/layout/%.gds)
+$(CELLS:%=build/layout/%.gds): build/layout/%.gds: $(RECORD) lib/lusna/layout.tcl lib/lusna/magic/cell.tcl lib/lusna/cell.tcl $(CELL_FILES)
 	$(LUSNA) layout $(RECORD) --cell $* --out build/layout
 
 benches: build/benches/.done
@@ -45,7 +38,7 @@ build/benches/.done: $(RECORD) lib/lusna/benches.tcl build/xschem/lusna_opamp.sp
 views: schematic benches
 	mkdir -p sizing
 	cp $(RECORD) sizing/
-	cp build/xschem/lusna_opamp.sch build/xschem/lusna_opamp.sym xschem/
+	for cell in $(CELLS); do cp build/xschem/$$cell.sch build/xschem/$$cell.sym xschem/; done
 	cp build/benches/*.sp benches/
 
 signoff: schematic layout benches

@@ -94,9 +94,9 @@ proc lusna::benches::decks {spec record {rest {}}} {
         opamp_loop [loop $spec $record $rest] \
         opamp_start [start $spec $record] \
         opamp_offset [offset $spec $record] \
-        inductor [inductor $spec $record] \
-        trim [trim $spec $record] \
-        supply [supply $spec $record]]
+        inductor [inductor $spec $record $rest] \
+        trim [trim $spec $record $rest] \
+        supply [supply $spec $record $rest]]
 }
 
 # inner nets of the cell at rest in closed loop, from one operating point of its schematic netlist at typical
@@ -342,6 +342,24 @@ echo "vos_mv = $&vos_mv"
     return [join $lines \n]\n
 }
 
+# the op-amp's inner nets at rest, as the schematic names them inside an instance path; the
+# extracted cells do not find their operating point unaided
+proc lusna::benches::seeds {spec record rest path outputs} {
+    set level [dict get $record opamp predicted tt out_cm_v]
+    set guesses {}
+    foreach net $outputs {
+        lappend guesses "v($net)=$level"
+    }
+    dict for {net value} $rest {
+        lappend guesses "v($path.$net)=$value"
+    }
+    set lines {}
+    for {set first 0} {$first < [llength $guesses]} {incr first 8} {
+        lappend lines ".nodeset [join [lrange $guesses $first [expr {$first + 7}]]]"
+    }
+    return $lines
+}
+
 # trim inputs from one parameter a bit, so that a search can step the code with alterparam
 proc lusna::benches::trim_inputs {} {
     return [list \
@@ -374,23 +392,27 @@ proc lusna::benches::set_code {} {
 # every code's inductance (half Im(Zdiff)/w at the inductance frequency) and loss (half Re(Zdiff)
 # at the loss frequency) from a differential current into the baseband nodes; the code nearest the
 # target is the trimmed one
-proc lusna::benches::inductor {spec record} {
+proc lusna::benches::inductor {spec record {rest {}}} {
     set ftarget [expr {[dict get $spec inductance_frequency] * 1e6}]
     set floss [expr {[dict get $spec loss_frequency] * 1e3}]
     set ltarget [expr {[dict get $spec inductance] * 1e-6}]
+    if {$floss >= $ftarget} {
+        lusna::fail "inductor testbench: the loss frequency must lie below the inductance frequency, since one sweep reads both"
+    }
     set lines [header "lusna_inductor inductance and loss at every trim code" $spec $record]
     lappend lines {*}[trim_inputs] {*}[inductor_pair] \
         "Cbp bbp 0 {cbb}" \
         "Cbn bbn 0 {cbb}" \
         "Iac bbn bbp dc 0 ac 1" \
+        {*}[seeds $spec $record $rest xi.xa {xi.outp xi.outn}] \
         "" ".control" "setplot const" "let lval = vector(8)" "let rval = vector(8)" \
         "foreach code 0 1 2 3 4 5 6 7" \
         "  let const.c = \$code" \
         [set_code] \
-        "  ac lin 1 $ftarget $ftarget" \
-        "  let const.lval\[\$code\] = imag(v(bbp)-v(bbn))/2/(2*pi*$ftarget)" \
-        "  ac lin 1 $floss $floss" \
-        "  let const.rval\[\$code\] = real(v(bbp)-v(bbn))/2" \
+        "  ac lin 10 $floss $ftarget" \
+        "  let zdiff = v(bbp)-v(bbn)" \
+        "  let const.lval\[\$code\] = imag(zdiff\[9\])/2/(2*pi*$ftarget)" \
+        "  let const.rval\[\$code\] = real(zdiff\[0\])/2" \
         "end" \
         "setplot const" \
         {*}[nearest lval $ltarget code] \
@@ -425,7 +447,7 @@ proc lusna::benches::nearest {values target result} {
 
 # the op-amp with a continuous feedback resistance: bisection for the resistance that gives the
 # target inductance, and the tap of the bank, measured alone at the loss frequency, nearest to it
-proc lusna::benches::trim {spec record} {
+proc lusna::benches::trim {spec record {rest {}}} {
     set ftarget [expr {[dict get $spec inductance_frequency] * 1e6}]
     set floss [expr {[dict get $spec loss_frequency] * 1e3}]
     set ltarget [expr {[dict get $spec inductance] * 1e-6}]
@@ -454,9 +476,10 @@ proc lusna::benches::trim {spec record} {
         "Xk kout kbb [join $gates] 0 lusna_bank" \
         "Ik 0 kout dc 0 ac 1" \
         ".option rshunt=1e12" \
+        {*}[seeds $spec $record $rest xa {outp outn}] \
         "" ".control" "setplot const" \
-        "let low = 100" "let high = 20000" "let n = 0" \
-        "while n < 30" \
+        "let low = 200" "let high = 10000" "let n = 0" \
+        "while n < 16" \
         "  setplot const" \
         "  let middle = sqrt(low*high)" \
         "  alterparam rfx = \$&middle" \
@@ -492,12 +515,13 @@ proc lusna::benches::trim {spec record} {
 }
 
 # supply current of the inductor and its bias at typical's trimmed code, the clocks static
-proc lusna::benches::supply {spec record} {
+proc lusna::benches::supply {spec record {rest {}}} {
     set code [dict get $record inductor predicted tt code]
     set lines [header "lusna_inductor and lusna_bias supply current" $spec $record]
     lappend lines {*}[trim_inputs] {*}[inductor_pair] \
         "Cbp bbp 0 {cbb}" \
         "Cbn bbn 0 {cbb}" \
+        {*}[seeds $spec $record $rest xi.xa {xi.outp xi.outn}] \
         "" ".control" \
         "alterparam bit0 = [expr {$code & 1}]" \
         "alterparam bit1 = [expr {($code >> 1) & 1}]" \

@@ -531,6 +531,21 @@ proc lusna::cell::compose_layout {path cell} {
         }
     }
 
+    # an instance's net that lands on the right half of a pair (a bank wired across the axis) takes
+    # its twin's trunk, which the mirror gives it
+    set own [dict keys [dict get $layout channel]]
+    set rights [lmap {left right} $pairs {set right}]
+    dict for {net width} $channel {
+        if {$net in $own || $net ni $rights} {
+            continue
+        }
+        set twin [mirror $pairs $net]
+        if {![dict exists $channel $twin] || $width > [dict get $channel $twin]} {
+            dict set channel $twin $width
+        }
+        dict unset channel $net
+    }
+
     # the floorplan with every instance's rows in place
     set floorplan [dict create]
     foreach region $regions {
@@ -626,7 +641,9 @@ proc lusna::cell::trunk_sides {layout net} {
     return $sides
 }
 
-# the side a capacitor without a twin is drawn on: left, unless a net of it is on the right only
+# the side a capacitor without a twin is drawn on: left, unless a net of it is on the right only.
+# A capacitor across the axis (a net on each side only) is drawn on its first net's side, and its
+# other plate's strap crosses the channel to the far trunk.
 proc lusna::cell::capacitor_side {layout nets} {
     foreach side {L R} {
         set reached 1
@@ -639,7 +656,12 @@ proc lusna::cell::capacitor_side {layout nets} {
             return $side
         }
     }
-    return ""
+    foreach net $nets {
+        if {[llength [trunk_sides $layout $net]] == 0} {
+            return ""
+        }
+    }
+    return [lindex [trunk_sides $layout [lindex $nets 0]] 0]
 }
 
 proc lusna::cell::check_layout {path cell devices} {
