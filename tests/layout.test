@@ -437,14 +437,25 @@ test layout-cell-4 {a net without a trunk on its side fails naming net and devic
     lusna::cell::load $path
 } -returnCodes error -match glob -result {*no_tail/lusna_pair.cell: key 'layout channel': net TAIL of M1 has no trunk on its side}
 
-test layout-cell-5 {a single capacitor between a left-only and a right-only net fails} -body {
+test layout-cell-5 {a single capacitor between a left-only and a right-only net is drawn on its first net's side} -body {
     set path [pair_variant cap_across {
         set topology [dict get $cell topology]
         lset topology [expr {[lsearch -exact $topology CO] + 2}] {OUTN OUTP}
         dict set cell topology $topology
     }]
+    set cell [lusna::cell::load $path]
+    list [lusna::cell::capacitor_side [dict get $cell layout] {OUTN OUTP}] \
+        [lusna::cell::capacitor_side [dict get $cell layout] {OUTP OUTN}]
+} -result {L R}
+
+test layout-cell-5b {a single capacitor on a net without a trunk fails} -body {
+    set path [pair_variant cap_nowhere {
+        set topology [dict get $cell topology]
+        lset topology [expr {[lsearch -exact $topology CO] + 2}] {OUTP NOWHERE}
+        dict set cell topology $topology
+    }]
     lusna::cell::load $path
-} -returnCodes error -match glob -result {*cap_across/lusna_pair.cell: key 'layout channel': CO has no side with a trunk for each of OUTN, OUTP}
+} -returnCodes error -match glob -result {*cap_nowhere/lusna_pair.cell: key 'layout channel': CO has no side with a trunk for each of OUTP, NOWHERE}
 
 test layout-cell-6 {a resistor in a p row fails naming the region} -body {
     set path [pair_variant resistor_in_p {
