@@ -551,4 +551,10 @@ test layout-magic-6 {a missing magic fails the command} -body {
     list $status $message
 } -result {1 {magic is not on PATH}}
 
+test layout-cell-bias {the bias cell's description is read from the package's cells folder} -body {
+    set bias [lusna::cell::find lusna_bias]
+    list [dict get $bias name] [expr {[llength [dict get $bias topology]] / 3}] [dict get $bias sizes] \
+        [dict keys [dict get $bias ports]]
+} -result {lusna_bias 27 {bias sizes} {VDDA VSS ITAIL IBIAS VCM}}
+
 cleanupTests

@@ -244,4 +244,75 @@ test size-stage-floor "the second stage against its floor, by hand and just past
     list [format %.4f $ratio] [dict get $options -errorcode] $message
 } -result {1.3328 LUSNA {second stage: 880 uA is 1.33 times lift and image at ss_125, below 1.3329}}
 
+# the weak-inversion table placed as corner tt, model nfet_01v8
+proc beta_table {} {
+    set folder [makeDirectory beta]
+    set cases [file join [file dirname [file normalize [info script]]] cases]
+    file mkdir [file join $folder tt]
+    file copy -force [file join $cases devices_beta.tbl] [file join $folder tt nfet_01v8.tbl]
+    return [lusna::devices::load $folder tt nfet_01v8]
+}
+
+test size-beta-current "the beta multiplier's current by hand" -body {
+    # at 1 uA the diode (1 um) sits at 0.5 V and the device ten times wider at 0.4 V, and
+    # 0.1 V = (1 + 0.25) x 1 uA x 80 kohm; at 0.5 and 2 uA the gap is 0.1 V against 0.05 and 0.2 V
+    set current [lusna::size::beta_current [beta_table] 1 0.6 1.0 10.0 80000 0.25 1e-6]
+    near $current 1e-6 1e-12
+} -result 1
+
+test size-beta-current-resistance "the current falls as the resistor grows, by the closed form between rows" -body {
+    # the table is linear between its rows, so the gap is 0.1 V from 0.1 to 1 uA and I = 0.1 / (1.25 R)
+    set current [lusna::size::beta_current [beta_table] 1 0.6 1.0 10.0 160000 0.25 1e-6]
+    near $current 0.5e-6 1e-12
+} -result 1
+
+test size-beta-current-none "a resistor too small to balance the gate voltages fails naming the corner" -body {
+    catch {lusna::size::beta_current [beta_table] 1 0.6 1.0 10.0 1 0.25 1e-6} message options
+    list [dict get $options -errorcode] $message
+} -match glob -result {LUSNA {bias core: no current between * balances the gate voltages against 1 ohm at tt}}
+
+test size-divider-units "0.4 V from 1.8 V is two units of nine" -body {
+    lusna::size::divider_units 1.8 0.4
+} -result {9 2}
+
+test size-divider-units-none "a common mode that no short string taps fails" -body {
+    catch {lusna::size::divider_units 1.8 0.41} message options
+    list [dict get $options -errorcode] $message
+} -result {LUSNA {bias divider: no string of at most 20 equal units taps 0.410 V from 1.800 V}}
+
+test size-bias-current-inside "own current just inside the 0.3 mA share, the greatest corner first or last" -body {
+    list [lusna::size::bias_current_check {a {iq_ua 299.9} b {iq_ua 120.0}} 0.3e-3] \
+        [lusna::size::bias_current_check {b {iq_ua 120.0} a {iq_ua 299.9}} 0.3e-3]
+} -result {{a 299.9} {a 299.9}}
+
+test size-bias-current-outside "own current just past the 0.3 mA share fails naming the corner" -body {
+    catch {lusna::size::bias_current_check {a {iq_ua 120.0} b {iq_ua 300.1}} 0.3e-3} message options
+    list [dict get $options -errorcode] $message
+} -result {LUSNA {bias: own current 300.1 uA at b is above the 300.0 uA share}}
+
+test size-bias-garbled-table "a garbled device table stops the bias sizing, naming the file and line" -body {
+    set directory [makeDirectory garbled_bias]
+    set spec [lusna::spec::load [file join [file dirname [file normalize [info script]]] cases good.spec]]
+    foreach corner [dict keys [dict get $spec corners]] {
+        file mkdir [file join $directory $corner]
+        foreach model {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} {
+            set channel [open [file join $directory $corner $model.tbl] w]
+            puts $channel "# written by a test\nvds l vgs id_per_w gm_id gds_id vth cgg_per_w\n0.6 1 0.5 1e-6 2 1 0.4 x"
+            close $channel
+        }
+    }
+    catch {lusna::size::bias $spec [lusna::size::tables $spec $directory]} message options
+    list [dict get $options -errorcode] $message
+} -cleanup {
+    removeDirectory garbled_bias
+} -match glob -result {LUSNA {*nfet_01v8.tbl line 3: cgg_per_w 'x' is not a number}}
+
+test size-bias-missing-length "a table without the mirror's length fails naming it" -body {
+    set spec [dict create supply 1.8 common_mode 0.4 bias_current 20 corners {tt {process tt temp 27 res nom cap nom}}]
+    set table [beta_table]
+    set tables [dict create tt [dict create nfet_01v8 $table nfet_01v8_lvt $table pfet_01v8 $table pfet_01v8_lvt $table]]
+    catch {lusna::size::bias $spec $tables} message options
+    list [dict get $options -errorcode] $message
+} -match glob -result {LUSNA {*length 2 was not swept*}}
+
 cleanupTests

@@ -22,7 +22,12 @@ proc lusna::command::benches {args} {
     if {[dict get $options --schematic] ne ""} {
         set rest [lusna::benches::rest $spec $record [dict get $options --schematic] [file join $out rest]]
     }
-    dict for {name text} [lusna::benches::decks $spec $record $rest] {
+    set decks [lusna::benches::decks $spec $record $rest]
+    if {[catch {lusna::benches::bias_start $record} text]} {
+        lusna::fail "[lindex $args 0]: $text"
+    }
+    dict set decks bias_start $text
+    dict for {name text} $decks {
         lusna::files::write [file join $out $name.sp] $text
         puts "lusna benches: wrote [file join $out $name.sp]"
     }

@@ -3,7 +3,7 @@ namespace eval lusna {
     variable root [file dirname [file dirname $library]]
 }
 
-foreach part {files spec record cell devices size schematic layout benches} {
+foreach part {files spec record cell devices size size_bias schematic layout benches benches_bias} {
     source [file join $lusna::library $part.tcl]
 }
 

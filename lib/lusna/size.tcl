@@ -88,6 +88,7 @@ proc lusna::command::size {args} {
     }
     set spec [lusna::spec::load [lindex $positional 0]]
     set record [lusna::size::opamp $spec [dict get $options --devices]]
+    dict set record bias [lusna::size::bias $spec [lusna::size::tables $spec [dict get $options --devices]]]
     set path [file join [dict get $options --out] [dict get $spec design].record]
     lusna::record::save $path $record
     puts "lusna size: wrote $path"
