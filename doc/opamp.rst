@@ -59,7 +59,7 @@ References
 
 The tail is the only current on the constant-gm reference. Its law is kT/q over res_high_po, the constant-gm reference for a pair in weak inversion, so the pair's gm1 follows 1/R as the compensation needs. Every other current is on the flat reference, a voltage over res_high_po. Relative to typical, the flat reference runs from 0.83 (ss_125) to 1.19 (ff_m40) and the tail from 0.70 (ss_m40) to 1.45 (ff_125). The sizing record holds both factors per corner.
 
-Until the bias cell exists, the testbenches draw both reference currents with stand-ins that follow the kit's res_high_po sheet resistance and temperature by the same laws. They are behavioural sources in the testbenches only.
+The op-amp's testbenches draw both reference currents with stand-ins that follow the kit's res_high_po sheet resistance and temperature by the same laws. They are behavioural sources in the testbenches only. The bias cell ``lusna_bias`` that draws them in the notch has a design note of its own, and its tail runs 4 to 6 % above the law at the cold corners.
 
 Feedback network
 ----------------

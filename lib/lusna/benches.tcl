@@ -69,7 +69,7 @@ proc lusna::benches::header {title spec record} {
 }
 
 # one op-amp with its reference currents and the feedback network from each output to a node of
-# the other sign. Until the bias cell exists the references are stand-ins that follow the kit's
+# the other sign. The references are stand-ins, not lusna_bias, and follow the kit's
 # res_high_po corner and temperature: a voltage over the resistor for IBIAS, kT/q over it for ITAIL.
 proc lusna::benches::instance {copy positive negative {supply ""} {feedback ideal}} {
     if {$supply eq ""} {

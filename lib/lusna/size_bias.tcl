@@ -1,5 +1,6 @@
 namespace eval lusna::size {
-    # threshold shift of nfet_01v8 per volt of source-body voltage near zero, at every corner
+    # threshold shift of nfet_01v8 per volt of source-body voltage near zero; ngspice gives 0.25 to 0.26
+    # at 80 mV over tt, ss_m40 and ff_125, and the device tables hold no body bias
     variable nfet_body 0.25
 
     # bias cell design ratios; currents in A at tt
