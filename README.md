@@ -13,7 +13,7 @@ On a fresh machine two commands do all the set-up and work:
 | `make` | characterises the devices, sizes, draws and signs off the notch |
 | `make test` | runs the tool's tests, then builds every layout and netlist from source and runs `signoff run signoff/notch433.toml` whole |
 
-`make unit` runs the tool's own tests alone, in well under a minute.
+`make unit` runs the tool's own tests alone, in well under a minute, and `make bias` draws the schematic and layout of the bias cell `lusna_bias` alone.
 
 Only a last line of `SIGNOFF PASS` from the sign-off command means signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`, which CI prints.
 
