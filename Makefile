@@ -14,10 +14,10 @@ build/devices/.done: $(SPEC) lib/lusna/devices.tcl
 	touch $@
 
 size: $(RECORD)
-$(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/spec.tcl lib/lusna/record.tcl
+$(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/size_bias.tcl lib/lusna/spec.tcl lib/lusna/record.tcl
 	$(LUSNA) size $(SPEC)
 
-CELLS   := lusna_opamp lusna_bank lusna_decoder lusna_inductor
+CELLS   := lusna_opamp lusna_bias lusna_bank lusna_decoder lusna_inductor
 CELL_FILES := $(CELLS:%=lib/lusna/cells/%.cell)
 
 # the composed inductor is drawn from its subcells' files as well as its own
@@ -30,7 +30,7 @@ $(CELLS:%=build/layout/%.gds): build/layout/%.gds: $(RECORD) lib/lusna/layout.tc
 	$(LUSNA) layout $(RECORD) --cell $* --out build/layout
 
 benches: build/benches/.done
-build/benches/.done: $(RECORD) lib/lusna/benches.tcl build/xschem/lusna_opamp.spice
+build/benches/.done: $(RECORD) lib/lusna/benches.tcl lib/lusna/benches_bias.tcl build/xschem/lusna_opamp.spice
 	$(LUSNA) benches $(RECORD) --out build/benches --schematic build/xschem/lusna_opamp.spice
 	touch $@
 

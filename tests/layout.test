@@ -763,4 +763,10 @@ test layout-compose-magic {Magic draws the composed test cell, both instances an
     list [file exists [file join $out lusna_twin.gds]] [lsort $used]
 } -result {1 {CL_0 CR_0 LCO_0 LM1_0 LM2_0 LMB_0 LMT_0 LRC_0 LRC_1 LRS1_0 LRS2_0 RCO_0 RM1_0 RM2_0 RMB_0 RMT_0 RRC_0 RRC_1 RRS1_0 RRS2_0}}
 
+test layout-cell-bias {the bias cell's description is read from the package's cells folder} -body {
+    set bias [lusna::cell::find lusna_bias]
+    list [dict get $bias name] [expr {[llength [dict get $bias topology]] / 3}] [dict get $bias sizes] \
+        [dict keys [dict get $bias ports]]
+} -result {lusna_bias 27 {bias sizes} {VDDA VSS ITAIL IBIAS VCM}}
+
 cleanupTests

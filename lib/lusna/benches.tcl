@@ -22,7 +22,12 @@ proc lusna::command::benches {args} {
     if {[dict get $options --schematic] ne ""} {
         set rest [lusna::benches::rest $spec $record [dict get $options --schematic] [file join $out rest]]
     }
-    dict for {name text} [lusna::benches::decks $spec $record $rest] {
+    set decks [lusna::benches::decks $spec $record $rest]
+    if {[catch {lusna::benches::bias_start $record} text]} {
+        lusna::fail "[lindex $args 0]: $text"
+    }
+    dict set decks bias_start $text
+    dict for {name text} $decks {
         lusna::files::write [file join $out $name.sp] $text
         puts "lusna benches: wrote [file join $out $name.sp]"
     }
@@ -64,7 +69,7 @@ proc lusna::benches::header {title spec record} {
 }
 
 # one op-amp with its reference currents and the feedback network from each output to a node of
-# the other sign. Until the bias cell exists the references are stand-ins that follow the kit's
+# the other sign. The references are stand-ins, not lusna_bias, and follow the kit's
 # res_high_po corner and temperature: a voltage over the resistor for IBIAS, kT/q over it for ITAIL.
 proc lusna::benches::instance {copy positive negative {supply ""} {feedback ideal}} {
     if {$supply eq ""} {

@@ -99,11 +99,12 @@ proc lusna::command::size {args} {
     }
     set spec [lusna::spec::load [lindex $positional 0]]
     set record [lusna::size::opamp $spec [dict get $options --devices]]
+    set tables [lusna::size::tables $spec [dict get $options --devices]]
+    dict set record bias [lusna::size::bias $spec $tables]
     set cells [dict create]
     foreach {part name} {bank lusna_bank decoder lusna_decoder inductor lusna_inductor} {
         dict set cells $part [lusna::cell::find $name]
     }
-    set tables [lusna::size::tables $spec [dict get $options --devices]]
     set record [dict merge $record [lusna::size::inductor $spec $tables [dict get $record opamp] $cells]]
     set path [file join [dict get $options --out] [dict get $spec design].record]
     lusna::record::save $path $record
