@@ -30,8 +30,8 @@ $(CELLS:%=build/layout/%.gds): build/layout/%.gds: $(RECORD) lib/lusna/layout.tc
 	$(LUSNA) layout $(RECORD) --cell $* --out build/layout
 
 benches: build/benches/.done
-build/benches/.done: $(RECORD) lib/lusna/benches.tcl lib/lusna/benches_bias.tcl build/xschem/lusna_opamp.spice
-	$(LUSNA) benches $(RECORD) --out build/benches --schematic build/xschem/lusna_opamp.spice
+build/benches/.done: $(RECORD) lib/lusna/benches.tcl lib/lusna/benches_bias.tcl build/xschem/lusna_opamp.spice build/xschem/lusna_bias.spice
+	$(LUSNA) benches $(RECORD) --out build/benches --schematic build/xschem/lusna_opamp.spice --bias build/xschem/lusna_bias.spice
 	touch $@
 
 # committed views are copies of the built ones; signoff's rebuilt check compares them

@@ -85,36 +85,12 @@ The bank was drawn and run through DRC and LVS of ``signoff`` at segment lengths
 Sizes
 -----
 
-The sizing step does not yet write the blocks ``bank sizes`` and ``decoder sizes``. The results below were drawn with these sizes written into the sizing record by hand:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Devices
-     - w (µm)
-     - l (µm)
-     - nf
-     - m
-   * - segments and dummies
-     - 5.73
-     - 0.92
-     - none
-     - 1
-   * - switches
-     - 5.0
-     - 0.15
-     - 4
-     - 1
-   * - decoder nfets and pfets
-     - 1.0
-     - 0.15
-     - 1
-     - 1
+``lusna size`` writes the blocks ``bank sizes`` and ``decoder sizes`` of the sizing record, with the reason for each. Every segment and both dummies take the unit segment, every switch the tap switch, and every decoder device the smallest size, since the code is static. The rules that set the unit and the switch are given in the design note of lusna_inductor (Trim).
 
 Results
 -------
 
-``signoff run signoff/notch433.toml --only drc,lvs,pex`` on these sizes:
+``signoff run signoff/notch433.toml --only drc,lvs,pex`` on sizes written into the record by hand before the sizing step existed (segments 5.73 by 0.92 µm, switches 5.0 µm by 4 fingers at 0.15 µm, decoder devices 1.0 by 0.15 µm):
 
 .. list-table::
    :header-rows: 1
@@ -137,4 +113,4 @@ Results
 
 The fault ``open_segment`` leaves out the strap at the second end of R5 in the layout. ``signoff run signoff/notch433.toml --only faults`` reports it caught by the LVS of lusna_bank, with nine res_high_po devices in the layout against eight in the schematic and two unmatched nets.
 
-No testbench of the bank or the decoder has been run. The trim's own rows (inductance, trim span) wait for ``lusna_inductor`` and its testbench.
+The bank and the decoder are simulated inside lusna_inductor, whose testbenches step every code.

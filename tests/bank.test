@@ -153,7 +153,7 @@ proc logic_levels {cell code} {
 test trim-cell-1 {the bank's cell file loads with its ports in order} -body {
     list [dict get $bank name] [expr {[llength [dict get $bank topology]] / 3}] [dict get $bank sizes] \
         [dict keys [dict get $bank ports]]
-} -result {lusna_bank 26 {bank sizes} {OUT BB G0 G1 G2 G3 G4 G5 G6 G7 VSS}}
+} -result {lusna_bank 46 {bank sizes} {OUT BB G0 G1 G2 G3 G4 G5 G6 G7 VSS}}
 
 test trim-cell-2 {the decoder's cell file loads with its ports in order} -body {
     list [dict get $decoder name] [expr {[llength [dict get $decoder topology]] / 3}] [dict get $decoder sizes] \
@@ -174,7 +174,7 @@ test trim-cell-3 {device and net names of both cells are letters and digits} -bo
     lsort -unique $odd
 } -result {}
 
-test trim-bank-1 {the string runs from OUT through sixteen segments, tapped after 7 to 12, 14 and 16} -body {
+test trim-bank-1 {the string runs from OUT through 36 units, tapped after 13, 15, 17, 20, 23, 27, 31 and 36} -body {
     set next [dict create]
     set taps [dict create]
     set dummies {}
@@ -194,7 +194,7 @@ test trim-bank-1 {the string runs from OUT through sixteen segments, tapped afte
         }
     }
     list [expr {$count - 1}] $tapped $dummies
-} -result {16 {7 {S0 {G0 BB VSS}} 8 {S1 {G1 BB VSS}} 9 {S2 {G2 BB VSS}} 10 {S3 {G3 BB VSS}} 11 {S4 {G4 BB VSS}} 12 {S5 {G5 BB VSS}} 14 {S6 {G6 BB VSS}} 16 {S7 {G7 BB VSS}}} {RD1 {VSS VSS VSS} RD2 {VSS VSS VSS}}}
+} -result {36 {13 {S0 {G0 BB VSS}} 15 {S1 {G1 BB VSS}} 17 {S2 {G2 BB VSS}} 20 {S3 {G3 BB VSS}} 23 {S4 {G4 BB VSS}} 27 {S5 {G5 BB VSS}} 31 {S6 {G6 BB VSS}} 36 {S7 {G7 BB VSS}}} {RD1 {VSS VSS VSS} RD2 {VSS VSS VSS}}}
 
 test trim-decoder-1 {every code raises exactly its own output} -body {
     set table {}
@@ -262,7 +262,7 @@ test trim-limit-2 {a decoder gate 0.15 um long passes, 0.14 um fails} -body {
     list $inside $outside [string match {*gate_out.record: decoder sizes MN3B l is 0.14, outside 0.15 to 10} $message]
 } -result {0 1 1}
 
-test trim-string-1 {the string is one row wider than a centre row: a dummy, R1 to R16 in order, a dummy} -body {
+test trim-string-1 {the string is one row wider than a centre row: a dummy, R1 to R36 in order, a dummy, each as its two copies} -body {
     set row {}
     foreach device [placed [script_of $bank [trim_sample] string_order]] {
         lassign $device name generator parameters x y orient
@@ -274,7 +274,7 @@ test trim-string-1 {the string is one row wider than a centre row: a dummy, R1 t
     set width [expr {[lindex $row end 0] - [lindex $row 0 0]}]
     list [lmap item $row {lindex $item 1}] [llength [lsort -unique [lmap item $row {lrange $item 2 end}]]] \
         [expr {$width > [lusna::layout::rule center_width]}]
-} -result {{RD1 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 RD2} 1 1}
+} -result {{RD1 RD1_1 R1 R1_1 R2 R2_1 R3 R3_1 R4 R4_1 R5 R5_1 R6 R6_1 R7 R7_1 R8 R8_1 R9 R9_1 R10 R10_1 R11 R11_1 R12 R12_1 R13 R13_1 R14 R14_1 R15 R15_1 R16 R16_1 R17 R17_1 R18 R18_1 R19 R19_1 R20 R20_1 R21 R21_1 R22 R22_1 R23 R23_1 R24 R24_1 R25 R25_1 R26 R26_1 R27 R27_1 R28 R28_1 R29 R29_1 R30 R30_1 R31 R31_1 R32 R32_1 R33 R33_1 R34 R34_1 R35 R35_1 R36 R36_1 RD2 RD2_1} 1 1}
 
 test trim-string-2 {a segment of another length than the first fails naming both} -body {
     set record [trim_sample]
@@ -367,7 +367,7 @@ test trim-schematic-1 {the bank's xschem netlist equals its reference netlist} -
     set drawn [device_set [lusna::files::slurp [file join $out lusna_bank.spice]]]
     set reference [device_set [lusna::cell::spice $bank $devices]]
     list [lindex $drawn 0] [llength [lindex $drawn 1]] [expr {[lindex $drawn 1] eq [lindex $reference 1]}]
-} -result {{OUT BB G0 G1 G2 G3 G4 G5 G6 G7 VSS} 26 1}
+} -result {{OUT BB G0 G1 G2 G3 G4 G5 G6 G7 VSS} 46 1}
 
 test trim-schematic-2 {the decoder's xschem netlist equals its reference netlist} -body {
     set out [file join $work schematic_decoder]
@@ -383,7 +383,7 @@ test trim-schematic-3 {a switch netlisted with another width differs from the to
     set path [file join $work wide_switch.spice]
     lusna::files::write $path [regsub -line {^(XS4 .*) W=\S+ } [lusna::cell::spice $bank $devices] {\1 W=24 }]
     lusna::schematic::compare $path $bank $devices
-} -returnCodes error -match glob -result {*wide_switch.spice differs from the topology: S4 is 'nfet_01v8 {N11 G4 BB VSS} 24 0.15 4 1', not 'nfet_01v8 {N11 G4 BB VSS} 20 0.15 4 1'}
+} -returnCodes error -match glob -result {*wide_switch.spice differs from the topology: S4 is 'nfet_01v8 {N23 G4 BB VSS} 24 0.15 4 1', not 'nfet_01v8 {N23 G4 BB VSS} 20 0.15 4 1'}
 
 test trim-magic-1 {Magic draws the bank with the kit's resistor and transistor cells} -body {
     set out [file join $work bank_magic]
@@ -395,7 +395,7 @@ test trim-magic-1 {Magic draws the bank with the kit's resistor and transistor c
         dict incr used $model
     }
     list [file exists [file join $out lusna_bank.gds]] [lsort -stride 2 $used]
-} -result {1 {nfet_01v8 8 res_high_po_5p73 18}}
+} -result {1 {nfet_01v8 8 res_high_po_5p73 76}}
 
 test trim-magic-2 {Magic draws the decoder with the kit's transistor cells} -body {
     set out [file join $work decoder_magic]

@@ -161,4 +161,19 @@ test trim-by-kind-missing "a device kind without a rule fails" -body {
     lusna::size::by_kind [dict create name small topology {R1 res_high_po {A B VSS}}] {nfet {w 1}}
 } -returnCodes error -result {small: R1 (res_high_po) has no size rule}
 
+test trim-supply-order "the worst corner of op-amp and bias together is found in either order" -body {
+    set spec [dict create quiescent_current_max 3]
+    set first [lusna::size::supply_margin $spec {a {iq_ma 2.60} b {iq_ma 2.50}} {a {iq_ua 40} b {iq_ua 45}}]
+    set second [lusna::size::supply_margin $spec {b {iq_ma 2.50} a {iq_ma 2.60}} {b {iq_ua 45} a {iq_ua 40}}]
+    list [dict get $first corner] [dict get $first predicted] [dict get $second corner] [dict get $second margin]
+} -result {a 2.640 a 0.360}
+
+test trim-supply-just-past "2.96 mA and 41 uA of bias is a predicted miss of 1 uA" -body {
+    dict get [lusna::size::supply_margin [dict create quiescent_current_max 3] {tt {iq_ma 2.96}} {tt {iq_ua 41}}] margin
+} -result -0.001
+
+test trim-supply-missing "a corner without the bias's current fails" -body {
+    lusna::size::supply_margin [dict create quiescent_current_max 3] {tt {iq_ma 2.0} ss_125 {iq_ma 2.0}} {tt {iq_ua 40}}
+} -returnCodes error -result {quiescent current: the bias has no predicted current at ss_125}
+
 cleanupTests

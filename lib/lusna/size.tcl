@@ -59,8 +59,10 @@ namespace eval lusna::size {
     variable trim {
         unit_width      5.73
         switch_length   0.15
-        switch_share_of_unit 0.5
+        switch_share_of_unit 1.0
         step_max        1.16
+        unit_copies     2
+        model_tolerance 0.15
         length_min      0.51
         logic_width     1.0
         logic_length    0.15
@@ -106,6 +108,8 @@ proc lusna::command::size {args} {
         dict set cells $part [lusna::cell::find $name]
     }
     set record [dict merge $record [lusna::size::inductor $spec $tables [dict get $record opamp] $cells]]
+    dict set record inductor margins quiescent_current \
+        [lusna::size::supply_margin $spec [dict get $record opamp predicted] [dict get $record bias predicted]]
     set path [file join [dict get $options --out] [dict get $spec design].record]
     lusna::record::save $path $record
     puts "lusna size: wrote $path"
@@ -991,28 +995,33 @@ proc lusna::size::bank {spec tables opamp cell} {
         }
         lassign [worst [value_of_entries $nominal] value_of min] low_corner low
         lassign [worst [value_of_entries $nominal] value_of max] high_corner high
-        set unit [expr {sqrt($low * $high / ([lindex $counts 0] * [lindex $counts end]))}]
-        set length [unit_length $unit]
-        set unit [unit_ohm $length $unit_width]
+        set unit [expr {(1 - $model_tolerance) * $low / [lindex $counts 0]}]
+        set length [unit_length [expr {$unit * $unit_copies}]]
+        set unit [expr {[unit_ohm $length $unit_width] / $unit_copies}]
         set switch_w [snap [expr {$worst_ohm_um / ($switch_share_of_unit * $unit)}]]
     }
     set switch [fingers $switch_w 1]
     dict set switch l $switch_length
-    dict set why unit [format "trim: unit %.0f ohm (w %.2f l %.2f) puts taps %s on %.0f to %.0f ohm nominal, the needs of %s and %s" \
-        $unit $unit_width $length [join $counts ,] [expr {[lindex $counts 0] * $unit}] [expr {[lindex $counts end] * $unit}] $low_corner $high_corner]
+    dict set why unit [format "trim: unit %.1f ohm, %d segments of w %.2f l %.2f in parallel, puts taps %s on %.0f to %.0f ohm nominal, the lowest %.0f %% under the need of %s (%.0f ohm), since the predicted inductance may lie that far from ngspice, and the highest over the need of %s (%.0f ohm)" \
+        $unit $unit_copies $unit_width $length [join $counts ,] [expr {[lindex $counts 0] * $unit}] [expr {[lindex $counts end] * $unit}] \
+        [expr {100 * $model_tolerance}] $low_corner $low $high_corner $high]
+    if {[lindex $counts end] * $unit < $high} {
+        lusna::fail [format "trim: the top tap reaches %.0f ohm, under the need of %s (%.0f ohm); the string needs more units above its lowest tap" \
+            [expr {[lindex $counts end] * $unit}] $high_corner $high]
+    }
     dict set why switch [format "trim: switch %.1f um at l %.2f keeps its resistance under %.2f of a unit at %s" \
         [width [dict create S $switch] S] $switch_length $switch_share_of_unit $worst_corner]
 
     set sizes [dict create]
     foreach {device model terminals} [dict get $cell topology] {
         switch -- [lusna::cell::kind $model] {
-            resistor {dict set sizes $device [dict create w $unit_width l $length m 1]}
+            resistor {dict set sizes $device [dict create w $unit_width l $length m $unit_copies]}
             mos {dict set sizes $device $switch}
             default {lusna::fail "[dict get $cell name]: $device ($model) has no size rule in the bank"}
         }
     }
     return [dict create sizes $sizes unit_ohm [format %.1f $unit] taps $counts \
-        switch_ohm_um [format %.1f $worst_ohm_um] needs $nominal why $why]
+        switch_ohm_um [format %.1f $worst_ohm_um] needs [dict map {name value} $nominal {format %.0f $value}] why $why]
 }
 
 # value of a plain number, so that worst can pick among plain entries
@@ -1178,4 +1187,19 @@ proc lusna::size::trim_margins {spec predicted} {
     dict set result trim_span [dict create figure span corner tt predicted $span \
         limit [format %.3f $limit] sense min margin [format %.3f [expr {$span - $limit}]]]
     return $result
+}
+
+# supply current of op-amp and bias together at the worst corner of the specification
+proc lusna::size::supply_margin {spec opamp bias} {
+    set total [dict create]
+    dict for {corner figures} $opamp {
+        if {![dict exists $bias $corner iq_ua]} {
+            lusna::fail "quiescent current: the bias has no predicted current at $corner"
+        }
+        dict set total $corner iq_ma [expr {[dict get $figures iq_ma] + [dict get $bias $corner iq_ua] * 1e-3}]
+    }
+    lassign [worst $total iq_ma max] corner value
+    set limit [dict get $spec quiescent_current_max]
+    return [dict create figure iq_ma corner $corner predicted [format %.3f $value] \
+        limit [format %.3f $limit] sense max margin [format %.3f [expr {$limit - $value}]]]
 }

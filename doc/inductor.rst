@@ -1,0 +1,59 @@
+lusna_inductor
+==============
+
+``lusna_inductor`` is the synthesised differential inductor. It holds the op-amp ``lusna_opamp``, one trim bank ``lusna_bank`` from each output to the baseband node of the other sign, the decoder ``lusna_decoder`` that selects one tap in both banks, and a lead capacitor across each bank. Each side looks into its baseband node as
+
+    Zin = (Zf + Zout) / (1 + A)
+
+where Zf is the selected bank in parallel with its lead capacitor, Zout the op-amp's output impedance and A its open-loop gain. The bias cell ``lusna_bias`` is placed beside the inductor and feeds its ITAIL, IBIAS and VCM. The cell description ``lib/lusna/cells/lusna_inductor.cell`` lists the instances, the two capacitors of its own and the floorplan.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - BBP, BBN
+     - inout
+     - baseband nodes, the op-amp's inputs INP and INN; the inductor is seen between them
+   * - VCM
+     - input
+     - common-mode reference from lusna_bias
+   * - ITAIL, IBIAS
+     - inout
+     - the op-amp's reference diodes, fed by lusna_bias
+   * - TRIM0 to TRIM2
+     - input
+     - static trim code, 1.8 V logic, TRIM0 the least significant bit
+   * - VDDA
+     - supply
+     - 1.8 V analog supply
+   * - VSS
+     - ground
+     - substrate and analog ground
+
+Trim
+----
+
+Bank P runs from OUTN to BBP and bank N from OUTP to BBN, so that each is the feedback resistor of its side. Code k closes the switch of tap k in both banks, and RF is the string up to that tap plus one switch's resistance. Each unit of the string is two equal res_high_po segments in parallel, and the taps sit after 13, 15, 17, 20, 23, 27, 31 and 36 units, which the sizing reads from the bank's topology.
+
+``lusna size`` places the taps on R_k + Zout. For every corner of the full set it solves the feedback resistance that gives 4 µH at 1 MHz from the predicted two-pole response of the op-amp, its output impedance and the lead capacitor, and divides out the corner's res_high_po factor. The lowest tap is placed 15 % under the lowest of these needs (ss_125), because the prediction may lie that far from ngspice, and the sizing fails if the highest tap does not reach the highest need (ff_m40). The segment length comes from the kit's sheet and head resistances at the widest res_high_po the kit draws (5.73 µm), which keeps the heads a small share of each segment. The switch is sized so that its resistance at 0.3 V across stays below one unit at the corner with the weakest nfet_01v8 (ss_125). The record predicts the inductance and loss of every code at every corner, the code nearest 4 µH, the largest step between neighbouring taps and the span at typical.
+
+Equal units give steps of whole units, which are largest against RF at the bottom of the range, and a segment cannot be made shorter than the 0.51 µm that the generator draws cleanly. Two segments in parallel halve the unit, so that single-unit steps at the bottom and larger ones above keep every predicted step within 1.16 while the span covers the needs with the margin above. The first string, sixteen single segments tapped after 7 to 12, 14 and 16, spanned only 2.05 at typical after extraction, and its lowest code read 4.56 µH at ss_125.
+
+The lead capacitors (1.45 times the baseband capacitance) cancel the pole of RF and the baseband capacitance in the follower loop. Each is a MIM array from BBP to OUTN or from BBN to OUTP, so its plates reach trunks on both sides of the axis.
+
+Layout
+------
+
+The layout is drawn flat from the four instances by the project's row-and-trunk generator. The op-amp's rows come first, then the decoder's rows, then the switches and strings of both banks, and the capacitors below. Each bank is wired across the axis, from an output on one side to the baseband node on the other, so its rows are drawn as centre rows and not mirrored. The guard rings of the op-amp enclose the whole inductor. Every node of the strings has a trunk of its own in the channel, which makes the cell about 0.62 mm², twice the area of the op-amp with one bank of sixteen single segments.
+
+Testbenches
+-----------
+
+The ``inductor`` testbench drives a differential AC current into BBP and BBN of the extracted inductor with the extracted bias, steps the code by the dc values of its select sources with alter, so the netlist is loaded once and a mismatch sample keeps its mismatch, and reads L as half of Im(Zdiff)/(2π·1 MHz) and the loss as half of Re(Zdiff) at 100 kHz from one sweep per code. It prints every code's L and loss, the code nearest 4 µH, that code's L and loss, and the span of the eight codes. The ``supply`` testbench reads the VDDA current of the inductor and bias at typical's code.
+
+The ``trim`` testbench is the independent check of the code. It replaces the banks by a continuous feedback resistance around the extracted op-amp, finds by bisection the resistance that gives 4 µH, measures the resistance of each tap of an extracted bank at the loss frequency, and prints the code of the tap nearest the bisection's resistance. ``lusna trim`` compares that code with the inductor testbench's code at every corner, and ``lusna compare`` holds the measured L and loss against the record's prediction at the testbench's own code.
