@@ -39,7 +39,7 @@ First review
      - L = RF·Cc/gm1 leaves out the output impedance and the resistor's temperature coefficient. The spread is 2.64:1 and the model misses ngspice by 21 %.
      - major
      - L = (RF + 1/gm2)·Cc/gm1, taps on R_k + 1/gm2, span over the whole spread.
-     - inductance rows and the model agreement (todo)
+     - inductance, inductance_mismatch and trim_span after extraction at every CI corner (3.75 to 3.98 µH, span 2.40 at tt, doc/inductor.rst); ``lusna compare`` (L predicted 7 to 12 % low) and ``lusna trim``
    * - 6
      - With the RF the swing allows, fu is 23 to 31 MHz and the desired loss is 2.4 to 2.8 dB before extraction.
      - major
@@ -54,7 +54,7 @@ First review
      - A constant-gm bias raises the current at hot low-R corners, to 3.3 to 4.2 mA at ff_125.
      - major
      - The current is held at the worst corner of the full set. ff_125 is a CI corner.
-     - opamp_current at ff_125; quiescent_current with the bias (todo)
+     - opamp_current at ff_125; quiescent_current of the inductor with lusna_bias at every CI corner (2.64 mA at ff_m40 after extraction), and the sizing's own check at the worst corner of the full set (2.69 mA predicted at ff_m40)
    * - 9
      - CI at 26 transients of 2 minutes overruns 60 minutes on 2 cores.
      - major
@@ -137,7 +137,7 @@ The op-amp's circuit, its common-mode feedback, the lead capacitor across RF, th
      - One IREF feeds every op-amp current, and a constant-gm reference raises it 1.87 times at ff_125 with low R and lowers it to 0.57 times at ss_m40 with high R. The current row then fails hot and the second stage runs out of current cold.
      - major
      - The second stages and the lift are to take a flatter reference from the bias cell.
-     - quiescent_current with the bias cell (todo)
+     - quiescent_current with lusna_bias at every CI corner (2.64 mA at worst); lusna_bias follows the laws within 6 % on the schematic at all eleven corners (doc/bias.rst)
    * - 4
      - The trim fixes fu at (RF + 1/gm2)/(2π·L), and the corner spread of gm1/Cc puts fu near 38 MHz at ss_125.
      - minor
@@ -182,7 +182,7 @@ After the first op-amp cell was drawn and extracted, the amended op-amp section 
      - With gm1 on a constant-gm reference, fu spreads 1.8:1, and 4 µH at ff_m40 needs more RF than the swing allows.
      - critical
      - The tail's reference is kT/q over res_high_po, so gm1 of the weak-inversion pair follows 1/R. The output range is widened to 0.283 to 1.450 V (largest RF 1762 Ω), and Cc sits between the two bounds of the joint inequality, whose spread S the sizing prints (1.44 predicted, 1.56 from fu after extraction).
-     - opamp_fu at every CI corner (42.6 MHz at ss_125 after extraction); the lift window in the sizing record; inductance at ff_m40 (todo)
+     - opamp_fu at every CI corner (42.6 MHz at ss_125 after extraction); the lift window in the sizing record; inductance at ff_m40 after extraction (3.75 µH at code 6, with code 7 at 4.30 µH)
    * - 14
      - The common-mode loop crossed near 10 MHz, above the pole of the top code's RF and the coupling capacitors.
      - serious
@@ -192,7 +192,7 @@ After the first op-amp cell was drawn and extracted, the amended op-amp section 
      - With every current on a constant-gm reference the op-amp drew 2.91 mA at fs_125 against 2.7 mA.
      - serious
      - Only the tail follows the constant-gm reference. The second stages take what the 2.7 mA share leaves at the corner with the highest flat reference.
-     - opamp_current at every CI corner (2.64 mA at ff_m40 after extraction); quiescent_current with the bias cell (todo)
+     - opamp_current at every CI corner (2.64 mA at ff_m40 after extraction); quiescent_current with lusna_bias (2.64 mA at ff_m40 after extraction)
 
 Review of the folded-cascode departure
 --------------------------------------

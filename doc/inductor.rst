@@ -57,3 +57,58 @@ Testbenches
 The ``inductor`` testbench drives a differential AC current into BBP and BBN of the extracted inductor with the extracted bias, steps the code by the dc values of its select sources with alter, so the netlist is loaded once and a mismatch sample keeps its mismatch, and reads L as half of Im(Zdiff)/(2π·1 MHz) and the loss as half of Re(Zdiff) at 100 kHz from one sweep per code. It prints every code's L and loss, the code nearest 4 µH, that code's L and loss, and the span of the eight codes. The ``supply`` testbench reads the VDDA current of the inductor and bias at typical's code.
 
 The ``trim`` testbench is the independent check of the code. It replaces the banks by a continuous feedback resistance around the extracted op-amp, finds by bisection the resistance that gives 4 µH, measures the resistance of each tap of an extracted bank at the loss frequency, and prints the code of the tap nearest the bisection's resistance. ``lusna trim`` compares that code with the inductor testbench's code at every corner, and ``lusna compare`` holds the measured L and loss against the record's prediction at the testbench's own code.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/notch433.toml`` at commit 5abdc70, on the extracted cells with wiring capacitance. The predictions are those of the sizing record of the same commit. The predicted code is the one the sizing picks, and the predicted L at the simulated code is the one ``lusna compare`` holds against the simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code (predicted)
+     - L at the code (µH)
+     - L predicted at that code (µH)
+     - loss (Ω)
+     - loss predicted (Ω)
+     - bisection RF (Ω) and its code
+     - supply (mA), predicted
+   * - tt
+     - 3 (4)
+     - 3.829
+     - 3.442
+     - 0.095
+     - 0.089
+     - 1192, 3
+     - 2.281, 2.300
+   * - ss_125
+     - 0 (1)
+     - 3.980
+     - 3.505
+     - 0.176
+     - 0.153
+     - 891, 0
+     - 1.987, 1.963
+   * - ff_m40
+     - 6 (7)
+     - 3.752
+     - 3.505
+     - 0.073
+     - 0.066
+     - 1595, 7
+     - 2.643, 2.690
+   * - ff_125
+     - 5 (6)
+     - 3.968
+     - 3.587
+     - 0.206
+     - 0.156
+     - 1388, 5
+     - 2.577, 2.595
+
+Every corner meets the inductance row (3.6 to 4.4 µH), the loss row (30 Ω) and the current row (3 mA). Over ten mismatch samples at tt, each trimmed on its own, L lies between 3.781 and 4.243 µH. The span of the eight codes is 2.40 at tt against 2.0 (2.46 predicted), and the largest predicted step is 1.157 (ff_m40).
+
+The prediction reads L 7 to 12 % low at the simulated code, the most at ss_125, which follows the predicted fu of the op-amp lying 5 to 12 % above the extracted one. The sizing picks one code higher than the testbench at every corner for the same reason. The loss is predicted 24 % low at ff_125, where the op-amp's dc resistance is also predicted 25 % low, and that corner stands as a ``model:`` row. At ff_m40 the bisection's 1595 Ω lies 9 Ω above the midpoint of taps 6 and 7 while the testbench's codes put 4 µH 12 Ω below it, so the two codes differ there and the corner stands as a ``trim:`` row.
+
+The fault ``double_cc`` draws both compensation capacitors with twice their units after sizing. Its lowest code then reads 7.64 µH at ss_125, and the inductance row fails as it must.

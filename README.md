@@ -40,7 +40,7 @@ The kit is sky130A under `$PDK_ROOT`. CI installs the Debian packages it needs (
 | `lusna size SPEC` | specification, device tables | the sizing record `build/size/notch433.record` |
 | `lusna schematic RECORD` | sizing record, cell description | xschem schematic and symbol, and the netlist in `build/xschem` |
 | `lusna layout RECORD` | sizing record, cell description | the Magic script and the layout in `build/layout` |
-| `lusna benches RECORD --schematic NETLIST` | sizing record, the op-amp's schematic netlist | ngspice testbenches in `build/benches`, started from the netlist's operating point at typical |
+| `lusna benches RECORD --schematic NETLIST --bias NETLIST` | sizing record, the schematic netlists of the op-amp and the bias cell | ngspice testbenches in `build/benches`, started from both netlists' operating points at typical |
 
 The specification `spec/notch433.spec` is a Tcl dict that is read as data and never evaluated. Every quantity is written with its unit, and a missing, unknown, malformed or out-of-range key stops the tool with the file, the key and the reason before anything is written. Every output is written under a temporary name and then renamed, so an interrupted run keeps the last good files.
 
@@ -60,6 +60,16 @@ The layout is flat. The device NAME of instance X is drawn as XNAME (AM1), its i
 The instances' layout keys are merged with the parent's. Their pairs are taken under the parent's names, except for a mirrored pair of instances, where every inner net X_NET is paired with Y_NET and every port with the nets that the two maps give it. Their channel entries are added under the parent's names (for a mirrored pair, both halves of X), and the wider entry is kept where two name one net. Wide nets are joined, and every instance's well and substrate must map to the parent's. The parent's own channel lists the nets of its own devices.
 
 The sizing record answers why each size was chosen, and `lusna size` prints the corner spread S of gm1/Cc that bounds the compensation. Each entry names the row or budget that set it, and the record also holds the predicted figures of every corner, which the testbenches are compared against.
+
+## Cells
+
+| Cell | Contents | Design note |
+|---|---|---|
+| `lusna_opamp` | fully differential folded-cascode Miller op-amp with two common-mode loops | doc/opamp.rst |
+| `lusna_bias` | ITAIL from a beta multiplier, IBIAS from a fraction of VDDA over res_high_po, VCM divider, start-up | doc/bias.rst |
+| `lusna_bank` | one 3-bit trim bank, a res_high_po string with eight switched taps | doc/trim.rst |
+| `lusna_decoder` | the 3-to-8 trim decoder of the project's own gates | doc/trim.rst |
+| `lusna_inductor` | the op-amp, both banks, the decoder and the lead capacitors, drawn flat | doc/inductor.rst |
 
 ## Checks of the sign-off results
 
