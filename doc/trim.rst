@@ -90,7 +90,7 @@ Sizes
 Results
 -------
 
-``signoff run signoff/notch433.toml --only drc,lvs,pex`` on sizes written into the record by hand before the sizing step existed (segments 5.73 by 0.92 µm, switches 5.0 µm by 4 fingers at 0.15 µm, decoder devices 1.0 by 0.15 µm):
+``signoff run signoff/notch433.toml --only drc,lvs,pex`` on sizes written straight into the record before the sizing step existed (segments 5.73 by 0.92 µm, switches 5.0 µm by 4 fingers at 0.15 µm, decoder devices 1.0 by 0.15 µm):
 
 .. list-table::
    :header-rows: 1
