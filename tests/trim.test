@@ -176,4 +176,10 @@ test trim-supply-missing "a corner without the bias's current fails" -body {
     lusna::size::supply_margin [dict create quiescent_current_max 3] {tt {iq_ma 2.0} ss_125 {iq_ma 2.0}} {tt {iq_ua 40}}
 } -returnCodes error -result {quiescent current: the bias has no predicted current at ss_125}
 
+test trim-top-reach "a top tap just over the highest need passes, just under it fails" -body {
+    set over [lusna::size::top_reach {13 36} 54.0 1943.9 ff_m40]
+    catch {lusna::size::top_reach {13 36} 54.0 1944.1 ff_m40} message
+    list $over $message
+} -result {1944.0 {trim: the top tap reaches 1944 ohm, under the need of ff_m40 (1944 ohm); the string needs more units above its lowest tap}}
+
 cleanupTests

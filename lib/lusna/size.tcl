@@ -985,7 +985,7 @@ proc lusna::size::bank {spec tables opamp cell} {
         dict set needs $name [rf_for $frequency $target $model $lead]
     }
 
-    # unit segment: the taps' geometric centre on the geometric centre of the needs, switch included
+    # unit: the lowest tap under the lowest need by the model's tolerance, with the switch taken off
     set switch_w 0
     for {set pass 0} {$pass < 3} {incr pass} {
         set nominal [dict create]
@@ -1005,10 +1005,7 @@ proc lusna::size::bank {spec tables opamp cell} {
     dict set why unit [format "trim: unit %.1f ohm, %d segments of w %.2f l %.2f in parallel, puts taps %s on %.0f to %.0f ohm nominal, the lowest %.0f %% under the need of %s (%.0f ohm), since the predicted inductance may lie that far from ngspice, and the highest over the need of %s (%.0f ohm)" \
         $unit $unit_copies $unit_width $length [join $counts ,] [expr {[lindex $counts 0] * $unit}] [expr {[lindex $counts end] * $unit}] \
         [expr {100 * $model_tolerance}] $low_corner $low $high_corner $high]
-    if {[lindex $counts end] * $unit < $high} {
-        lusna::fail [format "trim: the top tap reaches %.0f ohm, under the need of %s (%.0f ohm); the string needs more units above its lowest tap" \
-            [expr {[lindex $counts end] * $unit}] $high_corner $high]
-    }
+    top_reach $counts $unit $high $high_corner
     dict set why switch [format "trim: switch %.1f um at l %.2f keeps its resistance under %.2f of a unit at %s" \
         [width [dict create S $switch] S] $switch_length $switch_share_of_unit $worst_corner]
 
@@ -1027,6 +1024,16 @@ proc lusna::size::bank {spec tables opamp cell} {
 # value of a plain number, so that worst can pick among plain entries
 proc lusna::size::value_of_entries {entries} {
     return [dict map {name value} $entries {dict create value_of $value}]
+}
+
+# the top tap must reach the highest need, or some corner has no code near the target
+proc lusna::size::top_reach {counts unit high corner} {
+    set top [expr {[lindex $counts end] * $unit}]
+    if {$top < $high} {
+        lusna::fail [format "trim: the top tap reaches %.0f ohm, under the need of %s (%.0f ohm); the string needs more units above its lowest tap" \
+            $top $corner $high]
+    }
+    return $top
 }
 
 # drawn length of a unit segment, which the generator draws no shorter than its minimum
