@@ -156,7 +156,7 @@ test size-fingers "a width is split into fingers of at most 10 um on the 10 nm g
 
 test size-missing-tables "sizing without device tables fails naming the table" -body {
     set spec [lusna::spec::load [file join [file dirname [file normalize [info script]]] cases good.spec]]
-    catch {lusna::size::opamp $spec [file join [temporaryDirectory] nothing]} message options
+    catch {lusna::size::tables $spec [file join [temporaryDirectory] nothing]} message options
     list [dict get $options -errorcode] $message
 } -match glob -result {LUSNA {*nothing/tt/nfet_01v8.tbl: no device table*}}
 
@@ -171,7 +171,7 @@ test size-garbled-table "a garbled device table fails naming the line" -body {
         }
     }
     set spec [lusna::spec::load [file join [file dirname [file normalize [info script]]] cases good.spec]]
-    catch {lusna::size::opamp $spec $directory} message options
+    catch {lusna::size::tables $spec $directory} message options
     list [dict get $options -errorcode] $message
 } -cleanup {
     removeDirectory garbled

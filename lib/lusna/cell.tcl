@@ -299,10 +299,13 @@ proc lusna::cell::check_instances {path cell devices} {
 }
 
 # nets of a cell that are not ports, in the order of the topology
-proc lusna::cell::inner_nets {cell} {
+proc lusna::cell::inner_nets {cell {kind ""}} {
     set ports [dict get $cell ports]
     set nets {}
     foreach {name model terminals} [dict get $cell topology] {
+        if {$kind ne "" && [kind $model] ne $kind} {
+            continue
+        }
         foreach net $terminals {
             if {![dict exists $ports $net] && $net ni $nets} {
                 lappend nets $net

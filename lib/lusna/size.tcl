@@ -100,8 +100,8 @@ proc lusna::command::size {args} {
         lusna::fail "usage: lusna size SPEC ?--out DIR? ?--devices DIR?"
     }
     set spec [lusna::spec::load [lindex $positional 0]]
-    set record [lusna::size::opamp $spec [dict get $options --devices]]
     set tables [lusna::size::tables $spec [dict get $options --devices]]
+    set record [lusna::size::opamp $spec $tables]
     dict set record bias [lusna::size::bias $spec $tables]
     set cells [dict create]
     foreach {part name} {bank lusna_bank decoder lusna_decoder inductor lusna_inductor} {
@@ -281,13 +281,12 @@ proc lusna::size::diode_for {table length current vgs} {
     return [expr {$current / [dict get $point id_per_w]}]
 }
 
-proc lusna::size::opamp {spec directory} {
+proc lusna::size::opamp {spec tables} {
     variable kit
     variable budget
     variable lengths
     variable pi
 
-    set tables [tables $spec $directory]
     set typical [dict get $tables tt]
     set supply [dict get $spec supply]
     set vcm [dict get $spec common_mode]
@@ -1017,7 +1016,7 @@ proc lusna::size::bank {spec tables opamp cell} {
             default {lusna::fail "[dict get $cell name]: $device ($model) has no size rule in the bank"}
         }
     }
-    return [dict create sizes $sizes unit_ohm [format %.1f $unit] taps $counts \
+    return [dict create sizes $sizes unit_ohm [format %.1f $unit] taps $counts switch $switch \
         switch_ohm_um [format %.1f $worst_ohm_um] needs [dict map {name value} $nominal {format %.0f $value}] why $why]
 }
 
@@ -1103,8 +1102,7 @@ proc lusna::size::trim_predict {spec tables opamp bank} {
     set loss_frequency [expr {[dict get $spec loss_frequency] * 1e3}]
     set target [expr {[dict get $spec inductance] * 1e-6}]
     set gate [expr {[dict get $spec supply] - [dict get $spec common_mode]}]
-    set switch [dict get $bank sizes [lindex [dict keys [dict filter [dict get $bank sizes] script {name size} {dict exists $size nf}]] 0]]
-    set switch_w [expr {[dict get $switch w] * [dict get $switch nf] * [dict get $switch m]}]
+    set switch_w [width [dict create S [dict get $bank switch]] S]
     set unit [dict get $bank unit_ohm]
 
     set predicted [dict create]
