@@ -298,7 +298,8 @@ proc lusna::cell::check_instances {path cell devices} {
     return $subcells
 }
 
-# nets of a cell that are not ports, in the order of the topology
+# nets of a cell that are not ports, in the order of the topology; with a kind, only the nets
+# on a device of that kind
 proc lusna::cell::inner_nets {cell {kind ""}} {
     set ports [dict get $cell ports]
     set nets {}
