@@ -409,4 +409,13 @@ test trim-magic-2 {Magic draws the decoder with the kit's transistor cells} -bod
     list [file exists [file join $out lusna_decoder.gds]] [lsort -stride 2 $used]
 } -result {1 {nfet_01v8 27 pfet_01v8 27}}
 
+test trim-string-composed "a segment of an instance's string with another length fails in the composed cell too" -body {
+    set banks [lusna::cell::find [file join $cases lusna_banks.cell]]
+    set equal [catch {lusna::layout::devices_of $trim $banks}]
+    set record [trim_sample]
+    dict set record bank sizes R20 l 0.7
+    catch {lusna::layout::devices_of [write_record composed_odd $record] $banks} message
+    list $equal [string match {*composed_odd.record: PR20 l differs from PRD1;*} $message]
+} -result {0 1}
+
 cleanupTests

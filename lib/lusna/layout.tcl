@@ -126,7 +126,7 @@ proc lusna::layout::check_twins {record_path cell devices} {
 # every segment of a resistor string has the size of its first one
 proc lusna::layout::check_strings {record_path cell devices} {
     set named [by_name $devices]
-    foreach entry [dict get $cell layout floorplan resistors] {
+    foreach entry [dict get [lusna::cell::layout_of $cell] floorplan resistors] {
         if {[lindex $entry 0] ne "string"} {
             continue
         }
