@@ -14,10 +14,10 @@ build/devices/.done: $(SPEC) lib/lusna/devices.tcl
 	touch $@
 
 size: $(RECORD)
-$(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/size_bias.tcl lib/lusna/spec.tcl lib/lusna/record.tcl
+$(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/size_bias.tcl lib/lusna/size_notch.tcl lib/lusna/spec.tcl lib/lusna/record.tcl
 	$(LUSNA) size $(SPEC)
 
-CELLS   := lusna_opamp lusna_bias lusna_bank lusna_decoder lusna_inductor
+CELLS   := lusna_opamp lusna_bias lusna_bank lusna_decoder lusna_inductor lusna_quad lusna_coupling
 CELL_FILES := $(CELLS:%=lib/lusna/cells/%.cell)
 
 # the composed inductor is drawn from its subcells' files as well as its own

@@ -206,8 +206,13 @@ proc lusna::cell::check_port_nets {path cell devices} {
             dict set nets $net 1
         }
     }
+    # the substrate port may only tap the ring, as in a cell of capacitors alone
+    set substrate ""
+    if {[dict exists $cell layout substrate]} {
+        set substrate [dict get $cell layout substrate]
+    }
     foreach port [dict keys [dict get $cell ports]] {
-        if {![dict exists $nets $port]} {
+        if {![dict exists $nets $port] && $port ne $substrate} {
             lusna::fail "$path: key 'ports': port $port is not a terminal of any device"
         }
     }

@@ -26,6 +26,12 @@ namespace eval lusna::spec {
         baseband_capacitance  {pF 0 20}
         coupling_capacitance  {pF 1 200}
         bias_current          {uA 1 200}
+        mixer_lo_frequency    {MHz 100 1000}
+        mixer_input           {ohm 10 10000}
+        mixer_pole            {MHz 1 2000}
+        attenuation_margin    {dB 0 10}
+        clock_edge            {ps 10 500}
+        clock_overlap         {ps 0 500}
     }
     variable kits {sky130A}
     variable processes {tt ss ff sf fs}
