@@ -371,7 +371,7 @@ echo "vos_mv = $&vos_mv"
 
 # the op-amp's inner nets at rest, as the schematic names them inside an instance path; the
 # extracted cells do not find their operating point unaided
-proc lusna::benches::seeds {spec record rest path outputs {bias {}}} {
+proc lusna::benches::seeds {spec record rest path outputs {bias {}} {bias_path xb}} {
     set level [dict get $record opamp predicted tt out_cm_v]
     set guesses {}
     foreach net $outputs {
@@ -381,7 +381,7 @@ proc lusna::benches::seeds {spec record rest path outputs {bias {}}} {
         lappend guesses "v($path.$net)=$value"
     }
     dict for {net value} $bias {
-        lappend guesses "v(xb.$net)=$value"
+        lappend guesses "v($bias_path.$net)=$value"
     }
     set lines {}
     for {set first 0} {$first < [llength $guesses]} {incr first 8} {

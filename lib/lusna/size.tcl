@@ -111,7 +111,7 @@ proc lusna::command::size {args} {
     foreach {part name} {quad lusna_quad coupling lusna_coupling} {
         dict set cells $part [lusna::cell::find $name]
     }
-    set record [dict merge $record [lusna::size::notch $spec $tables [dict get $record opamp] [dict get $record bank] $cells]]
+    set record [dict merge $record [lusna::size::notch $spec $tables [dict get $record opamp] [dict get $record inductor] $cells]]
     dict set record inductor margins quiescent_current \
         [lusna::size::supply_margin $spec [dict get $record opamp predicted] [dict get $record bias predicted]]
     set path [file join [dict get $options --out] [dict get $spec design].record]

@@ -1,0 +1,189 @@
+namespace eval lusna::benches {
+    # the notch testbench's windows, in whole periods of the tone grid: the clocks-low window,
+    # the settling after the clocks start, and the two notch-on windows whose blocker drift is printed
+    variable notch_counts {
+        lead_ns        20
+        settle_windows 1
+        step_ps        10
+    }
+}
+
+# greatest common divisor of frequencies in whole kHz
+proc lusna::benches::grid_hz {frequencies} {
+    set divisor 0
+    foreach frequency $frequencies {
+        set khz [expr {round($frequency / 1e3)}]
+        if {abs($khz * 1e3 - $frequency) > 1e-3 * $frequency / 1e6 || $khz <= 0} {
+            lusna::fail [format "notch testbench: %.6g Hz is not a whole number of kHz" $frequency]
+        }
+        while {$khz != 0} {
+            lassign [list $khz [expr {$divisor % $khz}]] divisor khz
+        }
+    }
+    return [expr {$divisor * 1e3}]
+}
+
+# a cell's instance path to the first instance of a cell, as the schematic netlist names it
+proc lusna::benches::instance_path {cell target {prefix ""}} {
+    if {![dict exists $cell instances]} {
+        return ""
+    }
+    dict for {name entry} [dict get $cell instances] {
+        set path [expr {$prefix eq "" ? "x[string tolower $name]" : "$prefix.x[string tolower $name]"}]
+        if {[dict get $entry cell] eq $target} {
+            return $path
+        }
+        set inner [instance_path [lusna::cell::find [dict get $entry cell]] $target $path]
+        if {$inner ne ""} {
+            return $inner
+        }
+    }
+    return ""
+}
+
+# an instance line with its nets given by port name, in the order of the cell's ports
+proc lusna::benches::by_ports {instance cell nets} {
+    set line [list $instance]
+    foreach port [dict keys [dict get $cell ports]] {
+        if {![dict exists $nets $port]} {
+            lusna::fail "notch testbench: [dict get $cell name] port $port has no net"
+        }
+        lappend line [dict get $nets $port]
+    }
+    return [join [concat $line [dict get $cell name]]]
+}
+
+# amplitude at one frequency over one window, from the integrals of the signal against a
+# cosine and a sine; the vector names carry the label
+proc lusna::benches::tone {label signal frequency from to} {
+    set width [expr {$to - $from}]
+    return [list \
+        "let ${label}_c = ($signal)*cos(2*pi*$frequency*time)" \
+        "let ${label}_s = ($signal)*sin(2*pi*$frequency*time)" \
+        "meas tran ${label}_ci integ ${label}_c from=$from to=$to" \
+        "meas tran ${label}_si integ ${label}_s from=$from to=$to" \
+        "let $label = 2*sqrt(${label}_ci^2+${label}_si^2)/$width"]
+}
+
+# the notch at the port of the receiver: the 50 ohm port behind the ideal 1:3 step-up as its
+# 450 ohm Thevenin source, the mixer neighbour in parallel and a second port and mixer without the
+# notch. The code is searched first, as the inductor testbench does; then one transient holds a
+# clocks-low window, the clocks' start and settling, and two notch-on windows.
+proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
+    variable notch_counts
+    dict with notch_counts {}
+    set notch_cell [lusna::cell::find lusna_notch433]
+    set mixer_cell [lusna::cell::find lusna_mixer433]
+    set clock [expr {[dict get $spec clock_frequency] * 1e6}]
+    set desired [expr {[dict get $spec desired_frequency] * 1e6}]
+    set lo [expr {[dict get $spec mixer_lo_frequency] * 1e6}]
+    set intermediate [expr {abs($desired - $lo)}]
+    set grid [grid_hz [list $clock $desired $lo]]
+    set window [expr {1.0 / $grid}]
+    set edge [expr {[dict get $spec clock_edge] * 1e-12}]
+    set overlap [expr {[dict get $spec clock_overlap] * 1e-12}]
+    set source [expr {[dict get $spec port_resistance] * pow([dict get $spec port_turns_ratio], 2)}]
+    set turns [dict get $spec port_turns_ratio]
+    set ftarget [expr {[dict get $spec inductance_frequency] * 1e6}]
+    set ltarget [expr {[dict get $spec inductance] * 1e-6}]
+    if {$edge * 2 >= 0.5 / $clock} {
+        lusna::fail "notch testbench: clock edges of [dict get $spec clock_edge] ps fill the half period"
+    }
+
+    # clocks: each phase high for half a period plus the overlap at mid-rail, the middle of CLKP's
+    # high phase on the blocker's positive peak, starting after the clocks-low window
+    set lead [expr {$lead_ns * 1e-9}]
+    set period [expr {1.0 / $clock}]
+    set width [expr {$period / 2 + $overlap - $edge}]
+    set phase [expr {0.75 * $period - $edge / 2 - $overlap / 2}]
+    set start [expr {(ceil(($lead + $window - $phase) / $period)) * $period + $phase}]
+    set on_first [expr {$start + $settle_windows * $window}]
+    set on_last [expr {$on_first + $window}]
+    set stop [expr {$on_last + $window}]
+    set lo_period [expr {1.0 / $lo}]
+    set lo_width [expr {$lo_period / 2 + $overlap - $edge}]
+
+    set lines [header "lusna_notch433 blocker attenuation and desired loss at the port, with the mixer neighbour" $spec $record]
+    lappend lines \
+        ".param pblk_dbm=[dict get $spec blocker_power]" \
+        ".param pdes_dbm=[dict get $spec desired_power]" \
+        ".param vblk={$turns*sqrt(8*[dict get $spec port_resistance]*1e-3*pwr(10,pblk_dbm/10))}" \
+        ".param vdes={$turns*sqrt(8*[dict get $spec port_resistance]*1e-3*pwr(10,pdes_dbm/10))}" \
+        {*}[trim_inputs] \
+        "Vdd vdda 0 {vdd}" \
+        "Bsp sp 0 V=0.5*(vdes*cos(2*pi*$desired*time)+vblk*cos(2*pi*$clock*time))" \
+        "Bsn sn 0 V=-0.5*(vdes*cos(2*pi*$desired*time)+vblk*cos(2*pi*$clock*time))" \
+        "Rsp sp rfp [expr {$source / 2}]" \
+        "Rsn sn rfn [expr {$source / 2}]" \
+        "Rsq sp rfq [expr {$source / 2}]" \
+        "Rsr sn rfr [expr {$source / 2}]" \
+        [format "Vclkp clkp 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" $start $edge $edge $width $period] \
+        [format "Vclkn clkn 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" [expr {$start + $period / 2}] $edge $edge $width $period] \
+        [format "Vlop lop 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" 0 $edge $edge $lo_width $lo_period] \
+        [format "Vlon lon 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" [expr {$lo_period / 2}] $edge $edge $lo_width $lo_period] \
+        [by_ports Xn $notch_cell [dict create RFP rfp RFN rfn CLKP clkp CLKN clkn TRIM0 trim0 TRIM1 trim1 TRIM2 trim2 VDDA vdda VSS 0]] \
+        [by_ports Xm $mixer_cell [dict create RFP rfp RFN rfn LOP lop LON lon IFP ifp IFN ifn VSS 0]] \
+        [by_ports Xq $mixer_cell [dict create RFP rfq RFN rfr LOP lop LON lon IFP ifq IFN ifr VSS 0]] \
+        "Iac xn.bbn xn.bbp dc 0 ac 1" \
+        ".option rshunt=1e12"
+    set opamp [instance_path $notch_cell lusna_opamp xn]
+    set bias_path [instance_path $notch_cell lusna_bias xn]
+    if {$opamp eq "" || $bias_path eq ""} {
+        lusna::fail "notch testbench: lusna_notch433 holds no lusna_opamp or no lusna_bias"
+    }
+    set outputs [string range $opamp 0 [string last . $opamp]-1]
+    lappend lines {*}[seeds $spec $record $rest $opamp [list $outputs.outp $outputs.outn] $bias $bias_path]
+
+    # code search, clocks low
+    lappend lines "" ".control" "setplot const" "let lval = vector(8)" \
+        "foreach code 0 1 2 3 4 5 6 7" \
+        "  let const.c = \$code" \
+        [set_code] \
+        "  ac lin 10 [expr {$ftarget / 2}] $ftarget" \
+        "  let const.lval\[\$code\] = imag(v(xn.bbp)-v(xn.bbn))\[9\]/2/(2*pi*$ftarget)" \
+        "end" \
+        "setplot const" \
+        {*}[nearest lval $ltarget code] \
+        "let c = code" \
+        [set_code]
+
+    # one transient; figures from whole windows
+    set off_from $lead
+    set off_to [expr {$lead + $window}]
+    set step [expr {$step_ps * 1e-12}]
+    lappend lines \
+        "save v(rfp) v(rfn) v(rfq) v(rfr) v(ifp) v(ifn) v(ifq) v(ifr)" \
+        [format "tran %.6g %.6g 0 %.6g" $step $stop $step] \
+        "let port = v(rfp)-v(rfn)" \
+        "let bare = v(rfq)-v(rfr)" \
+        "let ifout = v(ifp)-v(ifn)" \
+        "let ifbare = v(ifq)-v(ifr)"
+    foreach {label signal frequency from to} [list \
+        blk_off port $clock $off_from $off_to \
+        blk_on1 port $clock $on_first $on_last \
+        blk_on port $clock $on_last $stop \
+        des_off port $desired $off_from $off_to \
+        des_on port $desired $on_last $stop \
+        des_bare bare $desired $on_last $stop \
+        if_off ifout $intermediate $off_from $off_to \
+        if_on ifout $intermediate $on_last $stop \
+        if_bare ifbare $intermediate $on_last $stop] {
+        lappend lines {*}[tone $label $signal $frequency [format %.6g $from] [format %.6g $to]]
+    }
+    lappend lines \
+        "let blocker_atten_db = 20*log10(blk_off/blk_on)" \
+        "let desired_loss_db = 20*log10(des_off/des_on)" \
+        "let desired_loss_bare_db = 20*log10(des_bare/des_on)" \
+        "let if_drop_db = 20*log10(if_off/if_on)" \
+        "let if_drop_bare_db = 20*log10(if_bare/if_on)" \
+        "let blocker_drift_db = abs(20*log10(blk_on/blk_on1))" \
+        "let blocker_on_mv = blk_on*1e3" \
+        "let blocker_off_mv = blk_off*1e3" \
+        "let l_trimmed_uh = lval\[code\]*1e6"
+    foreach figure {code l_trimmed_uh blocker_atten_db desired_loss_db desired_loss_bare_db if_drop_db if_drop_bare_db
+        blocker_drift_db blocker_on_mv blocker_off_mv} {
+        lappend lines "echo \"$figure = \$&$figure\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
