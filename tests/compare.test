@@ -7,6 +7,9 @@ set record [file join $cases inductor.record]
 set values [file join $cases inductor_values.csv]
 set pending [file join $cases inductor.pending]
 set good_record [lusna::files::slurp $record]
+set notch_record [file join $cases notch.record]
+set notch_values [file join $cases notch_values.csv]
+set good_notch [lusna::files::slurp $notch_record]
 
 proc values_file {name args} {
     makeFile [join [linsert $args 0 row,where,value,unit,netlist] \n] $name
@@ -17,13 +20,34 @@ proc tt_values {inductance loss} {
     values_file tt.csv "inductance,tt,$inductance,uH,layout" "series_loss,tt,$loss,ohm,layout" "trim_code,tt,4,,layout"
 }
 
-# a copy of the case record with one line replaced
-proc record_file {pattern replacement} {
-    set text [regsub -line $pattern $::good_record $replacement]
-    if {$text eq $::good_record} {
+# a copy of a case record with one line replaced
+proc record_file {pattern replacement {source good_record}} {
+    set good [set ::$source]
+    set text [regsub -line $pattern $good $replacement]
+    if {$text eq $good} {
         error "record_file: '$pattern' matched nothing"
     }
     makeFile $text variant.record
+}
+
+# tt agrees in inductance at code 4, and ss_125 in depth at its prediction of 12.6 dB
+proc depth_values {name args} {
+    values_file $name inductance,tt,4,uH,layout series_loss,tt,0.1,ohm,layout trim_code,tt,4,,layout \
+        blocker_attenuation,ss_125,12.6,dB,layout desired_loss,ss_125,2.4,dB,layout {*}$args
+}
+
+# one line of depth and one of desired loss at tt, where the record predicts 13.0 dB and 1.8 dB
+proc tt_depth {attenuation {loss 1.8}} {
+    depth_values depth.csv "blocker_attenuation,tt,$attenuation,dB,layout" "desired_loss,tt,$loss,dB,layout"
+}
+
+proc depth_at {result name} {
+    foreach corner [dict get $result depths] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "depth_at: no corner '$name'"
 }
 
 proc keys {result} {
@@ -245,7 +269,7 @@ test compare-garbled-list "a word in the list of losses fails" -body {
 
 test compare-pass "agreement with no inductor rows pending passes" -body {
     lusna::main [list compare $record $values $pending]
-} -output {*lusna compare: 2 corners compared, none disagreeing*} -match glob -result 0
+} -output {*lusna compare: inductance at 2 corners compared, none disagreeing*} -match glob -result 0
 
 test compare-pending-missing "a disagreement without its row fails naming the key" -body {
     lusna::main [list compare $record [values_file two.csv {*}$first {*}$second] $pending]
@@ -257,7 +281,7 @@ test compare-pending-missing "a disagreement without its row fails naming the ke
 test compare-pending-listed "disagreements with their rows pass, one of them by a pattern" -body {
     set rows [makeFile "model:inductance_tt    high\n\nmodel:series_loss_*    low at every corner\n" rows]
     lusna::main [list compare $record [values_file two.csv {*}$first {*}$second] $rows]
-} -output {*lusna compare: 2 corners compared, 2 disagreeing and listed in *} -match glob -result 0
+} -output {*lusna compare: inductance at 2 corners compared, 2 disagreeing and listed in *} -match glob -result 0
 
 test compare-pending-stale "a row with nothing disagreeing under it fails naming the key and line" -body {
     set rows [makeFile "model:opamp_gain_tt    left alone\nmodel:series_loss_tt    gone\n" rows]
@@ -274,6 +298,207 @@ test compare-pending-reason "a row of these keys without a reason fails" -body {
 test compare-usage "a wrong count of arguments gives the usage" -body {
     lusna::main [list compare $record $values]
 } -errorOutput "lusna compare: usage: lusna compare RECORD VALUES PENDING\n" -result 1
+
+# depth agreement
+
+test depth-cases "the case files agree at both corners, and mismatch and stretch rows are left out" -body {
+    set result [lusna::compare::model $notch_record $notch_values]
+    list [lmap corner [dict get $result depths] {dict get $corner name}] [keys $result]
+} -result {{tt ss_125} {}}
+
+test depth-ratio "predicted 13.0 dB against 12.0 dB simulated by hand" -body {
+    # 10^(-13/20) / 10^(-12/20) = 10^(-1/20) = 0.89125
+    set corner [depth_at [lusna::compare::model $notch_record [tt_depth 12.0]] tt]
+    list [dict get $corner depth_predicted] [dict get $corner depth_simulated] [format %.5f [dict get $corner depth_ratio]]
+} -result {13.0 12.0 0.89125}
+
+test depth-exponent "a depth as ngspice prints it, with an exponent" -body {
+    set corner [depth_at [lusna::compare::model $notch_record [tt_depth 1.2e+01 1.9e+00]] tt]
+    list [dict get $corner depth_simulated] [format %.5f [dict get $corner depth_ratio]] [dict get $corner loss_simulated]
+} -result {1.2e+01 0.89125 1.9e+00}
+
+test depth-above-inside "a residual predicted 14.9 % above the simulation agrees" -body {
+    # 10^((14.21 - 13.0) / 20) = 1.14948
+    keys [lusna::compare::model $notch_record [tt_depth 14.21]]
+} -result {}
+
+test depth-above-past "a residual predicted 15.1 % above the simulation disagrees" -body {
+    # 10^((14.22 - 13.0) / 20) = 1.15080
+    keys [lusna::compare::model $notch_record [tt_depth 14.22]]
+} -result model:depth_tt
+
+test depth-below-inside "a residual predicted 15.0 % below the simulation agrees" -body {
+    # 10^((11.59 - 13.0) / 20) = 0.85016
+    keys [lusna::compare::model $notch_record [tt_depth 11.59]]
+} -result {}
+
+test depth-below-past "a residual predicted 15.1 % below the simulation disagrees" -body {
+    # 10^((11.58 - 13.0) / 20) = 0.84918
+    keys [lusna::compare::model $notch_record [tt_depth 11.58]]
+} -result model:depth_tt
+
+test depth-message "a disagreement gives both depths and the residual's error" -body {
+    # 10^(1.5 / 20) = 1.18850
+    dict get [lusna::compare::model $notch_record [tt_depth 14.5]] disagreements
+} -result {model:depth_tt {predicted 13.0 dB against 14.5 dB simulated (residual +18.9 %)}}
+
+test depth-loss-unjudged "a desired loss far from its prediction is printed and not judged" -body {
+    set result [lusna::compare::model $notch_record [tt_depth 13.0 4.5]]
+    list [keys $result] [dict get [depth_at $result tt] loss_predicted] [dict get [depth_at $result tt] loss_simulated]
+} -result {{} 1.8 4.5}
+
+# at tt, 11.2 dB is farther in dB (1.8 against 1.5) but nearer in amplitude (-18.7 % against +18.9 %)
+test depth-repeat-first "of two depths at one corner the one farther in amplitude stands, when it comes first" -body {
+    set result [lusna::compare::model $notch_record [depth_values repeat.csv blocker_attenuation,tt,14.5,dB,layout \
+        blocker_attenuation,tt,11.2,dB,layout desired_loss,tt,1.8,dB,layout]]
+    list [keys $result] [dict get [depth_at $result tt] depth_simulated]
+} -result {model:depth_tt 14.5}
+
+test depth-repeat-last "of two depths at one corner the one farther in amplitude stands, when it comes last" -body {
+    set result [lusna::compare::model $notch_record [depth_values repeat.csv blocker_attenuation,tt,11.2,dB,layout \
+        blocker_attenuation,tt,14.5,dB,layout desired_loss,tt,1.8,dB,layout]]
+    list [keys $result] [dict get [depth_at $result tt] depth_simulated]
+} -result {model:depth_tt 14.5}
+
+test depth-loss-repeat-first "of two desired losses the one farther from 1.8 dB is printed, when it comes first" -body {
+    set result [lusna::compare::model $notch_record [depth_values loss.csv blocker_attenuation,tt,13.0,dB,layout \
+        desired_loss,tt,0.1,dB,layout desired_loss,tt,2.1,dB,layout]]
+    dict get [depth_at $result tt] loss_simulated
+} -result 0.1
+
+test depth-loss-repeat-last "of two desired losses the one farther from 1.8 dB is printed, when it comes last" -body {
+    set result [lusna::compare::model $notch_record [depth_values loss.csv blocker_attenuation,tt,13.0,dB,layout \
+        desired_loss,tt,2.1,dB,layout desired_loss,tt,0.1,dB,layout]]
+    dict get [depth_at $result tt] loss_simulated
+} -result 0.1
+
+# tt is 18.9 % high in residual, ss_125 20.6 % low
+set tt_deep {inductance,tt,4,uH,layout series_loss,tt,0.1,ohm,layout trim_code,tt,4,,layout \
+    blocker_attenuation,tt,14.5,dB,layout desired_loss,tt,1.8,dB,layout}
+set ss_shallow {blocker_attenuation,ss_125,10.6,dB,layout desired_loss,ss_125,2.4,dB,layout}
+
+test depth-two-corners-first "unequal disagreements at two corners, tt first, in the record's order" -body {
+    dict get [lusna::compare::model $notch_record [values_file two.csv {*}$tt_deep {*}$ss_shallow]] disagreements
+} -result {model:depth_tt {predicted 13.0 dB against 14.5 dB simulated (residual +18.9 %)} model:depth_ss_125 {predicted 12.6 dB against 10.6 dB simulated (residual -20.6 %)}}
+
+test depth-two-corners-last "unequal disagreements at two corners, ss_125 first, in the record's order" -body {
+    dict get [lusna::compare::model $notch_record [values_file two.csv {*}$ss_shallow {*}$tt_deep]] disagreements
+} -result {model:depth_tt {predicted 13.0 dB against 14.5 dB simulated (residual +18.9 %)} model:depth_ss_125 {predicted 12.6 dB against 10.6 dB simulated (residual -20.6 %)}}
+
+test depth-table "the printed tables of the case files" -body {
+    lusna::main [list compare $notch_record $notch_values $pending]
+} -output {corner     code  L predicted L simulated  ratio  loss predicted loss simulated  ratio
+                          uH          uH                    ohm            ohm
+tt            4        4.000         4.1  0.976           0.100      0.0935028  1.069
+ss_125        2        4.000         3.9  1.026           0.160           0.17  0.941
+
+corner     depth predicted depth simulated  ratio  desired loss predicted desired loss simulated
+                        dB              dB                             dB                     dB
+tt                    13.0            12.4  0.933                     1.8                    1.9
+ss_125                12.6            12.9  1.035                     2.4                    2.2
+
+lusna compare: inductance at 2 corners and depth at 2 corners compared, none disagreeing
+} -result 0
+
+# missing and garbled depths
+
+test depth-missing-row "a predicted corner with no blocker_attenuation row names the file and row" -body {
+    failure {lusna::compare::model $notch_record [values_file one.csv {*}$tt_deep]}
+} -match glob -result {LUSNA {*one.csv: no blocker_attenuation row at 'ss_125', which *notch.record predicts in 'notch predicted ss_125 blocker_atten_db'}}
+
+test depth-mismatch-row "a mismatch sample's row does not stand for its corner's row" -body {
+    failure {lusna::compare::model $notch_record [values_file sample.csv {*}$tt_deep \
+        {blocker_attenuation_mismatch,ss_125 sample 1,12.6,dB,layout} blocker_attenuation_20db,ss_125,12.6,dB,layout]}
+} -match glob -result {LUSNA {*sample.csv: no blocker_attenuation row at 'ss_125', *}}
+
+test depth-missing-loss "a corner with a depth but no desired loss fails" -body {
+    failure {lusna::compare::model $notch_record [depth_values noloss.csv blocker_attenuation,tt,13.0,dB,layout]}
+} -match glob -result {LUSNA {*noloss.csv: line 7: 'tt' has blocker_attenuation but no desired_loss}}
+
+test depth-unknown-corner "a simulated corner that the record does not predict names both files" -body {
+    failure {lusna::compare::model $notch_record [depth_values corner.csv blocker_attenuation,tt,13.0,dB,layout \
+        desired_loss,tt,1.8,dB,layout desired_loss,ff_125,1.7,dB,layout blocker_attenuation,ff_125,13.1,dB,layout]}
+} -match glob -result {LUSNA {*corner.csv: line 10: corner 'ff_125' has no prediction 'notch predicted ff_125' in *notch.record}}
+
+test depth-not-number "a depth that is not a number names its line and row" -body {
+    failure {lusna::compare::model $notch_record [tt_depth twelve]}
+} -match glob -result {LUSNA {*depth.csv: line 7: blocker_attenuation at 'tt': 'twelve' is not a number}}
+
+test depth-loss-not-number "a desired loss with its unit in the value fails" -body {
+    failure {lusna::compare::model $notch_record [tt_depth 13.0 1.8dB]}
+} -match glob -result {LUSNA {*depth.csv: line 8: desired_loss at 'tt': '1.8dB' is not a number}}
+
+test depth-unit "a depth in another unit fails" -body {
+    failure {lusna::compare::model $notch_record [depth_values unit.csv blocker_attenuation,tt,0.22,ratio,layout \
+        desired_loss,tt,1.8,dB,layout]}
+} -match glob -result {LUSNA {*unit.csv: line 7: blocker_attenuation at 'tt' is in 'ratio', expected 'dB'}}
+
+test depth-statistic "a statistic in the row judged per corner fails" -body {
+    failure {lusna::compare::model $notch_record [depth_values statistic.csv blocker_attenuation,tt,13.0,dB,layout \
+        desired_loss,tt,1.8,dB,layout {blocker_attenuation,"tt, min of 4 samples",11.0,dB,layout}]}
+} -match glob -result {LUSNA {*statistic.csv: line 9: blocker_attenuation at 'tt, min of 4 samples' is neither a corner nor a sample}}
+
+test depth-record-garbled "a predicted depth with its unit in the value names the key" -body {
+    failure {lusna::compare::model [record_file {blocker_atten_db 13.0$} {blocker_atten_db 13.0dB} good_notch] $notch_values}
+} -match glob -result {LUSNA {*variant.record: key 'notch predicted tt blocker_atten_db': '13.0dB' is not a number}}
+
+test depth-record-missing "a corner predicted without its desired loss names the key" -body {
+    failure {lusna::compare::model [record_file {^ *desired_loss_db 2.4$} {} good_notch] $notch_values}
+} -match glob -result {LUSNA {*variant.record: key 'notch predicted ss_125 desired_loss_db' is missing}}
+
+test depth-record-corner "a corner of the prediction that is no dict names the key" -body {
+    failure {lusna::compare::model [makeFile "$good_record\nnotch {predicted {tt 13.0}}" bare.record] $notch_values}
+} -match glob -result {LUSNA {*bare.record: key 'notch predicted tt' is not a dict}}
+
+test depth-record-empty "a prediction of no corners fails" -body {
+    failure {lusna::compare::model [makeFile "$good_record\nnotch {predicted {}}" empty.record] $notch_values}
+} -match glob -result {LUSNA {*empty.record: key 'notch predicted' is not a dict of corners}}
+
+# a record from before the depth model
+
+test depth-unpredicted "a record without 'notch predicted' compares inductance alone while no depth is simulated" -body {
+    set sizes [makeFile "$good_record\nnotch {sizes {}}" sizes.record]
+    lusna::main [list compare $sizes [values_file one.csv inductance,tt,4,uH,layout series_loss,tt,0.1,ohm,layout \
+        trim_code,tt,4,,layout] $pending]
+} -output {*
+depth not compared: *sizes.record predicts no notch depth and *one.csv holds no blocker_attenuation
+
+lusna compare: inductance at 1 corner compared, none disagreeing
+} -match glob -result 0
+
+test depth-unpredicted-simulated "a record without 'notch predicted' fails once a depth is simulated" -body {
+    set sizes [makeFile "$good_record\nnotch {sizes {}}" sizes.record]
+    failure {lusna::compare::model $sizes [tt_depth 13.0]}
+} -match glob -result {LUSNA {*depth.csv: line 5: blocker_attenuation is simulated, but *sizes.record has no 'notch predicted' to compare it with}}
+
+# depth rows of the pending list
+
+test depth-pending-missing "a depth disagreement without its row fails naming the key" -body {
+    lusna::main [list compare $notch_record [tt_depth 14.5] $pending]
+} -output * -errorOutput {lusna compare: * does not match the disagreements:
+  model:depth_tt: predicted 13.0 dB against 14.5 dB simulated (residual +18.9 %), with no row
+} -match glob -result 1
+
+test depth-pending-listed "a depth disagreement with its row by a pattern passes" -body {
+    set rows [makeFile "model:depth_*    the model leaves out the port capacitance\n" rows]
+    lusna::main [list compare $notch_record [tt_depth 14.5] $rows]
+} -output {*model:depth_tt: predicted 13.0 dB against 14.5 dB simulated (residual +18.9 %)
+lusna compare: inductance at 1 corner and depth at 2 corners compared, 1 disagreeing and listed in *} -match glob -result 0
+
+test depth-pending-stale "a depth row with every depth agreeing fails naming the key and line" -body {
+    set rows [makeFile "model:series_loss_*    high\nmodel:depth_ss_125    shallow\n" rows]
+    lusna::main [list compare $notch_record [tt_depth 13.0] $rows]
+} -output * -errorOutput {lusna compare: * does not match the disagreements:
+  model:series_loss_*: line 1 stands with no disagreement under it
+  model:depth_ss_125: line 2 stands with no disagreement under it
+} -match glob -result 1
+
+test depth-pending-unpredicted "a depth row while no depth is compared fails" -body {
+    set rows [makeFile "model:depth_tt    deep\n" rows]
+    lusna::main [list compare $record $values $rows]
+} -output * -errorOutput {lusna compare: * does not match the disagreements:
+  model:depth_tt: line 1 stands with no disagreement under it
+} -match glob -result 1
 
 # trim agreement
 

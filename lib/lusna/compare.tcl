@@ -3,7 +3,8 @@ namespace eval lusna::compare {
     variable codes 8
     variable tolerance 0.15
     variable header {row where value unit netlist}
-    variable units {inductance uH series_loss ohm}
+    variable units {inductance uH series_loss ohm blocker_attenuation dB desired_loss dB}
+    variable rows {inductance series_loss trim_code trim_bisection blocker_attenuation desired_loss}
 }
 
 proc lusna::command::compare {args} {
@@ -22,8 +23,29 @@ proc lusna::command::compare {args} {
                 $r_predicted $r_simulated [lusna::compare::ratio $r_ratio]]
         }
     }
-    lusna::compare::report compare $pending {model:inductance_* model:series_loss_*} \
-        [dict get $result disagreements] "[llength [dict get $result corners]] corners"
+    set counted "inductance at [lusna::compare::corners [llength [dict get $result corners]]]"
+
+    set depths [dict get $result depths]
+    puts ""
+    if {[llength $depths] == 0} {
+        puts "depth not compared: $record predicts no notch depth and $values holds no blocker_attenuation"
+    } else {
+        set format "%-10s %15s %15s %6s  %22s %22s"
+        puts [format $format corner "depth predicted" "depth simulated" ratio \
+            "desired loss predicted" "desired loss simulated"]
+        puts [string trimright [format $format "" dB dB "" dB dB]]
+        foreach corner $depths {
+            dict with corner {
+                puts [format $format $name $depth_predicted $depth_simulated [lusna::compare::ratio $depth_ratio] \
+                    $loss_predicted $loss_simulated]
+            }
+        }
+        append counted " and depth at [lusna::compare::corners [llength $depths]]"
+    }
+    puts ""
+
+    lusna::compare::report compare $pending {model:inductance_* model:series_loss_* model:depth_*} \
+        [dict get $result disagreements] $counted
 }
 
 proc lusna::command::trim {args} {
@@ -49,6 +71,10 @@ proc lusna::compare::ratio {value} {
         return -
     }
     format %.3f $value
+}
+
+proc lusna::compare::corners {count} {
+    expr {$count == 1 ? "1 corner" : "$count corners"}
 }
 
 # disagreements against the pending list, then a summary or one failure naming every key
@@ -130,7 +156,94 @@ proc lusna::compare::model {record_path values_path} {
         }
         lappend results $corner
     }
-    return [dict create corners $results disagreements $disagreements]
+
+    set depth [depth $record_path $record $values_path $values]
+    lappend disagreements {*}[dict get $depth disagreements]
+    return [dict create corners $results depths [dict get $depth corners] disagreements $disagreements]
+}
+
+# predicted notch depth against the simulation, as the ratio of the blocker's residual amplitudes
+proc lusna::compare::depth {record_path record values_path values} {
+    variable tolerance
+    set corners {}
+    set disagreements {}
+
+    # a record from before the depth model is allowed only while no notch bench has run
+    if {![dict exists $record notch predicted]} {
+        if {[dict exists $values blocker_attenuation]} {
+            set line [lindex [dict values [dict get $values blocker_attenuation]] 0 0 1]
+            lusna::fail "$values_path: line $line: blocker_attenuation is simulated, but $record_path has no 'notch predicted' to compare it with"
+        }
+        return [dict create corners {} disagreements {}]
+    }
+    set predicted [notch_predictions $record_path [dict get $record notch predicted]]
+
+    foreach where [wheres $values_path $values {blocker_attenuation desired_loss} corner] {
+        if {![dict exists $predicted $where]} {
+            set line [lindex [dict get $values blocker_attenuation $where] 0 1]
+            lusna::fail "$values_path: line $line: corner '$where' has no prediction 'notch predicted $where' in $record_path"
+        }
+    }
+
+    dict for {name figures} $predicted {
+        if {![dict exists $values blocker_attenuation $name]} {
+            lusna::fail "$values_path: no blocker_attenuation row at '$name', which $record_path predicts in 'notch predicted $name blocker_atten_db'"
+        }
+        set estimate [scan [dict get $figures blocker_atten_db] %g]
+        set loss [scan [dict get $figures desired_loss_db] %g]
+
+        # the line farthest from the prediction stands for the corner
+        set worst {}
+        foreach entry [dict get $values blocker_attenuation $name] {
+            lassign $entry simulated line text
+            set ratio [expr {pow(10, ($simulated - $estimate) / 20.0)}]
+            set excess [expr {abs($ratio - 1) - $tolerance}]
+            if {$worst eq "" || $excess > [lindex $worst 1]} {
+                set worst [list $ratio $excess $text]
+            }
+        }
+        lassign $worst ratio excess text
+
+        set farthest {}
+        foreach entry [dict get $values desired_loss $name] {
+            lassign $entry simulated line shown
+            set distance [expr {abs($simulated - $loss)}]
+            if {$farthest eq "" || $distance > [lindex $farthest 0]} {
+                set farthest [list $distance $shown]
+            }
+        }
+
+        lappend corners [dict create name $name \
+            depth_predicted [dict get $figures blocker_atten_db] depth_simulated $text depth_ratio $ratio \
+            loss_predicted [dict get $figures desired_loss_db] loss_simulated [lindex $farthest 1]]
+        if {$excess > 0} {
+            lappend disagreements model:depth_$name [format "predicted %s dB against %s dB simulated (residual %+.1f %%)" \
+                [dict get $figures blocker_atten_db] $text [expr {100 * ($ratio - 1)}]]
+        }
+    }
+    return [dict create corners $corners disagreements $disagreements]
+}
+
+# corner -> {blocker_atten_db X desired_loss_db Y}, every figure a number
+proc lusna::compare::notch_predictions {path predicted} {
+    if {[catch {dict size $predicted} size] || $size == 0} {
+        lusna::fail "$path: key 'notch predicted' is not a dict of corners"
+    }
+    dict for {name figures} $predicted {
+        if {[catch {dict size $figures}]} {
+            lusna::fail "$path: key 'notch predicted $name' is not a dict"
+        }
+        foreach figure {blocker_atten_db desired_loss_db} {
+            set key "notch predicted $name $figure"
+            if {![dict exists $figures $figure]} {
+                lusna::fail "$path: key '$key' is missing"
+            }
+            if {![number [dict get $figures $figure]]} {
+                lusna::fail "$path: key '$key': '[dict get $figures $figure]' is not a number"
+            }
+        }
+    }
+    return $predicted
 }
 
 # the bench's code against the bisection's, at every corner and sample
@@ -157,6 +270,7 @@ proc lusna::compare::trim {values_path} {
 proc lusna::compare::values {path} {
     variable header
     variable units
+    variable rows
     if {![file readable $path]} {
         lusna::fail "$path: cannot read the sign-off values"
     }
@@ -184,7 +298,7 @@ proc lusna::compare::values {path} {
         }
 
         lassign $fields row where value unit
-        if {$row ni {inductance series_loss trim_code trim_bisection}} {
+        if {$row ni $rows} {
             continue
         }
         if {![number $value]} {

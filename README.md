@@ -77,12 +77,14 @@ Two commands hold the results of the last sign-off run against the sizing record
 
 | Command | Compares | Key of a disagreement |
 |---|---|---|
-| `lusna compare RECORD VALUES PENDING` | the predicted inductance and loss at the code the bench chose (`l_codes_uh` and `r_codes_ohm` of `inductor predicted`) against the simulated `inductance` and `series_loss` | `model:inductance_CORNER`, `model:series_loss_CORNER` |
+| `lusna compare RECORD VALUES PENDING` | the predicted inductance and loss at the code the bench chose (`l_codes_uh` and `r_codes_ohm` of `inductor predicted`) against the simulated `inductance` and `series_loss`, and the predicted notch depth (`blocker_atten_db` of `notch predicted`) against the simulated `blocker_attenuation` | `model:inductance_CORNER`, `model:series_loss_CORNER`, `model:depth_CORNER` |
 | `lusna trim VALUES PENDING` | the bench's `trim_code` against the code of the independent bisection, `trim_bisection` | `trim:CORNER`, `trim:tt_sample_N` |
 
-A prediction disagrees with the simulation when it is more than 15 % away from it. Every disagreement must have its row in the pending list, and every row of these keys must have a disagreement under it, or else the command fails and names each key. A row's key may hold `*`. Other `model:` rows, such as the op-amp's, are left alone.
+A prediction disagrees with the simulation when it is more than 15 % away from it. Depth is held as the blocker's residual amplitude, 10^(−dB/20), so the predicted residual over the simulated one must lie from 0.85 to 1.15. A predicted depth may therefore be up to 1.21 dB shallower or 1.41 dB deeper than the simulated one. The desired loss (`desired_loss_db` against `desired_loss`) is printed beside the depth and is not judged. Every disagreement must have its row in the pending list, and every row of these keys must have a disagreement under it, or else the command fails and names each key. A row's key may hold `*`. Other `model:` rows, such as the op-amp's, are left alone.
 
-Both commands fail with the file and the line or key when an input is missing or garbled, a code is not a whole number from 0 to 7, a corner lacks one of the figures or the record has no prediction for it. A run with nothing to compare fails as well. When a figure is printed more than once for one corner, the line farthest from the prediction is compared, and repeated codes must be equal. Mismatch samples are compared by `lusna trim` only.
+Both commands fail with the file and the line or key when an input is missing or garbled, a code is not a whole number from 0 to 7, a corner lacks one of the figures or the record has no prediction for it. A run with nothing to compare fails as well. When a figure is printed more than once for one corner, the line farthest from the prediction is compared (for depth, farthest in amplitude), and repeated codes must be equal. Mismatch samples are compared by `lusna trim` only, and the `blocker_attenuation_mismatch` and stretch rows are read by neither command.
+
+Depth is compared at every corner of `notch predicted`, and each of them must have its `blocker_attenuation` and `desired_loss` rows. A record without `notch predicted` is accepted only while the values hold no `blocker_attenuation` row, and the command then prints that depth was not compared.
 
 ## Layout of the repository
 
