@@ -763,6 +763,32 @@ test layout-compose-magic {Magic draws the composed test cell, both instances an
     list [file exists [file join $out lusna_twin.gds]] [lsort $used]
 } -result {1 {CL_0 CR_0 LCO_0 LM1_0 LM2_0 LMB_0 LMT_0 LRC_0 LRC_1 LRS1_0 LRS2_0 RCO_0 RM1_0 RM2_0 RMB_0 RMT_0 RRC_0 RRC_1 RRS1_0 RRS2_0}}
 
+test layout-ideal-1 {a cell with an ideal element is refused before the record is read, and nothing is written} -body {
+    set out [file join $work mixer]
+    set status [catch {lusna::command::layout [file join $work absent.record] --cell lusna_mixer433 --out $out} message]
+    list $status $message [file exists $out]
+} -match glob -result {1 {*/lib/lusna/cells/lusna_mixer433.cell: RB1 is an ideal_resistor, and an ideal element has no layout} 0}
+
+test layout-ideal-2 {a cell without a layout key is refused as drawn at schematic level only} -body {
+    set path [file join $work schematic_only lusna_quad.cell]
+    set text [lusna::files::slurp [lusna::cell::file_of lusna_quad]]
+    lusna::files::write $path [dict remove $text layout]
+    lusna::command::layout [file join $work absent.record] --cell $path --out [file join $work schematic_only out]
+} -returnCodes error -match glob -result {*schematic_only/lusna_quad.cell: key 'layout' is missing, so the cell is drawn at schematic level only}
+
+test layout-ideal-3 {a cell with a layout that places a cell without one fails naming the instance} -body {
+    set path [composed_variant lusna_twin ideal_instance {dict set cell instances M {cell lusna_mixer433 nets {}}}]
+    lusna::cell::load $path
+} -returnCodes error -match glob -result {*ideal_instance/lusna_twin.cell: key 'layout': instance M is a lusna_mixer433, which has no layout}
+
+test layout-ideal-4 {an ideal element in a cell with a layout fails naming it} -body {
+    set path [file join $work ideal_drawn lusna_mixer433.cell]
+    set text [lusna::files::slurp [lusna::cell::file_of lusna_mixer433]]
+    dict set text layout [dict get [lusna::files::slurp [lusna::cell::file_of lusna_quad]] layout]
+    lusna::files::write $path $text
+    lusna::cell::load $path
+} -returnCodes error -match glob -result {*ideal_drawn/lusna_mixer433.cell: key 'layout': RB1 is an ideal_resistor, and an ideal element has no layout}
+
 test layout-cell-bias {the bias cell's description is read from the package's cells folder} -body {
     set bias [lusna::cell::find lusna_bias]
     list [dict get $bias name] [expr {[llength [dict get $bias topology]] / 3}] [dict get $bias sizes] \

@@ -9,7 +9,12 @@ namespace eval lusna::cell {
         pfet_01v8_lvt {mos {d g s b}}
         cap_mim_m3_1  {capacitor {c1 c2}}
         res_high_po   {resistor {p n b}}
+        ideal_resistor  {ideal_resistor {p n}}
+        ideal_capacitor {ideal_capacitor {p n}}
     }
+
+    # elements of the schematic alone, with the letter SPICE reads their kind from
+    variable ideal {ideal_resistor R ideal_capacitor C}
 
     # terminals the layout wires to the trunks; a mosfet's body is its well or the substrate
     variable wired {mos {d g s} capacitor {c1 c2} resistor {p n}}
@@ -51,6 +56,9 @@ proc lusna::cell::load {path {parent ""}} {
         lusna::fail "$path: not a cell description (not a list of keys and values)"
     }
     set known {name description sizes ports topology schematic layout}
+    if {![dict exists $text layout]} {
+        set known [lrange $known 0 end-1]
+    }
     if {[dict exists $text instances]} {
         if {$parent ne ""} {
             lusna::fail "$parent: [file rootname [file tail $path]] has instances of its own; cells nest one level only"
@@ -89,8 +97,12 @@ proc lusna::cell::load {path {parent ""}} {
             dict set devices [dict get $device name] [list [dict get $device model] [dict get $device terminals]]
         }
     }
+    check_ideal $path $cell $own
     check_port_nets $path $cell $devices
     check_schematic $path $cell $own
+    if {![dict exists $cell layout]} {
+        return $cell
+    }
     set layout [check_layout $path $cell $devices]
     if {[dict exists $cell instances]} {
         dict set cell flat_layout $layout
@@ -216,6 +228,48 @@ proc lusna::cell::check_port_nets {path cell devices} {
             lusna::fail "$path: key 'ports': port $port is not a terminal of any device"
         }
     }
+}
+
+# SPICE reads an element's kind from the first letter of its name, and an ideal element is
+# netlisted bare; nothing ideal is laid out, nor is a cell placed that has no layout
+proc lusna::cell::check_ideal {path cell devices} {
+    variable ideal
+    set drawn [dict exists $cell layout]
+    foreach {name entry} $devices {
+        set model [lindex $entry 0]
+        if {![dict exists $ideal $model]} {
+            continue
+        }
+        set letter [dict get $ideal $model]
+        if {[string index $name 0] ne $letter} {
+            lusna::fail "$path: key 'topology': $name is an $model, so its name must begin with $letter"
+        }
+        if {$drawn} {
+            lusna::fail "$path: key 'layout': $name is an $model, and an ideal element has no layout"
+        }
+    }
+    if {!$drawn || ![dict exists $cell instances]} {
+        return
+    }
+    dict for {instance entry} [dict get $cell instances] {
+        if {![dict exists $cell subcells [dict get $entry cell] layout]} {
+            lusna::fail "$path: key 'layout': instance $instance is a [dict get $entry cell], which has no layout"
+        }
+    }
+}
+
+proc lusna::cell::is_ideal {model} {
+    variable ideal
+    return [dict exists $ideal $model]
+}
+
+# the file that find reads for a name
+proc lusna::cell::file_of {name} {
+    variable folder
+    if {[file extension $name] eq ".cell"} {
+        return $name
+    }
+    return [file join $folder $name.cell]
 }
 
 # an instance's cell is looked for beside the file that names it, then in the package's cells folder
@@ -892,6 +946,9 @@ proc lusna::cell::spice {cell devices} {
                     # the kit's symbol lists its pins as M P B
                     lassign $terminals p n b
                     lappend lines "X$name $n $p $b sky130_fd_pr__$model W=$w L=$l mult=$m m=$m"
+                }
+                ideal_resistor - ideal_capacitor {
+                    lappend lines "$name [join $terminals] $value m=1"
                 }
                 default {
                     set total [expr {$w * $nf}]

@@ -40,6 +40,7 @@ proc lusna::command::layout {args} {
     }
 
     set cell [lusna::cell::find [dict get $options --cell]]
+    lusna::layout::check_drawn [lusna::cell::file_of [dict get $options --cell]] $cell
     set devices [lusna::layout::devices_of $record_path $cell]
     set text [lusna::layout::script $cell $devices $record_path]
     set out [dict get $options --out]
@@ -47,6 +48,18 @@ proc lusna::command::layout {args} {
     set script [lusna::files::write [file join $out $name.tcl] $text]
     set gds [lusna::layout::run_magic $script $out]
     puts "wrote $script, [file join $out $name.mag] and $gds"
+}
+
+# a cell of the schematic alone is refused before the record is read
+proc lusna::layout::check_drawn {path cell} {
+    foreach device [lusna::cell::flatten $cell] {
+        if {[lusna::cell::is_ideal [dict get $device model]]} {
+            lusna::fail "$path: [dict get $device name] is an [dict get $device model], and an ideal element has no layout"
+        }
+    }
+    if {![dict exists $cell layout]} {
+        lusna::fail "$path: key 'layout' is missing, so the cell is drawn at schematic level only"
+    }
 }
 
 # devices of the record, each size present, numeric and inside the generators' range

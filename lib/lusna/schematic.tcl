@@ -12,7 +12,12 @@ namespace eval lusna::schematic {
         pfet_01v8_lvt {d {20 30} g {-20 0} s {20 -30} b {20 0}}
         cap_mim_m3_1  {c1 {0 -30} c2 {0 30}}
         res_high_po   {p {0 -30} n {0 30} b {-20 0}}
+        ideal_resistor  {p {0 -30} n {0 30}}
+        ideal_capacitor {p {0 -30} n {0 30}}
     }
+
+    # xschem's own symbols of the ideal elements
+    variable ideal_symbols {ideal_resistor devices/res.sym ideal_capacitor devices/capa.sym}
 }
 
 proc lusna::command::schematic {args} {
@@ -53,6 +58,9 @@ proc lusna::schematic::devices_of {record_path cell} {
         set keys {w l m}
         if {[lusna::cell::kind [dict get $device model]] eq "mos"} {
             lappend keys nf
+        }
+        if {[lusna::cell::is_ideal [dict get $device model]]} {
+            set keys value
         }
         foreach key $keys {
             if {![dict exists $device $key]} {
@@ -143,6 +151,9 @@ proc lusna::schematic::drawing {cell devices} {
             }
             resistor {
                 lappend lines {*}[resistor $device $x $y]
+            }
+            ideal_resistor - ideal_capacitor {
+                lappend lines {*}[ideal $device $x $y]
             }
             default {
                 lappend lines {*}[transistor $device $x $y]
@@ -250,6 +261,18 @@ proc lusna::schematic::resistor {device x y} {
         lassign [dict get $pins $model $terminal] dx dy
         set side [expr {$dy < 0 ? "up" : $dy > 0 ? "down" : "left"}]
         lappend lines {*}[label [expr {$x + $dx}] [expr {$y + $dy}] $net $side]
+    }
+    return $lines
+}
+
+proc lusna::schematic::ideal {device x y} {
+    variable pins
+    variable ideal_symbols
+    dict with device {}
+    set lines [list "C {[dict get $ideal_symbols $model]} $x $y 0 0 {name=$name value=$value m=1}"]
+    foreach terminal {p n} net $terminals {
+        lassign [dict get $pins $model $terminal] dx dy
+        lappend lines {*}[label [expr {$x + $dx}] [expr {$y + $dy}] $net [expr {$dy < 0 ? "up" : "down"}]]
     }
     return $lines
 }
@@ -382,6 +405,13 @@ proc lusna::schematic::parse {text path cell {subcircuits {}}} {
             dict set devices $name [list [lindex $words end] [lrange $words 1 end-1]]
             continue
         }
+        if {[regexp {^[RrCc]} [lindex $words 0]]} {
+            if {[dict exists $devices $name]} {
+                lusna::fail "$path: device $name appears twice"
+            }
+            dict set devices $name [ideal_entry $path $line $words]
+            continue
+        }
         set parameters [dict create W "" L "" nf 1 m 1]
         set nets {}
         set model ""
@@ -416,6 +446,26 @@ proc lusna::schematic::parse {text path cell {subcircuits {}}} {
         dict set devices $name [list $model $nets {*}$sizes]
     }
     return [dict create ports $ports devices $devices]
+}
+
+# a bare R or C line: name, two nets, a value in plain numbers and an optional m
+proc lusna::schematic::ideal_entry {path line words} {
+    set name [lindex $words 0]
+    if {[llength $words] < 4} {
+        lusna::fail "$path: can't read '$line'"
+    }
+    set value [lindex $words 3]
+    if {![string is double -strict $value]} {
+        lusna::fail "$path: $name has the value '$value', not a number"
+    }
+    set copies 1
+    foreach word [lrange $words 4 end] {
+        if {![regexp {^[Mm]=(.*)$} $word -> copies] || ![string is double -strict $copies]} {
+            lusna::fail "$path: can't read '$line'"
+        }
+    }
+    set model [expr {[string match {[Rr]*} $name] ? "ideal_resistor" : "ideal_capacitor"}]
+    return [list $model [lrange $words 1 2] [format %.6g $value] [number $copies]]
 }
 
 # the netlist must hold exactly the devices of the topology, and those of each instance's cell

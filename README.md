@@ -50,6 +50,8 @@ A cell can be composed of other cells. Its `instances` key names each instance i
 
 The schematic is hierarchical. Each instance is placed as its cell's own symbol, at the column and row that `schematic placement` gives the instance name, and `lusna schematic` writes the schematic and symbol of every such cell into the same folder. xschem then netlists each one as a subcircuit, and the netlist is compared with the reference netlist of the parent and of each of those cells.
 
+A cell without a `layout` key is drawn at schematic level only, and `lusna layout` refuses it before reading the record. Only such a cell may hold the ideal elements `ideal_resistor` and `ideal_capacitor`, each with the terminals p and n and sized by `{value X}` in ohm or farad. They are drawn with xschem's own `devices/res.sym` and `devices/capa.sym` and netlisted as bare R and C lines, so SPICE reads their kind from the name, which must begin with R or C. A cell with a layout may not place a cell that has none.
+
 The layout is flat. The device NAME of instance X is drawn as XNAME (AM1), its inner net NET becomes X_NET (A_TAIL), and each device is sized by the sizing-record block that its own cell names. Two floorplan entries, allowed in any region, insert the rows of an instance:
 
 | Entry | Rows drawn |
@@ -70,6 +72,7 @@ The sizing record answers why each size was chosen, and `lusna size` prints the 
 | `lusna_bank` | one 3-bit trim bank, a res_high_po string with eight switched taps | doc/trim.rst |
 | `lusna_decoder` | the 3-to-8 trim decoder of the project's own gates | doc/trim.rst |
 | `lusna_inductor` | the op-amp, both banks, the decoder and the lead capacitors, drawn flat | doc/inductor.rst |
+| `lusna_mixer433` | the receiver's passive mixer, the notch's switch quad driven by the LO with a resistor and a capacitor on each IF node as the filter input, at schematic level only | none |
 
 ## Checks of the sign-off results
 
