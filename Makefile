@@ -20,9 +20,12 @@ $(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/size_bias.tc
 CELLS   := lusna_opamp lusna_bias lusna_bank lusna_decoder lusna_inductor lusna_quad lusna_coupling
 CELL_FILES := $(CELLS:%=lib/lusna/cells/%.cell)
 
+# drawn at schematic level only, for the notch testbench; never laid out or signed off
+SCHEMATIC_CELLS := $(CELLS) lusna_mixer433
+
 # the composed inductor is drawn from its subcells' files as well as its own
-schematic: $(CELLS:%=build/xschem/%.spice)
-$(CELLS:%=build/xschem/%.spice): build/xschem/%.spice: $(RECORD) lib/lusna/schematic.tcl lib/lusna/cell.tcl $(CELL_FILES)
+schematic: $(SCHEMATIC_CELLS:%=build/xschem/%.spice)
+$(SCHEMATIC_CELLS:%=build/xschem/%.spice): build/xschem/%.spice: $(RECORD) lib/lusna/schematic.tcl lib/lusna/cell.tcl $(SCHEMATIC_CELLS:%=lib/lusna/cells/%.cell)
 	$(LUSNA) schematic $(RECORD) --cell $* --out build/xschem --netlist build/xschem
 
 layout: $(CELLS:%=build/layout/%.gds)
@@ -38,7 +41,7 @@ build/benches/.done: $(RECORD) lib/lusna/benches.tcl lib/lusna/benches_bias.tcl 
 views: schematic benches
 	mkdir -p sizing
 	cp $(RECORD) sizing/
-	for cell in $(CELLS); do cp build/xschem/$$cell.sch build/xschem/$$cell.sym xschem/; done
+	for cell in $(SCHEMATIC_CELLS); do cp build/xschem/$$cell.sch build/xschem/$$cell.sym xschem/; done
 	cp build/benches/*.sp benches/
 
 signoff: schematic layout benches

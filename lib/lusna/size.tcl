@@ -112,6 +112,8 @@ proc lusna::command::size {args} {
         dict set cells $part [lusna::cell::find $name]
     }
     set record [dict merge $record [lusna::size::notch $spec $tables [dict get $record opamp] [dict get $record bank] $cells]]
+    dict set cells mixer [lusna::cell::find lusna_mixer433]
+    dict set record mixer [lusna::size::mixer $spec [dict get $record quad switch] [dict get $cells mixer]]
     dict set record inductor margins quiescent_current \
         [lusna::size::supply_margin $spec [dict get $record opamp predicted] [dict get $record bias predicted]]
     set path [file join [dict get $options --out] [dict get $spec design].record]
