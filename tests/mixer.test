@@ -13,11 +13,16 @@ file mkdir $work
 set spec [lusna::spec::load [file join $cases good.spec]]
 set cell [lusna::cell::find lusna_mixer433]
 
+# the switch rows of the tt table, as corner tt
+file mkdir [file join $work devices tt]
+file copy -force [file join $cases devices_switch.tbl] [file join $work devices tt nfet_01v8.tbl]
+set tables [dict create tt [dict create nfet_01v8 [lusna::devices::load [file join $work devices] tt nfet_01v8]]]
+
 # the case record's switch, with the mixer block the sizing makes from it
 proc sized_record {} {
-    global cases spec cell
+    global cases spec cell tables
     set record [lusna::record::load [file join $cases mixer.record]]
-    dict set record mixer [lusna::size::mixer $spec [dict get $record quad switch] $cell]
+    dict set record mixer [lusna::size::mixer $spec $tables [dict get $record quad switch] $cell]
     return $record
 }
 
@@ -149,6 +154,7 @@ test mixer-input-window {a tone just off the 2 MHz grid has no whole number of p
 
 test mixer-expected-record {the sizing record's prediction is compared with, once it holds one} -body {
     set record [sized_record]
+    dict unset record mixer predicted
     set before [lusna::benches::mixer_expected $spec $record]
     dict set record mixer predicted zin_ohm 430.5
     list $before [lusna::benches::mixer_expected $spec $record]

@@ -244,6 +244,17 @@ proc lusna::size::z_mixer {lo load environment f} {
     return $z
 }
 
+# the mixer at the port with its switches' capacitance on the RF side
+proc lusna::size::z_mixer_port {lo load environment switch_f f} {
+    return [cpar [z_mixer $lo $load $environment $f] [zcap [expr {$switch_f / 2}] $f]]
+}
+
+# capacitance of a switch pair on one node, one on and one off, in F
+proc lusna::size::switch_pair_f {width} {
+    variable parasitic
+    return [expr {([dict get $parasitic switch_off_ff_um] + [dict get $parasitic switch_on_ff_um]) * $width * 1e-15}]
+}
+
 proc lusna::size::z_environment {source port_capacitance f} {
     if {$port_capacitance <= 0} {
         return [list $source 0.0]
@@ -280,15 +291,15 @@ proc lusna::size::depth {spec tables opamp inductor coupling width corner_name} 
     # switches of notch and mixer; the mixer's sit at the port's 0 V
     set ron [expr {[switch_ohm_um $tables $corner_name $length [expr {$supply - $vcm}]] / $width}]
     set mixer_ron [expr {[switch_ohm_um $tables $corner_name $length $supply] / $width}]
-    set switch_f [expr {($switch_off_ff_um + $switch_on_ff_um) * $width * 1e-15}]
+    set switch_f [switch_pair_f $width]
     set cap [cap_factor [dict get $corner cap]]
     set mixer_load [mixer_load $spec $tables $width]
-    set load [list z_load [dict get $mixer_load resistance] [dict get $mixer_load capacitance] $mixer_ron]
-    set port_f [expr {$switch_f + [dict get $coupling bottom] * $cap}]
+    set load [list z_load [dict get $mixer_load resistance] [expr {[dict get $mixer_load capacitance] + $switch_f}] $mixer_ron]
+    set port_f [expr {[dict get $coupling bottom] * $cap}]
     variable memo
     set memo [dict create]
     set environment [list z_environment $source $port_f]
-    set port [list z_port $source [list z_mixer $lo $load $environment] $port_f]
+    set port [list z_port $source [list z_mixer_port $lo $load $environment $switch_f] $port_f]
     set termination [list z_termination $port [expr {[dict get $coupling value] * $cap}] $switch_f]
 
     # the inductor at the corner's trimmed code, with the baseband node's capacitance across
@@ -360,27 +371,29 @@ proc lusna::size::mixer_load {spec tables width} {
     set ron [expr {[switch_ohm_um $tables tt [dict get $notch switch_length] [dict get $spec supply]] / $width}]
     set source [expr {[dict get $spec port_resistance] * pow([dict get $spec port_turns_ratio], 2)}]
     set environment [list z_environment $source 0.0]
+    set switch_f [switch_pair_f $width]
     set low 1.0
     set high [expr {10.0 * $target}]
-    if {[mixer_input $lo $f $pole $ron $high $environment] < $target || [mixer_input $lo $f $pole $ron $low $environment] > $target} {
+    if {[mixer_input $lo $f $pole $ron $high $environment $switch_f] < $target || [mixer_input $lo $f $pole $ron $low $environment $switch_f] > $target} {
         lusna::fail [format "mixer: no load a side between %.0f and %.0f ohm gives %.0f ohm at %.0f MHz" $low $high $target [expr {$f / 1e6}]]
     }
     for {set step 0} {$step < 50} {incr step} {
         set middle [expr {($low + $high) / 2}]
-        if {[mixer_input $lo $f $pole $ron $middle $environment] < $target} {
+        if {[mixer_input $lo $f $pole $ron $middle $environment $switch_f] < $target} {
             set low $middle
         } else {
             set high $middle
         }
     }
     set resistance [expr {($low + $high) / 2}]
-    return [dict create resistance $resistance capacitance [expr {1.0 / (2 * $pi * $pole * $resistance)}] ron $ron environment $environment]
+    return [dict create resistance $resistance capacitance [expr {1.0 / (2 * $pi * $pole * $resistance)}] ron $ron \
+        environment $environment switch_f $switch_f]
 }
 
-proc lusna::size::mixer_input {lo f pole ron resistance environment} {
+proc lusna::size::mixer_input {lo f pole ron resistance environment switch_f} {
     variable pi
-    set capacitance [expr {1.0 / (2 * $pi * $pole * $resistance)}]
-    return [cabs [z_mixer $lo [list z_load $resistance $capacitance $ron] $environment $f]]
+    set capacitance [expr {1.0 / (2 * $pi * $pole * $resistance) + $switch_f}]
+    return [cabs [z_mixer_port $lo [list z_load $resistance $capacitance $ron] $environment $switch_f $f]]
 }
 
 # mixer neighbour: the notch's switches, and the load a side that sets its input
@@ -389,14 +402,15 @@ proc lusna::size::mixer {spec tables switch cell} {
     set load [mixer_load $spec $tables $width]
     set lo [expr {[dict get $spec mixer_lo_frequency] * 1e6}]
     set f [expr {[dict get $spec desired_frequency] * 1e6}]
-    set z [z_mixer $lo [list z_load [dict get $load resistance] [dict get $load capacitance] [dict get $load ron]] [dict get $load environment] $f]
+    dict with load {}
+    set z [z_mixer_port $lo [list z_load $resistance [expr {$capacitance + $switch_f}] $ron] $environment $switch_f $f]
     set sizes [by_kind $cell [dict create nfet $switch \
-        ideal_resistor [dict create value [format %.2f [dict get $load resistance]]] \
-        ideal_capacitor [dict create value [format %.4g [dict get $load capacitance]]]]]
+        ideal_resistor [dict create value [format %.2f $resistance]] \
+        ideal_capacitor [dict create value [format %.4g $capacitance]]]]
     return [dict create sizes $sizes \
         predicted [dict create zin_ohm [format %.1f [cabs $z]] zin_re_ohm [format %.1f [lindex $z 0]] zin_im_ohm [format %.1f [lindex $z 1]]] \
         why [dict create load [format "mixer: %.1f ohm and %.3g F a side give %.0f ohm at %s MHz, driven through the port's source, with %.2f ohm switches at tt and the load's pole at %s MHz" \
-            [dict get $load resistance] [dict get $load capacitance] [cabs $z] [dict get $spec desired_frequency] [dict get $load ron] [dict get $spec mixer_pole]]]]
+            $resistance $capacitance [cabs $z] [dict get $spec desired_frequency] $ron [dict get $spec mixer_pole]]]]
 }
 
 # depth and desired loss at every corner of the specification for one width
