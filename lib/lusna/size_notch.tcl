@@ -223,6 +223,10 @@ proc lusna::size::z_inductor {opamp rf lead capacitance ron f} {
     return [cadd [list [expr {2 * $ron}] 0.0] [cmul {2.0 0.0} $node]]
 }
 
+proc lusna::size::z_resistor {resistance f} {
+    return [list $resistance 0.0]
+}
+
 proc lusna::size::z_load {resistance capacitance ron f} {
     set node [cpar [list $resistance 0.0] [zcap $capacitance $f]]
     return [cadd [list [expr {2 * $ron}] 0.0] [cmul {2.0 0.0} $node]]
@@ -310,13 +314,15 @@ proc lusna::size::depth {spec tables opamp inductor coupling width corner_name} 
     set baseband_f [expr {[dict get $spec baseband_capacitance] * 1e-12 + $input_f + $switch_f}]
     set baseband [list z_inductor $model $rf $lead $baseband_f $ron]
 
-    # blocker at the clock, aligned: both sidebands fold onto the same baseband
+    # blocker at the clock, aligned: both sidebands fold onto the baseband's dc, which alone the
+    # inductor shorts, and every odd harmonic of the commutated current sees the port's resistance,
+    # the source beside the mixer's input
     set coupling_f [expr {[dict get $coupling value] * $cap}]
-    set open_node [node_open $port $clock {0.5 0.0} $switch_f $coupling_f]
-    set sources [dict create 1 $open_node -1 [conj $open_node]]
-    set currents [commutator $clock 0.0 $baseband $termination $sources]
-    set blocker_on [port_voltage $port $clock [dict get $currents 1] {0.5 0.0} $switch_f $coupling_f]
-    set blocker_off [off_voltage $port $clock {0.5 0.0} [expr {$switch_off_ff_um * 2 * $width * 1e-15}] $coupling_f]
+    set resistance [expr {$source * [dict get $spec mixer_input] / ($source + [dict get $spec mixer_input])}]
+    set currents [commutator $clock 0.0 $baseband [list z_resistor $resistance] {1 {0.5 0.0} -1 {0.5 0.0}} \
+        0 [dict get $notch rf_harmonics]]
+    set blocker_on [csub {0.5 0.0} [cmul [list $resistance 0.0] [dict get $currents 1]]]
+    set blocker_off {0.5 0.0}
 
     # desired tone below the clock: its image and harmonics see the termination
     set offset [expr {$desired - $clock}]
