@@ -297,9 +297,20 @@ test compare-pending-reason "a row of these keys without a reason fails" -body {
 
 test compare-usage "a wrong count of arguments gives the usage" -body {
     lusna::main [list compare $record $values]
-} -errorOutput "lusna compare: usage: lusna compare RECORD VALUES PENDING\n" -result 1
+} -errorOutput "lusna compare: usage: lusna compare RECORD VALUES PENDING ?NOTCH_VALUES?\n" -result 1
 
 # depth agreement
+
+test depth-second-file "depth is read from the notch values file when one is given" -body {
+    set inductance [values_file inductance_only.csv "inductance,tt,4.1,uH,layout" "series_loss,tt,0.0935028,ohm,layout" \
+        "trim_code,tt,4,,layout" "inductance,ss_125,3.9,uH,layout" "series_loss,ss_125,0.17,ohm,layout" "trim_code,ss_125,2,,layout"]
+    set result [lusna::compare::model $notch_record $inductance $notch_values]
+    list [lmap corner [dict get $result depths] {dict get $corner name}] [keys $result]
+} -result {{tt ss_125} {}}
+
+test depth-second-file-missing "a notch values file that can't be read fails naming it" -body {
+    lusna::compare::model $notch_record $notch_values [file join [temporaryDirectory] absent.csv]
+} -returnCodes error -match glob -result {*absent.csv: cannot read the sign-off values}
 
 test depth-cases "the case files agree at both corners, and mismatch and stretch rows are left out" -body {
     set result [lusna::compare::model $notch_record $notch_values]

@@ -105,7 +105,8 @@ proc lusna::benches::decks {spec record {rest {}} {bias {}}} {
         opamp_offset [offset $spec $record] \
         inductor [inductor $spec $record $rest $bias] \
         trim [trim $spec $record $rest $bias] \
-        supply [supply $spec $record $rest $bias]]
+        supply [supply $spec $record $rest $bias] \
+        notch [notch $spec $record $rest $bias]]
 }
 
 # inner nets of the cell at rest in closed loop, from one operating point of its schematic netlist at typical

@@ -5,6 +5,7 @@ namespace eval lusna::benches {
         lead_ns        20
         settle_windows 1
         step_ps        10
+        max_step_ps    50
     }
 }
 
@@ -107,25 +108,36 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
     lappend lines \
         ".param pblk_dbm=[dict get $spec blocker_power]" \
         ".param pdes_dbm=[dict get $spec desired_power]" \
+        ".param align_deg=0" \
+        ".param shift_deg=0" \
         ".param vblk={$turns*sqrt(8*[dict get $spec port_resistance]*1e-3*pwr(10,pblk_dbm/10))}" \
         ".param vdes={$turns*sqrt(8*[dict get $spec port_resistance]*1e-3*pwr(10,pdes_dbm/10))}" \
         {*}[trim_inputs] \
         "Vdd vdda 0 {vdd}" \
-        "Bsp sp 0 V=0.5*(vdes*cos(2*pi*$desired*time)+vblk*cos(2*pi*$clock*time))" \
-        "Bsn sn 0 V=-0.5*(vdes*cos(2*pi*$desired*time)+vblk*cos(2*pi*$clock*time))" \
+        "Bsp spb 0 V=0.5*(vdes*cos(2*pi*$desired*time)+vblk*cos(2*pi*$clock*time))" \
+        "Bsn snb 0 V=-0.5*(vdes*cos(2*pi*$desired*time)+vblk*cos(2*pi*$clock*time))" \
+        "Vap sp spb dc 0 ac 0.5" \
+        "Van sn snb dc 0 ac -0.5" \
         "Rsp sp rfp [expr {$source / 2}]" \
         "Rsn sn rfn [expr {$source / 2}]" \
         "Rsq sp rfq [expr {$source / 2}]" \
         "Rsr sn rfr [expr {$source / 2}]" \
-        [format "Vclkp clkp 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" $start $edge $edge $width $period] \
-        [format "Vclkn clkn 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" [expr {$start + $period / 2}] $edge $edge $width $period] \
+        [format "Vclkp clkp 0 pulse(0 {vdd} {%.6g+(align_deg+shift_deg)/360*%.6g} %.6g %.6g %.6g %.6g)" $start $period $edge $edge $width $period] \
+        [format "Vclkn clkn 0 pulse(0 {vdd} {%.6g+(align_deg+shift_deg)/360*%.6g} %.6g %.6g %.6g %.6g)" [expr {$start + $period / 2}] $period $edge $edge $width $period] \
         [format "Vlop lop 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" 0 $edge $edge $lo_width $lo_period] \
-        [format "Vlon lon 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" [expr {$lo_period / 2}] $edge $edge $lo_width $lo_period] \
+        [format "Vlon lon 0 pulse({vdd} 0 %.6g %.6g %.6g %.6g %.6g)" $overlap $edge $edge [expr {$lo_period / 2 - $overlap - $edge}] $lo_period] \
         [by_ports Xn $notch_cell [dict create RFP rfp RFN rfn CLKP clkp CLKN clkn TRIM0 trim0 TRIM1 trim1 TRIM2 trim2 VDDA vdda VSS 0]] \
         [by_ports Xm $mixer_cell [dict create RFP rfp RFN rfn LOP lop LON lon IFP ifp IFN ifn VSS 0]] \
         [by_ports Xq $mixer_cell [dict create RFP rfq RFN rfr LOP lop LON lon IFP ifq IFN ifr VSS 0]] \
         "Iac xn.bbn xn.bbp dc 0 ac 1" \
         ".option rshunt=1e12"
+
+    # the mixer is no signed-off cell, so the deck carries its netlist
+    if {![dict exists $record mixer sizes]} {
+        lusna::fail "notch testbench: the sizing record has no mixer"
+    }
+    lappend lines {*}[split [string trimright [lusna::cell::spice $mixer_cell \
+        [lusna::cell::devices $mixer_cell [dict get $record mixer sizes]]]] \n]
     set opamp [instance_path $notch_cell lusna_opamp xn]
     set bias_path [instance_path $notch_cell lusna_bias xn]
     if {$opamp eq "" || $bias_path eq ""} {
@@ -135,7 +147,11 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
     lappend lines {*}[seeds $spec $record $rest $opamp [list $outputs.outp $outputs.outn] $bias $bias_path]
 
     # code search, clocks low
+    # vectors the runs fill in the const plot must exist there first
+    set filled {port_deg blocker_atten_db desired_loss_db desired_loss_bare_db if_drop_db if_drop_bare_db
+        blocker_drift_db blocker_on_mv blocker_off_mv}
     lappend lines "" ".control" "setplot const" "let lval = vector(8)" \
+        {*}[lmap name $filled {string cat "let $name = 0"}] \
         "foreach code 0 1 2 3 4 5 6 7" \
         "  let const.c = \$code" \
         [set_code] \
@@ -147,13 +163,26 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
         "let c = code" \
         [set_code]
 
+    # the blocker's phase at the port with the clocks low and the LO static, so that the middle
+    # of CLKP's high phase falls on its positive peak there; alterparam needs a reset, which
+    # drops the code's alter, so the code is set again
+    lappend lines \
+        "ac lin 1 $clock $clock" \
+        "let const.port_deg = 180/pi*ph(v(rfp)-v(rfn))" \
+        "setplot const" \
+        "let shift = -port_deg - 360*floor((-port_deg+180)/360)" \
+        "alterparam shift_deg = \$&shift" \
+        "reset" \
+        [set_code]
+
     # one transient; figures from whole windows
     set off_from $lead
     set off_to [expr {$lead + $window}]
     set step [expr {$step_ps * 1e-12}]
+    set max_step [expr {$max_step_ps * 1e-12}]
     lappend lines \
         "save v(rfp) v(rfn) v(rfq) v(rfr) v(ifp) v(ifn) v(ifq) v(ifr)" \
-        [format "tran %.6g %.6g 0 %.6g" $step $stop $step] \
+        [format "tran %.6g %.6g 0 %.6g" $step $stop $max_step] \
         "let port = v(rfp)-v(rfn)" \
         "let bare = v(rfq)-v(rfr)" \
         "let ifout = v(ifp)-v(ifn)" \
@@ -171,17 +200,17 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
         lappend lines {*}[tone $label $signal $frequency [format %.6g $from] [format %.6g $to]]
     }
     lappend lines \
-        "let blocker_atten_db = 20*log10(blk_off/blk_on)" \
-        "let desired_loss_db = 20*log10(des_off/des_on)" \
-        "let desired_loss_bare_db = 20*log10(des_bare/des_on)" \
-        "let if_drop_db = 20*log10(if_off/if_on)" \
-        "let if_drop_bare_db = 20*log10(if_bare/if_on)" \
-        "let blocker_drift_db = abs(20*log10(blk_on/blk_on1))" \
-        "let blocker_on_mv = blk_on*1e3" \
-        "let blocker_off_mv = blk_off*1e3" \
+        "let const.blocker_atten_db = 20*log10(blk_off/blk_on)" \
+        "let const.desired_loss_db = 20*log10(des_off/des_on)" \
+        "let const.desired_loss_bare_db = 20*log10(des_bare/des_on)" \
+        "let const.if_drop_db = 20*log10(if_off/if_on)" \
+        "let const.if_drop_bare_db = 20*log10(if_bare/if_on)" \
+        "let const.blocker_drift_db = abs(20*log10(blk_on/blk_on1))" \
+        "let const.blocker_on_mv = blk_on*1e3" \
+        "let const.blocker_off_mv = blk_off*1e3" \
+        "setplot const" \
         "let l_trimmed_uh = lval\[code\]*1e6"
-    foreach figure {code l_trimmed_uh blocker_atten_db desired_loss_db desired_loss_bare_db if_drop_db if_drop_bare_db
-        blocker_drift_db blocker_on_mv blocker_off_mv} {
+    foreach figure [linsert $filled 0 code l_trimmed_uh] {
         lappend lines "echo \"$figure = \$&$figure\""
     }
     lappend lines ".endc" ".end"

@@ -8,11 +8,11 @@ namespace eval lusna::compare {
 }
 
 proc lusna::command::compare {args} {
-    if {[llength $args] != 3} {
-        lusna::fail "usage: lusna compare RECORD VALUES PENDING"
+    if {[llength $args] ni {3 4}} {
+        lusna::fail "usage: lusna compare RECORD VALUES PENDING ?NOTCH_VALUES?"
     }
-    lassign $args record values pending
-    set result [lusna::compare::model $record $values]
+    lassign $args record values pending notch_values
+    set result [lusna::compare::model $record $values $notch_values]
 
     set format "%-10s %4s  %11s %11s %6s  %14s %14s %6s"
     puts [format $format corner code "L predicted" "L simulated" ratio "loss predicted" "loss simulated" ratio]
@@ -28,7 +28,7 @@ proc lusna::command::compare {args} {
     set depths [dict get $result depths]
     puts ""
     if {[llength $depths] == 0} {
-        puts "depth not compared: $record predicts no notch depth and $values holds no blocker_attenuation"
+        puts "depth not compared: $record predicts no notch depth and [expr {$notch_values eq "" ? $values : $notch_values}] holds no blocker_attenuation"
     } else {
         set format "%-10s %15s %15s %6s  %22s %22s"
         puts [format $format corner "depth predicted" "depth simulated" ratio \
@@ -95,7 +95,9 @@ proc lusna::compare::report {command pending patterns disagreements counted} {
 }
 
 # predicted inductance and loss at the code that the bench chose, against the simulation
-proc lusna::compare::model {record_path values_path} {
+# the notch's depth is read from a second values file when one is given, since the notch
+# testbench runs apart from the rest
+proc lusna::compare::model {record_path values_path {notch_path ""}} {
     variable tolerance
     variable units
     set record [lusna::record::load $record_path]
@@ -157,7 +159,11 @@ proc lusna::compare::model {record_path values_path} {
         lappend results $corner
     }
 
-    set depth [depth $record_path $record $values_path $values]
+    if {$notch_path eq ""} {
+        set depth [depth $record_path $record $values_path $values]
+    } else {
+        set depth [depth $record_path $record $notch_path [lusna::compare::values $notch_path]]
+    }
     lappend disagreements {*}[dict get $depth disagreements]
     return [dict create corners $results depths [dict get $depth corners] disagreements $disagreements]
 }
