@@ -579,13 +579,16 @@ proc named {devices name} {
     error "no device $name"
 }
 
-# a composed test cell changed by a script, written to a folder of its own beside the test pair
+# a composed test cell changed by a script, written to a folder of its own beside the test pair and wrap
 proc composed_variant {name folder change} {
     global cases work
     set text [lusna::files::slurp [file join $cases $name.cell]]
     set path [file join $work $folder $name.cell]
     lusna::files::write $path [apply [list cell "$change\nreturn \$cell"] $text]
     file copy -force [file join $cases lusna_pair.cell] [file join $work $folder]
+    if {$name ne "lusna_wrap"} {
+        file copy -force [file join $cases lusna_wrap.cell] [file join $work $folder]
+    }
     return $path
 }
 
@@ -626,11 +629,11 @@ test layout-compose-5 {a bad size of an instance's device names its entry in the
 test layout-compose-6 {an instance drawn on its own brings its rows, pairs and channel under the cell's names} -body {
     set layout [lusna::cell::layout_of $wrap]
     list [dict get $layout floorplan] [dict get $layout pairs] [dict get $layout channel] [dict get $layout wide]
-} -result {{p {{side AM1 AM2} {center {AMB AMT}}} n {} resistors {{side ARS1 ARS2} {center ARC}} capacitors {{single ACO} {side CN CP}}} {INP INN OUTN OUTP} {A_TAIL 0.6 IREF 0.6 CM 0.6 INP 0.6 OUTN 0.6 VSS 2.0 VDDA 2.0} {VDDA VSS}}
+} -result {{edge {} p {{side AM1 AM2} {center {AMB AMT}}} n {} resistors {{side ARS1 ARS2} {center ARC}} capacitors {{single ACO} {side CN CP}}} {INP INN OUTN OUTP} {A_TAIL 0.6 IREF 0.6 CM 0.6 INP 0.6 OUTN 0.6 VSS 2.0 VDDA 2.0} {VDDA VSS}}
 
 test layout-compose-7 {a mirrored pair: each row of the left instance whole on the left, the right one's devices as its mirror image} -body {
     dict get [lusna::cell::layout_of $twin] floorplan
-} -result {p {{side {LM1 LM2} {RM1 RM2}} {side {LMB LMT} {RMB RMT}}} n {} resistors {{side {LRS1 LRS2} {RRS1 RRS2}} {side LRC RRC}} capacitors {{side LCO RCO} {side CL CR}}}
+} -result {edge {} p {{side {LM1 LM2} {RM1 RM2}} {side {LMB LMT} {RMB RMT}}} n {} resistors {{side {LRS1 LRS2} {RRS1 RRS2}} {side LRC RRC}} capacitors {{side LCO RCO} {side CL CR}}}
 
 test layout-compose-8 {a mirrored pair pairs inner nets by name and ports by their maps; the channel holds both halves of the left one} -body {
     set layout [lusna::cell::layout_of $twin]
@@ -676,7 +679,7 @@ test layout-compose-12 {a rows entry naming no instance fails} -body {
 
 test layout-compose-13 {a rows entry naming no region fails} -body {
     lusna::cell::load [composed_variant lusna_twin rows_region {dict set cell layout floorplan p {{rows L top R}}}]
-} -returnCodes error -match glob -result {*rows_region/lusna_twin.cell: key 'layout floorplan p': 'rows L top R': 'top' is not one of p n resistors capacitors}
+} -returnCodes error -match glob -result {*rows_region/lusna_twin.cell: key 'layout floorplan p': 'rows L top R': 'top' is not one of edge p n resistors capacitors}
 
 test layout-compose-14 {a rows entry without its region fails} -body {
     lusna::cell::load [composed_variant lusna_twin rows_short {dict set cell layout floorplan p {{rows L}}}]
@@ -741,7 +744,7 @@ test layout-compose-25 {a cell whose one instance has its ports and rows is draw
         dict set cell instances {A {cell lusna_pair nets {}}}
         dict set cell topology {}
         dict set cell schematic placement {A {0 middle}}
-        dict set cell layout floorplan {p {{rows A p}} n {} resistors {{rows A resistors}} capacitors {{rows A capacitors}}}
+        dict set cell layout floorplan {edge {} p {{rows A p}} n {} resistors {{rows A resistors}} capacitors {{rows A capacitors}}}
     }]
     file rename -force $path [file join [file dirname $path] lusna_solo.cell]
     set solo [lusna::cell::load [file join [file dirname $path] lusna_solo.cell]]
@@ -768,5 +771,188 @@ test layout-cell-bias {the bias cell's description is read from the package's ce
     list [dict get $bias name] [expr {[llength [dict get $bias topology]] / 3}] [dict get $bias sizes] \
         [dict keys [dict get $bias ports]]
 } -result {lusna_bias 27 {bias sizes} {VDDA VSS ITAIL IBIAS VCM}}
+
+set outer [lusna::cell::load [file join $cases lusna_outer.cell]]
+
+proc outer_plan {{cell ""}} {
+    global cases outer
+    if {$cell eq ""} {
+        set cell $outer
+    }
+    set record [file join $cases composed.record]
+    return [lusna::layout::plan $cell [lusna::layout::devices_of $record $cell]]
+}
+
+# metal2 rectangles above the n-well, the buses of the edge rows
+proc edge_buses {plan} {
+    set result {}
+    foreach shape [dict get $plan shapes] {
+        if {[lindex $shape 0] eq "metal2" && [lindex $shape 2] > 1.0} {
+            lappend result [lrange $shape 1 end]
+        }
+    }
+    return $result
+}
+
+test layout-nest-1 {a device two levels down is named by both instances and sized by its own cell's block} -body {
+    set devices [lusna::layout::devices_of [file join $cases composed.record] $outer]
+    set device [named $devices WAM1]
+    list [dict get $device terminals] [dict get $device source] [dict get $device instance] [dict get $device m] [llength $devices]
+} -result {{OUTN INP W_A_TAIL VDDA} {pair sizes M1} W 2 14}
+
+test layout-nest-2 {an instance's devices come back under the names and nets of its own flattened cell} -body {
+    set devices [lusna::layout::devices_of [file join $cases composed.record] $outer]
+    set device [named [lusna::cell::local_devices $outer $devices W] AM1]
+    list [dict get $device terminals] [dict get $device instance]
+} -result {{OUTN INP A_TAIL VDDA} A}
+
+test layout-nest-3 {the instance's merged floorplan comes in under the outer cell's names} -body {
+    dict get [lusna::cell::layout_of $outer] floorplan p
+} -result {{side WAM1 WAM2} {center {WAMB WAMT}}}
+
+test layout-edge-1 {edge rows and their capacitors lie above the n-well and inside the substrate ring, the capacitors beside the rows} -body {
+    set plan [outer_plan]
+    set well [lindex [lsearch -inline -index 0 [dict get $plan shapes] nwell] 4]
+    set ring_top [expr {[lindex [dict get $plan p_ring] 3] - [lusna::layout::rule ring] / 2.0}]
+    set rows {}
+    set caps {}
+    foreach device [dict get $plan devices] {
+        lassign $device name model sizes x y
+        if {[string match MS* $name]} {
+            lappend rows [expr {abs($x) + [dict get $sizes nf] * 0.44 / 2.0}] $y
+        } elseif {[string match CS* $name]} {
+            lappend caps [expr {abs($x) - [dict get $sizes w] / 2.0}] $y
+        }
+    }
+    set reach [tcl::mathfunc::max {*}[lmap {x y} $rows {set x}]]
+    set wrong {}
+    foreach {x y} [concat $rows $caps] {
+        if {$y <= $well || $y >= $ring_top} {
+            lappend wrong $x $y
+        }
+    }
+    foreach {x y} $caps {
+        if {$x <= $reach} {
+            lappend wrong $x
+        }
+    }
+    list [llength $rows] [llength $caps] $wrong
+} -result {4 8 {}}
+
+test layout-edge-2 {a cross row: the crossing nets' buses lie on two neighbouring levels with mirror spans, the others mirror exactly} -body {
+    set buses [edge_buses [outer_plan]]
+    set ys [lsort -real -unique [lmap bus $buses {lindex $bus 1}]]
+    set mirrored {}
+    set crossing {}
+    foreach y $ys {
+        set level [lsearch -all -inline -real -index 1 $buses $y]
+        if {[llength $level] == 2} {
+            lassign [lsort -real -index 0 $level] left right
+            lappend mirrored [expr {abs([lindex $left 0] + [lindex $right 2]) < 1e-9 && abs([lindex $left 2] + [lindex $right 0]) < 1e-9}]
+        } else {
+            lappend crossing [lindex $level 0]
+        }
+    }
+    lassign $crossing lower upper
+    list $mirrored [llength $crossing] [expr {abs([lindex $lower 0] + [lindex $upper 2]) < 1e-9 && abs([lindex $lower 2] + [lindex $upper 0]) < 1e-9}] \
+        [expr {[lindex $upper 1] - [lindex $lower 1] < 1.0}]
+} -result {{1 1} 2 1 1}
+
+test layout-edge-3 {a one-sided port of the edge enters at the top edge; a port on both sides keeps its place} -body {
+    set plan [outer_plan]
+    set highest -Inf
+    foreach device [dict get $plan devices] {
+        set highest [expr {max($highest, [lindex $device 4])}]
+    }
+    set top [expr {[lindex [dict get $plan p_ring] 3] - [lusna::layout::rule ring] / 2.0 - 1.5}]
+    set ports {}
+    foreach port [dict get $plan ports] {
+        lassign $port name layer x1 y1 x2 y2
+        if {$name in {INP INN OUTP OUTN CLK IREF}} {
+            lappend ports $name [expr {abs($y2 - $top) < 1e-9}]
+        }
+    }
+    set ports
+} -result {INP 1 INN 1 IREF 0 OUTP 1 OUTN 1 CLK 0}
+
+test layout-edge-4 {a cell with an empty edge keeps its substrate ring top just above the n-well} -body {
+    lindex [dict get [outer_plan $::twin] p_ring] 3
+} -result 2.8
+
+test layout-edge-5 {a p device in the edge fails naming the region} -body {
+    lusna::cell::load [composed_variant lusna_outer pfet_edge {
+        dict set cell topology [string map {"MS1 nfet_01v8" "MS1 pfet_01v8" "MS2 nfet_01v8" "MS2 pfet_01v8"} [dict get $cell topology]]
+    }]
+} -returnCodes error -match glob -result {*pfet_edge/lusna_outer.cell: key 'layout floorplan edge': MS1 (pfet_01v8) does not belong in this region}
+
+test layout-edge-6 {a resistor string in the edge fails naming the row kinds} -body {
+    lusna::cell::load [composed_variant lusna_outer string_edge {
+        dict set cell layout floorplan edge {{string {MS1 MS2}} {side CS1 CS2}}
+    }]
+} -returnCodes error -match glob -result {*string_edge/lusna_outer.cell: key 'layout floorplan edge': 'string {MS1 MS2}' is not a row of side, center, quad, cross, single}
+
+test layout-edge-7 {a floorplan without its edge fails naming the key} -body {
+    lusna::cell::load [composed_variant lusna_outer no_edge {
+        dict set cell layout floorplan [dict remove [dict get $cell layout floorplan] edge]
+    }]
+} -returnCodes error -match glob -result {*no_edge/lusna_outer.cell: key 'layout floorplan edge' is missing}
+
+test layout-edge-8 {a garbled edge fails naming the key} -body {
+    set path [composed_variant lusna_outer garbled_edge {}]
+    set text [lusna::files::slurp $path]
+    lusna::files::write $path [string map [list "{cross {MS1} {MS2}}" "{cross \"{MS1} {MS2}}"] $text]
+    lusna::cell::load $path
+} -returnCodes error -match glob -result {*garbled_edge/lusna_outer.cell: key 'layout floorplan edge': *}
+
+test layout-edge-9 {a capacitor and a switch in one side row of the edge fail} -body {
+    lusna::cell::load [composed_variant lusna_outer mixed_edge {
+        dict set cell layout floorplan edge {{side {CS1 MS1} {CS2 MS2}}}
+    }]
+} -returnCodes error -match glob -result {*mixed_edge/lusna_outer.cell: key 'layout floorplan edge': '*' needs one capacitor on each side}
+
+test layout-cross-1 {a cross row whose right device is not the mirror image fails} -body {
+    lusna::cell::load [composed_variant lusna_outer cross_image {
+        dict set cell topology [string map {"MS2 nfet_01v8    {SN CLK OUTN VSS}" "MS2 nfet_01v8    {SN CLK OUTP VSS}"} [dict get $cell topology]]
+    }]
+} -returnCodes error -match glob -result {*cross_image/lusna_outer.cell: key 'layout floorplan edge': MS2 is not the mirror image of MS1 (nfet_01v8 {SN CLK OUTN VSS})}
+
+test layout-cross-2 {cross twins of unequal finger counts fail, in either order} -body {
+    set record [composed_sample]
+    dict set record outer sizes MS2 nf 6
+    set first [catch {lusna::layout::devices_of [write_record cross_right $record] $outer} right]
+    dict set record outer sizes MS2 nf 4
+    dict set record outer sizes MS1 nf 6
+    set second [catch {lusna::layout::devices_of [write_record cross_left $record] $outer} left]
+    list $first [string match {*cross_right.record: MS2 nf differs from MS1;*} $right] \
+        $second [string match {*cross_left.record: MS2 nf differs from MS1;*} $left]
+} -result {1 1 1 1}
+
+test layout-cross-3 {a cross row's net without a trunk on either side fails} -body {
+    lusna::cell::load [composed_variant lusna_outer cross_nowhere {
+        dict set cell layout channel {CLK 0.6}
+    }]
+} -returnCodes error -match glob -result {*cross_nowhere/lusna_outer.cell: key 'layout channel': net SP of MS1 has no trunk on its side}
+
+test layout-substrate-1 {a substrate port that only taps the ring passes; any other port on no device fails} -body {
+    set coupling [lusna::cell::find lusna_coupling]
+    set path [composed_variant lusna_outer idle_port {
+        dict set cell ports EXTRA {pin iopin direction inout symbol {120 60 80 60}}
+        dict set cell layout channel {SP 0.6 CLK 0.6 EXTRA 0.6}
+    }]
+    set status [catch {lusna::cell::load $path} message]
+    list [dict get $coupling layout substrate] [expr {"VSS" in [lusna::cell::inner_nets $coupling]}] $status \
+        [string match {*idle_port/lusna_outer.cell: key 'ports': port EXTRA is not a terminal of any device} $message]
+} -result {VSS 0 1 1}
+
+test layout-edge-magic {Magic draws the nested test cell with its edge row and capacitors} -body {
+    set out [file join $work outer_magic]
+    lusna::command::layout [file join $cases composed.record] --cell [file join $cases lusna_outer.cell] --out $out
+    set used {}
+    foreach {- cell name} [regexp -all -inline -line {^use (\S+)\s+(\S+)} \
+            [lusna::files::slurp [file join $out lusna_outer.mag]]] {
+        lappend used $name
+    }
+    list [file exists [file join $out lusna_outer.gds]] [lsort $used]
+} -result {1 {CS1_0 CS1_1 CS2_0 CS2_1 MS1_0 MS2_0 WACO_0 WAM1_0 WAM2_0 WAMB_0 WAMT_0 WARC_0 WARC_1 WARS1_0 WARS2_0 WCN_0 WCP_0}}
 
 cleanupTests

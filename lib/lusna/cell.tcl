@@ -41,8 +41,9 @@ proc lusna::cell::find {name} {
 }
 
 # the cell description is a dict written as text and read as data, never evaluated; a composed
-# cell comes back with two keys of its own: the cells of its instances and its merged layout
-proc lusna::cell::load {path {parent ""}} {
+# cell comes back with two keys of its own: the cells of its instances and its merged layout.
+# The chain holds the names of the cells that are being loaded around this one.
+proc lusna::cell::load {path {parent ""} {chain {}}} {
     if {![file readable $path]} {
         lusna::fail "$path: no cell description"
     }
@@ -52,8 +53,9 @@ proc lusna::cell::load {path {parent ""}} {
     }
     set known {name description sizes ports topology schematic layout}
     if {[dict exists $text instances]} {
-        if {$parent ne ""} {
-            lusna::fail "$parent: [file rootname [file tail $path]] has instances of its own; cells nest one level only"
+        set own [file rootname [file tail $path]]
+        if {$own in $chain} {
+            lusna::fail "$parent: $own holds an instance of itself through [join [concat $chain [list $own]] { > }]"
         }
         lappend known instances
     }
@@ -83,7 +85,7 @@ proc lusna::cell::load {path {parent ""}} {
     set devices [check_topology $path $cell]
     set own $devices
     if {[dict exists $cell instances]} {
-        dict set cell subcells [check_instances $path $cell $devices]
+        dict set cell subcells [check_instances $path $cell $devices [concat $chain [list $name]]]
         set devices [dict create]
         foreach device [flatten $cell] {
             dict set devices [dict get $device name] [list [dict get $device model] [dict get $device terminals]]
@@ -231,7 +233,7 @@ proc lusna::cell::locate {path name} {
 }
 
 # each instance names a cell and maps some of its ports to nets of this cell; returns the cells by name
-proc lusna::cell::check_instances {path cell devices} {
+proc lusna::cell::check_instances {path cell devices chain} {
     variable folder
     set instances [table $path instances [dict get $cell instances]]
     set subcells [dict create]
@@ -252,7 +254,7 @@ proc lusna::cell::check_instances {path cell devices} {
             if {$file eq ""} {
                 lusna::fail "$path: key 'instances $instance cell': no cell $name beside this file or in $folder"
             }
-            dict set subcells $name [load $file "$path: key 'instances $instance cell'"]
+            dict set subcells $name [load $file "$path: key 'instances $instance cell'" $chain]
         }
         set ports [dict get $subcells $name ports]
         dict for {port net} [table $path "instances $instance nets" [dict get $entry nets]] {
@@ -287,7 +289,7 @@ proc lusna::cell::check_instances {path cell devices} {
     }
     dict for {instance entry} $instances {
         set subcell [dict get $subcells [dict get $entry cell]]
-        foreach {name model terminals} [dict get $subcell topology] {
+        foreach {name model terminals} [flat_topology $subcell] {
             if {[dict exists $owners $instance$name]} {
                 lusna::fail "$path: key 'instances $instance': device $name becomes $instance$name,\
                     which is also [dict get $owners $instance$name]"
@@ -303,12 +305,24 @@ proc lusna::cell::check_instances {path cell devices} {
     return $subcells
 }
 
-# nets of a cell that are not ports, in the order of the topology; with a kind, only the nets
-# on a device of that kind
+# name, model and terminals of every device, a composed cell's flattened
+proc lusna::cell::flat_topology {cell} {
+    if {![dict exists $cell instances]} {
+        return [dict get $cell topology]
+    }
+    set result {}
+    foreach device [flatten $cell] {
+        lappend result [dict get $device name] [dict get $device model] [dict get $device terminals]
+    }
+    return $result
+}
+
+# nets of a cell that are not ports, in the order of the topology, those inside its instances
+# included; with a kind, only the nets on a device of that kind
 proc lusna::cell::inner_nets {cell {kind ""}} {
     set ports [dict get $cell ports]
     set nets {}
-    foreach {name model terminals} [dict get $cell topology] {
+    foreach {name model terminals} [flat_topology $cell] {
         if {$kind ne "" && [kind $model] ne $kind} {
             continue
         }
@@ -344,11 +358,10 @@ proc lusna::cell::flatten {cell} {
         return $result
     }
     dict for {instance entry} [dict get $cell instances] {
-        set subcell [dict get $cell subcells [dict get $entry cell]]
-        foreach {name model terminals} [dict get $subcell topology] {
-            set nets [lmap net $terminals {net_of $cell $instance $net}]
-            lappend result [dict create name $instance$name model $model terminals $nets \
-                instance $instance source [concat [dict get $subcell sizes] [list $name]]]
+        foreach device [flatten [dict get $cell subcells [dict get $entry cell]]] {
+            set nets [lmap net [dict get $device terminals] {net_of $cell $instance $net}]
+            lappend result [dict create name $instance[dict get $device name] model [dict get $device model] \
+                terminals $nets instance $instance source [dict get $device source]]
         }
     }
     return $result
@@ -365,22 +378,36 @@ proc lusna::cell::own {devices} {
     return $result
 }
 
-# an instance's devices under their names and nets in its own cell
+# an instance's devices under their names, nets and instances in its own cell
 proc lusna::cell::local_devices {cell devices instance} {
     set subcell [dict get $cell subcells [dict get $cell instances $instance cell]]
-    set topology [dict create]
-    foreach {name model terminals} [dict get $subcell topology] {
-        dict set topology $name $terminals
+    set inside [dict create]
+    foreach device [flatten $subcell] {
+        dict set inside [dict get $device name] $device
     }
     set result {}
     foreach device $devices {
         if {[dict exists $device instance] && [dict get $device instance] eq $instance} {
-            set name [lindex [dict get $device source] end]
-            dict set device name $name
-            dict set device terminals [dict get $topology $name]
-            dict set device instance ""
+            set name [string range [dict get $device name] [string length $instance] end]
+            set local [dict get $inside $name]
+            foreach key {name terminals instance} {
+                dict set device $key [dict get $local $key]
+            }
             lappend result $device
         }
+    }
+    return $result
+}
+
+# every cell below a composed one, each once, those deeper in first
+proc lusna::cell::descendants {cell} {
+    set result [dict create]
+    if {![dict exists $cell subcells]} {
+        return $result
+    }
+    dict for {name subcell} [dict get $cell subcells] {
+        set result [dict merge $result [descendants $subcell]]
+        dict set result $name $subcell
     }
     return $result
 }
@@ -438,7 +465,7 @@ proc lusna::cell::expand_rows {entries left right region} {
 proc lusna::cell::compose_layout {path cell} {
     set layout [dict get $cell layout]
     set instances [dict get $cell instances]
-    set regions {p n resistors capacitors}
+    set regions {edge p n resistors capacitors}
 
     # how each instance is drawn: on its own, or as the left or right half of a mirrored pair
     set roles [dict create]
@@ -486,9 +513,9 @@ proc lusna::cell::compose_layout {path cell} {
 
     # well and substrate
     dict for {instance entry} $instances {
-        set subcell [dict get $cell subcells [dict get $entry cell]]
-        foreach key [supply_keys [dict get $subcell layout]] {
-            set net [net_of $cell $instance [dict get $subcell layout $key]]
+        set sublayout [layout_of [dict get $cell subcells [dict get $entry cell]]]
+        foreach key [supply_keys $sublayout] {
+            set net [net_of $cell $instance [dict get $sublayout $key]]
             if {$net ne [dict get $layout $key]} {
                 lusna::fail "$path: key 'instances $instance': the $key net of [dict get $entry cell]\
                     becomes $net, not the cell's [dict get $layout $key]"
@@ -502,11 +529,12 @@ proc lusna::cell::compose_layout {path cell} {
     set channel [dict get $layout channel]
     dict for {instance entry} $instances {
         set subcell [dict get $cell subcells [dict get $entry cell]]
+        set sublayout [layout_of $subcell]
         set role [expr {[dict exists $roles $instance] ? [lindex [dict get $roles $instance] 0] : {alone ""}}]
         lassign $role side twin
         switch -- $side {
             alone {
-                foreach {left right} [dict get $subcell layout pairs] {
+                foreach {left right} [dict get $sublayout pairs] {
                     set pairs [pair_up $path $pairs [net_of $cell $instance $left] [net_of $cell $instance $right]]
                 }
             }
@@ -516,7 +544,7 @@ proc lusna::cell::compose_layout {path cell} {
                 }
             }
         }
-        foreach net [dict get $subcell layout wide] {
+        foreach net [dict get $sublayout wide] {
             set net [net_of $cell $instance $net]
             if {$net ni $wide} {
                 lappend wide $net
@@ -525,8 +553,8 @@ proc lusna::cell::compose_layout {path cell} {
         if {$side eq "right"} {
             continue
         }
-        set inner_pairs [dict get $subcell layout pairs]
-        dict for {net width} [dict get $subcell layout channel] {
+        set inner_pairs [dict get $sublayout pairs]
+        dict for {net width} [dict get $sublayout channel] {
             set nets [list $net]
             if {$side eq "left" && [mirror $inner_pairs $net] ne $net} {
                 lappend nets [mirror $inner_pairs $net]
@@ -565,8 +593,8 @@ proc lusna::cell::compose_layout {path cell} {
                 continue
             }
             lassign $entry - left from right
-            set subcell [dict get $cell subcells [dict get $instances $left cell]]
-            lappend rows {*}[expand_rows [dict get $subcell layout floorplan $from] $left $right $from]
+            set sublayout [layout_of [dict get $cell subcells [dict get $instances $left cell]]]
+            lappend rows {*}[expand_rows [dict get $sublayout floorplan $from] $left $right $from]
         }
         dict set floorplan $region $rows
     }
@@ -707,7 +735,7 @@ proc lusna::cell::check_layout {path cell devices} {
         }
     }
     if {[dict exists $cell instances]} {
-        table $path "layout floorplan" [dict get $layout floorplan] {p n resistors capacitors}
+        table $path "layout floorplan" [dict get $layout floorplan] {edge p n resistors capacitors}
         set layout [compose_layout $path $cell]
         set rights [lmap {left right} [dict get $layout pairs] {set right}]
         foreach net [dict keys [dict get $layout channel]] {
@@ -727,7 +755,7 @@ proc lusna::cell::check_layout {path cell devices} {
         }
     }
 
-    set floorplan [table $path "layout floorplan" [dict get $layout floorplan] {p n resistors capacitors}]
+    set floorplan [table $path "layout floorplan" [dict get $layout floorplan] {edge p n resistors capacitors}]
     if {"well" in $supplies && [llength [dict get $floorplan p]] == 0} {
         lusna::fail "$path: key 'layout floorplan p': no row; the n-well and its ring are drawn round the p rows"
     }
@@ -735,7 +763,7 @@ proc lusna::cell::check_layout {path cell devices} {
         lusna::fail "$path: key 'layout well': empty, but p rows need an n-well"
     }
     set placed {}
-    foreach region {p n resistors capacitors} {
+    foreach region {edge p n resistors capacitors} {
         set key "layout floorplan $region"
         foreach entry [dict get $floorplan $region] {
             lappend placed {*}[check_entry $path $key $region $entry $layout $devices]
@@ -763,16 +791,24 @@ proc lusna::cell::supply_keys {layout} {
 
 # one row of a region: its devices exist, belong there, mirror their twins and reach their trunks
 proc lusna::cell::check_entry {path key region entry layout devices} {
-    set kinds {p {side center quad} n {side center quad} resistors {side center string} capacitors {side single}}
+    set kinds {edge {side center quad cross single} p {side center quad cross} n {side center quad cross}
+        resistors {side center string} capacitors {side single}}
     set kind [lindex $entry 0]
     if {$kind ni [dict get $kinds $region]} {
         lusna::fail "$path: key '$key': '$entry' is not a row of [join [dict get $kinds $region] {, }]"
+    }
+
+    # the edge holds n rows and the capacitors beside them
+    if {$region eq "edge"} {
+        set first [lindex $entry 1 0]
+        set capacitor [expr {[dict exists $devices $first] && [kind [lindex [dict get $devices $first] 0]] eq "capacitor"}]
+        set region [expr {$kind eq "single" || $kind eq "side" && $capacitor ? "capacitors" : "n"}]
     }
     set lefts {}
     set rights {}
     set centers {}
     switch -- $kind {
-        side {
+        side - cross {
             if {[llength $entry] != 3 || [llength [lindex $entry 1]] != [llength [lindex $entry 2]]} {
                 lusna::fail "$path: key '$key': '$entry' needs a left group and its mirror image"
             }
@@ -834,7 +870,9 @@ proc lusna::cell::check_entry {path key region entry layout devices} {
         }
     }
 
-    # side rows wire each half to its own trunks; other rows reach the trunks on either side
+    # side rows wire each half to its own trunks; other rows, and a cross row's nets without a
+    # trunk on their own side, reach the trunks on either side
+    set own [expr {$kind eq "side"}]
     foreach name $names {
         lassign [dict get $devices $name] model terminals
         set nets [wired_nets $model $terminals]
@@ -846,7 +884,7 @@ proc lusna::cell::check_entry {path key region entry layout devices} {
         }
         foreach net $nets {
             set sides [trunk_sides $layout $net]
-            if {$name in $lefts && "L" ni $sides || $name in $rights && "R" ni $sides || [llength $sides] == 0} {
+            if {$own && ($name in $lefts && "L" ni $sides || $name in $rights && "R" ni $sides) || [llength $sides] == 0} {
                 lusna::fail "$path: key 'layout channel': net $net of $name has no trunk on its side"
             }
         }
@@ -916,8 +954,18 @@ proc lusna::cell::spice {cell devices} {
     }
     lappend lines ".ends"
     set text [join $lines \n]\n
+
+    # each subcircuit once, though cells at two depths may call it
+    set written [dict create]
     dict for {name instance} $first {
-        append text \n [spice [dict get $cell subcells $name] [local_devices $cell $devices $instance]]
+        set inner [spice [dict get $cell subcells $name] [local_devices $cell $devices $instance]]
+        foreach block [regexp -all -inline {\.subckt \S+[^\n]*\n(?:[^\n]*\n)*?\.ends\n} $inner] {
+            regexp {^\.subckt (\S+)} $block -> called
+            if {![dict exists $written $called]} {
+                dict set written $called 1
+                append text \n $block
+            }
+        }
     }
     return $text
 }

@@ -111,7 +111,7 @@ proc lusna::layout::check_twins {record_path cell devices} {
     set keys {mos {model w l nf m} capacitor {w l m} resistor {w l m}}
     dict for {region entries} [dict get [lusna::cell::layout_of $cell] floorplan] {
         foreach entry $entries {
-            if {[lindex $entry 0] ni {side quad}} {
+            if {[lindex $entry 0] ni {side quad cross}} {
                 continue
             }
             lassign $entry - lefts rights
@@ -365,15 +365,18 @@ proc lusna::layout::string_row {named names} {
     return [line_up $instances [expr {-[line_width $instances] / 2.0}]]
 }
 
-# every row of the cell from the top: p rows, n rows, then resistor rows
-proc lusna::layout::rows {named edge} {
+# every row of the regions from the top: by default p rows, n rows, then resistor rows
+proc lusna::layout::rows {named edge {regions {p n resistors}}} {
     variable layout
     set result {}
-    foreach region {p n resistors} {
+    foreach region $regions {
         foreach entry [dict get $layout floorplan $region] {
             set kind [lindex $entry 0]
+            if {$kind eq "single" || [lusna::cell::kind [dict get $named [lindex $entry 1 0] model]] eq "capacitor"} {
+                continue
+            }
             switch -- $kind {
-                side {
+                side - cross {
                     lassign $entry - left right
                     foreach group [pack $named $left [rule side_width]] {
                         set placed [line_up $group [expr {-$edge - [line_width $group]}]]
@@ -389,7 +392,7 @@ proc lusna::layout::rows {named edge} {
                             regsub {^[^_]+} $name $twin name
                             lappend instances [mirrored $instance $name [dict get $named $twin]]
                         }
-                        lappend result [dict create kind side region $region instances $instances]
+                        lappend result [dict create kind $kind region $region instances $instances]
                     }
                 }
                 center {
@@ -413,12 +416,23 @@ proc lusna::layout::rows {named edge} {
     return $result
 }
 
-# the net a level is named by on the instance's side (levels use left names)
-proc lusna::layout::level_net {instance net} {
-    if {[dict get $instance side] eq "R"} {
-        return [mirror $net]
+# the key of a net's level on the instance's side: levels use left names, and in a cross row the
+# right half's buses that cross the axis have levels of their own, keyed R:NAME
+proc lusna::layout::level_net {row instance part net} {
+    if {[dict get $instance side] ne "R"} {
+        return $net
     }
-    return $net
+    set name [mirror $net]
+    if {[dict exists $row levels $part R:$name]} {
+        return R:$name
+    }
+    return $name
+}
+
+# a net of a cross row's left half whose only trunk is on the right, so that its bus crosses the axis
+proc lusna::layout::crosses {row net} {
+    variable layout
+    return [expr {[dict get $row kind] eq "cross" && "L" ni [lusna::cell::trunk_sides $layout $net]}]
 }
 
 # bus levels of a row: gate nets above the gate bar, drain and source nets below the diffusion
@@ -456,8 +470,19 @@ proc lusna::layout::levels {row} {
         lappend taps $above
         set cursor [expr {$above + [rule tap] / 2.0 + [rule bus_gap]}]
     }
+    # a crossing net's right-hand bus gets the level next to the left one's
+    foreach list {gate channel} {
+        set nets {}
+        foreach net [set $list] {
+            lappend nets $net
+            if {[crosses $row $net]} {
+                lappend nets R:$net
+            }
+        }
+        set $list $nets
+    }
     foreach net $gate {
-        set width [bus_width $net]
+        set width [bus_width [regsub {^R:} $net {}]]
         dict set levels g $net [list [expr {$cursor + $width / 2.0}] $width]
         set cursor [expr {$cursor + $width + [rule bus_gap]}]
     }
@@ -468,7 +493,7 @@ proc lusna::layout::levels {row} {
     lappend taps $tap
     set cursor [expr {$tap - [rule tap] / 2.0 - [rule bus_gap]}]
     foreach net $channel {
-        set width [bus_width $net]
+        set width [bus_width [regsub {^R:} $net {}]]
         dict set levels sd $net [list [expr {$cursor - $width / 2.0}] $width]
         set cursor [expr {$cursor - $width - [rule bus_gap]}]
     }
@@ -623,7 +648,7 @@ proc lusna::layout::draw::row {row trunks} {
         }
 
         # gate stubs up to the gate net's bus
-        set net [level_net $instance [dict get $instance nets g]]
+        set net [level_net $row $instance g [dict get $instance nets g]]
         lassign [dict get $levels g $net] level width
         set level [expr {$top + $level}]
         set height [expr {max(0.26, $width - 0.2)}]
@@ -638,7 +663,7 @@ proc lusna::layout::draw::row {row trunks} {
         set k 0
         foreach contact [dict get $geometry contacts] {
             set terminal [expr {$k % 2 == 0 ? "d" : "s"}]
-            set net [level_net $instance [dict get $instance nets $terminal]]
+            set net [level_net $row $instance sd [dict get $instance nets $terminal]]
             lassign [dict get $levels sd $net] level width
             set level [expr {$top + $level}]
             set height [expr {max(0.26, $width - 0.2)}]
@@ -682,8 +707,12 @@ proc lusna::layout::draw::buses {row vias trunks} {
         dict for {name level} $nets {
             lassign $level y width
             set y [expr {$top + $y}]
+            set crossing [crosses $row [regsub {^R:} $name {}]]
             foreach side {L R} {
-                set net [expr {$side eq "R" ? [mirror $name] : $name}]
+                if {$crossing && ($side eq "R") != [string match R:* $name]} {
+                    continue
+                }
+                set net [expr {$side eq "R" ? [mirror [regsub {^R:} $name {}]] : $name}]
                 if {![dict exists $vias $side,$net]} {
                     continue
                 }
@@ -693,7 +722,7 @@ proc lusna::layout::draw::buses {row vias trunks} {
                 set index 0
                 foreach trunk $trunks {
                     set reach [expr {[dict get $row kind] eq "center" \
-                        || [dict get $trunk side] eq $side}]
+                        || [dict get $trunk side] eq $side || $crossing}]
                     if {[dict get $trunk net] eq $net && $reach} {
                         set tx [dict get $trunk x]
                         set half [expr {[dict get $trunk width] / 2.0}]
@@ -725,7 +754,7 @@ proc lusna::layout::draw::resistors {row trunks} {
         lappend devices [list [dict get $instance name] res_high_po_[resistor_tag $w] \
             [list w $w l [dict get $device l] m 1 nx 1 guard 1] $x $center [dict get $instance orient]]
         foreach terminal {p n} sign {1 -1} {
-            set net [level_net $instance [dict get $instance nets $terminal]]
+            set net [level_net $row $instance $terminal [dict get $instance nets $terminal]]
             lassign [dict get $levels $terminal $net] level width
             set level [expr {$center + $level}]
             set height [expr {max(0.26, $width - 0.2)}]
@@ -738,8 +767,18 @@ proc lusna::layout::draw::resistors {row trunks} {
     buses $row $vias $trunks
 }
 
-# capacitor array of one side: generator columns, top plates strapped above, bottom plates below
-proc lusna::layout::draw::caps {device sign right top trunks side} {
+# height below its top and width of a capacitor array as draw::caps lays it out
+proc lusna::layout::cap_size {device} {
+    set rows [expr {int(ceil(sqrt([dict get $device m])))}]
+    set columns [expr {([dict get $device m] + $rows - 1) / $rows}]
+    set half_x [expr {[dict get $device w] / 2.0 + 0.93}]
+    return [list [expr {$rows * ([dict get $device l] + 1.6) + 1.9}] \
+        [expr {2 * $half_x * $columns + 1.2 * ($columns - 1)}]]
+}
+
+# capacitor array of one side: generator columns, top plates strapped above, bottom plates below,
+# the bottom strap no higher than low when it is given
+proc lusna::layout::draw::caps {device sign right top trunks side {low ""}} {
     variable devices
     set w [dict get $device w]
     set l [dict get $device l]
@@ -753,6 +792,9 @@ proc lusna::layout::draw::caps {device sign right top trunks side} {
     set strap_top [expr {$top + 1.6}]
     set bottom [expr {$top - ($rows * $pitch_y - 1.2)}]
     set strap_bottom [expr {$bottom - 2.1}]
+    if {$low ne "" && $low < $strap_bottom} {
+        set strap_bottom $low
+    }
     set top_xs {}
     set bottom_xs {}
     for {set j 0} {$j < $columns} {incr j} {
@@ -894,6 +936,85 @@ proc lusna::layout::n_well {trunks ring_bottom reach} {
     return [list [list [expr {-$n_half}] $ring_bottom $n_half 0.0] [expr {$n_half + $well + 1.5}]]
 }
 
+# the edge region above the n-well from base up: its rows under a band for the capacitors' top
+# straps, its capacitors beside them, and the trunks of its one-sided ports carried up to the top.
+# Returns the block's top and its reach from the axis, or nothing and 0 for an empty edge.
+proc lusna::layout::edge_block {named edge trunks base ports} {
+    variable layout
+    set rows {}
+    foreach row [rows $named $edge edge] {
+        lappend rows [levels $row]
+    }
+    set caps {}
+    foreach entry [dict get $layout floorplan edge] {
+        if {[lindex $entry 0] eq "single" || [lusna::cell::kind [dict get $named [lindex $entry 1 0] model]] eq "capacitor"} {
+            lappend caps $entry
+        }
+    }
+    if {[llength $rows] == 0 && [llength $caps] == 0} {
+        return {{} 0}
+    }
+
+    # heights of both stacks, the top strap band of 2 um included
+    set band 2.0
+    set rows_height $band
+    foreach row $rows {
+        set rows_height [expr {$rows_height + [dict get $row top] - [dict get $row bottom] + [rule row_gap]}]
+    }
+    set caps_height 0
+    foreach entry $caps {
+        set below [lindex [cap_size [dict get $named [lindex $entry 1 0]]] 0]
+        set caps_height [expr {$caps_height + $band + $below + 1.0}]
+    }
+    set top [expr {$base + max($rows_height, $caps_height)}]
+
+    set cursor [expr {$top - $band}]
+    set reach [expr {$edge - [rule device_gap]}]
+    foreach row $rows {
+        dict set row ytop [expr {$cursor - [dict get $row top]}]
+        set cursor [expr {[dict get $row ytop] + [dict get $row bottom] - [rule row_gap]}]
+        set reach [expr {max($reach, [extent [dict get $row instances]])}]
+        draw::row $row $trunks
+    }
+
+    # the last capacitors' bottom strap runs under the rows, clear of the rows' own met4 links
+    set inner [expr {-$reach - 2.0}]
+    set cap_top [expr {$top - $band}]
+    set most $reach
+    set index 0
+    foreach entry $caps {
+        set low [expr {[incr index] == [llength $caps] ? $base - 1.0 : ""}]
+        if {[lindex $entry 0] eq "side"} {
+            lassign $entry - left right
+            lassign [draw::caps [dict get $named $left] 1 $inner $cap_top $trunks L $low] strap_bottom extent
+            draw::caps [dict get $named $right] -1 $inner $cap_top $trunks R $low
+        } else {
+            set device [dict get $named [lindex $entry 1]]
+            set side [lusna::cell::capacitor_side $layout [dict get $device terminals]]
+            lassign [draw::caps $device [expr {$side eq "L" ? 1 : -1}] $inner $cap_top $trunks $side $low] \
+                strap_bottom extent
+        }
+        set most [expr {max($most, $extent + 0.5)}]
+        set cap_top [expr {$strap_bottom - 1.0 - 1.0 - $band}]
+    }
+
+    # a port net with a trunk on one side only enters at the top edge
+    set index 0
+    foreach trunk $trunks {
+        set net [dict get $trunk net]
+        if {$net in $ports && [dict exists $draw::connections $index]
+                && [llength [lusna::cell::trunk_sides $layout $net]] == 1} {
+            set spans [dict get $draw::connections $index]
+            set high [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+            if {$high > $base - 2.5} {
+                draw::connect $index [expr {$top + 1.5}] 0.5
+            }
+        }
+        incr index
+    }
+    return [list [expr {$top + 2.0}] $most]
+}
+
 # the whole cell as devices, shapes, rings and ports, in um
 proc lusna::layout::plan {cell devices} {
     variable layout [lusna::cell::layout_of $cell]
@@ -956,10 +1077,14 @@ proc lusna::layout::plan {cell devices} {
 
     # guard rings, by their centre lines
     set well [expr {$ring / 2.0 + 0.5}]
+    lassign [edge_block $named $edge $trunks [expr {$well + 4.0}] [dict keys [dict get $cell ports]]] \
+        highest edge_reach
+    set reach(outside) [expr {max($reach(outside), $edge_reach)}]
     lassign [n_well $trunks $ring_bottom $reach(inside)] n_ring inner
     set p_half [expr {max($inner, $reach(outside) + 1.5) + $ring / 2.0}]
     set p_bottom [expr {$lowest - 1.5 - $ring / 2.0}]
-    set p_ring [list [expr {-$p_half}] $p_bottom $p_half [expr {$well + 1.5 + $ring / 2.0}]]
+    set p_top [expr {($highest eq "" ? $well : $highest) + 1.5 + $ring / 2.0}]
+    set p_ring [list [expr {-$p_half}] $p_bottom $p_half $p_top]
     set substrate [dict get $layout substrate]
     draw::ring_tap $trunks $substrate $p_bottom
 

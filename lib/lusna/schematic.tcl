@@ -32,10 +32,7 @@ proc lusna::command::schematic {args} {
     set cell [lusna::cell::find [dict get $options --cell]]
     set devices [lusna::schematic::devices_of $record_path $cell]
     set out [dict get $options --out]
-    foreach {subcell instance} [lusna::schematic::subcells $cell] {
-        set written [lusna::schematic::write $subcell [lusna::cell::local_devices $cell $devices $instance] $out]
-        puts "wrote $written and [file rootname $written].sym"
-    }
+    lusna::schematic::write_below $cell $devices $out
     set schematic [lusna::schematic::write $cell $devices $out]
     set netlist [lusna::schematic::netlist $schematic [dict get $options --netlist]]
     lusna::schematic::compare $netlist $cell $devices
@@ -95,6 +92,16 @@ proc lusna::schematic::subcells {cell} {
         }
     }
     return $result
+}
+
+# the views of every cell below a composed one, deepest first
+proc lusna::schematic::write_below {cell devices out} {
+    foreach {subcell instance} [subcells $cell] {
+        set local [lusna::cell::local_devices $cell $devices $instance]
+        write_below $subcell $local $out
+        set written [write $subcell $local $out]
+        puts "wrote $written and [file rootname $written].sym"
+    }
 }
 
 proc lusna::schematic::write {cell devices out} {
@@ -423,7 +430,7 @@ proc lusna::schematic::parse {text path cell {subcircuits {}}} {
 proc lusna::schematic::compare {netlist cell devices} {
     set text [lusna::files::slurp $netlist]
     set reference [lusna::cell::spice $cell $devices]
-    set subcircuits [lmap {subcell instance} [subcells $cell] {dict get $subcell name}]
+    set subcircuits [dict keys [lusna::cell::descendants $cell]]
     foreach name [list [dict get $cell name] {*}$subcircuits] {
         set drawn [parse $text $netlist $name $subcircuits]
         set expected [parse $reference "reference netlist" $name $subcircuits]
