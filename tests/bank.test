@@ -298,7 +298,7 @@ test trim-string-5 {a string outside the resistor region fails naming the region
     lusna::cell::load [variant lusna_bank string_in_n {
         dict set cell layout floorplan n {{string {S0 S1 S2 S3 S4 S5 S6 S7}}}
     }]
-} -returnCodes error -match glob -result {*string_in_n/lusna_bank.cell: key 'layout floorplan n': '*' is not a row of side, center, quad}
+} -returnCodes error -match glob -result {*string_in_n/lusna_bank.cell: key 'layout floorplan n': '*' is not a row of side, center, quad, cross}
 
 test trim-well-1 {a cell without p rows draws no n-well and no n ring} -body {
     set plan [plan_of $bank [trim_sample] no_well]
