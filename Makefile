@@ -17,10 +17,10 @@ size: $(RECORD)
 $(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/size_bias.tcl lib/lusna/size_notch.tcl lib/lusna/spec.tcl lib/lusna/record.tcl
 	$(LUSNA) size $(SPEC)
 
-CELLS   := lusna_opamp lusna_bias lusna_bank lusna_decoder lusna_inductor lusna_quad lusna_coupling
+CELLS   := lusna_opamp lusna_bias lusna_bank lusna_decoder lusna_inductor lusna_quad lusna_coupling lusna_notch433
 CELL_FILES := $(CELLS:%=lib/lusna/cells/%.cell)
 
-# the composed inductor is drawn from its subcells' files as well as its own
+# the composed cells are drawn from their subcells' files as well as their own
 schematic: $(CELLS:%=build/xschem/%.spice)
 $(CELLS:%=build/xschem/%.spice): build/xschem/%.spice: $(RECORD) lib/lusna/schematic.tcl lib/lusna/cell.tcl $(CELL_FILES)
 	$(LUSNA) schematic $(RECORD) --cell $* --out build/xschem --netlist build/xschem
