@@ -46,11 +46,11 @@ The specification `spec/notch433.spec` is a Tcl dict that is read as data and ne
 
 Each cell is described by one file, `lib/lusna/cells/NAME.cell`: its ports, its topology, where the schematic places each device and how the layout's floorplan rows, mirrored nets and met3 trunks are arranged. It is a Tcl dict read as data, checked as a whole before anything is written. `lusna schematic` and `lusna layout` take `--cell NAME` (default `lusna_opamp`) or the path of a `.cell` file, and the step code names no device of any cell.
 
-A cell can be composed of other cells. Its `instances` key names each instance in upper-case letters, with the instance's cell and a map from ports of that cell to nets of the parent (`A {cell lusna_opamp nets {INP BBP INN BBN}}`). A port that the map leaves out keeps its own name in the parent, so supplies and trim lines join by name. A composed cell may still have devices of its own, and its topology may be empty. Composition is one level deep, and an instance's cell is looked for beside the file that names it before the package's cells folder.
+A cell can be composed of other cells. Its `instances` key names each instance in upper-case letters, with the instance's cell and a map from ports of that cell to nets of the parent (`A {cell lusna_opamp nets {INP BBP INN BBN}}`). A port that the map leaves out keeps its own name in the parent, so supplies and trim lines join by name. A composed cell may still have devices of its own, and its topology may be empty. An instance's cell may itself be composed, to any depth, but no cell may hold an instance of itself. An instance's cell is looked for beside the file that names it before the package's cells folder.
 
 The schematic is hierarchical. Each instance is placed as its cell's own symbol, at the column and row that `schematic placement` gives the instance name, and `lusna schematic` writes the schematic and symbol of every such cell into the same folder. xschem then netlists each one as a subcircuit, and the netlist is compared with the reference netlist of the parent and of each of those cells.
 
-The layout is flat. The device NAME of instance X is drawn as XNAME (AM1), its inner net NET becomes X_NET (A_TAIL), and each device is sized by the sizing-record block that its own cell names. Two floorplan entries, allowed in any region, insert the rows of an instance:
+The layout is flat. The device NAME of instance X is drawn as XNAME (AM1), its inner net NET becomes X_NET (A_TAIL), and each device is sized by the sizing-record block that its own cell names. Names compose at every level, so device M1 of instance A of instance I becomes IAM1 and its net TAIL becomes I_A_TAIL. Two floorplan entries, allowed in any region, insert the rows of an instance:
 
 | Entry | Rows drawn |
 |---|---|
@@ -58,6 +58,10 @@ The layout is flat. The device NAME of instance X is drawn as XNAME (AM1), its i
 | `{rows X REGION Y}` | each such row of X whole on the left of the axis, with the same devices of Y as its mirror image on the right (X and Y are instances of one cell) |
 
 The instances' layout keys are merged with the parent's. Their pairs are taken under the parent's names, except for a mirrored pair of instances, where every inner net X_NET is paired with Y_NET and every port with the nets that the two maps give it. Their channel entries are added under the parent's names (for a mirrored pair, both halves of X), and the wider entry is kept where two name one net. Wide nets are joined, and every instance's well and substrate must map to the parent's. The parent's own channel lists the nets of its own devices.
+
+The floorplan has five regions. The p rows are drawn from the top inside the n-well and its ring, followed by the n rows, the resistor rows and the capacitor arrays, all inside the substrate ring. The `edge` region is drawn above the n-well, at the top edge of the cell. It holds n rows and, beside them, capacitor entries (`side` or `single`), whose top straps run in a band above the rows and whose last bottom strap runs below them. A port whose net has a trunk on one side only and reaches the edge is carried up to the top of the cell and labelled there, so that RFP and RFN enter the notch from its top edge.
+
+A `cross` row is a `side` row whose nets may cross the axis. The right group must be the mirror image of the left one, and a net of the left group that has a trunk only on the right (BBN of the quad's M3) runs its bus across the axis to that trunk. Its mirror net on the right gets a level of its own next to it, so the two crossing buses have equal spans, and the strips down to them differ by one bus pitch.
 
 The sizing record answers why each size was chosen, and `lusna size` prints the corner spread S of gm1/Cc that bounds the compensation. Each entry names the row or budget that set it, and the record also holds the predicted figures of every corner, which the testbenches are compared against.
 
@@ -70,6 +74,9 @@ The sizing record answers why each size was chosen, and `lusna size` prints the 
 | `lusna_bank` | one 3-bit trim bank, a res_high_po string with eight switched taps | doc/trim.rst |
 | `lusna_decoder` | the 3-to-8 trim decoder of the project's own gates | doc/trim.rst |
 | `lusna_inductor` | the op-amp, both banks, the decoder and the lead capacitors, drawn flat | doc/inductor.rst |
+| `lusna_quad` | the four nfet_01v8 switches of the commutator, as two cross rows | |
+| `lusna_coupling` | the two MIM coupling capacitors, top plates at the switch side | |
+| `lusna_notch433` | the whole notch: coupling capacitors and quad at the top edge, the inductor and bias below | |
 
 ## Checks of the sign-off results
 
