@@ -792,7 +792,7 @@ proc lusna::cell::supply_keys {layout} {
 # one row of a region: its devices exist, belong there, mirror their twins and reach their trunks
 proc lusna::cell::check_entry {path key region entry layout devices} {
     set kinds {edge {side center quad cross single} p {side center quad cross} n {side center quad cross}
-        resistors {side center string} capacitors {side single}}
+        resistors {side center string} capacitors {side cross single}}
     set kind [lindex $entry 0]
     if {$kind ni [dict get $kinds $region]} {
         lusna::fail "$path: key '$key': '$entry' is not a row of [join [dict get $kinds $region] {, }]"
@@ -802,7 +802,7 @@ proc lusna::cell::check_entry {path key region entry layout devices} {
     if {$region eq "edge"} {
         set first [lindex $entry 1 0]
         set capacitor [expr {[dict exists $devices $first] && [kind [lindex [dict get $devices $first] 0]] eq "capacitor"}]
-        set region [expr {$kind eq "single" || $kind eq "side" && $capacitor ? "capacitors" : "n"}]
+        set region [expr {$kind eq "single" || $kind in {side cross} && $capacitor ? "capacitors" : "n"}]
     }
     set lefts {}
     set rights {}
@@ -871,11 +871,18 @@ proc lusna::cell::check_entry {path key region entry layout devices} {
     }
 
     # side rows wire each half to its own trunks; other rows, and a cross row's nets without a
-    # trunk on their own side, reach the trunks on either side
+    # trunk on their own side, reach the trunks on either side. Only a capacitor's bottom plate
+    # may cross, since its top strap runs level with its twin's.
     set own [expr {$kind eq "side"}]
     foreach name $names {
         lassign [dict get $devices $name] model terminals
         set nets [wired_nets $model $terminals]
+        if {$kind eq "cross" && $region eq "capacitors"} {
+            set sides [trunk_sides $layout [lindex $nets 0]]
+            if {$name in $lefts && "L" ni $sides || $name in $rights && "R" ni $sides} {
+                lusna::fail "$path: key 'layout channel': the top plate of $name, on [lindex $nets 0], has no trunk on its side"
+            }
+        }
         if {$kind eq "single"} {
             if {[capacitor_side $layout $nets] eq ""} {
                 lusna::fail "$path: key 'layout channel': $name has no side with a trunk for each of [join $nets {, }]"

@@ -964,7 +964,8 @@ proc lusna::layout::edge_block {named edge trunks base ports} {
     set caps_height 0
     foreach entry $caps {
         set below [lindex [cap_size [dict get $named [lindex $entry 1 0]]] 0]
-        set caps_height [expr {$caps_height + $band + $below + 1.0}]
+        set crossing [expr {[lindex $entry 0] eq "cross" ? 2.6 : 0.0}]
+        set caps_height [expr {$caps_height + $band + $below + $crossing + 1.0}]
     }
     set top [expr {$base + max($rows_height, $caps_height)}]
 
@@ -984,10 +985,8 @@ proc lusna::layout::edge_block {named edge trunks base ports} {
     set index 0
     foreach entry $caps {
         set low [expr {[incr index] == [llength $caps] ? $base - 1.0 : ""}]
-        if {[lindex $entry 0] eq "side"} {
-            lassign $entry - left right
-            lassign [draw::caps [dict get $named $left] 1 $inner $cap_top $trunks L $low] strap_bottom extent
-            draw::caps [dict get $named $right] -1 $inner $cap_top $trunks R $low
+        if {[lindex $entry 0] in {side cross}} {
+            lassign [cap_pair $entry $named $inner $cap_top $trunks $low] strap_bottom extent
         } else {
             set device [dict get $named [lindex $entry 1]]
             set side [lusna::cell::capacitor_side $layout [dict get $device terminals]]
@@ -1013,6 +1012,19 @@ proc lusna::layout::edge_block {named edge trunks base ports} {
         incr index
     }
     return [list [expr {$top + 2.0}] $most]
+}
+
+# a mirrored pair of capacitor arrays from their inner edge; in a cross pair the right one's bottom
+# strap runs below the left one's, since both cross the axis. Returns the lower strap and the reach.
+proc lusna::layout::cap_pair {entry named inner top trunks {low ""}} {
+    variable layout
+    lassign $entry kind left right
+    lassign [draw::caps [dict get $named $left] 1 $inner $top $trunks L $low] strap_bottom extent
+    if {$kind eq "cross" && "L" ni [lusna::cell::trunk_sides $layout [lindex [dict get $named $left terminals] 1]]} {
+        set low [expr {$strap_bottom - 2.6}]
+    }
+    lassign [draw::caps [dict get $named $right] -1 $inner $top $trunks R $low] strap_bottom
+    return [list $strap_bottom $extent]
 }
 
 # the whole cell as devices, shapes, rings and ports, in um
@@ -1061,10 +1073,8 @@ proc lusna::layout::plan {cell devices} {
     set inner [expr {-$edge - 2.0}]
     foreach entry [dict get $layout floorplan capacitors] {
         set top [expr {$lowest - 4.0}]
-        if {[lindex $entry 0] eq "side"} {
-            lassign $entry - left right
-            lassign [draw::caps [dict get $named $left] 1 $inner $top $trunks L] strap_bottom extent
-            draw::caps [dict get $named $right] -1 $inner $top $trunks R
+        if {[lindex $entry 0] in {side cross}} {
+            lassign [cap_pair $entry $named $inner $top $trunks] strap_bottom extent
         } else {
             set device [dict get $named [lindex $entry 1]]
             set side [lusna::cell::capacitor_side $layout [dict get $device terminals]]
