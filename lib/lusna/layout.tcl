@@ -403,8 +403,9 @@ proc lusna::layout::rows {named edge {regions {p n resistors}}} {
                 }
                 quad {
                     lassign $entry - a b dummy
+                    set gates [lmap name [list $a $b] {lindex [dict get $named $name terminals] 1}]
                     lappend result [dict create kind center region $region \
-                        instances [quad_row $named $a $b $dummy]]
+                        instances [quad_row $named $a $b $dummy] matched $gates]
                 }
                 string {
                     lappend result [dict create kind center region $region \
@@ -703,6 +704,7 @@ proc lusna::layout::draw::row {row trunks} {
 # buses reach from their vias to the trunks of their net; a side row's stay on their side
 proc lusna::layout::draw::buses {row vias trunks} {
     set top [dict get $row ytop]
+    set spans {}
     dict for {part nets} [dict get $row levels] {
         dict for {name level} $nets {
             lassign $level y width
@@ -733,9 +735,28 @@ proc lusna::layout::draw::buses {row vias trunks} {
                     }
                     incr index
                 }
-                rect metal2 $low [expr {$y - $width / 2.0}] $high [expr {$y + $width / 2.0}]
+                lappend spans [list $part $net $low $high $y $width]
             }
         }
+    }
+
+    # the gate buses of a common-centroid pair span the same length, the inner one carried out
+    # to the outer one's ends, so the two inputs see equal wire
+    set matched [expr {[dict exists $row matched] ? [dict get $row matched] : {}}]
+    set outer {}
+    foreach span $spans {
+        lassign $span part net low high
+        if {$part eq "g" && $net in $matched} {
+            lappend outer $low $high
+        }
+    }
+    foreach span $spans {
+        lassign $span part net low high y width
+        if {$part eq "g" && $net in $matched} {
+            set low [tcl::mathfunc::min {*}$outer]
+            set high [tcl::mathfunc::max {*}$outer]
+        }
+        rect metal2 $low [expr {$y - $width / 2.0}] $high [expr {$y + $width / 2.0}]
     }
 }
 

@@ -61,7 +61,7 @@ The instances' layout keys are merged with the parent's. Their pairs are taken u
 
 The floorplan has five regions. The p rows are drawn from the top inside the n-well and its ring, followed by the n rows, the resistor rows and the capacitor arrays, all inside the substrate ring. The `edge` region is drawn above the n-well, at the top edge of the cell. It holds n rows and, beside them, capacitor entries (`side` or `single`), whose top straps run in a band above the rows and whose last bottom strap runs below them. A port whose net has a trunk on one side only and reaches the edge is carried up to the top of the cell and labelled there, so that RFP and RFN enter the notch from its top edge.
 
-A `cross` row is a `side` row whose nets may cross the axis. The right group must be the mirror image of the left one, and a net of the left group that has a trunk only on the right (BBN of the quad's M3) runs its bus across the axis to that trunk. Its mirror net on the right gets a level of its own next to it, so the two crossing buses have equal spans, and the strips down to them differ by one bus pitch. A `cross` pair of capacitors is drawn as a `side` pair whose bottom plates may cross the axis, the right one's bottom strap 2.6 um below the left one's. The inductor's lead capacitors are such a pair, so both baseband trunks end at the same height.
+A `cross` row is a `side` row whose nets may cross the axis. The right group must be the mirror image of the left one, and a net of the left group that has a trunk only on the right (BBN of the quad's M3) runs its bus across the axis to that trunk. Its mirror net on the right gets a level of its own next to it, so the two crossing buses have equal spans, and the strips down to them differ by one bus pitch. A `cross` pair of capacitors is drawn as a `side` pair whose bottom plates may cross the axis, the right one's bottom strap 2.6 um below the left one's. The inductor's lead capacitors are such a pair, so both baseband trunks end at the same height. In the op-amp's common-centroid input row the gate bus of the inner half is carried out to the ends of the outer half's, so INP and INN, and with them BBP and BBN, have equal wire.
 
 The sizing record answers why each size was chosen, and `lusna size` prints the corner spread S of gm1/Cc that bounds the compensation. Each entry names the row or budget that set it, and the record also holds the predicted figures of every corner, which the testbenches are compared against.
 
