@@ -960,20 +960,35 @@ proc lusna::layout::n_well {trunks ring_bottom reach} {
 # the edge region above the n-well from base up: its rows under a band for the capacitors' top
 # straps, its capacitors beside them, and the trunks of its one-sided ports carried up to the top.
 # Returns the block's top and its reach from the axis, or nothing and 0 for an empty edge.
-proc lusna::layout::edge_block {named edge trunks base ports} {
+proc lusna::layout::edge_block {named trunks base ports} {
     variable layout
-    set rows {}
-    foreach row [rows $named $edge edge] {
-        lappend rows [levels $row]
+    set entries [dict get $layout floorplan edge]
+    if {[llength $entries] == 0} {
+        return {{} 0}
     }
     set caps {}
-    foreach entry [dict get $layout floorplan edge] {
+    set nets {}
+    foreach entry $entries {
         if {[lindex $entry 0] eq "single" || [lusna::cell::kind [dict get $named [lindex $entry 1 0] model]] eq "capacitor"} {
             lappend caps $entry
         }
+        foreach name [concat {*}[lrange $entry 1 end]] {
+            lappend nets {*}[lrange [dict get $named $name terminals] 0 2]
+        }
     }
-    if {[llength $rows] == 0 && [llength $caps] == 0} {
-        return {{} 0}
+
+    # only the trunks of the edge's own nets reach up here, so its rows and capacitors close in
+    # on those and keep the switch and coupling wires short
+    set local 0
+    foreach trunk $trunks {
+        if {[dict get $trunk net] in $nets} {
+            set local [expr {max($local, abs([dict get $trunk x]) + [dict get $trunk width] / 2.0)}]
+        }
+    }
+    set edge [expr {$local + [rule trunk_gap] + [rule device_gap]}]
+    set rows {}
+    foreach row [rows $named $edge edge] {
+        lappend rows [levels $row]
     }
 
     # heights of both stacks, the top strap band of 2 um included
@@ -1108,7 +1123,7 @@ proc lusna::layout::plan {cell devices} {
 
     # guard rings, by their centre lines
     set well [expr {$ring / 2.0 + 0.5}]
-    lassign [edge_block $named $edge $trunks [expr {$well + 4.0}] [dict keys [dict get $cell ports]]] \
+    lassign [edge_block $named $trunks [expr {$well + 4.0}] [dict keys [dict get $cell ports]]] \
         highest edge_reach
     set reach(outside) [expr {max($reach(outside), $edge_reach)}]
     lassign [n_well $trunks $ring_bottom $reach(inside)] n_ring inner

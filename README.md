@@ -59,7 +59,7 @@ The layout is flat. The device NAME of instance X is drawn as XNAME (AM1), its i
 
 The instances' layout keys are merged with the parent's. Their pairs are taken under the parent's names, except for a mirrored pair of instances, where every inner net X_NET is paired with Y_NET and every port with the nets that the two maps give it. Their channel entries are added under the parent's names (for a mirrored pair, both halves of X), and the wider entry is kept where two name one net. Wide nets are joined, and every instance's well and substrate must map to the parent's. The parent's own channel lists the nets of its own devices.
 
-The floorplan has five regions. The p rows are drawn from the top inside the n-well and its ring, followed by the n rows, the resistor rows and the capacitor arrays, all inside the substrate ring. The `edge` region is drawn above the n-well, at the top edge of the cell. It holds n rows and, beside them, capacitor entries (`side` or `single`), whose top straps run in a band above the rows and whose last bottom strap runs below them. A port whose net has a trunk on one side only and reaches the edge is carried up to the top of the cell and labelled there, so that RFP and RFN enter the notch from its top edge.
+The floorplan has five regions. The p rows are drawn from the top inside the n-well and its ring, followed by the n rows, the resistor rows and the capacitor arrays, all inside the substrate ring. The `edge` region is drawn above the n-well, at the top edge of the cell. It holds n rows and, beside them, capacitor entries (`side`, `cross` or `single`), whose top straps run in a band above the rows and whose last bottom strap runs below them. Only the trunks of the edge's own nets reach up there, so its rows are placed just outside those trunks and not outside the whole channel, which keeps the wires between the switches, the coupling capacitors and their trunks short. A port whose net has a trunk on one side only and reaches the edge is carried up to the top of the cell and labelled there, so that RFP and RFN enter the notch from its top edge.
 
 A `cross` row is a `side` row whose nets may cross the axis. The right group must be the mirror image of the left one, and a net of the left group that has a trunk only on the right (BBN of the quad's M3) runs its bus across the axis to that trunk. Its mirror net on the right gets a level of its own next to it, so the two crossing buses have equal spans, and the strips down to them differ by one bus pitch. A `cross` pair of capacitors is drawn as a `side` pair whose bottom plates may cross the axis, the right one's bottom strap 2.6 um below the left one's. The inductor's lead capacitors are such a pair, so both baseband trunks end at the same height. In the op-amp's common-centroid input row the gate bus of the inner half is carried out to the ends of the outer half's, so INP and INN, and with them BBP and BBN, have equal wire.
 
