@@ -17,13 +17,13 @@ size: $(RECORD)
 $(RECORD): $(SPEC) build/devices/.done lib/lusna/size.tcl lib/lusna/size_bias.tcl lib/lusna/size_notch.tcl lib/lusna/spec.tcl lib/lusna/record.tcl
 	$(LUSNA) size $(SPEC)
 
-CELLS   := lusna_opamp lusna_bias lusna_bank lusna_decoder lusna_inductor lusna_quad lusna_coupling
+CELLS   := lusna_opamp lusna_bias lusna_bank lusna_decoder lusna_inductor lusna_quad lusna_coupling lusna_notch433
 CELL_FILES := $(CELLS:%=lib/lusna/cells/%.cell)
 
 # drawn at schematic level only, for the notch testbench; never laid out or signed off
 SCHEMATIC_CELLS := $(CELLS) lusna_mixer433
 
-# the composed inductor is drawn from its subcells' files as well as its own
+# the composed cells are drawn from their subcells' files as well as their own
 schematic: $(SCHEMATIC_CELLS:%=build/xschem/%.spice)
 $(SCHEMATIC_CELLS:%=build/xschem/%.spice): build/xschem/%.spice: $(RECORD) lib/lusna/schematic.tcl lib/lusna/cell.tcl $(SCHEMATIC_CELLS:%=lib/lusna/cells/%.cell)
 	$(LUSNA) schematic $(RECORD) --cell $* --out build/xschem --netlist build/xschem
