@@ -4,7 +4,7 @@ RECORD  := build/size/$(DESIGN).record
 LUSNA   := tclsh bin/lusna
 JOBS    ?= 2
 
-.PHONY: all devices size schematic layout benches views signoff compare unit test clean
+.PHONY: all devices size schematic layout benches views signoff transient compare unit test clean
 
 all: signoff
 
@@ -49,11 +49,20 @@ signoff: schematic layout benches
 
 VALUES  := build/signoff/$(DESIGN)/spec/values.csv
 
+# the notch testbench on the extracted notch, apart from the CI run since one transient takes
+# tens of minutes; its table and values are kept in doc/runs/ for the design note and compare
+RUNS    := doc/runs/$(DESIGN)_transient
+transient: schematic layout benches
+	status=0; signoff run signoff/$(DESIGN)_transient.toml || status=1; \
+	mkdir -p $(RUNS); \
+	cp build/signoff/$(DESIGN)_transient/spec/values.csv build/signoff/$(DESIGN)_transient/spec/table.md $(RUNS)/; \
+	exit $$status
+
 # reads the values of the last sign-off run and starts no run of its own;
 # the second command runs even when the first fails, to show both tables
 compare:
 	status=0; \
-	$(LUSNA) compare $(RECORD) $(VALUES) signoff/pending || status=1; \
+	$(LUSNA) compare $(RECORD) $(VALUES) signoff/pending $(RUNS)/values.csv || status=1; \
 	$(LUSNA) trim $(VALUES) signoff/pending || status=1; \
 	exit $$status
 

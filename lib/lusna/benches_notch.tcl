@@ -15,7 +15,7 @@ proc lusna::benches::grid_hz {frequencies} {
     foreach frequency $frequencies {
         set khz [expr {round($frequency / 1e3)}]
         if {abs($khz * 1e3 - $frequency) > 1e-3 * $frequency / 1e6 || $khz <= 0} {
-            lusna::fail [format "notch testbench: %.6g Hz is not a whole number of kHz" $frequency]
+            lusna::fail [format "notch testbench: %.10g Hz is not a whole number of kHz" $frequency]
         }
         while {$khz != 0} {
             lassign [list $khz [expr {$divisor % $khz}]] divisor khz
@@ -122,8 +122,8 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
         "Rsn sn rfn [expr {$source / 2}]" \
         "Rsq sp rfq [expr {$source / 2}]" \
         "Rsr sn rfr [expr {$source / 2}]" \
-        [format "Vclkp clkp 0 pulse(0 {vdd} {%.6g+(align_deg+shift_deg)/360*%.6g} %.6g %.6g %.6g %.6g)" $start $period $edge $edge $width $period] \
-        [format "Vclkn clkn 0 pulse(0 {vdd} {%.6g+(align_deg+shift_deg)/360*%.6g} %.6g %.6g %.6g %.6g)" [expr {$start + $period / 2}] $period $edge $edge $width $period] \
+        [format "Vclkp clkp 0 pulse(0 {vdd} {%.9g+(align_deg+shift_deg)/360*%.9g} %.9g %.9g %.9g %.9g)" $start $period $edge $edge $width $period] \
+        [format "Vclkn clkn 0 pulse(0 {vdd} {%.9g+(align_deg+shift_deg)/360*%.9g} %.9g %.9g %.9g %.9g)" [expr {$start + $period / 2}] $period $edge $edge $width $period] \
         [format "Vlop lop 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" 0 $edge $edge $lo_width $lo_period] \
         [format "Vlon lon 0 pulse({vdd} 0 %.6g %.6g %.6g %.6g %.6g)" $overlap $edge $edge [expr {$lo_period / 2 - $overlap - $edge}] $lo_period] \
         [by_ports Xn $notch_cell [dict create RFP rfp RFN rfn CLKP clkp CLKN clkn TRIM0 trim0 TRIM1 trim1 TRIM2 trim2 VDDA vdda VSS 0]] \
@@ -144,12 +144,14 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
         lusna::fail "notch testbench: lusna_notch433 holds no lusna_opamp or no lusna_bias"
     }
     set outputs [string range $opamp 0 [string last . $opamp]-1]
+    set outp $outputs.outp
+    set outn $outputs.outn
     lappend lines {*}[seeds $spec $record $rest $opamp [list $outputs.outp $outputs.outn] $bias $bias_path]
 
     # code search, clocks low
     # vectors the runs fill in the const plot must exist there first
     set filled {port_deg blocker_atten_db desired_loss_db desired_loss_bare_db if_drop_db if_drop_bare_db
-        blocker_drift_db blocker_on_mv blocker_off_mv}
+        blocker_drift_db blocker_on_mv blocker_off_mv out_low_v out_high_v}
     lappend lines "" ".control" "setplot const" "let lval = vector(8)" \
         {*}[lmap name $filled {string cat "let $name = 0"}] \
         "foreach code 0 1 2 3 4 5 6 7" \
@@ -181,7 +183,7 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
     set step [expr {$step_ps * 1e-12}]
     set max_step [expr {$max_step_ps * 1e-12}]
     lappend lines \
-        "save v(rfp) v(rfn) v(rfq) v(rfr) v(ifp) v(ifn) v(ifq) v(ifr)" \
+        "save v(rfp) v(rfn) v(rfq) v(rfr) v(ifp) v(ifn) v(ifq) v(ifr) v($outp) v($outn)" \
         [format "tran %.6g %.6g 0 %.6g" $step $stop $max_step] \
         "let port = v(rfp)-v(rfn)" \
         "let bare = v(rfq)-v(rfr)" \
@@ -208,6 +210,12 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
         "let const.blocker_drift_db = abs(20*log10(blk_on/blk_on1))" \
         "let const.blocker_on_mv = blk_on*1e3" \
         "let const.blocker_off_mv = blk_off*1e3" \
+        "meas tran outp_low min v($outp) from=[format %.6g $on_first] to=[format %.6g $stop]" \
+        "meas tran outn_low min v($outn) from=[format %.6g $on_first] to=[format %.6g $stop]" \
+        "meas tran outp_high max v($outp) from=[format %.6g $on_first] to=[format %.6g $stop]" \
+        "meas tran outn_high max v($outn) from=[format %.6g $on_first] to=[format %.6g $stop]" \
+        "let const.out_low_v = (outp_low+outn_low-abs(outp_low-outn_low))/2" \
+        "let const.out_high_v = (outp_high+outn_high+abs(outp_high-outn_high))/2" \
         "setplot const" \
         "let l_trimmed_uh = lval\[code\]*1e6"
     foreach figure [linsert $filled 0 code l_trimmed_uh] {

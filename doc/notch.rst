@@ -1,0 +1,113 @@
+lusna_notch433
+==============
+
+``lusna_notch433`` shorts a blocker at the clock frequency across the receiver's input and lets a desired tone 40 MHz away pass. Four nfet_01v8 switches (``lusna_quad``) commutate the differential synthesised inductor ``lusna_inductor`` up to the clock frequency, and two MIM capacitors (``lusna_coupling``) keep the port's dc level off the baseband. ``lusna_bias`` feeds the inductor. The cell description ``lib/lusna/cells/lusna_notch433.cell`` lists the four instances and the floorplan.
+
+At the clock the translated inductor is a short, and the blocker current closes through it. The in-phase part of the blocker can fall no lower than 1 − 8/π² of its open value with a resistive termination at every harmonic (14.4 dB), and the switches' and inductor's resistance R in the loop leave 1 − (8/π²)·Rth/(Rth + R), with Rth the port's 450 Ω beside the mixer's 450 Ω. Away from the clock each side looks like j2πΔf·L, so the desired tone sees several kΩ.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - RFP, RFN
+     - inout
+     - differential RF, the 450 Ω side of the port transformer; enter at the top edge
+   * - CLKP, CLKN
+     - input
+     - complementary switch drives at the blocker frequency, 0 to 1.8 V, overlapping; the clock drivers are outside the block and draw nothing from VDDA
+   * - TRIM0 to TRIM2
+     - input
+     - static inductance trim code, 1.8 V logic, TRIM0 the least significant bit
+   * - VDDA
+     - supply
+     - 1.8 V analog supply
+   * - VSS
+     - ground
+     - substrate and analog ground
+
+Switches
+--------
+
+``lusna size`` sizes the switches from a commutator model. The blocker at the clock folds onto the baseband's dc, where the inductor is a short, and every odd harmonic of the commutated current develops a voltage across the port's resistance, the 450 Ω source beside the mixer's 450 Ω input. The model solves this with harmonics up to the 21st, the switch resistance from the device tables (the triode current at 0.3 V across taken back to zero drain voltage), and the inductor's loss at the corner's trimmed code. The desired tone is solved by the full periodically switched system, whose baseband currents at the desired offset and at every even harmonic of the clock carry the op-amp's impedance, the baseband capacitance and the switches' own capacitance, and whose RF side sees the coupling capacitors, the port and the mixer at each frequency.
+
+The switch is the narrowest whose predicted depth holds 12 dB with 0.5 dB of margin at the corner that binds, ss_125, with the smallest gate drive. The search gives 180 µm (two copies of nine 10 µm fingers at l 0.15), 12.6 dB at ss_125 and 13.2 dB at tt. At half that width the prediction is 10.9 dB at ss_125 and 11.8 dB at tt, so the half_switch fault is expected to fail the attenuation row.
+
+A first model that also carried the baseband's capacitance and the port's reactance into the blocker predicted depths 3 to 5 dB deeper than three schematic runs of the notch testbench at tt (11.1, 12.4 and 13.6 dB at 70, 150 and 300 µm), and a depth falling above 150 µm that the runs did not show. The model above predicts 11.1, 12.9 and 13.9 dB for the same runs.
+
+Desired loss
+------------
+
+The desired loss misses the specification's 3 dB at every corner, and no switch width mends it. The desired tone at 434 MHz is converted by the clock to the baseband both at the 40 MHz offset, where the inductor is high, and at the sum frequency near twice the clock (908 MHz). There the baseband node is a capacitance: the op-amp's input pair, the lead capacitor to the low-impedance output, the switches and the wiring, about 60 Ω a side. That path converts back to the desired tone and loads the port. A behavioural run with ideal 5 Ω switches and an ideal 8 µH inductor across the baseband read 0.85 dB of desired loss with 0.2 pF on each baseband node and 6.8 dB with 3 pF. The model predicts 4.7 to 5.0 dB over the full set, and the schematic runs read 4.7 to 6.3 dB, growing with the switch width.
+
+Keeping the loss within 3 dB needs the baseband capacitance at twice the clock well under 1 pF, which the op-amp's input pair (set by the offset row) and its lead capacitor (set by the follower margin) do not allow as drawn. This is a finding against the plan, recorded in the design review.
+
+Clocking
+--------
+
+The clocks come from outside. Each phase is high for half a period plus 30 ps at mid-rail, with 60 ps edges, so the phases cross at 75 % of the rail and every baseband node always has a path. The testbench derives the clocks from the blocker and puts the middle of CLKP's high phase on the blocker's positive peak at the port, found by an AC run at the clock frequency with the clocks low and the LO static. On the schematic at tt the port lags the source by 20°, and the alignment gives 14.1 dB where aligning to the source gave 12.7 dB.
+
+Alignment error on the schematic at tt and 180 µm, the clock delayed by the angle from the source's phase (the port's peak lies at +20°):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay from the source's peak
+     - 0°
+     - 20° (aligned at the port)
+     - 30°
+     - 60°
+     - 90°
+   * - Blocker attenuation (dB)
+     - 12.66
+     - 14.05
+     - 13.79
+     - 10.76
+     - 8.58
+
+Measured from the port's peak, the attenuation row holds at −20° and at +10° and fails at +40°, on this netlist at tt. The window after extraction, at the other corners and beyond these points is not measured yet.
+
+Layout
+------
+
+The notch is drawn flat and symmetric about the vertical RF axis. The quad and the coupling capacitors form an edge region at the top of the cell, above the n-well: the quad's two rows sit just outside the trunks of its own nets, with C1 and C2 beside them, and RFP and RFN enter at the top edge. The inductor's rows follow below, and then the bias's, region by region. The cell is 642 µm by 1277 µm (0.82 mm²).
+
+The layout differs from the plan in these points:
+
+* The two trim banks stay on the axis, bank P's rows above bank N's, instead of being mirrored left and right. Their baseband buses have equal spans but lie 27 µm apart in height. The two baseband trunks have equal lengths because both end at the lead capacitors, which are drawn as a mirrored pair.
+* The bias is not a separate block under the op-amp. The engine draws one n-well, so the bias's p rows follow the op-amp's and the decoder's inside it, and its n, resistor and capacitor rows follow the inductor's.
+* The quad is an exact mirror image except where the baseband nets cross the axis. There the buses of M3 (BBN) and M4 (BBP) lie on two neighbouring met2 levels with equal spans, and their strips differ by one bus pitch (0.9 µm).
+* The trunk channel holds every net of the notch, 201 µm each side.
+
+The baseband trunks are 12 µm wide to keep their resistance near 1 Ω a side. They carry about 1.49 pF of wiring on each baseband node, against the 0.6 pF that the lead capacitors and the loop margins were sized on.
+
+Testbench
+---------
+
+The ``notch`` testbench runs on the extracted ``lusna_notch433`` with the mixer neighbour ``lusna_mixer433`` in parallel at schematic level. The port is the 50 Ω source behind the ideal 1:3 step-up, written as its 450 Ω Thevenin equivalent, with the desired tone at 434 MHz and −50 dBm and the blocker at 474 MHz and ``pblk_dbm``. The mixer's LO is 432 MHz with the same edges and overlap as the clocks. A second port and mixer with no notch share the sources, for the desired loss against no notch.
+
+The testbench first reads L at 1 MHz for all eight codes with the clocks low and takes the code nearest 4 µH, as the inductor testbench does. One transient then holds a clocks-low window, the clocks' start and one window of settling, and two notch-on windows. Every window is 500 ns, a whole number of periods of every tone on the 2 MHz grid, and each amplitude is a DFT over one window. It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - notch.blocker_atten_db
+     - blocker amplitude at the port, clocks low over notch on (last window)
+   * - notch.desired_loss_db
+     - desired amplitude at the port, clocks low over notch on
+   * - notch.desired_loss_bare_db
+     - desired amplitude at the port with no notch over notch on
+   * - notch.if_drop_db, notch.if_drop_bare_db
+     - the 2 MHz IF at the mixer's output, clocks low or no notch over notch on
+   * - notch.blocker_drift_db
+     - change of the blocker amplitude between the two notch-on windows
+   * - notch.port_deg
+     - the blocker's phase at the port that the clocks are aligned to
+   * - notch.code, notch.l_trimmed_uh
+     - the code the testbench picked and its inductance
