@@ -53,7 +53,7 @@ VALUES  := build/signoff/$(DESIGN)/spec/values.csv
 # tens of minutes; its table and values are kept in doc/runs/ for the design note and compare
 RUNS    := doc/runs/$(DESIGN)_transient
 transient: schematic layout benches
-	status=0; signoff run signoff/$(DESIGN)_transient.toml || status=1; \
+	status=0; signoff run signoff/$(DESIGN)_transient.toml --only spec,faults || status=1; \
 	mkdir -p $(RUNS); \
 	cp build/signoff/$(DESIGN)_transient/spec/values.csv build/signoff/$(DESIGN)_transient/spec/table.md $(RUNS)/; \
 	exit $$status

@@ -246,25 +246,11 @@ hide_texts=true}"]
     return $lines
 }
 
-proc lusna::schematic::capacitor {device x y} {
+# a label on each pin of a placed device, pointing away from the body
+proc lusna::schematic::pin_labels {model names terminals x y} {
     variable pins
-    dict with device {}
-
-    # the symbol's first pin (c0) is the top plate, as in the topology
-    set lines [list "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=$model W=[number $w] L=[number $l] MF=$m spiceprefix=X}"]
-    foreach terminal {c1 c2} net $terminals {
-        lassign [dict get $pins $model $terminal] dx dy
-        lappend lines {*}[label [expr {$x + $dx}] [expr {$y + $dy}] $net [expr {$dy < 0 ? "up" : "down"}]]
-    }
-    return $lines
-}
-
-# the kit's symbol shows name, model and sizes itself
-proc lusna::schematic::resistor {device x y} {
-    variable pins
-    dict with device {}
-    set lines [list "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name W=[number $w] L=[number $l] model=$model spiceprefix=X mult=$m}"]
-    foreach terminal {p n b} net $terminals {
+    set lines {}
+    foreach terminal $names net $terminals {
         lassign [dict get $pins $model $terminal] dx dy
         set side [expr {$dy < 0 ? "up" : $dy > 0 ? "down" : "left"}]
         lappend lines {*}[label [expr {$x + $dx}] [expr {$y + $dy}] $net $side]
@@ -272,16 +258,29 @@ proc lusna::schematic::resistor {device x y} {
     return $lines
 }
 
+proc lusna::schematic::capacitor {device x y} {
+    variable pins
+    dict with device {}
+
+    # the symbol's first pin (c0) is the top plate, as in the topology
+    set lines [list "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=$model W=[number $w] L=[number $l] MF=$m spiceprefix=X}"]
+    return [concat $lines [pin_labels $model {c1 c2} $terminals $x $y]]
+}
+
+# the kit's symbol shows name, model and sizes itself
+proc lusna::schematic::resistor {device x y} {
+    variable pins
+    dict with device {}
+    set lines [list "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name W=[number $w] L=[number $l] model=$model spiceprefix=X mult=$m}"]
+    return [concat $lines [pin_labels $model {p n b} $terminals $x $y]]
+}
+
 proc lusna::schematic::ideal {device x y} {
     variable pins
     variable ideal_symbols
     dict with device {}
     set lines [list "C {[dict get $ideal_symbols $model]} $x $y 0 0 {name=$name value=$value m=1}"]
-    foreach terminal {p n} net $terminals {
-        lassign [dict get $pins $model $terminal] dx dy
-        lappend lines {*}[label [expr {$x + $dx}] [expr {$y + $dy}] $net [expr {$dy < 0 ? "up" : "down"}]]
-    }
-    return $lines
+    return [concat $lines [pin_labels $model {p n} $terminals $x $y]]
 }
 
 # box with the pins where the cell description places them

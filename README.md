@@ -13,7 +13,9 @@ On a fresh machine two commands do all the set-up and work:
 | `make` | characterises the devices, sizes, draws and signs off the notch |
 | `make test` | runs the tool's tests, then builds every layout and netlist from source, runs `signoff run signoff/notch433.toml` whole and checks its results with `make compare` |
 
-`make unit` runs the tool's own tests alone, in well under a minute, and `make compare` checks the results of the last sign-off run (below).
+`make unit` runs the tool's own tests alone, in about two minutes, and `make compare` checks the results of the last sign-off run (below).
+
+`make transient` runs the notch testbench on the extracted notch, apart from CI, through `signoff run signoff/notch433_transient.toml --only spec,faults`. One transient of the whole notch takes tens of minutes on one core, and the rows of blocker attenuation and desired loss need thirteen of them, so they can't fit CI's hour on two cores. The run copies its table and values into `doc/runs/notch433_transient/`, which `make compare` reads for the notch's depth, and the rows it judges stay in `signoff/pending` with their figures until they pass.
 
 Only a last line of `SIGNOFF PASS` from the sign-off command means signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`, which CI prints.
 
@@ -76,9 +78,9 @@ The sizing record answers why each size was chosen, and `lusna size` prints the 
 | `lusna_bank` | one 3-bit trim bank, a res_high_po string with eight switched taps | doc/trim.rst |
 | `lusna_decoder` | the 3-to-8 trim decoder of the project's own gates | doc/trim.rst |
 | `lusna_inductor` | the op-amp, both banks, the decoder and the lead capacitors, drawn flat | doc/inductor.rst |
-| `lusna_quad` | the four nfet_01v8 switches of the commutator, as two cross rows | |
-| `lusna_coupling` | the two MIM coupling capacitors, top plates at the switch side | |
-| `lusna_notch433` | the whole notch: coupling capacitors and quad at the top edge, the inductor and bias below | |
+| `lusna_quad` | the four nfet_01v8 switches of the commutator, as two cross rows | doc/notch.rst |
+| `lusna_coupling` | the two MIM coupling capacitors, top plates at the switch side | doc/notch.rst |
+| `lusna_notch433` | the whole notch: coupling capacitors and quad at the top edge, the inductor and bias below | doc/notch.rst |
 | `lusna_mixer433` | the receiver's passive mixer, the notch's switch quad driven by the LO with a resistor and a capacitor on each IF node as the filter input, at schematic level only | none |
 
 ## Checks of the sign-off results
