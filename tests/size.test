@@ -315,4 +315,112 @@ test size-bias-missing-length "a table without the mirror's length fails naming 
     list [dict get $options -errorcode] $message
 } -match glob -result {LUSNA {*length 2 was not swept*}}
 
+# commutator model of the notch
+
+namespace eval lusna::size {
+    proc test_resistor {value f} {
+        return [list $value 0.0]
+    }
+    proc test_inductor {resistance inductance f} {
+        return [list $resistance [expr {2 * 3.14159265358979 * $f * $inductance}]]
+    }
+}
+
+test size-commutator-resistive "an aligned blocker on a resistive port leaves 1 - (8/pi^2) Rth/(Rth + R), by hand" -body {
+    # with the baseband at dc only: 1 - 0.81057 x 225/(225 + 10) = 0.22393 of the open voltage
+    set currents [lusna::size::commutator 474e6 0.0 {test_resistor 10.0} {test_resistor 225.0} {1 {0.5 0.0} -1 {0.5 0.0}} 0 401]
+    set port [lusna::size::csub {0.5 0.0} [lusna::size::cmul {225.0 0.0} [dict get $currents 1]]]
+    # the 401st harmonic leaves the sum 0.3 % short
+    near [expr {[lusna::size::cabs $port] / 0.5}] 0.22393 1e-3
+} -result 1
+
+test size-commutator-offset "40 MHz below the clock an 8 uH baseband is (pi^2/4) j w L plus the image's port" -body {
+    # (pi^2/4) x 2 pi x (-40 MHz) x 8 uH = -j4961 ohm, in series with the 225 ohm that the image
+    # sees and the harmonics' 225 x 2 (pi^2/8 - 1) = 105 ohm
+    set currents [lusna::size::commutator 474e6 -40e6 {test_inductor 0.0 8e-6} {test_resistor 225.0} {1 {1.0 0.0}} 0 401]
+    set current [dict get $currents 1]
+    lassign [lusna::size::cdiv [lusna::size::csub {1.0 0.0} [lusna::size::cmul {225.0 0.0} $current]] $current] real imaginary
+    list [near $real 330 3] [near $imaginary -4961 5]
+} -result {1 1}
+
+test size-mixer-resistive "a mixer whose load is a resistor is that resistor and its switches at any frequency" -body {
+    # the polarity of a resistor's current follows its voltage: 2 x 200 + 2 x 3 = 406 ohm; with
+    # the sizing's nine harmonics the model reads 19 % high
+    set environment [list z_environment 450.0 0.0]
+    set kept $lusna::size::notch
+    dict set lusna::size::notch mixer_baseband_harmonics 60
+    dict set lusna::size::notch mixer_rf_harmonics 121
+    set lusna::size::memo {}
+    set fine [lusna::size::cabs [lusna::size::z_mixer 432e6 {z_load 200.0 1e-18 3.0} $environment 434e6]]
+    set lusna::size::notch $kept
+    set lusna::size::memo {}
+    set sized [lusna::size::cabs [lusna::size::z_mixer 432e6 {z_load 200.0 1e-18 3.0} $environment 434e6]]
+    list [near $fine 406 6] [near $sized 482.6 0.5]
+} -result {1 1}
+
+# the tt switch rows of the case table as the only corner
+proc switch_tables {} {
+    set folder [makeDirectory switch_table]
+    set cases [file join [file dirname [file normalize [info script]]] cases]
+    file mkdir [file join $folder tt]
+    file copy -force [file join $cases devices_switch.tbl] [file join $folder tt nfet_01v8.tbl]
+    return [dict create tt [dict create nfet_01v8 [lusna::devices::load $folder tt nfet_01v8]]]
+}
+
+test size-switch-triode "the switch's resistance at zero drain voltage from the table's 0.3 V row, by hand" -body {
+    set tables [switch_tables]
+    set point [lusna::devices::at [dict get $tables tt nfet_01v8] 0.15 0.3 vgs 1.4]
+    set overdrive [expr {1.4 - [dict get $point vth]}]
+    set expected [expr {0.3 / [dict get $point id_per_w] * ($overdrive - 0.15) / $overdrive}]
+    list [near [lusna::size::switch_ohm_um $tables tt 0.15 1.4] $expected 1e-6] \
+        [expr {[lusna::size::switch_ohm_um $tables tt 0.15 1.4] < 0.3 / [dict get $point id_per_w]}]
+} -result {1 1}
+
+test size-switch-little-drive "a gate drive that leaves no room for triode at 0.3 V fails naming the corner" -body {
+    lusna::size::switch_ohm_um [switch_tables] tt 0.15 0.7
+} -returnCodes error -match glob -result {switch: 0.70 V of gate drive leaves * V over threshold at tt, too little for triode at 0.30 V}
+
+test size-mixer-load-out-of-reach "switches too wide for the mixer's input fail naming the target" -body {
+    set spec [dict create mixer_input 450 mixer_lo_frequency 432 desired_frequency 434 mixer_pole 2000 supply 1.8 \
+        port_resistance 50 port_turns_ratio 3]
+    lusna::size::mixer_load $spec [switch_tables] 20000
+} -returnCodes error -result {mixer: no load a side between 1 and 4500 ohm gives 450 ohm at 434 MHz}
+
+# a depth that rises with the width, in place of the model, for the search alone
+proc with_depth {body script} {
+    rename lusna::size::depth lusna::size::depth_model
+    proc lusna::size::depth {spec tables opamp inductor coupling width corner {desired_too 1}} $body
+    catch {uplevel 1 $script} result options
+    rename lusna::size::depth {}
+    rename lusna::size::depth_model lusna::size::depth
+    return -options $options $result
+}
+
+test size-narrowest-just "the narrowest width on the 10 um grid whose depth reaches the floor" -body {
+    # depth = 10 + width/100 dB reaches 12.5 dB at 250 um
+    with_depth {return [dict create blocker_atten_db [expr {10 + $width / 100.0}]]} {
+        list [lusna::size::narrowest {} {} {} {} {} tt 12.5] [lusna::size::narrowest {} {} {} {} {} tt 12.51]
+    }
+} -result {250.0 260.0}
+
+test size-narrowest-none "no width up to the search's last reaches the floor" -body {
+    with_depth {return [dict create blocker_atten_db 11.0]} {
+        lusna::size::narrowest {} {} {} {} {} tt 12.5
+    }
+} -result {}
+
+test size-search-binding "the search follows the corner that binds, whichever comes first" -body {
+    # corner b needs twice corner a's width; both orders give b's 250 um
+    set body {return [dict create blocker_atten_db [expr {10 + $width / ($corner eq "b" ? 100.0 : 50.0)}] desired_loss_db 1.0 ron_ohm 1.0]}
+    set result {}
+    foreach corners {{a {} b {}} {b {} a {}}} {
+        set spec [dict create corners $corners attenuation_min 12 attenuation_margin 0.5 desired_loss_max 3]
+        with_depth $body {
+            set search [lusna::size::switch_search $spec {} {} {} {}]
+        }
+        lappend result [dict get $search width] [dict get $search binding corner]
+    }
+    set result
+} -result {250.0 b 250.0 b}
+
 cleanupTests

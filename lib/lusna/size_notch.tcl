@@ -1,5 +1,8 @@
 namespace eval lusna::size {
-    # the notch's design figures: switch widths searched in um, harmonics of the commutator model
+    # the notch's design figures: switch widths searched in um, harmonics of the commutator model.
+    # The blocker's sum of harmonics converges slowly, and the 21st leaves it 0.4 dB deep. The
+    # mixer's stop at the 9th (3.9 GHz), where its 60 ps edges no longer commutate; with the 21st
+    # its input reads 13 % under ngspice, with the 9th 3 % over it
     variable notch {
         switch_length  0.15
         width_least    20
@@ -8,6 +11,7 @@ namespace eval lusna::size {
         width_step     10
         baseband_harmonics 10
         rf_harmonics   21
+        blocker_harmonics 401
         mixer_baseband_harmonics 4
         mixer_rf_harmonics 9
         triode_vds     0.3
@@ -279,7 +283,7 @@ proc lusna::size::z_termination {port coupling node_capacitance f} {
 }
 
 # depth and desired loss of one corner at one switch width, in dB
-proc lusna::size::depth {spec tables opamp inductor coupling width corner_name} {
+proc lusna::size::depth {spec tables opamp inductor coupling width corner_name {desired_too 1}} {
     variable notch
     variable parasitic
     dict with parasitic {}
@@ -297,14 +301,6 @@ proc lusna::size::depth {spec tables opamp inductor coupling width corner_name} 
     set mixer_ron [expr {[switch_ohm_um $tables $corner_name $length $supply] / $width}]
     set switch_f [switch_pair_f $width]
     set cap [cap_factor [dict get $corner cap]]
-    set mixer_load [mixer_load $spec $tables $width]
-    set load [list z_load [dict get $mixer_load resistance] [expr {[dict get $mixer_load capacitance] + $switch_f}] $mixer_ron]
-    set port_f [expr {[dict get $coupling bottom] * $cap}]
-    variable memo
-    set memo [dict create]
-    set environment [list z_environment $source $port_f]
-    set port [list z_port $source [list z_mixer_port $lo $load $environment $switch_f] $port_f]
-    set termination [list z_termination $port [expr {[dict get $coupling value] * $cap}] $switch_f]
 
     # the inductor at the corner's trimmed code, with the baseband node's capacitance across
     set model [opamp_model $opamp $corner_name]
@@ -320,21 +316,33 @@ proc lusna::size::depth {spec tables opamp inductor coupling width corner_name} 
     set coupling_f [expr {[dict get $coupling value] * $cap}]
     set resistance [expr {$source * [dict get $spec mixer_input] / ($source + [dict get $spec mixer_input])}]
     set currents [commutator $clock 0.0 $baseband [list z_resistor $resistance] {1 {0.5 0.0} -1 {0.5 0.0}} \
-        0 [dict get $notch rf_harmonics]]
+        0 [dict get $notch blocker_harmonics]]
     set blocker_on [csub {0.5 0.0} [cmul [list $resistance 0.0] [dict get $currents 1]]]
     set blocker_off {0.5 0.0}
+    set result [dict create blocker_atten_db [expr {20 * log10([cabs $blocker_off] / [cabs $blocker_on])}] \
+        ron_ohm $ron mixer_ron_ohm $mixer_ron]
+    if {!$desired_too} {
+        return $result
+    }
 
-    # desired tone below the clock: its image and harmonics see the termination
+    # desired tone below the clock: its image and harmonics see the port, the mixer and the
+    # coupling capacitors at every frequency
+    set mixer_load [mixer_load $spec $tables $width]
+    set load [list z_load [dict get $mixer_load resistance] [expr {[dict get $mixer_load capacitance] + $switch_f}] $mixer_ron]
+    set port_f [expr {[dict get $coupling bottom] * $cap}]
+    variable memo
+    set memo [dict create]
+    set environment [list z_environment $source $port_f]
+    set port [list z_port $source [list z_mixer_port $lo $load $environment $switch_f] $port_f]
+    set termination [list z_termination $port $coupling_f $switch_f]
     set offset [expr {$desired - $clock}]
     set open_node [node_open $port $desired {1.0 0.0} $switch_f $coupling_f]
     set currents [commutator $clock $offset $baseband $termination [dict create 1 $open_node]]
     set desired_on [port_voltage $port $desired [dict get $currents 1] {1.0 0.0} $switch_f $coupling_f]
     set desired_off [off_voltage $port $desired {1.0 0.0} [expr {$switch_off_ff_um * 2 * $width * 1e-15}] $coupling_f]
 
-    return [dict create \
-        blocker_atten_db [expr {20 * log10([cabs $blocker_off] / [cabs $blocker_on])}] \
-        desired_loss_db [expr {20 * log10([cabs $desired_off] / [cabs $desired_on])}] \
-        ron_ohm $ron mixer_ron_ohm $mixer_ron]
+    dict set result desired_loss_db [expr {20 * log10([cabs $desired_off] / [cabs $desired_on])}]
+    return $result
 }
 
 # open voltage at the commutator's node, behind the coupling capacitor and across the node's
@@ -370,6 +378,12 @@ proc lusna::size::off_voltage {port f open node_capacitance coupling} {
 proc lusna::size::mixer_load {spec tables width} {
     variable pi
     variable notch
+    variable loads
+    set key [list [dict get $spec mixer_input] [dict get $spec mixer_lo_frequency] [dict get $spec desired_frequency] \
+        [dict get $spec mixer_pole] [dict get $spec supply] $width]
+    if {[info exists loads] && [dict exists $loads $key]} {
+        return [dict get $loads $key]
+    }
     set target [dict get $spec mixer_input]
     set lo [expr {[dict get $spec mixer_lo_frequency] * 1e6}]
     set f [expr {[dict get $spec desired_frequency] * 1e6}]
@@ -392,8 +406,10 @@ proc lusna::size::mixer_load {spec tables width} {
         }
     }
     set resistance [expr {($low + $high) / 2}]
-    return [dict create resistance $resistance capacitance [expr {1.0 / (2 * $pi * $pole * $resistance)}] ron $ron \
+    set load [dict create resistance $resistance capacitance [expr {1.0 / (2 * $pi * $pole * $resistance)}] ron $ron \
         environment $environment switch_f $switch_f]
+    dict set loads $key $load
+    return $load
 }
 
 proc lusna::size::mixer_input {lo f pole ron resistance environment switch_f} {
@@ -420,10 +436,10 @@ proc lusna::size::mixer {spec tables switch cell} {
 }
 
 # depth and desired loss at every corner of the specification for one width
-proc lusna::size::corners_at {spec tables opamp inductor coupling width} {
+proc lusna::size::corners_at {spec tables opamp inductor coupling width {desired_too 1}} {
     set result [dict create]
     dict for {name corner} [dict get $spec corners] {
-        dict set result $name [depth $spec $tables $opamp $inductor $coupling $width $name]
+        dict set result $name [depth $spec $tables $opamp $inductor $coupling $width $name $desired_too]
     }
     return $result
 }
@@ -436,7 +452,7 @@ proc lusna::size::narrowest {spec tables opamp inductor coupling corner floor} {
     set below $width_least
     set reached ""
     for {set width $width_least} {$width <= $width_most} {set width [expr {$width * 1.25}]} {
-        set depth [dict get [depth $spec $tables $opamp $inductor $coupling $width $corner] blocker_atten_db]
+        set depth [dict get [depth $spec $tables $opamp $inductor $coupling $width $corner 0] blocker_atten_db]
         if {$depth >= $floor} {
             set reached $width
             break
@@ -451,11 +467,17 @@ proc lusna::size::narrowest {spec tables opamp inductor coupling corner floor} {
     }
     while {$reached - $below > $width_step} {
         set middle [expr {($below + $reached) / 2.0}]
-        set depth [dict get [depth $spec $tables $opamp $inductor $coupling $middle $corner] blocker_atten_db]
+        set depth [dict get [depth $spec $tables $opamp $inductor $coupling $middle $corner 0] blocker_atten_db]
         if {$depth >= $floor} {
             set reached $middle
         } else {
             set below $middle
+        }
+    }
+    # the first point of the step grid past the last width that fell short
+    for {set width [expr {ceil($below / $width_step) * $width_step}]} {$width < $reached} {set width [expr {$width + $width_step}]} {
+        if {[dict get [depth $spec $tables $opamp $inductor $coupling $width $corner 0] blocker_atten_db] >= $floor} {
+            return $width
         }
     }
     return [expr {ceil($reached / $width_step) * $width_step}]
@@ -473,7 +495,7 @@ proc lusna::size::switch_search {spec tables opamp inductor coupling} {
     set tried {}
     set why ""
     for {set pass 0} {$pass < 4} {incr pass} {
-        set predicted [corners_at $spec $tables $opamp $inductor $coupling $width]
+        set predicted [corners_at $spec $tables $opamp $inductor $coupling $width 0]
         lassign [worst $predicted blocker_atten_db min] corner least
         if {$pass > 0 && $least >= $floor - 1e-9} {
             break
