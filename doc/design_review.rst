@@ -19,7 +19,7 @@ First review
      - The swing was sized at ss_125, but the trimmed RF is largest at ff_m40, where the low output would need 0.38 to 0.46 V below a VCM of 0.4 V and clips.
      - critical
      - The largest RF is set from the swing of (π/4)·Ib with 50 mV of margin, and a lift current centres the outputs. ff_m40 and ff_125 are CI corners.
-     - opamp_swing and opamp_dc_resistance at every corner; blocker_attenuation at ff_m40 (todo)
+     - opamp_swing and opamp_dc_resistance at every corner; blocker_attenuation and the outputs' swing with the notch on at ff_m40 (the notch testbench, apart from CI)
    * - 2
      - Two single-ended op-amps each form a common-mode inductor that rings with the coupling capacitors near 18 MHz, with 15° to 38° of margin.
      - critical
@@ -29,12 +29,12 @@ First review
      - The chopped offset of the baseband nodes reaches the port in phase with the blocker. Input devices of 20 µm² give σ(ΔVos) of 4 to 6 mV, and one part in two misses 12 dB.
      - critical
      - The input pair is sized from Avt/√(WL) for σ(ΔVos) ≤ 1.2 mV. No offset servo is used.
-     - opamp_offset over mismatch samples; blocker_attenuation_mismatch (todo)
+     - opamp_offset over mismatch samples; blocker_attenuation_mismatch with 4 samples (the notch testbench, apart from CI)
    * - 4
      - The depth budget left out the mixer in parallel and the op-amp's 1/(A1·gm2), so a 300 µm switch gives 11.7 dB at ss_125.
      - major
      - 2·Ron + 2/(A1·gm2) ≤ 0.082·Rth, with Rth = 225 Ω.
-     - switch sizing and blocker_attenuation at ss_125 (todo)
+     - the switch search of ``lusna size``, which holds this budget's form with every harmonic and binds at ss_125; blocker_attenuation at ss_125 (the notch testbench, apart from CI)
    * - 5
      - L = RF·Cc/gm1 leaves out the output impedance and the resistor's temperature coefficient. The spread is 2.64:1 and the model misses ngspice by 21 %.
      - major
@@ -44,12 +44,12 @@ First review
      - With the RF the swing allows, fu is 23 to 31 MHz and the desired loss is 2.4 to 2.8 dB before extraction.
      - major
      - The lift current raises the largest RF and fu with it. The desired loss is budgeted with the real Zin at each corner.
-     - opamp_fu at every corner; desired_loss (todo)
+     - opamp_fu at every corner; desired_loss (the notch testbench, apart from CI; it misses, see case 22)
    * - 7
      - Near the depth ceiling a half-width switch still passes 12 dB, so the half_switch fault is not caught.
      - major
      - The narrowest switch with 0.5 dB of margin. The fault stays a listed miss if it still passes, and the switch is never narrowed to catch it.
-     - half_switch fault (todo)
+     - the half_switch fault of the notch testbench's configuration, and the half-width depth in the sizing record
    * - 8
      - A constant-gm bias raises the current at hot low-R corners, to 3.3 to 4.2 mA at ff_125.
      - major
@@ -63,8 +63,8 @@ First review
    * - 10
      - The coupling-capacitor rule gave 20 pF, which is 16.8 Ω at 474 MHz.
      - minor
-     - The capacitors are sized from the desired loss and their bottom-plate capacitance.
-     - coupling capacitor sizing (todo)
+     - The capacitors keep the specification's 20 pF. The sizing record states their series reactance at the desired tone (36.7 Ω differential) and the 122 fF that each bottom plate puts on its port node, and the desired-tone model carries both.
+     - the desired-tone model of ``lusna size``; desired_loss and desired_loss_no_notch (the notch testbench)
    * - 11
      - The plan's table left out the mismatch attenuation row and gave other sample counts than the lock.
      - minor
@@ -102,7 +102,7 @@ Second review
      - The desired-loss row compares notch on with clocks low, so the port capacitance of the notch cancels. With 1 pF the receiver loses about 3.2 dB while the row reads 1.8 dB.
      - major
      - A project row, also limited to 3 dB, against the same bench with the notch removed.
-     - desired loss against no notch (todo)
+     - desired_loss_no_notch in the notch testbench's configuration
    * - 5
      - The class-A second stage had 0.5 mA for the lift and the blocker image of 0.33 mA, and less at cold slow corners, so the output runs out of current.
      - major
@@ -147,7 +147,7 @@ The op-amp's circuit, its common-mode feedback, the lead capacitor across RF, th
      - The lead capacitor was sized on half the input capacitance. With the whole pair, the baseband is near 1.4 pF and Cf at 1.5 times it moved the lead zero to about 47 MHz, halving the inductive part at 40 MHz.
      - minor
      - The input capacitance counts both halves of the pair, and Cf equals the baseband capacitance. Its cost at 40 MHz is stated with the design.
-     - opamp_pm_follower; desired_loss (todo)
+     - opamp_pm_follower; desired_loss (the notch testbench, apart from CI)
    * - 6
      - The plan asks for the swing at the highest blocker level, which is the −15 dBm stretch level, where RF·(π/4)·Ib is 0.95 V against a half range of 0.53 V.
      - minor
@@ -254,3 +254,27 @@ The op-amp as it stood after the fixes above, with the tail copy, the catch devi
      - The outer pairs run at gm/Id 8 on 2.5 µA tails, which lowers their gate-source voltage at the same transconductance.
      - bb_cm_v within 6 mV of VCM on the schematic at every corner and VCM
 
+
+Runs of the notch
+-----------------
+
+The plan's findings on the notch itself are covered by the notch testbench, which runs on the extracted notch apart from CI (the notch's design note gives its timing).
+
+* Phase sensitivity (the plan's clocking section): the testbench aligns CLKP's high phase to the blocker's peak at the port, found by an AC run with the clocks low. On the schematic at tt and 180 µm the port lags the source by 20°, and the attenuation read 14.05 dB aligned at the port, 12.66 dB aligned at the source, and 13.79, 10.76 and 8.58 dB with the clock 10°, 40° and 70° late of the port's peak. The window after extraction is open (todo:alignment_window).
+* Swing at the trimmed code (case 19 of the op-amp repair, todo:swing_trimmed_code): the testbench reads the lowest and highest op-amp output over the notch-on windows at each corner's own code, held by the rows notch_swing_low and notch_swing_high.
+* Desired loss (case 6 of the first review, case 4 of the second): desired_loss and desired_loss_no_notch, both at every CI corner. Both miss, for the reason of case 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The desired-loss budget counts the inductor's impedance at the 40 MHz offset only. The clock also converts the desired tone to the sum frequency near twice the clock (908 MHz), where each baseband node is a capacitance: the input pair, the lead capacitor to the low-impedance output, the switches and the wiring. The schematic inductor reads about 60 Ω a side there in an AC run, before the notch adds 1.5 pF of baseband wiring. That path loads the port. A behavioural run with ideal switches and an ideal inductor read 0.85 dB of desired loss with 0.2 pF on each baseband node and 6.8 dB with 3 pF, and the schematic notch read 4.7 to 6.3 dB over switch widths of 70 to 300 µm at tt.
+     - critical
+     - None in this design. The baseband capacitance at twice the clock must come down to well under 1 pF a node, which the input pair (set by the offset row) and the lead capacitor (set by the follower margin) do not allow as drawn. The sizing predicts the loss from the full switched system and says that no switch width mends it.
+     - desired_loss and desired_loss_no_notch (pending, with their figures)

@@ -33,16 +33,40 @@ Ports
 Switches
 --------
 
-``lusna size`` sizes the switches from a commutator model. The blocker at the clock folds onto the baseband's dc, where the inductor is a short, and every odd harmonic of the commutated current develops a voltage across the port's resistance, the 450 Ω source beside the mixer's 450 Ω input. The model solves this with harmonics up to the 21st, the switch resistance from the device tables (the triode current at 0.3 V across taken back to zero drain voltage), and the inductor's loss at the corner's trimmed code. The desired tone is solved by the full periodically switched system, whose baseband currents at the desired offset and at every even harmonic of the clock carry the op-amp's impedance, the baseband capacitance and the switches' own capacitance, and whose RF side sees the coupling capacitors, the port and the mixer at each frequency.
+``lusna size`` sizes the switches from a commutator model. The blocker at the clock folds onto the baseband's dc, where the inductor is a short, and every odd harmonic of the commutated current develops a voltage across the port's resistance, the 450 Ω source beside the mixer's 450 Ω input. The model sums the harmonics up to the 401st, with the switch resistance from the device tables (the triode current at 0.3 V across taken back to zero drain voltage) and the inductor's loss at the corner's trimmed code. The desired tone is solved by the full periodically switched system, whose baseband currents at the desired offset and at every even harmonic of the clock up to the 20th carry the op-amp's impedance, the baseband capacitance and the switches' own capacitance, and whose RF side sees the coupling capacitors, the port and the mixer at each frequency.
 
-The switch is the narrowest whose predicted depth holds 12 dB with 0.5 dB of margin at the corner that binds, ss_125, with the smallest gate drive. The search gives 180 µm (two copies of nine 10 µm fingers at l 0.15), 12.6 dB at ss_125 and 13.2 dB at tt. At half that width the prediction is 10.9 dB at ss_125 and 11.8 dB at tt, so the half_switch fault is expected to fail the attenuation row.
+The switch is the narrowest whose predicted depth holds 12 dB with 0.5 dB of margin at the corner that binds, ss_125, where the gate drive is weakest. The search gives 220 µm, two copies of eleven 10 µm fingers at l 0.15, with 6.9 Ω at ss_125 and 5.1 Ω at tt. At half that width the prediction is 11.1 dB at ss_125 and 11.8 dB at tt, so the half_switch fault is expected to fail the attenuation row.
 
-A first model that also carried the baseband's capacitance and the port's reactance into the blocker predicted depths 3 to 5 dB deeper than three schematic runs of the notch testbench at tt (11.1, 12.4 and 13.6 dB at 70, 150 and 300 µm), and a depth falling above 150 µm that the runs did not show. The model above predicts 11.1, 12.9 and 13.9 dB for the same runs.
+.. list-table:: Prediction of the sizing record at 220 µm and at half width
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_125
+     - ff_m40
+     - ff_125
+   * - Blocker attenuation (dB)
+     - 12.98
+     - 12.53
+     - 13.40
+     - 12.74
+   * - At half width (dB)
+     - 11.81
+     - 11.12
+     - 12.50
+     - 11.45
+   * - Desired loss (dB)
+     - 4.96
+     - 4.79
+     - 5.05
+     - 4.86
+
+A first model that also carried the baseband's capacitance and the port's reactance into the blocker predicted depths 3 to 5 dB deeper than three schematic runs of the notch testbench at tt (11.1, 12.4 and 13.6 dB at 70, 150 and 300 µm), and a depth falling above 150 µm that the runs did not show. The model above predicts 10.7, 12.4 and 13.3 dB for the same widths. It stops the mixer's own harmonics at the 9th, where the 60 ps edges no longer commutate, and then reads the mixer's input 3 % over the mixer input test in ngspice (434.6 Ω at −40.6°); with the 21st it read 13 % under it.
 
 Desired loss
 ------------
 
-The desired loss misses the specification's 3 dB at every corner, and no switch width mends it. The desired tone at 434 MHz is converted by the clock to the baseband both at the 40 MHz offset, where the inductor is high, and at the sum frequency near twice the clock (908 MHz). There the baseband node is a capacitance: the op-amp's input pair, the lead capacitor to the low-impedance output, the switches and the wiring, about 60 Ω a side. That path converts back to the desired tone and loads the port. A behavioural run with ideal 5 Ω switches and an ideal 8 µH inductor across the baseband read 0.85 dB of desired loss with 0.2 pF on each baseband node and 6.8 dB with 3 pF. The model predicts 4.7 to 5.0 dB over the full set, and the schematic runs read 4.7 to 6.3 dB, growing with the switch width.
+The desired loss misses the specification's 3 dB at every corner, and no switch width mends it. The desired tone at 434 MHz is converted by the clock to the baseband both at the 40 MHz offset, where the inductor is high, and at the sum frequency near twice the clock (908 MHz). There the baseband node is a capacitance: the op-amp's input pair, the lead capacitor to the low-impedance output, the switches and the wiring. An AC run of the schematic inductor reads about 60 Ω a side at that frequency, before the notch's 1.5 pF of baseband wiring. That path converts back to the desired tone and loads the port. A behavioural run with ideal 5 Ω switches and an ideal 8 µH inductor across the baseband read 0.85 dB of desired loss with 0.2 pF on each baseband node and 6.8 dB with 3 pF. The model predicts 4.7 to 5.0 dB over the full set, and the schematic runs read 4.7 to 6.3 dB, growing with the switch width.
 
 Keeping the loss within 3 dB needs the baseband capacitance at twice the clock well under 1 pF, which the op-amp's input pair (set by the offset row) and its lead capacitor (set by the follower margin) do not allow as drawn. This is a finding against the plan, recorded in the design review.
 
@@ -84,6 +108,13 @@ The layout differs from the plan in these points:
 * The trunk channel holds every net of the notch, 201 µm each side.
 
 The baseband trunks are 12 µm wide to keep their resistance near 1 Ω a side. They carry about 1.49 pF of wiring on each baseband node, against the 0.6 pF that the lead capacitors and the loop margins were sized on.
+
+Mixer neighbour
+---------------
+
+``lusna_mixer433`` is the receiver's main-path double-balanced passive mixer, four switches equal to the quad's driven by the 432 MHz LO, with a resistor and a capacitor from each IF node to ground as the input of the current-mode filter. It is drawn at schematic level only and never laid out. ``lusna size`` sizes its load so that its input, driven through the port's 450 Ω source whose impedance its image and harmonics also see, is 450 Ω at 434 MHz, with the load's pole at 2 GHz. At 220 µm that gives 297 Ω and 0.27 pF a side. The mixer input test, an ngspice run of the mixer's netlist at tt with the case record's 300 µm switches, reads 434.6 Ω at −40.6° where that record's sizing predicts 450 Ω.
+
+A first load with its pole at 200 MHz read 123 Ω at −44° from a stiff source. Its capacitors short the sum product near 866 MHz, which makes the mixer's input a capacitor as the notch's baseband capacitance does.
 
 Testbench
 ---------

@@ -81,7 +81,7 @@ The sizing record answers why each size was chosen, and `lusna size` prints the 
 | `lusna_quad` | the four nfet_01v8 switches of the commutator, as two cross rows | doc/notch.rst |
 | `lusna_coupling` | the two MIM coupling capacitors, top plates at the switch side | doc/notch.rst |
 | `lusna_notch433` | the whole notch: coupling capacitors and quad at the top edge, the inductor and bias below | doc/notch.rst |
-| `lusna_mixer433` | the receiver's passive mixer, the notch's switch quad driven by the LO with a resistor and a capacitor on each IF node as the filter input, at schematic level only | none |
+| `lusna_mixer433` | the receiver's passive mixer, the notch's switch quad driven by the LO with a resistor and a capacitor on each IF node as the filter input, at schematic level only | doc/notch.rst |
 
 ## Checks of the sign-off results
 
