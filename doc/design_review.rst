@@ -59,7 +59,7 @@ First review
      - CI at 26 transients of 2 minutes overruns 60 minutes on 2 cores.
      - major
      - CI is budgeted on 2 cores, and one extracted transient is timed before the windows are set.
-     - the time that every CI run prints
+     - the time that every CI run prints; one extracted notch transient takes about 75 core-minutes, so the notch testbench runs apart from CI (the notch's design note)
    * - 10
      - The coupling-capacitor rule gave 20 pF, which is 16.8 Ω at 474 MHz.
      - minor
@@ -227,7 +227,7 @@ The op-amp departs from the plan's op-amp section in its two references, its two
      - The lift on the flat reference put the upper swing 20 mV above the range at ff_m40's trimmed code, and the window for a fixed lift was under 1 % wide.
      - major
      - The lift is set from the window that the predicted trimmed RF of every corner leaves. With the final sizing that window is empty by 18 µA (the low edge at ss_125 needs 268 µA, the high edge at ff_m40 allows 250 µA), and ``lusna size`` says so; the lift sits in the middle at 260 µA. A lift that follows the trim code stays open for the trim bank.
-     - the lift window in the sizing record; todo:swing_trimmed_code
+     - the lift window in the sizing record; notch_swing_low and notch_swing_high of the notch testbench, which held at every CI corner after extraction
 
 Second review of the final op-amp
 ---------------------------------
@@ -261,8 +261,10 @@ Runs of the notch
 The plan's findings on the notch itself are covered by the notch testbench, which runs on the extracted notch apart from CI (the notch's design note gives its timing).
 
 * Phase sensitivity (the plan's clocking section): the testbench aligns CLKP's high phase to the blocker's peak at the port, found by an AC run with the clocks low. On the schematic at tt and 180 µm the port lags the source by 20°, and the attenuation read 14.05 dB aligned at the port, 12.66 dB aligned at the source, and 13.79, 10.76 and 8.58 dB with the clock 10°, 40° and 70° late of the port's peak. The window after extraction is open (todo:alignment_window).
-* Swing at the trimmed code (case 19 of the op-amp repair, todo:swing_trimmed_code): the testbench reads the lowest and highest op-amp output over the notch-on windows at each corner's own code, held by the rows notch_swing_low and notch_swing_high.
-* Desired loss (case 6 of the first review, case 4 of the second): desired_loss and desired_loss_no_notch, both at every CI corner. Both miss, for the reason of case 22.
+* Swing at the trimmed code (case 19 of the op-amp repair): the testbench reads the lowest and highest op-amp output over the notch-on windows at each corner's own code, held by the rows notch_swing_low and notch_swing_high.
+* Desired loss (case 6 of the first review, case 4 of the second): desired_loss and desired_loss_no_notch at every CI corner after extraction, at a5e2df3. They read 7.15 to 7.65 dB and 8.25 to 8.72 dB against 3 dB, for the reason of case 22.
+* Attenuation at the binding corners (cases 1, 3 and 4 of the first review): blocker_attenuation read 14.35, 14.32, 14.16 and 13.65 dB at tt, ss_125, ff_m40 and ff_125 after extraction, and two mismatch samples at tt 14.61 and 14.73 dB. The half_switch fault (case 7) was not finished.
+* Swing at the trimmed code: the op-amp's outputs stayed between 0.39 and 1.21 V with the notch on and the blocker at −20 dBm, inside 0.333 to 1.40 V at every CI corner.
 
 .. list-table::
    :header-rows: 1

@@ -142,3 +142,87 @@ The testbench first reads L at 1 MHz for all eight codes with the clocks low and
      - the blocker's phase at the port that the clocks are aligned to
    * - notch.code, notch.l_trimmed_uh
      - the code the testbench picked and its inductance
+
+Timing
+------
+
+One transient of the extracted notch is far too long for CI. On this machine a 20 ns stretch of the notch-on state of the extracted netlist at tt took 44 s of transient analysis (1316 time points, 4079 iterations), and loading the netlist and the code search take about 2.5 minutes more, so one 2.02 µs run needs about 75 minutes of one core. The schematic netlist runs the same testbench in 4 to 7 minutes. The specification's rows need 13 such runs at the CI corners (four corners, four mismatch samples, the −15 dBm stretch level at tt and the half_switch fault's four corners), about 16 core-hours against CI's 60 minutes on 2 cores, so the notch testbench runs in ``signoff/notch433_transient.toml`` through ``make transient`` and not in CI. The windows cannot shrink: 500 ns is one period of the 2 MHz grid that the desired tone, the blocker and the LO share, and the testbench needs a clocks-low window, one of settling and two notch-on windows.
+
+Results
+-------
+
+The notch testbench ran after extraction (capacitance only) at the four CI corners, at a5e2df3, in ``signoff run signoff/notch433_transient.toml --only spec,faults``. Mismatch samples 3 and 4, the −15 dBm stretch run and the half_switch fault were stopped unfinished to end the session, so their figures are not measured. Signoff's table is in ``doc/runs/notch433_transient/``.
+
+.. list-table:: Extracted notch at 220 µm, blocker at −20 dBm, with the sizing record's prediction
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_125
+     - ff_m40
+     - ff_125
+     - Limit
+   * - Blocker attenuation (dB)
+     - 14.35
+     - 14.32
+     - 14.16
+     - 13.65
+     - at least 12
+   * - Predicted (dB)
+     - 12.98
+     - 12.53
+     - 13.40
+     - 12.74
+     -
+   * - Desired loss against clocks low (dB)
+     - 7.36
+     - 7.15
+     - 7.65
+     - 7.19
+     - −3 to 3
+   * - Predicted (dB)
+     - 4.96
+     - 4.79
+     - 5.05
+     - 4.86
+     -
+   * - Desired loss against no notch (dB)
+     - 8.47
+     - 8.32
+     - 8.72
+     - 8.25
+     - at most 3
+   * - IF drop against clocks low (dB)
+     - 7.87
+     - 7.85
+     - 7.86
+     - 7.69
+     -
+   * - Blocker drift between the last two windows (dB)
+     - 0.008
+     - 0.008
+     - 0.011
+     - 0.007
+     -
+   * - Blocker phase at the port (°)
+     - −24.9
+     - −27.2
+     - −24.2
+     - −25.4
+     -
+   * - Code and its L (µH)
+     - 3, 3.85
+     - 0, 4.00
+     - 6, 3.77
+     - 5, 3.99
+     -
+   * - Op-amp outputs, notch on (V)
+     - 0.43 to 0.98
+     - 0.39 to 0.82
+     - 0.50 to 1.21
+     - 0.47 to 1.11
+     - 0.333 to 1.40
+
+The two finished mismatch samples at tt read 14.61 and 14.73 dB. The 20 dB stretch row misses at every corner (13.65 to 14.35 dB). The blocker attenuation passes at every CI corner with 1.6 dB or more to spare, and the code of the notch testbench's own search equals the inductor testbench's at each corner.
+
+``lusna compare`` holds the depth as the ratio of residual amplitudes. The prediction is 1.09 to 1.23 times the simulated residual, outside 15 % at tt and ss_125 (``model:depth_tt``, ``model:depth_ss_125``). The model leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling. The desired loss after extraction is 2.2 to 2.6 dB above the prediction, which counts the switches' capacitance but not the 1.5 pF of baseband wiring of the drawn notch. The desired loss misses the specification by more than 4 dB at every corner, for the reason above.

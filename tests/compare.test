@@ -308,6 +308,20 @@ test depth-second-file "depth is read from the notch values file when one is giv
     list [lmap corner [dict get $result depths] {dict get $corner name}] [keys $result]
 } -result {{tt ss_125} {}}
 
+test depth-level "lines at the judged blocker power count under their corner, other powers are left out" -body {
+    set notch [values_file level.csv "blocker_attenuation,tt pblk_dbm=-20,12.0,dB,layout" \
+        "desired_loss,tt pblk_dbm=-20,1.9,dB,layout" "blocker_attenuation,tt pblk_dbm=-15,5.0,dB,layout" \
+        "desired_loss,tt pblk_dbm=-15,9.0,dB,layout" "blocker_attenuation,ss_125 pblk_dbm=-20,12.9,dB,layout" \
+        "desired_loss,ss_125 pblk_dbm=-20,2.2,dB,layout"]
+    set result [lusna::compare::model $notch_record $notch_values $notch]
+    lmap corner [dict get $result depths] {list [dict get $corner name] [dict get $corner depth_simulated]}
+} -result {{tt 12.0} {ss_125 12.9}}
+
+test depth-level-garbled "a notch line at a point that is not a level fails naming the line" -body {
+    set notch [values_file garbled_level.csv "blocker_attenuation,tt at -20,12.0,dB,layout" "desired_loss,tt at -20,1.9,dB,layout"]
+    lusna::compare::model $notch_record $notch_values $notch
+} -returnCodes error -match glob -result {*line 2: blocker_attenuation at 'tt at -20' is neither a corner nor a sample}
+
 test depth-second-file-missing "a notch values file that can't be read fails naming it" -body {
     lusna::compare::model $notch_record $notch_values [file join [temporaryDirectory] absent.csv]
 } -returnCodes error -match glob -result {*absent.csv: cannot read the sign-off values}
@@ -392,9 +406,9 @@ test depth-two-corners-first "unequal disagreements at two corners, tt first, in
     dict get [lusna::compare::model $notch_record [values_file two.csv {*}$tt_deep {*}$ss_shallow]] disagreements
 } -result {model:depth_tt {predicted 13.0 dB against 14.5 dB simulated (residual +18.9 %)} model:depth_ss_125 {predicted 12.6 dB against 10.6 dB simulated (residual -20.6 %)}}
 
-test depth-two-corners-last "unequal disagreements at two corners, ss_125 first, in the record's order" -body {
+test depth-two-corners-last "unequal disagreements at two corners, ss_125 first, in the run's order" -body {
     dict get [lusna::compare::model $notch_record [values_file two.csv {*}$ss_shallow {*}$tt_deep]] disagreements
-} -result {model:depth_tt {predicted 13.0 dB against 14.5 dB simulated (residual +18.9 %)} model:depth_ss_125 {predicted 12.6 dB against 10.6 dB simulated (residual -20.6 %)}}
+} -result {model:depth_ss_125 {predicted 12.6 dB against 10.6 dB simulated (residual -20.6 %)} model:depth_tt {predicted 13.0 dB against 14.5 dB simulated (residual +18.9 %)}}
 
 test depth-table "the printed tables of the case files" -body {
     lusna::main [list compare $notch_record $notch_values $pending]
@@ -413,14 +427,17 @@ lusna compare: inductance at 2 corners and depth at 2 corners compared, none dis
 
 # missing and garbled depths
 
-test depth-missing-row "a predicted corner with no blocker_attenuation row names the file and row" -body {
-    failure {lusna::compare::model $notch_record [values_file one.csv {*}$tt_deep]}
-} -match glob -result {LUSNA {*one.csv: no blocker_attenuation row at 'ss_125', which *notch.record predicts in 'notch predicted ss_125 blocker_atten_db'}}
+test depth-missing-row "a run with no notch line while the record predicts the depth names the file" -body {
+    failure {lusna::compare::model $notch_record [values_file none.csv {inductance,tt,4.1,uH,layout} \
+        {series_loss,tt,0.0935028,ohm,layout} {trim_code,tt,4,,layout} {blocker_attenuation,tt pblk_dbm=-15,5.0,dB,layout} \
+        {desired_loss,tt pblk_dbm=-15,9.0,dB,layout}]}
+} -match glob -result {LUSNA {*none.csv: no blocker_attenuation line at pblk_dbm=-20, while *notch.record predicts the notch's depth}}
 
 test depth-mismatch-row "a mismatch sample's row does not stand for its corner's row" -body {
-    failure {lusna::compare::model $notch_record [values_file sample.csv {*}$tt_deep \
+    failure {lusna::compare::model $notch_record [values_file sample.csv {inductance,tt,4.1,uH,layout} \
+        {series_loss,tt,0.0935028,ohm,layout} {trim_code,tt,4,,layout} \
         {blocker_attenuation_mismatch,ss_125 sample 1,12.6,dB,layout} blocker_attenuation_20db,ss_125,12.6,dB,layout]}
-} -match glob -result {LUSNA {*sample.csv: no blocker_attenuation row at 'ss_125', *}}
+} -match glob -result {LUSNA {*sample.csv: no blocker_attenuation line at pblk_dbm=-20, *}}
 
 test depth-missing-loss "a corner with a depth but no desired loss fails" -body {
     failure {lusna::compare::model $notch_record [depth_values noloss.csv blocker_attenuation,tt,13.0,dB,layout]}

@@ -5,6 +5,8 @@ namespace eval lusna::compare {
     variable header {row where value unit netlist}
     variable units {inductance uH series_loss ohm blocker_attenuation dB desired_loss dB}
     variable rows {inductance series_loss trim_code trim_bisection blocker_attenuation desired_loss}
+    # the blocker power the notch's rows are judged at, as signoff names the point
+    variable level pblk_dbm=-20
 }
 
 proc lusna::command::compare {args} {
@@ -171,6 +173,7 @@ proc lusna::compare::model {record_path values_path {notch_path ""}} {
 # predicted notch depth against the simulation, as the ratio of the blocker's residual amplitudes
 proc lusna::compare::depth {record_path record values_path values} {
     variable tolerance
+    variable level
     set corners {}
     set disagreements {}
 
@@ -183,18 +186,22 @@ proc lusna::compare::depth {record_path record values_path values} {
         return [dict create corners {} disagreements {}]
     }
     set predicted [notch_predictions $record_path [dict get $record notch predicted]]
+    set values [at_level $values_path $values {blocker_attenuation desired_loss}]
 
-    foreach where [wheres $values_path $values {blocker_attenuation desired_loss} corner] {
+    # the corners the run holds, as for the inductance; each must be predicted
+    set simulated [wheres $values_path $values {blocker_attenuation desired_loss} corner]
+    if {[llength $simulated] == 0} {
+        lusna::fail "$values_path: no blocker_attenuation line at $level, while $record_path predicts the notch's depth"
+    }
+    foreach where $simulated {
         if {![dict exists $predicted $where]} {
             set line [lindex [dict get $values blocker_attenuation $where] 0 1]
             lusna::fail "$values_path: line $line: corner '$where' has no prediction 'notch predicted $where' in $record_path"
         }
     }
 
-    dict for {name figures} $predicted {
-        if {![dict exists $values blocker_attenuation $name]} {
-            lusna::fail "$values_path: no blocker_attenuation row at '$name', which $record_path predicts in 'notch predicted $name blocker_atten_db'"
-        }
+    foreach name $simulated {
+        set figures [dict get $predicted $name]
         set estimate [scan [dict get $figures blocker_atten_db] %g]
         set loss [scan [dict get $figures desired_loss_db] %g]
 
@@ -352,6 +359,30 @@ proc lusna::compare::number {text} {
 }
 
 # the corners (and samples, where allowed) that hold any of the rows, each of which must hold all of them
+# the notch's lines at the judged blocker power, under their corner's name; other powers are left out
+proc lusna::compare::at_level {path values rows} {
+    variable level
+    foreach row $rows {
+        if {![dict exists $values $row]} {
+            continue
+        }
+        set kept [dict create]
+        dict for {where entries} [dict get $values $row] {
+            if {[regexp {^([a-z][a-z0-9_]*) ([a-z_]+=\S+)$} $where -> corner point]} {
+                if {$point eq $level} {
+                    dict set kept $corner $entries
+                }
+            } elseif {[regexp {^([a-z][a-z0-9_]*) ([a-z_]+=\S+) sample [1-9][0-9]*$} $where]} {
+                continue
+            } else {
+                dict set kept $where $entries
+            }
+        }
+        dict set values $row $kept
+    }
+    return $values
+}
+
 proc lusna::compare::wheres {path values rows allowed} {
     set wheres {}
     foreach row $rows {

@@ -96,7 +96,7 @@ A prediction disagrees with the simulation when it is more than 15 % away from i
 
 Both commands fail with the file and the line or key when an input is missing or garbled, a code is not a whole number from 0 to 7, a corner lacks one of the figures or the record has no prediction for it. A run with nothing to compare fails as well. When a figure is printed more than once for one corner, the line farthest from the prediction is compared (for depth, farthest in amplitude), and repeated codes must be equal. Mismatch samples are compared by `lusna trim` only, and the `blocker_attenuation_mismatch` and stretch rows are read by neither command.
 
-Depth is compared at every corner of `notch predicted`, and each of them must have its `blocker_attenuation` and `desired_loss` rows. A record without `notch predicted` is accepted only while the values hold no `blocker_attenuation` row, and the command then prints that depth was not compared.
+Depth is compared at every corner whose `blocker_attenuation` and `desired_loss` lines the notch testbench's values hold at the judged blocker power (`pblk_dbm=-20`), as the inductance is at the corners the sign-off values hold; each such corner must have its prediction in `notch predicted`. `make compare` reads the notch's lines from `doc/runs/notch433_transient/values.csv`, which `make transient` writes. A run that holds no such line while the record predicts the depth fails, and a `model:depth_*` row that no disagreement stands under fails.
 
 ## Layout of the repository
 
