@@ -380,7 +380,8 @@ proc lusna::size::mixer_load {spec tables width} {
     variable notch
     variable loads
     set key [list [dict get $spec mixer_input] [dict get $spec mixer_lo_frequency] [dict get $spec desired_frequency] \
-        [dict get $spec mixer_pole] [dict get $spec supply] $width]
+        [dict get $spec mixer_pole] [dict get $spec supply] [dict get $spec port_resistance] \
+        [dict get $spec port_turns_ratio] $width]
     if {[info exists loads] && [dict exists $loads $key]} {
         return [dict get $loads $key]
     }
