@@ -50,6 +50,8 @@ proc lusna::benches::parameters {spec record} {
         cbb [format %.3g [expr {[dict get $spec baseband_capacitance] * 1e-12}]] \
         cin [format %.3g $input] \
         cf [dict get $opamp lead_f] \
+        rl [dict get $opamp lead_series_ohm] \
+        rv [dict get $opamp servo_sense_ohm] \
         iref [format %.3g [expr {[dict get $spec bias_current] * 1e-6}]] \
         vcm [dict get $spec common_mode] \
         iedge [format %.4g $edge] \
@@ -72,10 +74,12 @@ proc lusna::benches::header {title spec record} {
     return $lines
 }
 
-# one op-amp with its reference currents and the feedback network from each output to a node of
-# the other sign. The references are stand-ins, not lusna_bias, and follow the kit's
-# res_high_po corner and temperature: a voltage over the resistor for IBIAS, kT/q over it for ITAIL.
-proc lusna::benches::instance {copy positive negative {supply ""} {feedback ideal}} {
+# one op-amp with its reference currents, the feedback network from each output to a node of the
+# other sign and the servo's sense resistors from its inputs. The references are stand-ins, not
+# lusna_bias, and follow the kit's res_high_po corner and temperature: a voltage over the resistor
+# for IBIAS, kT/q over it for ITAIL. A broken servo loop closes at dc through an inductor and takes
+# its test signal through a capacitor, as the differential loop does.
+proc lusna::benches::instance {copy positive negative {supply ""} {feedback ideal} {servo closed}} {
     if {$supply eq ""} {
         set supply vdda$copy
     }
@@ -87,21 +91,38 @@ proc lusna::benches::instance {copy positive negative {supply ""} {feedback idea
         set rfn "Rfn$copy outp$copy $negative {rf}"
     }
     set resistance "((1+tc1*(temper-tnom)+tc2*(temper-tnom)^2)/(1+tc1*(27-tnom)+tc2*(27-tnom)^2))"
+    if {$servo eq "broken"} {
+        set sense [list \
+            "Rvp$copy inp$copy rvp$copy {rv}" \
+            "Rvn$copy inn$copy rvn$copy {rv}" \
+            "Lvp$copy rvp$copy svp$copy 1G" \
+            "Lvn$copy rvn$copy svn$copy 1G" \
+            "Cvp$copy svp$copy tvp$copy 1" \
+            "Cvn$copy svn$copy tvn$copy 1" \
+            "Vvp$copy tvp$copy 0 dc 0 ac 0.5" \
+            "Vvn$copy tvn$copy 0 dc 0 ac -0.5"]
+    } else {
+        set sense [list "Rvp$copy inp$copy svp$copy {rv}" "Rvn$copy inn$copy svn$copy {rv}"]
+    }
     return [list \
         "Vcm$copy vcm$copy 0 {vcm}" \
         "Bt$copy itail$copy 0 I=\{iref*sheet/sw_sky130_fd_pr__res_high_po_rs\}*(temper+273.15)/300.15/$resistance*min(1,v($supply)/1.2)" \
         "Bb$copy ibias$copy 0 I=\{iref*sheet/sw_sky130_fd_pr__res_high_po_rs\}/$resistance*min(1,v($supply)/1.2)" \
-        "X$copy $supply 0 inp$copy inn$copy outp$copy outn$copy vcm$copy itail$copy ibias$copy lusna_opamp" \
+        "X$copy $supply 0 inp$copy inn$copy outp$copy outn$copy vcm$copy itail$copy ibias$copy svp$copy svn$copy lusna_opamp" \
         $rfp \
         $rfn \
-        "Cxp$copy outn$copy $positive {cf}" \
-        "Cxn$copy outp$copy $negative {cf}"]
+        "Rlp$copy $positive lp$copy {rl}" \
+        "Rln$copy $negative ln$copy {rl}" \
+        "Cxp$copy outn$copy lp$copy {cf}" \
+        "Cxn$copy outp$copy ln$copy {cf}" \
+        {*}$sense]
 }
 
 proc lusna::benches::decks {spec record {rest {}} {bias {}}} {
     return [dict create \
         opamp_loop [loop $spec $record $rest] \
         opamp_start [start $spec $record] \
+        opamp_servo [servo $spec $record $rest] \
         opamp_offset [offset $spec $record] \
         inductor [inductor $spec $record $rest $bias] \
         trim [trim $spec $record $rest $bias] \
@@ -231,12 +252,17 @@ proc lusna::benches::loop {spec record {rest {}}} {
             "Cbn$copy inn$copy 0 {cbb}" \
             "Iac$copy inn$copy inp$copy dc {$image} ac 1"
     }
+    lappend lines {
+* closed loop with the offset servo broken at its sense resistors (v)}
+    lappend lines "Vddv vddav 0 {vdd}" {*}[instance v inpv innv "" ideal broken] \
+        "Cbpv inpv 0 {cbb}" \
+        "Cbnv innv 0 {cbb}"
 
     # the extracted cell does not find its operating point unaided, so every copy starts from the
     # schematic's operating point at typical
     set level [dict get $record opamp predicted tt out_cm_v]
     set guesses {}
-    foreach copy {d c s p t z e} {
+    foreach copy {d c s p t z e v} {
         foreach net {inp inn} {
             lappend guesses "v($net$copy)=[dict get $spec common_mode]"
         }
@@ -284,6 +310,9 @@ let ttdb = db(tt)
 let ttph = 180/pi*cph(tt)
 let zr = real(v(inpz)-v(innz))/2
 let er = real(v(inpe)-v(inne))/2
+let tv = -(v(rvpv)-v(rvnv))/(v(svpv)-v(svnv))
+let tvdb = db(tv)
+let tvph = 180/pi*cph(tv)
 
 meas ac a0_db find adb at=10
 meas ac fu_hz when adb=0
@@ -298,6 +327,9 @@ meas ac ugf_term_hz when ttdb=0
 meas ac phase_term find ttph when ttdb=0
 meas ac zin_dc_ohm find zr at=10
 meas ac zin_swing_ohm find er at=10
+meas ac servo_dc_db find tvdb at=1
+meas ac ugf_servo_hz when tvdb=0
+meas ac phase_servo find tvph when tvdb=0
 
 let fu_mhz = fu_hz/1e6
 let ugf_diff_mhz = ugf_diff_hz/1e6
@@ -308,6 +340,8 @@ let ugf_port_mhz = ugf_port_hz/1e6
 let pm_port_deg = 180+phase_port
 let ugf_term_mhz = ugf_term_hz/1e6
 let pm_term_deg = 180+phase_term
+let ugf_servo_khz = ugf_servo_hz/1e3
+let pm_servo_deg = 180+phase_servo
 echo "a0_db = $&a0_db"
 echo "fu_mhz = $&fu_mhz"
 echo "ugf_diff_mhz = $&ugf_diff_mhz"
@@ -321,6 +355,9 @@ echo "pm_term_deg = $&pm_term_deg"
 echo "swing_gain_db = $&swing_gain_db"
 echo "zin_dc_ohm = $&zin_dc_ohm"
 echo "zin_swing_ohm = $&zin_swing_ohm"
+echo "servo_dc_db = $&servo_dc_db"
+echo "ugf_servo_khz = $&ugf_servo_khz"
+echo "pm_servo_deg = $&pm_servo_deg"
 .endc
 .end}
     return [join $lines \n]\n
@@ -351,6 +388,52 @@ let start_bb_cm_v = (start_cm_v+start_cmn_v)/2
 let release_bb_cm_v = (release_cm_v+release_cmn_v)/2
 echo "start_bb_cm_v = $&start_bb_cm_v"
 echo "release_bb_cm_v = $&release_bb_cm_v"
+.endc
+.end}
+    return [join $lines \n]\n
+}
+
+# the servo's integrator released from either rail (l, h) and the baseband's difference after the
+# servo has settled; the op-amp starts from the schematic's rest as the loop deck does
+proc lusna::benches::servo {spec record {rest {}}} {
+    set lines [header "lusna_opamp offset servo released from its integrator at either rail" $spec $record]
+    foreach copy {l h} {
+        lappend lines "Vdd$copy vdda$copy 0 {vdd}" {*}[instance $copy inp$copy inn$copy] \
+            "Cbp$copy inp$copy 0 {cbb}" \
+            "Cbn$copy inn$copy 0 {cbb}"
+    }
+    set level [dict get $record opamp predicted tt out_cm_v]
+    set guesses {}
+    foreach copy {l h} {
+        foreach net {inp inn} {
+            lappend guesses "v($net$copy)=[dict get $spec common_mode]"
+        }
+        foreach net {outp outn} {
+            lappend guesses "v($net$copy)=$level"
+        }
+        dict for {net value} $rest {
+            if {$net ne "vc"} {
+                lappend guesses "v(x$copy.$net)=$value"
+            }
+        }
+    }
+    lappend lines ""
+    for {set first 0} {$first < [llength $guesses]} {incr first 8} {
+        lappend lines ".nodeset [join [lrange $guesses $first [expr {$first + 7}]]]"
+    }
+    lappend lines ".option rshunt=1e12" ".ic v(xl.vc)=0 v(xh.vc)={vdd}" {
+.control
+tran 1u 2m
+let low = (v(inpl)-v(innl))*1e3
+let high = (v(inph)-v(innh))*1e3
+meas tran servo_low_start_mv find low at=1u
+meas tran servo_high_start_mv find high at=1u
+meas tran servo_low_mv find low at=2m
+meas tran servo_high_mv find high at=2m
+echo "servo_low_start_mv = $&servo_low_start_mv"
+echo "servo_high_start_mv = $&servo_high_start_mv"
+echo "servo_low_mv = $&servo_low_mv"
+echo "servo_high_mv = $&servo_high_mv"
 .endc
 .end}
     return [join $lines \n]\n
@@ -482,18 +565,22 @@ proc lusna::benches::trim {spec record {rest {}} {bias {}}} {
     set ftarget [expr {[dict get $spec inductance_frequency] * 1e6}]
     set floss [expr {[dict get $spec loss_frequency] * 1e3}]
     set ltarget [expr {[dict get $spec inductance] * 1e-6}]
-    set lead [lindex [dict values [dict get $record inductor sizes]] 0]
+    set lead [lead_size $record]
     set mim "sky130_fd_pr__cap_mim_m3_1 W=[dict get $lead w] L=[dict get $lead l] MF=[dict get $lead m] m=[dict get $lead m]"
     set lines [header "lusna_opamp feedback resistance for the target inductance, and the bank's tap nearest to it" $spec $record]
     lappend lines \
         "Vtap tap 0 dc 0" \
         "Vdd vdda 0 {vdd}" \
         "Xb vdda 0 itail ibias vcm lusna_bias" \
-        "Xa vdda 0 bbp bbn outp outn vcm itail ibias lusna_opamp" \
+        "Xa vdda 0 bbp bbn outp outn vcm itail ibias svp svn lusna_opamp" \
         "Rfp outn bbp 1000" \
         "Rfn outp bbn 1000" \
-        "XCfp outn bbp $mim" \
-        "XCfn outp bbn $mim" \
+        "Rlp bbp lp {rl}" \
+        "Rln bbn ln {rl}" \
+        "XCfp outn lp $mim" \
+        "XCfn outp ln $mim" \
+        "Rvp bbp svp {rv}" \
+        "Rvn bbn svn {rv}" \
         "Cbp bbp 0 {cbb}" \
         "Cbn bbn 0 {cbb}" \
         "Iac bbn bbp dc 0 ac 1"
@@ -542,6 +629,16 @@ proc lusna::benches::trim {spec record {rest {}} {bias {}}} {
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# size of the lead capacitor, the inductor's own capacitor
+proc lusna::benches::lead_size {record} {
+    foreach {device model terminals} [dict get [lusna::cell::find lusna_inductor] topology] {
+        if {[lusna::cell::kind $model] eq "capacitor"} {
+            return [dict get $record inductor sizes $device]
+        }
+    }
+    lusna::fail "lusna_inductor has no lead capacitor"
 }
 
 # supply current of the inductor and its bias at typical's trimmed code, the clocks static

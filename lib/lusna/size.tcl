@@ -53,6 +53,13 @@ namespace eval lusna::size {
         outer_fraction 0.25
         sense_units    2
         nulling_ratio  3
+        pair_capacitance 0.05e-12
+        lead_series_ohm 1500
+        servo_tail     0.12e-6
+        servo_gmid     5
+        correction_units 2
+        servo_sense_ohm 50e3
+        servo_cap      20e-12
     }
 
     # the trim bank's design ratios
@@ -62,14 +69,14 @@ namespace eval lusna::size {
         switch_share_of_unit 1.0
         step_max        1.16
         unit_copies     2
-        model_tolerance 0.15
+        model_tolerance 0.10
         length_min      0.51
         logic_width     1.0
         logic_length    0.15
     }
 
     variable lengths {
-        pair     2
+        pair     0.35
         stage    0.5
         cascode  0.5
         pmirror  1
@@ -77,8 +84,10 @@ namespace eval lusna::size {
         control  2
         source   2
         inner    2
-        outer    4
+        outer    1
         outer_load 2
+        servo    4
+        correction 0.5
     }
 }
 
@@ -333,39 +342,66 @@ proc lusna::size::opamp {spec tables} {
     set tunit [fingers [width_for [dict get $typical pfet_01v8] [dict get $lengths source] 0.9 $reference $source_gmid] 1]
     dict set why mirrors "offset: the top sources have a diode of their own at gm/Id $source_gmid on [dict get $lengths source] um, the sinks are mirror units at gm/Id $sink_gmid"
 
-    # input pair from the offset budget
+    # input pair: the widest whose gate capacitance at typical stays inside its share of the baseband
+    # node, since the offset is held by the servo and not by the pair's area
+    set pair_length [dict get $lengths pair]
+    set tail_half [expr {$tail / 2}]
+    set pair_width [expr {2 * [dict get $kit finger_width_max]}]
+    while {1} {
+        set wider [expr {$pair_width + 2 * [dict get $kit finger_width_max]}]
+        set point [at_density [dict get $typical pfet_01v8_lvt] $pair_length 0.9 [expr {$tail_half / $wider}]]
+        if {[dict get $point cgg_per_w] * $wider > $pair_capacitance} {
+            break
+        }
+        set pair_width $wider
+    }
+    set pair [fingers $pair_width 2]
+    set pair_width [expr {[dict get $pair w] * [dict get $pair nf] * 2}]
+    set point [at_density [dict get $typical pfet_01v8_lvt] $pair_length 0.9 [expr {$tail_half / $pair_width}]]
+    dict set why pair [format "desired loss: %.0f um at l %s, %.3f pF of gate at typical within the %.2f pF share of the baseband node" \
+        $pair_width $pair_length [expr {[dict get $point cgg_per_w] * $pair_width * 1e12}] [expr {$pair_capacitance * 1e12}]]
+
+    # offset servo: a sense pair of the old pair's offset area integrates on CV, and a correction
+    # pair steers its tail between the fold nodes
     set sigma [dict get $spec offset_sigma_max]
     set area [expr {pow([dict get $kit lvt_avt_mv_um] / ($pair_share * $sigma), 2)}]
-    set pair_length [dict get $lengths pair]
-    set pair [fingers [expr {$area / $pair_length}] 2]
-    set pair_width [expr {[dict get $pair w] * [dict get $pair nf] * 2}]
-    dict set why pair "offset: Avt/sqrt(WL) at $pair_share of sigma(dVos) <= $sigma mV, Avt [dict get $kit lvt_avt_mv_um] mV.um"
+    set servo_length [dict get $lengths servo]
+    set servo_pair [fingers [expr {$area / $servo_length}] 1]
+    set servo_load [fingers [expr {$area / $servo_length}] 1]
+    set correction_length [dict get $lengths correction]
+    set correction_tail [expr {$correction_units * $reference}]
+    set correction [fingers [width_for [dict get $typical pfet_01v8_lvt] $correction_length 0.9 [expr {$correction_tail / 2}] $servo_gmid] 1]
+    dict set why servo [format "offset: sense pair %.0f um2 a side, Avt/sqrt(WL) at %s of sigma(dVos) <= %s mV; correction range %.0f uA at gm/Id %s" \
+        $area $pair_share $sigma [expr {$correction_tail * 1e6}] $servo_gmid]
 
     # folding branches: the fixed sink stays below the top source, so a stage whose pair is cut off is released
     set tail_units [expr {int(round($tail / $reference))}]
     set tail [expr {$tail_units * $reference}]
     set top_units [expr {int(round($top / $reference))}]
     set top [expr {$top_units * $reference}]
-    set fixed_units [expr {int(floor($fixed_ratio * $top / $nunit_current))}]
+    set fixed_units [expr {int(floor($fixed_ratio * $top / $nunit_current)) + int(round($correction_tail / 2 / $nunit_current))}]
     set fixed [expr {$fixed_units * $nunit_current}]
+    if {$fixed >= $top + $correction_tail / 2} {
+        lusna::fail "release: the fixed sink of [format %.0f [expr {$fixed * 1e6}]] uA is not below the top source and the correction's half"
+    }
     dict set why fixed "release: fixed sink [format %.0f [expr {$fixed * 1e6}]] uA below the top source [format %.0f [expr {$top * 1e6}]] uA"
 
     # sinks: a copy of the tail's current takes the pair's half, so the inner loop's sink only trims
     # the difference between the top source and the fixed sink, and stays small and fast
     set track_units [expr {int(round($tail / 2 / $nunit_current))}]
     set control_length [dict get $lengths control]
-    set cunit [fingers [width_for [dict get $typical nfet_01v8] $control_length 0.3 [expr {$top - $fixed}] $sink_gmid] 1]
+    set cunit [fingers [width_for [dict get $typical nfet_01v8] $control_length 0.3 [expr {$top + $correction_tail / 2 - $fixed}] $sink_gmid] 1]
     set ratio 1
     set inner_units [expr {int(round($inner_tail / $reference))}]
-    set share [expr {($top - $fixed) / $inner_tail}]
+    set share [expr {($top + $correction_tail / 2 - $fixed) / $inner_tail}]
     if {$share > $inner_share} {
         lusna::fail [format "common mode: the inner loop's sink carries %.2f of the inner tail, above %.2f" $share $inner_share]
     }
     dict set why control [format "common mode: the tail's copy takes the pair's half; the inner loop trims %.0f uA, %.2f of its tail" \
-        [expr {($top - $fixed) * 1e6}] $share]
+        [expr {($top + $correction_tail / 2 - $fixed) * 1e6}] $share]
 
     # catch devices take the tail into the fold nodes when the pair is cut off, so a latched stage is released
-    set catch [fingers [expr {$catch_share * $area / $pair_length}] 1]
+    set catch [fingers [expr {max($catch_share * $pair_width, 1.0)}] 1]
 
     # cascodes at the branch current, biased from diodes that leave room across the devices below
     set cascode_length [dict get $lengths cascode]
@@ -384,7 +420,7 @@ proc lusna::size::opamp {spec tables} {
     set stage_max Inf
     dict for {name factor} $factors {
         set flat [dict get $factor flat]
-        set others [expr {[dict get $factor tail] * (2 * $reference + $tail) + $flat * (5 * $reference + 2 * $top + $inner_tail + 2 * $outer_tail)}]
+        set others [expr {[dict get $factor tail] * (2 * $reference + $tail) + $flat * (5 * $reference + 2 * $top + $inner_tail + 2 * $outer_tail + $correction_tail + $servo_tail)}]
         set room [expr {($opamp_share - $others) / (2 * $flat)}]
         if {$room < $stage_max} {
             set stage_max $room
@@ -478,6 +514,14 @@ proc lusna::size::opamp {spec tables} {
     set nulling_length [res_length $nulling_ohm $nulling_width]
     dict set why nulling [format "follower margin: %.0f ohm, %s/gm2 at tt, in series with each Cc" $nulling_ohm $nulling_ratio]
 
+    # the servo's tail sits on IBIAS through a long device, so its current is read off the table at
+    # the diode's gate voltage rather than scaled from the unit
+    set diode [at_density [dict get $typical pfet_01v8] $pmirror_length 0.9 [expr {$reference / ([dict get $punit w] * [dict get $punit nf])}]]
+    set long [lusna::devices::at [dict get $typical pfet_01v8] $servo_length 0.9 vgs [dict get $diode vgs]]
+    set servo_width [expr {max(0.42, $servo_tail / [dict get $long id_per_w])}]
+    set servo_source [dict create w [format %.2f [snap $servo_width]] nf 1 m 1]
+    set servo_mim [mim_units $servo_cap]
+
     set sizes [dict create \
         MPB  $punit \
         MPT  [dict replace $punit m $tail_units] \
@@ -533,7 +577,16 @@ proc lusna::size::opamp {spec tables} {
         MC1  $outer_pair MC2 $outer_pair MC3 $outer_pair MC4 $outer_pair \
         MOD  $outer_load \
         MOM  $outer_load \
-        CO   [dict remove $outer_cap value]]
+        CO   [dict remove $outer_cap value] \
+        MVT  $servo_source \
+        MV1  $servo_pair \
+        MV2  $servo_pair \
+        MVD  $servo_load \
+        MVM  $servo_load \
+        CV   [dict remove $servo_mim value] \
+        MXT  [dict replace $punit m $correction_units] \
+        MX1  $correction \
+        MX2  $correction]
     foreach {name length} {
         MPB pmirror MPT pmirror MPF pmirror MPN pmirror MPBN pmirror MBP pmirror MPS source M11 source M12 source MNS nmirror
         M7 pmirror M8 pmirror MQT pmirror MCT1 pmirror MCT2 pmirror
@@ -542,28 +595,32 @@ proc lusna::size::opamp {spec tables} {
         M3 control M4 control MQD control M3C cascode M4C cascode M11C cascode M12C cascode
         M5 stage M6 stage M1 pair M2 pair MD pair MQ1 inner MQ2 inner
         MC1 outer MC2 outer MC3 outer MC4 outer MOD outer_load MOM outer_load
+        MVT servo MV1 servo MV2 servo MVD servo MVM servo MXT pmirror MX1 correction MX2 correction
     } {
         dict set sizes $name l [dict get $lengths $length]
     }
 
     set currents [dict create reference $reference tail $tail top $top fixed_load $fixed \
         inner_tail [expr {$inner_units * $reference}] outer_tail $outer_tail sense $sense \
-        stage $stage lift $lift control_ratio $ratio]
+        stage $stage lift $lift control_ratio $ratio correction $correction_tail \
+        servo [expr {[dict get $servo_source w] * [dict get $long id_per_w]}]]
     set opamp [dict create sizes $sizes currents $currents references $factors \
         rf_max_ohm [format %.0f $rf_max] rf_top_ohm [format %.0f $rf_top] rf_corner $fast_corner \
         rf_top_nominal_ohm [format %.0f [expr {$rf_max / $res_low}]] \
         spread [format %.2f $spread] cc_f $capacitance co_f [dict get $outer_cap value] \
         lift_window_short_ua [format %.1f [expr {$window_short * 1e6}]] \
         sense_ohm [format %.0f $sense_ohm] nulling_ohm [format %.0f $nulling_ohm] vbn_v [format %.3f $vbn] vsgp_v [format %.3f $vsgp] \
+        lead_series_ohm [format %.0f $lead_series_ohm] servo_sense_ohm [format %.0f $servo_sense_ohm] servo_cap_f [format %.4g [dict get $servo_mim value]] \
         output_low_v [format %.3f $out_low] output_high_v [format %.3f $out_high] \
         image_current_a [format %.4g $image] image_current_max_a [format %.4g [dict get $blocker_max image_a]] \
         why $why]
 
-    # lead capacitor across each RF, equal to the baseband capacitance it drives
+    # lead branch across each RF, its capacitor equal to the baseband capacitance it drives and its
+    # series resistor isolating the baseband from the low-impedance output at the sum frequency
     set input [input_capacitance $typical $sizes [dict get $factors tt] $currents]
     set lead [expr {$lead_ratio * ([dict get $spec baseband_capacitance] * 1e-12 + $input)}]
     dict set opamp lead_f [format %.3g $lead]
-    dict set why lead "follower margin: Cf across RF cancels the pole of RF and the baseband capacitance"
+    dict set why lead [format "follower margin: Cf across RF cancels the pole of RF and the baseband capacitance, behind %.0f ohm that keeps the output off the baseband at the sum frequency" $lead_series_ohm]
     dict set opamp why $why
     dict set opamp predicted [predict $spec $tables $opamp]
     dict set opamp margins [margins $spec $opamp]
@@ -626,7 +683,7 @@ proc lusna::size::quiescent {currents factor} {
     set flat [dict get $factor flat]
     set tailing [dict get $factor tail]
     return [expr {$tailing * (2 * $reference + $tail) \
-        + $flat * (5 * $reference + 2 * $top + $inner_tail + 2 * $outer_tail + 2 * $stage)}]
+        + $flat * (5 * $reference + 2 * $top + $inner_tail + 2 * $outer_tail + 2 * $stage + $correction + $servo)}]
 }
 
 # closed-form figures per corner, for the sizing record and the comparison with ngspice
@@ -655,7 +712,8 @@ proc lusna::size::predict {spec tables opamp} {
         set half [expr {$tail * [dict get $factor tail] / 2}]
         set branch [expr {$top * $flat}]
         set fixed [expr {$fixed_load * $flat}]
-        set controlled [expr {$branch - $fixed}]
+        set steered [expr {$correction * $flat / 2}]
+        set controlled [expr {$branch + $steered - $fixed}]
 
         # fold node and top source voltages from the cascode diodes, body effect left out
         set unit [expr {$reference * $flat}]
@@ -674,8 +732,10 @@ proc lusna::size::predict {spec tables opamp} {
         set control [at_density_vds $nfet [dict get $lengths control] $fold [expr {$controlled / [width $sizes M3]}]]
         set track [at_density_vds $nfet [dict get $lengths nmirror] $fold [expr {$half / [width $sizes M3T]}]]
         set source [at_density_vds $pfet [dict get $lengths source] $room [expr {$branch / [width $sizes M11]}]]
+        set steering [at_density $lvt [dict get $lengths correction] 0.9 [expr {$steered / [width $sizes MX1]}]]
         set below [expr {[dict get $pair gds_id] * $half + [dict get $sink gds_id] * $fixed \
-            + [dict get $track gds_id] * $half + [dict get $control gds_id] * $controlled}]
+            + [dict get $track gds_id] * $half + [dict get $control gds_id] * $controlled \
+            + [dict get $steering gds_id] * $steered}]
         set down [expr {[dict get $ncascode gm_id] / ([dict get $ncascode gds_id] * $below)}]
         set up [expr {[dict get $pcascode gm_id] / ([dict get $pcascode gds_id] * [dict get $source gds_id] * $branch)}]
         set node [expr {$down * $up / ($down + $up)}]
@@ -692,6 +752,21 @@ proc lusna::size::predict {spec tables opamp} {
         set a0 [expr {$a1 * $a2}]
         set resistance [expr {$rf / $a0 + 1.0 / ($a1 * $gm2)}]
 
+        # offset servo: the sense pair integrates on CV, the correction pair steers into the fold
+        # nodes, so the loop is an integrator of gm_v gm_c / (gm1 Cv) with its dc gain set at VC
+        set sensing [expr {$servo * $flat / 2}]
+        set sense_pair [at_density $pfet [dict get $lengths servo] 0.9 [expr {$sensing / [width $sizes MV1]}]]
+        set sense_load [at_density $nfet [dict get $lengths servo] 0.45 [expr {$sensing / [width $sizes MVM]}]]
+        set gm_servo [expr {[dict get $sense_pair gm_id] * $sensing}]
+        set g_servo [expr {([dict get $sense_pair gds_id] + [dict get $sense_load gds_id]) * $sensing}]
+        set gm_steer [expr {[dict get $steering gm_id] * $steered}]
+        set servo_cap [expr {[dict get $opamp servo_cap_f] * [cap_factor [dict get $corner cap]]}]
+        set servo_dc [expr {$gm_servo / $g_servo * $gm_steer / $gm1}]
+        set servo_ugf [expr {$gm_servo * $gm_steer / ($gm1 * 2 * $pi * $servo_cap)}]
+        set servo_pole [expr {$servo_ugf / $servo_dc}]
+        set servo_low [expr {$servo_dc / sqrt(1 + pow(10.0 / $servo_pole, 2))}]
+        set resistance [expr {$resistance / (1 + $servo_low)}]
+
         # poles: the drain capacitance is taken as 0.4 of the gate capacitance of the same width
         set c1 [expr {[dict get $driver cgg_per_w] * [width $sizes M5] \
             + 0.4 * ([dict get $ncascode cgg_per_w] * [width $sizes M3C] + [dict get $pcascode cgg_per_w] * [width $sizes M11C])}]
@@ -702,10 +777,8 @@ proc lusna::size::predict {spec tables opamp} {
         set zero [expr {abs($nulled) > 1e-9 ? 1.0 / (2 * $pi * $cc * $nulled) : 1e30}]
         set input [input_capacitance [dict get $tables $name] $sizes $factor $currents]
         set baseband [expr {$external + $input}]
-        set lead [dict get $opamp lead_f]
-        set feedback [dict create \
-            pole [expr {1.0 / (2 * $pi * $rf * ($baseband + $lead))}] \
-            zero [expr {$lead > 0 ? 1.0 / (2 * $pi * $rf * $lead) : 1e30}]]
+        lassign [lead_at $opamp $corner] lead series
+        set feedback [feedback_network $rf $lead $series $baseband]
         set follower [loop_margin $a0 $fu $p2 $zero $feedback]
 
         # common mode: the inner loop holds the outputs, the outer one integrates on CO
@@ -732,12 +805,16 @@ proc lusna::size::predict {spec tables opamp} {
             p2_mhz [format %.1f [expr {$p2 / 1e6}]] \
             zero_mhz [format %.1f [expr {$zero / 1e6}]] \
             feedback_pole_mhz [format %.1f [expr {[dict get $feedback pole] / 1e6}]] \
+            feedback_pole2_mhz [format %.1f [expr {[dict get $feedback pole2] / 1e6}]] \
             pm_follower_deg [format %.1f [dict get $follower margin]] \
             ugf_follower_mhz [format %.1f [expr {[dict get $follower crossover] / 1e6}]] \
             ugf_inner_mhz [format %.1f [expr {$inner_ugf / 1e6}]] \
             ugf_cm_mhz [format %.2f [expr {$outer_ugf / 1e6}]] \
             pm_cm_deg [format %.1f $pm_cm] \
             pm_port_deg [format %.1f $pm_port] \
+            servo_dc_db [format %.1f [expr {20 * log10($servo_dc)}]] \
+            ugf_servo_khz [format %.2f [expr {$servo_ugf / 1e3}]] \
+            servo_gm_us [format %.3f [expr {$gm_servo * 1e6}]] \
             gm1_ms [format %.3f [expr {$gm1 * 1e3}]] \
             gm2_ms [format %.3f [expr {$gm2 * 1e3}]] \
             input_pf [format %.3f [expr {$input * 1e12}]] \
@@ -764,32 +841,63 @@ proc lusna::size::width {sizes name} {
     return [expr {[dict get $size w] * [dict get $size nf] * [dict get $size m]}]
 }
 
-# phase margin of a0/((1+s/p1)(1+s/p2)(1+s/pf)) (1-s/z), frequencies in Hz
+# lead capacitor and its series resistor at a corner, in F and ohm
+proc lusna::size::lead_at {opamp corner} {
+    set series 0.0
+    if {[dict exists $opamp lead_series_ohm]} {
+        set series [expr {[dict get $opamp lead_series_ohm] * [res_factor $corner]}]
+    }
+    return [list [expr {[dict get $opamp lead_f] * [cap_factor [dict get $corner cap]]}] $series]
+}
+
+# feedback factor of RF with its lead branch (Cf behind Rs) into the baseband capacitance Cb:
+# (1 + s Cf (RF + Rs)) / (1 + s (Cf (RF + Rs) + Cb RF) + s^2 Cb RF Cf Rs), poles and zero in Hz
+proc lusna::size::feedback_network {rf lead series baseband} {
+    variable pi
+    if {$lead <= 0} {
+        return [dict create pole [expr {1.0 / (2 * $pi * $rf * $baseband)}] pole2 1e30 zero 1e30]
+    }
+    set linear [expr {$lead * ($rf + $series) + $baseband * $rf}]
+    set square [expr {$baseband * $rf * $lead * $series}]
+    if {$square <= 0} {
+        set low [expr {1.0 / $linear}]
+        set high 1e40
+    } else {
+        set root [expr {sqrt($linear * $linear - 4 * $square)}]
+        set low [expr {($linear - $root) / (2 * $square)}]
+        set high [expr {($linear + $root) / (2 * $square)}]
+    }
+    return [dict create pole [expr {$low / (2 * $pi)}] pole2 [expr {min($high / (2 * $pi), 1e30)}] \
+        zero [expr {1.0 / (2 * $pi * $lead * ($rf + $series))}]]
+}
+
+# phase margin of a0/((1+s/p1)(1+s/p2)(1+s/pf)(1+s/pg)) (1-s/z)(1+s/zf), frequencies in Hz
 proc lusna::size::loop_margin {a0 fu p2 zero feedback} {
     set lead [dict get $feedback zero]
+    set second [expr {[dict exists $feedback pole2] ? [dict get $feedback pole2] : 1e30}]
     set feedback [dict get $feedback pole]
     set p1 [expr {$fu / $a0}]
     set low [expr {log10($p1)}]
     set high [expr {log10($fu) + 2}]
-    if {[gain_at [expr {pow(10, $high)}] $a0 $p1 $p2 $zero $feedback $lead] > 1.0} {
+    if {[gain_at [expr {pow(10, $high)}] $a0 $p1 $p2 $zero $feedback $lead $second] > 1.0} {
         return [dict create margin 0 crossover 0]
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {($low + $high) / 2}]
-        if {[gain_at [expr {pow(10, $middle)}] $a0 $p1 $p2 $zero $feedback $lead] > 1.0} {
+        if {[gain_at [expr {pow(10, $middle)}] $a0 $p1 $p2 $zero $feedback $lead $second] > 1.0} {
             set low $middle
         } else {
             set high $middle
         }
     }
     set f [expr {pow(10, $low)}]
-    set phase [expr {atan($f / $p1) + atan($f / $p2) + atan($f / $feedback) + atan($f / $zero) - atan($f / $lead)}]
+    set phase [expr {atan($f / $p1) + atan($f / $p2) + atan($f / $feedback) + atan($f / $second) + atan($f / $zero) - atan($f / $lead)}]
     set margin [expr {180.0 - $phase * 180 / 3.14159265358979}]
     return [dict create margin $margin crossover $f]
 }
 
-proc lusna::size::gain_at {f a0 p1 p2 zero feedback lead} {
-    set denominator [expr {sqrt((1 + pow($f / $p1, 2)) * (1 + pow($f / $p2, 2)) * (1 + pow($f / $feedback, 2)))}]
+proc lusna::size::gain_at {f a0 p1 p2 zero feedback lead {second 1e30}} {
+    set denominator [expr {sqrt((1 + pow($f / $p1, 2)) * (1 + pow($f / $p2, 2)) * (1 + pow($f / $feedback, 2)) * (1 + pow($f / $second, 2)))}]
     set numerator [expr {sqrt((1 + pow($f / $zero, 2)) * (1 + pow($f / $lead, 2)))}]
     return [expr {$a0 * $numerator / $denominator}]
 }
@@ -864,8 +972,12 @@ proc lusna::size::cdiv {a b} {
 
 # impedance into one baseband node, (Zf + Zout)/(1 + A), with A of two poles and a zero, Zout
 # falling from ro2 to 1/gm2 above the dominant pole and Zf the feedback resistance with its lead
-# capacitor; frequencies in Hz
+# branch, a capacitor or a capacitor and its series resistor; frequencies in Hz
 proc lusna::size::zin {f opamp rf lead} {
+    lassign $lead lead series
+    if {$series eq ""} {
+        set series 0.0
+    }
     variable pi
     dict with opamp {}
     set p1 [expr {$fu / $a0}]
@@ -875,7 +987,8 @@ proc lusna::size::zin {f opamp rf lead} {
         [cmul [list 1.0 [expr {$f / $p1}]] [list 1.0 [expr {$f / $p2}]]]]
     set falling [cdiv [list [expr {$ro2 - 1.0 / $gm2}] 0.0] [list 1.0 [expr {$f / $p1}]]]
     set zout [cadd [list [expr {1.0 / $gm2}] 0.0] $falling]
-    set zf [cdiv [list $rf 0.0] [cadd {1.0 0.0} [cmul $jw [list [expr {$rf * $lead}] 0.0]]]]
+    set zf [cdiv [cmul [list $rf 0.0] [cadd {1.0 0.0} [cmul $jw [list [expr {$lead * $series}] 0.0]]]] \
+        [cadd {1.0 0.0} [cmul $jw [list [expr {$lead * ($rf + $series)}] 0.0]]]]
     return [cdiv [cadd $zf $zout] [cadd {1.0 0.0} $gain]]
 }
 
@@ -986,8 +1099,7 @@ proc lusna::size::bank {spec tables opamp cell} {
     set needs [dict create]
     dict for {name corner} [dict get $spec corners] {
         set model [opamp_model $opamp $name]
-        set lead [expr {[dict get $opamp lead_f] * [cap_factor [dict get $corner cap]]}]
-        dict set needs $name [rf_for $frequency $target $model $lead]
+        dict set needs $name [rf_for $frequency $target $model [lead_at $opamp $corner]]
     }
 
     # unit: the lowest tap under the lowest need by the model's tolerance, with the switch taken off
@@ -1114,7 +1226,7 @@ proc lusna::size::trim_predict {spec tables opamp bank} {
     set predicted [dict create]
     dict for {name corner} [dict get $spec corners] {
         set model [opamp_model $opamp $name]
-        set lead [expr {[dict get $opamp lead_f] * [cap_factor [dict get $corner cap]]}]
+        set lead [lead_at $opamp $corner]
         set ron [switch_ohm $tables $name [dict get $trim switch_length] $gate $switch_w]
         set inductances {}
         set losses {}
@@ -1165,9 +1277,23 @@ proc lusna::size::inductor {spec tables opamp cells} {
         sizes [by_kind [dict get $cells decoder] [dict create nfet $logic pfet $logic]] \
         why {{static inputs: every gate at the smallest device}}]
     set lead [mim_units [dict get $opamp lead_f]]
-    set inductor [dict create \
-        sizes [by_kind [dict get $cells inductor] [dict create capacitor [dict remove $lead value]]] \
-        why [dict create lead [format "follower margin: %.2f pF from each output to its baseband node" [expr {[dict get $lead value] * 1e12}]]]]
+    set series_width 0.69
+    set series [dict create w $series_width l [res_length [dict get $opamp lead_series_ohm] $series_width] m 1]
+    set sizes [by_kind [dict get $cells inductor] [dict create capacitor [dict remove $lead value] resistor $series]]
+
+    # the servo's sense resistors are the only other resistors, long and narrow
+    set sum [expr {([dict get $spec clock_frequency] + [dict get $spec desired_frequency]) * 1e6}]
+    set sense_width 0.35
+    set sense [dict create w $sense_width l [res_length [dict get $opamp servo_sense_ohm] $sense_width] m 1]
+    foreach device {RV1 RV2} {
+        dict set sizes $device $sense
+    }
+    set inductor [dict create sizes $sizes \
+        why [dict create \
+            lead [format "follower margin: %.2f pF from each output to its baseband node behind %s ohm" \
+                [expr {[dict get $lead value] * 1e12}] [dict get $opamp lead_series_ohm]] \
+            sense [format "offset servo: %.0f kohm from each baseband node to the sense pair, %.1f fF of admittance at %.0f MHz" \
+                [expr {[dict get $opamp servo_sense_ohm] / 1e3}] [expr {1e15 / [dict get $opamp servo_sense_ohm] / (2 * 3.14159265358979 * $sum)}] [expr {$sum / 1e6}]]]]
     dict set inductor predicted [trim_predict $spec $tables $opamp $bank]
     dict set inductor margins [trim_margins $spec [dict get $inductor predicted]]
     return [dict create bank $bank decoder $decoder inductor $inductor]

@@ -304,7 +304,7 @@ proc lusna::size::depth {spec tables opamp inductor coupling width corner_name {
 
     # the inductor at the corner's trimmed code, with the baseband node's capacitance across
     set model [opamp_model $opamp $corner_name]
-    set lead [expr {[dict get $opamp lead_f] * $cap}]
+    set lead [lead_at $opamp $corner]
     set rf [dict get $inductor predicted $corner_name rf_ohm]
     set input_f [expr {[dict get $opamp predicted $corner_name input_pf] * 1e-12}]
     set baseband_f [expr {[dict get $spec baseband_capacitance] * 1e-12 + $input_f + $switch_f}]
