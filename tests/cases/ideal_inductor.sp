@@ -26,7 +26,7 @@ Bs7 t7 BB I={v(t7,BB)*v(G7)/1.8*1000}
 .ends
 
 .subckt lusna_inductor VDDA VSS BBP BBN VCM ITAIL IBIAS TRIM0 TRIM1 TRIM2
-Xa VDDA VSS BBP BBN OUTP OUTN VCM ITAIL IBIAS lusna_opamp
+Xa VDDA VSS BBP BBN OUTP OUTN VCM ITAIL IBIAS SP SN lusna_opamp
 Bcode code VSS V={(v(TRIM0) > 0.9) + 2*(v(TRIM1) > 0.9) + 4*(v(TRIM2) > 0.9)}
 Bg0 g0 VSS V={1.8*(abs(v(code)-0) < 0.5)}
 Bg1 g1 VSS V={1.8*(abs(v(code)-1) < 0.5)}
