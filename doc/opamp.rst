@@ -1,7 +1,7 @@
 lusna_opamp
 ===========
 
-``lusna_opamp`` is the fully differential op-amp of the synthesised inductor. Its inputs are the baseband nodes, and a feedback resistor RF runs from each output back to the input of the opposite sign, so that each baseband node looks into L ≈ (RF + Zout)/(2π·fu). The first stage is a folded cascode, the second a Miller stage on each side, and the common mode is held by two loops. Every size is set by ``lusna size`` from the specification and the device tables, and the sizing record names the bound behind each one. The topology, schematic placement and floorplan are in ``lib/lusna/cells/lusna_opamp.cell``.
+``lusna_opamp`` is the fully differential op-amp of the synthesised inductor. Its inputs are the baseband nodes, and a feedback resistor RF runs from each output back to the input of the opposite sign, so that each baseband node looks into L ≈ (RF + Zout)/(2π·fu). The first stage is a folded cascode, the second a Miller stage on each side, the common mode is held by two loops, and a slow servo holds the offset of the baseband nodes. Every size is set by ``lusna size`` from the specification and the device tables, and the sizing record names the bound behind each one. The topology, schematic placement and floorplan are in ``lib/lusna/cells/lusna_opamp.cell``.
 
 Ports
 -----
@@ -33,17 +33,29 @@ Ports
    * - IBIAS
      - inout
      - 20 µA drawn out by the flat reference of the bias cell, for every other current
+   * - SP, SN
+     - input
+     - the offset servo's sense inputs, each fed from its baseband node through a 50 kΩ res_high_po resistor in ``lusna_inductor``
 
 Circuit
 -------
 
-The input pair (M1, M2) is pfet_01v8_lvt, drawn as a common-centroid quad with dummies (MD), on the tail MPT. It folds into the nodes F1 and F2. Each fold node has three nfet_01v8 sinks: a fixed one (M3F) on the flat reference, a copy of the tail's half (M3T) on ITAIL through MPTN and MNBT, and a small sink (M3) set by the inner common-mode loop. An nfet_01v8 cascode (M3C) leads to the first-stage output X1, and a pfet_01v8 top source (M11) with its cascode (M11C) feeds X1 from above. The cascode gates VBN and VBP come from diodes (MBN, MBP) that sit 0.3 V (n) and 0.4 V (p) beyond the cascodes' own gate voltage, so the top source keeps about 0.3 V after the cascode's body effect. Because the tail's copy takes the pair's half in the sinks, the inner loop only trims the difference between the top source and the fixed sink.
+The input pair (M1, M2) is pfet_01v8_lvt, drawn as a common-centroid quad with dummies (MD), on the tail MPT. Its gates are the baseband nodes, where every femtofarad loads the port at the sum of the clock and the desired tone (908 MHz), so the pair is the widest at l 0.35 whose gate capacitance stays inside 0.05 pF at typical (40 µm, 0.047 pF). A pair of that size has σ(ΔVt) of about 3.7 mV, and its offset is left to the servo below. It folds into the nodes F1 and F2. Each fold node has three nfet_01v8 sinks: a fixed one (M3F) on the flat reference, a copy of the tail's half (M3T) on ITAIL through MPTN and MNBT, and a small sink (M3) set by the inner common-mode loop. An nfet_01v8 cascode (M3C) leads to the first-stage output X1, and a pfet_01v8 top source (M11) with its cascode (M11C) feeds X1 from above. The cascode gates VBN and VBP come from diodes (MBN, MBP) that sit 0.3 V (n) and 0.4 V (p) beyond the cascodes' own gate voltage, so the top source keeps about 0.3 V after the cascode's body effect. Because the tail's copy takes the pair's half in the sinks, the inner loop only trims the difference between the top source and the fixed sink.
 
 Each second stage is an nfet_01v8 common source (M5) with a pfet_01v8 current source (M7), compensated by a cap_mim_m3_1 array (CC1) in series with a res_high_po nulling resistor (RZ1). The regular-threshold driver keeps X1 near 0.7 V, which leaves the nfet cascode about 0.4 V.
 
 A lift sink (M9, M10) draws a fixed current from each baseband node. It flows from the output through RF, so the output common mode sits at VCM + I_lift·RF while the baseband stays at VCM.
 
 The catch devices MK1 and MK2 are small pfet_01v8_lvt devices on the tail with their gates at VCM. In normal operation they carry a few percent of the tail into both fold nodes alike. When the baseband rises far above VCM the pair is cut off, and the catch devices take the whole tail into the fold nodes, so the first stage does not lose the pair's current and a latched op-amp is released. ``opamp_release`` starts a testbench with the baseband and both outputs at VDDA.
+
+Offset servo
+------------
+
+The differential offset at the baseband nodes is chopped by the switches into a square wave at the clock frequency, in phase with the blocker, so it is held by a servo that corrects inside the first stage. The sense resistors carry the baseband's dc level to the servo's pfet_01v8 pair (MV1, MV2), which is long (l 4) and large (322 µm² a side), because its own offset is what remains at the baseband. Its gate capacitance never reaches the baseband node, since each 50 kΩ resistor presents about 3.5 fF of admittance at 908 MHz. The pair runs on about 0.12 µA from the long tail source MVT and integrates its difference on CV (20 pF) through the mirror MVD and MVM. The correction pair MX1 and MX2 compares the integrator's node VC with the mirror's diode voltage VD and steers its 40 µA tail (MXT) between the fold nodes F1 and F2. More current into F1 raises INP, and VC rises with INP, which cuts MX1, so the loop is negative. The fixed sinks carry the correction's half, so the inner common-mode loop still trims 20 µA.
+
+The servo loop is an integrator of gm_v·gm_c/(gm1·Cv). Its dc gain is about 24 dB, set by the output resistance at VC, and it crosses near 3 kHz on the schematic at typical, well below the 100 kHz at which the series loss is read. Above its crossover the servo leaves the inductor alone. Below it the inductor's dc resistance falls by the servo's loop gain, which only deepens the notch. The correction range of ±20 µA covers ±25 mV of input offset at gm1 of 0.8 mS, more than five times the σ of the small input pair.
+
+The loop testbench breaks the servo at its sense resistors, with the differential loop closed, and reads its crossover and margin (``opamp_ugf_servo``, ``opamp_pm_servo``). The servo testbench starts the integrator at VSS and at VDDA and reads the baseband's difference 2 ms later (``opamp_servo_low``, ``opamp_servo_high``).
 
 Common-mode feedback
 --------------------
@@ -64,7 +76,7 @@ The op-amp's testbenches draw both reference currents with stand-ins that follow
 Feedback network
 ----------------
 
-With both clocks low the baseband nodes see only capacitance, and the loop through RF into that capacitance has a pole near fu. A lead capacitor Cf across each RF places a zero under that pole. Cf is 1.45 times the baseband capacitance (the 0.6 pF of the specification plus the op-amp's own input of about 1.4 pF), together with the nulling resistor at 3/gm2, because the follower margin at ff_125 read 59.8° after extraction with 1.35 times and 2/gm2. Cf belongs to the feedback network of ``lusna_inductor``, and the op-amp testbenches include it as an ideal capacitor. It also turns RF into RF/(1 + jω·RF·Cf) at high frequency, so the inductor reads lower at the 40 MHz offset of the desired tone, which the notch testbench will measure.
+With both clocks low the baseband nodes see only capacitance, and the loop through RF into that capacitance has a pole near fu. A lead branch across each RF places a zero under that pole. Its capacitor Cf is 1.45 times the baseband capacitance (the 0.6 pF of the specification plus the op-amp's own input of about 0.05 pF), about 1.05 pF, together with the nulling resistor at 3/gm2. A 1.5 kΩ res_high_po resistor in series with Cf keeps the low-impedance output off the baseband node at 908 MHz, where Cf alone would be 170 Ω. The branch is RF·(1 + s·Cf·Rs)/(1 + s·Cf·(RF + Rs)), so the feedback factor gains a second pole, and ``lusna size`` predicts the margin with both poles. The lead branch belongs to ``lusna_inductor``, and the op-amp testbenches include it as an ideal capacitor and resistor.
 
 Sizing
 ------
@@ -81,9 +93,18 @@ Sizing
    * - lift current
      - the middle of the window that keeps the swing inside the range at every corner's predicted trimmed RF, with the lift on the flat reference; the window is empty by 18 µA with the final sizing, which ``lusna size`` reports
      - swing at the trimmed code
-   * - input pair area
-     - W·L = (Avt / (0.65·σ))² with Avt = 14 mV·µm and σ = 1.2 mV, at L = 2 µm
+   * - input pair
+     - the widest at l 0.35 whose gate capacitance at typical stays within 0.05 pF
+     - desired loss at the sum frequency
+   * - servo sense pair area
+     - W·L = (Avt / (0.65·σ))² with Avt = 14 mV·µm and σ = 1.2 mV, at l 4
      - chopped offset
+   * - servo correction tail
+     - 40 µA on IBIAS, steered at gm/Id 5, with the fixed sinks raised by its half
+     - offset range
+   * - servo integrator
+     - 20 pF on VC, the tail about 0.12 µA through a long source
+     - servo crossover a decade below 100 kHz
    * - top source, fixed sink
      - 80 µA and 60 µA
      - release from a latched state
@@ -144,6 +165,15 @@ The op-amp's own rows in ``signoff/notch433.toml`` are judged on the extracted c
    * - opamp_start, opamp_release
      - 0.35 to 0.5 V
      - baseband common mode inside the VCM range the switches allow
+   * - opamp_pm_servo
+     - at least 60°
+     - margin of the servo loop
+   * - opamp_ugf_servo
+     - 0.2 to 10 kHz
+     - the servo leaves the inductor alone at the 100 kHz of the loss row
+   * - opamp_servo_low, opamp_servo_high
+     - within ±0.5 mV
+     - the servo leaves either rail and settles within 2 ms
 
 Results
 -------

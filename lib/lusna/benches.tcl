@@ -123,7 +123,7 @@ proc lusna::benches::decks {spec record {rest {}} {bias {}}} {
         opamp_loop [loop $spec $record $rest] \
         opamp_start [start $spec $record] \
         opamp_servo [servo $spec $record $rest] \
-        opamp_offset [offset $spec $record] \
+        opamp_offset [offset $spec $record $rest] \
         inductor [inductor $spec $record $rest $bias] \
         trim [trim $spec $record $rest $bias] \
         supply [supply $spec $record $rest $bias] \
@@ -439,10 +439,15 @@ echo "servo_high_mv = $&servo_high_mv"
     return [join $lines \n]\n
 }
 
-# closed loop at dc: the difference of the baseband nodes is the offset that the switches chop
-proc lusna::benches::offset {spec record} {
+# closed loop at dc: the difference of the baseband nodes is the offset that the switches chop. The
+# servo's integrator is a node of a gigaohm, so the extracted cell starts from the schematic's rest:
+# an operating point left to ngspice's transient fallback stops before the servo has settled.
+proc lusna::benches::offset {spec record {rest {}}} {
     set lines [header "lusna_opamp offset at the baseband nodes" $spec $record]
-    lappend lines "Vdd vdda 0 {vdd}" {*}[instance "" inp inn]
+    lappend lines "Vdd vdda 0 {vdd}" {*}[instance "" inp inn] \
+        ".nodeset v(inp)=[dict get $spec common_mode] v(inn)=[dict get $spec common_mode]" \
+        {*}[seeds $spec $record $rest x {outp outn}] \
+        ".option rshunt=1e12"
     lappend lines {
 .control
 op

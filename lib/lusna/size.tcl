@@ -60,6 +60,7 @@ namespace eval lusna::size {
         correction_units 2
         servo_sense_ohm 50e3
         servo_cap      20e-12
+        fu_ratio       0.88
     }
 
     # the trim bank's design ratios
@@ -479,15 +480,15 @@ proc lusna::size::opamp {spec tables} {
         set drive [expr {($stage - $lift) * [dict get $factors $name flat]}]
         set driver [at_density [dict get $tables $name nfet_01v8] [dict get $lengths stage] 0.9 [expr {$drive / ([dict get $second w] * [dict get $second nf] * [dict get $second m])}]]
         set gm2 [expr {[dict get $driver gm_id] * $drive}]
-        dict set corners $name [dict create ratio [expr {$gm1 / [cap_factor [dict get $corner cap]]}] gm2 $gm2]
+        dict set corners $name [dict create ratio [expr {$fu_ratio * $gm1 / [cap_factor [dict get $corner cap]]}] gm2 $gm2]
     }
     set fu_floor [expr {abs([dict get $spec clock_frequency] - [dict get $spec desired_frequency]) * 1e6}]
     set bounds [compensation $corners $inductance $rf_max [expr {$fu_floor * $fu_margin}]]
     dict with bounds {}
     set mim [mim_units [expr {sqrt($lowest * $highest)}]]
     set capacitance [dict get $mim value]
-    dict set why compensation [format "inductance and fu: Cc between %.3g F (4 uH at RF %.0f ohm at %s) and %.3g F (fu %.0f MHz, %s times the %.0f MHz offset, at %s), spread S = %.2f" \
-        $lowest $rf_max $fast_corner $highest [expr {$fu_floor * $fu_margin / 1e6}] $fu_margin [expr {$fu_floor / 1e6}] $slow_corner $spread]
+    dict set why compensation [format "inductance and fu: Cc between %.3g F (4 uH at RF %.0f ohm at %s) and %.3g F (fu %.0f MHz, %s times the %.0f MHz offset, at %s), spread S = %.2f, with fu taken as %s of gm1/(2 pi Cc)" \
+        $lowest $rf_max $fast_corner $highest [expr {$fu_floor * $fu_margin / 1e6}] $fu_margin [expr {$fu_floor / 1e6}] $slow_corner $spread $fu_ratio]
 
     # lift: the output swing at every corner's trimmed RF inside the range, the lift following IBIAS
     set window [lift_window $corners $factors $inductance [dict get $mim value] $image $vcm $out_low $out_high]
@@ -690,6 +691,7 @@ proc lusna::size::quiescent {currents factor} {
 proc lusna::size::predict {spec tables opamp} {
     variable pi
     variable lengths
+    variable budget
     set sizes [dict get $opamp sizes]
     set currents [dict get $opamp currents]
     dict with currents {}
@@ -771,7 +773,7 @@ proc lusna::size::predict {spec tables opamp} {
         set c1 [expr {[dict get $driver cgg_per_w] * [width $sizes M5] \
             + 0.4 * ([dict get $ncascode cgg_per_w] * [width $sizes M3C] + [dict get $pcascode cgg_per_w] * [width $sizes M11C])}]
         set c2 [expr {0.4 * ([dict get $driver cgg_per_w] * [width $sizes M5] + [dict get $load cgg_per_w] * [width $sizes M7])}]
-        set fu [expr {$gm1 / (2 * $pi * $cc)}]
+        set fu [expr {[dict get $budget fu_ratio] * $gm1 / (2 * $pi * $cc)}]
         set p2 [expr {$gm2 * $cc / (2 * $pi * ($c1 * $c2 + $cc * ($c1 + $c2)))}]
         set nulled [expr {1.0 / $gm2 - [dict get $opamp nulling_ohm] * [res_factor $corner]}]
         set zero [expr {abs($nulled) > 1e-9 ? 1.0 / (2 * $pi * $cc * $nulled) : 1e30}]
@@ -794,7 +796,7 @@ proc lusna::size::predict {spec tables opamp} {
         set pm_port [expr {$pm_cm - atan($outer_ugf / $port_pole) * 180 / $pi}]
 
         # inductance seen at the input, with the second stage's output impedance
-        set rf_needed [expr {[dict get $spec inductance] * 1e-6 * $gm1 / $cc - 1.0 / $gm2}]
+        set rf_needed [expr {[dict get $spec inductance] * 1e-6 * [dict get $budget fu_ratio] * $gm1 / $cc - 1.0 / $gm2}]
         set level [expr {$vcm + $lift * $flat * $rf}]
 
         dict set predicted $name [dict create \
