@@ -71,6 +71,24 @@ test spec-supply-bottom-outside "just below the lowest supply fails" -body {
     load_error [variant {^supply .*$} {supply {1.59 V}}]
 } -match glob -result {LUSNA {*key 'supply': 1.59 V is outside*}}
 
+test spec-wiring-missing "a specification without the baseband wiring fails naming the key" -body {
+    load_error [variant {^baseband_wiring .*$} {}]
+} -match glob -result {LUSNA {*variant.spec: key 'baseband_wiring' is missing}}
+
+test spec-wiring-garbled "baseband wiring that is not a number fails naming the key" -body {
+    load_error [variant {^baseband_wiring .*$} {baseband_wiring {0.o9 pF}}]
+} -match glob -result {LUSNA {*variant.spec: key 'baseband_wiring': '0.o9' is not a number}}
+
+test spec-wiring-unit "baseband wiring in fF fails naming the unit" -body {
+    load_error [variant {^baseband_wiring .*$} {baseband_wiring {90 fF}}]
+} -match glob -result {LUSNA {*key 'baseband_wiring': unit 'fF', expected 'pF'}}
+
+test spec-wiring-range "baseband wiring at 20 pF loads and just past it fails" -body {
+    list [dict get [lusna::spec::load [variant {^baseband_wiring .*$} {baseband_wiring {20 pF}}]] baseband_wiring] \
+        [load_error [variant {^baseband_wiring .*$} {baseband_wiring {20.01 pF}}]] \
+        [load_error [variant {^baseband_wiring .*$} {baseband_wiring {-0.01 pF}}]]
+} -match glob -result {20 {LUSNA {*key 'baseband_wiring': 20.01 pF is outside 0 to 20 pF}} {LUSNA {*key 'baseband_wiring': -0.01 pF is outside 0 to 20 pF}}}
+
 test spec-blocker-order "a highest blocker below the binding level fails" -body {
     load_error [variant {^blocker_power_max .*$} {blocker_power_max {-21 dBm}}]
 } -match glob -result {LUSNA {*key 'blocker_power_max': below blocker_power}}

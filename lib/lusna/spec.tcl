@@ -24,6 +24,7 @@ namespace eval lusna::spec {
         phase_margin_min      {deg 30 90}
         swing_margin          {mV 0 500}
         baseband_capacitance  {pF 0 20}
+        baseband_wiring       {pF 0 20}
         coupling_capacitance  {pF 1 200}
         bias_current          {uA 1 200}
         mixer_lo_frequency    {MHz 100 1000}
