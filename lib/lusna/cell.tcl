@@ -401,6 +401,76 @@ proc lusna::cell::net_of {cell instance net} {
     return ${instance}_$net
 }
 
+# the nets inside an instance that are one net of the cell
+proc lusna::cell::nets_inside {cell instance net} {
+    set subcell [dict get $cell subcells [dict get $cell instances $instance cell]]
+    set inside {}
+    foreach port [dict keys [dict get $subcell ports]] {
+        if {[net_of $cell $instance $port] eq $net} {
+            lappend inside $port
+        }
+    }
+    set prefix ${instance}_
+    if {[string match $prefix* $net]} {
+        set inner [string range $net [string length $prefix] end]
+        if {![dict exists $subcell ports $inner]} {
+            lappend inside $inner
+        }
+    }
+    return $inside
+}
+
+# the devices with a terminal on a net, at any depth, flattened as by flatten; each also keeps
+# its terminals in its own cell (local) and names the terminals on the net (pins)
+proc lusna::cell::on_net {cell net} {
+    set result {}
+    foreach {name model terminals} [dict get $cell topology] {
+        set pins {}
+        foreach pin [terminals $model] terminal $terminals {
+            if {$terminal eq $net} {
+                lappend pins $pin
+            }
+        }
+        if {[llength $pins] > 0} {
+            lappend result [dict create name $name model $model terminals $terminals local $terminals \
+                pins $pins instance "" source [concat [dict get $cell sizes] [list $name]]]
+        }
+    }
+    if {![dict exists $cell instances]} {
+        return $result
+    }
+    dict for {instance entry} [dict get $cell instances] {
+        set subcell [dict get $cell subcells [dict get $entry cell]]
+        foreach inner [nets_inside $cell $instance $net] {
+            foreach device [on_net $subcell $inner] {
+                dict set device name $instance[dict get $device name]
+                dict set device terminals [lmap terminal [dict get $device terminals] {net_of $cell $instance $terminal}]
+                dict set device instance $instance
+                lappend result $device
+            }
+        }
+    }
+    return $result
+}
+
+# the output ports of instances, at any depth, that drive a net, as CELL.PORT
+proc lusna::cell::drivers {cell net} {
+    set result {}
+    if {![dict exists $cell instances]} {
+        return $result
+    }
+    dict for {instance entry} [dict get $cell instances] {
+        set subcell [dict get $cell subcells [dict get $entry cell]]
+        foreach inner [nets_inside $cell $instance $net] {
+            if {[dict exists $subcell ports $inner] && [dict get $subcell ports $inner direction] eq "out"} {
+                lappend result [dict get $subcell name].$inner
+            }
+            lappend result {*}[drivers $subcell $inner]
+        }
+    }
+    return $result
+}
+
 # the devices of a cell and of its instances, each with the record entry that sizes it
 proc lusna::cell::flatten {cell} {
     set result {}
