@@ -741,6 +741,7 @@ proc lusna::size::predict {spec tables opamp} {
             gm1_ms [format %.3f [expr {$gm1 * 1e3}]] \
             gm2_ms [format %.3f [expr {$gm2 * 1e3}]] \
             input_pf [format %.3f [expr {$input * 1e12}]] \
+            gates [input_gates [dict get $tables $name] $sizes $factor $currents] \
             rf_for_target_ohm [format %.0f $rf_needed] \
             out_cm_v [format %.3f $level] \
             out_low_v [format %.3f [expr {$level - $image * $rf}]] \
@@ -792,6 +793,22 @@ proc lusna::size::gain_at {f a0 p1 p2 zero feedback lead} {
     set denominator [expr {sqrt((1 + pow($f / $p1, 2)) * (1 + pow($f / $p2, 2)) * (1 + pow($f / $feedback, 2)))}]
     set numerator [expr {sqrt((1 + pow($f / $zero, 2)) * (1 + pow($f / $lead, 2)))}]
     return [expr {$a0 * $numerator / $denominator}]
+}
+
+# operating points of the gates on the baseband nodes, each side of the pair and of the outer
+# loop's sense, at the tables' 0.9 V across
+proc lusna::size::input_gates {tables sizes factor currents} {
+    variable lengths
+    set lvt [dict get $tables pfet_01v8_lvt]
+    set half [expr {[dict get $currents tail] * [dict get $factor tail] / 2}]
+    set pair [at_density $lvt [dict get $lengths pair] 0.9 [expr {$half / [width $sizes M1]}]]
+    set sense [expr {[dict get $currents outer_tail] * [dict get $factor flat] / 2}]
+    set outer [at_density $lvt [dict get $lengths outer] 0.9 [expr {$sense / [width $sizes MC1]}]]
+    set gates [dict create]
+    foreach {device point} [list M1 $pair M2 $pair MC1 $outer MC3 $outer] {
+        dict set gates $device [dict create vds 0.9 vgs [format %.4f [dict get $point vgs]]]
+    }
+    return $gates
 }
 
 # gate capacitance on one baseband node: one side of the pair (both halves) and one outer-loop device
@@ -867,15 +884,20 @@ proc lusna::size::cdiv {a b} {
 # capacitor; frequencies in Hz
 proc lusna::size::zin {f opamp rf lead} {
     variable pi
+    set jw [list 0.0 [expr {2 * $pi * $f}]]
+    set zf [cdiv [list $rf 0.0] [cadd {1.0 0.0} [cmul $jw [list [expr {$rf * $lead}] 0.0]]]]
+    return [zin_feedback $f $opamp $zf]
+}
+
+# the same with any feedback impedance Zf, in {re im}
+proc lusna::size::zin_feedback {f opamp zf} {
     dict with opamp {}
     set p1 [expr {$fu / $a0}]
     set ro2 [expr {$a0 / $a1 / $gm2}]
-    set jw [list 0.0 [expr {2 * $pi * $f}]]
     set gain [cdiv [cmul [list $a0 0.0] [list 1.0 [expr {-$f / $zero}]]] \
         [cmul [list 1.0 [expr {$f / $p1}]] [list 1.0 [expr {$f / $p2}]]]]
     set falling [cdiv [list [expr {$ro2 - 1.0 / $gm2}] 0.0] [list 1.0 [expr {$f / $p1}]]]
     set zout [cadd [list [expr {1.0 / $gm2}] 0.0] $falling]
-    set zf [cdiv [list $rf 0.0] [cadd {1.0 0.0} [cmul $jw [list [expr {$rf * $lead}] 0.0]]]]
     return [cdiv [cadd $zf $zout] [cadd {1.0 0.0} $gain]]
 }
 
