@@ -389,7 +389,7 @@ test size-mixer-load-out-of-reach "switches too wide for the mixer's input fail 
 # a depth that rises with the width, in place of the model, for the search alone
 proc with_depth {body script} {
     rename lusna::size::depth lusna::size::depth_model
-    proc lusna::size::depth {spec tables opamp inductor coupling width corner {desired_too 1}} $body
+    proc lusna::size::depth {spec tables design coupling width corner {desired_too 1}} $body
     catch {uplevel 1 $script} result options
     rename lusna::size::depth {}
     rename lusna::size::depth_model lusna::size::depth
@@ -399,13 +399,13 @@ proc with_depth {body script} {
 test size-narrowest-just "the narrowest width on the 10 um grid whose depth reaches the floor" -body {
     # depth = 10 + width/100 dB reaches 12.5 dB at 250 um
     with_depth {return [dict create blocker_atten_db [expr {10 + $width / 100.0}]]} {
-        list [lusna::size::narrowest {} {} {} {} {} tt 12.5] [lusna::size::narrowest {} {} {} {} {} tt 12.51]
+        list [lusna::size::narrowest {} {} {} {} tt 12.5] [lusna::size::narrowest {} {} {} {} tt 12.51]
     }
 } -result {250.0 260.0}
 
 test size-narrowest-none "no width up to the search's last reaches the floor" -body {
     with_depth {return [dict create blocker_atten_db 11.0]} {
-        lusna::size::narrowest {} {} {} {} {} tt 12.5
+        lusna::size::narrowest {} {} {} {} tt 12.5
     }
 } -result {}
 
@@ -416,7 +416,7 @@ test size-search-binding "the search follows the corner that binds, whichever co
     foreach corners {{a {} b {}} {b {} a {}}} {
         set spec [dict create corners $corners attenuation_min 12 attenuation_margin 0.5 desired_loss_max 3]
         with_depth $body {
-            set search [lusna::size::switch_search $spec {} {} {} {}]
+            set search [lusna::size::switch_search $spec {} {} {}]
         }
         lappend result [dict get $search width] [dict get $search binding corner]
     }

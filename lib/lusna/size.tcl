@@ -111,7 +111,8 @@ proc lusna::command::size {args} {
     foreach {part name} {quad lusna_quad coupling lusna_coupling} {
         dict set cells $part [lusna::cell::find $name]
     }
-    set record [dict merge $record [lusna::size::notch $spec $tables [dict get $record opamp] [dict get $record inductor] $cells]]
+    dict set cells notch [lusna::cell::find lusna_notch433]
+    set record [dict merge $record [lusna::size::notch $spec $tables $record $cells]]
     dict set cells mixer [lusna::cell::find lusna_mixer433]
     dict set record mixer [lusna::size::mixer $spec $tables [dict get $record quad switch] [dict get $cells mixer]]
     dict set record inductor margins quiescent_current \
@@ -120,6 +121,9 @@ proc lusna::command::size {args} {
     lusna::record::save $path $record
     puts "lusna size: wrote $path"
     puts "lusna size: corner spread S of gm1/Cc is [dict get $record opamp spread]"
+    set worst [dict get $record notch baseband worst]
+    puts [format "lusna size: C_bb of the baseband node is %s pF at %s, under the largest %s pF, the largest part %s at %s pF" \
+        [dict get $worst total_pf] [dict get $worst corner] [dict get $worst limit_pf] [dict get $worst largest] [dict get $worst largest_pf]]
     if {[dict get $record opamp lift_window_short_ua] > 0} {
         puts "lusna size: the swing at the trimmed code is predicted to miss: [dict get $record opamp why lift]"
     }
