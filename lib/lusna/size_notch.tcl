@@ -722,6 +722,17 @@ proc lusna::size::mim_f {size cap} {
     return [expr {$m * ($w * $l * [dict get $kit mim_area_ff_um2] + 2 * ($w + $l) * [dict get $kit mim_perimeter_ff_um]) * 1e-15 * $cap}]
 }
 
+# the nets that hold a mosfet's body, the well and the substrate
+proc lusna::size::supplies {cell} {
+    set nets {}
+    foreach {name model terminals} [lusna::cell::flat_topology $cell] {
+        if {[lusna::cell::kind $model] eq "mos" && [lindex $terminals 3] ni $nets} {
+            lappend nets [lindex $terminals 3]
+        }
+    }
+    return $nets
+}
+
 # the series chain from a capacitor on the node through inner nets that hold only it and one
 # more capacitor or resistor, and the net it ends on
 proc lusna::size::chain_from {record cell device corner cap node} {
@@ -828,9 +839,7 @@ proc lusna::size::device_part {spec tables record cell device node corner_name c
                 lappend admittances [list y_capacitor [expr {[dict get $size w] * [dict get $size l] * [dict get $size m] \
                     * [dict get $parasitic mim_bottom_ff_um2] * 1e-15}]]
             }
-            set layout [expr {[dict exists $cell layout] ? [dict get $cell layout] : {}}]
-            set supplies [lmap key {well substrate} {expr {[dict exists $layout $key] ? [dict get $layout $key] : ""}}]
-            if {$end in $supplies} {
+            if {$end in [supplies $cell]} {
                 set rule {branch to ground}
                 lappend admittances [list y_grounded $chain]
             } elseif {[llength [lusna::cell::drivers $cell $end]] > 0} {
@@ -1026,7 +1035,7 @@ proc lusna::size::baseband_check {entry where} {
         return $worst
     }
     set node [expr {[dict exists $entry corners $corner node] ? [dict get $entry corners $corner node] : "the baseband node"}]
-    set lines [list [format "baseband: the parts on %s come to %.3f pF of C_bb at %s, past the %.3f pF that holds the desired loss within its %s dB share; the largest is %s at %.3f pF" \
+    set lines [list [format "baseband: the parts on %s come to %.4f pF of C_bb at %s, past the %.4f pF that holds the desired loss within its %s dB share; the largest is %s at %.4f pF" \
         $node $total_pf $corner $limit_pf [dict get $entry share_db] $largest $largest_pf]]
     dict for {part value} [dict get $entry corners $corner parts] {
         set rule [expr {[dict exists $entry corners $corner rules $part] ? " ([dict get $entry corners $corner rules $part])" : ""}]
