@@ -35,7 +35,9 @@ Switches
 
 ``lusna size`` sizes the switches from a commutator model. The blocker at the clock folds onto the baseband's dc, where the inductor is a short, and every odd harmonic of the commutated current develops a voltage across the port's resistance, the 450 Ω source beside the mixer's 450 Ω input. The model sums the harmonics up to the 401st, with the switch resistance from the device tables (the triode current at 0.3 V across taken back to zero drain voltage) and the inductor's loss at the corner's trimmed code. The desired tone is solved by the full periodically switched system, whose baseband currents at the desired offset and at every even harmonic of the clock up to the 20th carry the op-amp's impedance, the baseband capacitance and the switches' own capacitance, and whose RF side sees the coupling capacitors, the port and the mixer at each frequency.
 
-The switch is the narrowest whose predicted depth holds 12 dB with 0.5 dB of margin at the corner that binds, ss_125, where the gate drive is weakest. The search gives 220 µm, two copies of eleven 10 µm fingers at l 0.15, with 6.9 Ω at ss_125 and 5.1 Ω at tt. At half that width the prediction is 11.1 dB at ss_125 and 11.8 dB at tt, so the half_switch fault is expected to fail the attenuation row.
+The switch is the narrowest whose predicted depth holds 12 dB with 0.5 dB of margin at the corner that binds, ss_125, where the gate drive is weakest. The drawn notch was sized without wire resistance, and the search gave 220 µm, two copies of eleven 10 µm fingers at l 0.15, with 6.9 Ω at ss_125 and 5.1 Ω at tt. At half that width the prediction is 11.1 dB at ss_125 and 11.8 dB at tt, so the half_switch fault is expected to fail the attenuation row.
+
+The model now carries 1 Ω of wire in series with each switch as its own share, and the search gives 260 µm.
 
 .. list-table:: Prediction of the sizing record at 220 µm and at half width
    :header-rows: 1
@@ -69,6 +71,17 @@ Desired loss
 The desired loss misses the specification's 3 dB at every corner, and no switch width mends it. The desired tone at 434 MHz is converted by the clock to the baseband both at the 40 MHz offset, where the inductor is high, and at the sum frequency near twice the clock (908 MHz). There the baseband node is a capacitance: the op-amp's input pair, the lead capacitor to the low-impedance output, the switches and the wiring. An AC run of the schematic inductor reads about 60 Ω a side at that frequency, before the notch's 1.5 pF of baseband wiring. That path converts back to the desired tone and loads the port. A behavioural run with ideal 5 Ω switches and an ideal 8 µH inductor across the baseband read 0.85 dB of desired loss with 0.2 pF on each baseband node and 6.8 dB with 3 pF. The model predicts 4.7 to 5.0 dB over the full set, and the schematic runs read 4.7 to 6.3 dB, growing with the switch width.
 
 Keeping the loss within 3 dB needs the baseband capacitance at twice the clock well under 1 pF, which the op-amp's input pair (set by the offset row) and its lead capacitor (set by the follower margin) do not allow as drawn. This is a finding against the plan, recorded in the design review.
+
+Baseband budget
+---------------
+
+``lusna size`` holds each baseband node to a budget at the sum frequency. It finds every device with a terminal on BBP and on BBN in the notch's cells, and the kind of device and the terminal on the node give its admittance at every frequency the model evaluates. A gate takes its capacitance from the device tables at the op-amp's operating point. A switch's junction and overlap, the on tap switch's channel and a saturated drain come from ngspice AC runs of nfet_01v8 at each process and temperature. A resistor counts its conductance and its end of the body, and a capacitor counts its branch through any series resistor, taken across RF when it ends on the op-amp's output. The wiring is the specification's ``baseband_wiring``. The quad's switches count as off and the bank's tap switch of the trimmed code as on.
+
+The record's notch entry prints, at every corner, each part's C_bb (the magnitude of its admittance at 908 MHz as a capacitance), the node's C_bb, and the largest plain capacitance on the node that keeps the predicted desired loss against clocks low within its 1.5 dB share, with the real Zin in place. ``lusna size`` fails when the parts pass it, naming the largest part and the corner with the least room.
+
+With the op-amp as drawn the parts come to 2.7 to 3.3 pF against a largest C_bb of 0.40 to 0.60 pF, led by the lead branch (0.96 to 1.58 pF) and the input pair (1.13 to 1.52 pF), so ``lusna size`` stops there. A scratch run with a 0.05 pF pair, 1.5 kΩ in series with each lead capacitor and an offset servo sensing through 100 kΩ still reads 0.77 to 0.98 pF. Of that the quad's two switches take 0.27 to 0.36 pF, the bank's tap switches 0.22 to 0.29 pF, the lift sink 0.07 to 0.12 pF and the common-mode sense 0.07 to 0.08 pF, each above its share in the plan.
+
+The model's harmonics stop at the 10th of the baseband and the 21st at RF, which leaves out much of the charge that a commutated capacitance shares with the port. Against ngspice's ideal commutator (5 Ω switches, an ideal 8 µH inductor, a 225 Ω port) it reads 0.16 dB where ngspice reads 0.40 dB with 0.2 pF a node, and 1.69 dB against 2.15 dB with 1 pF. The largest C_bb it finds is therefore more than ngspice would allow, and the unit test that compares them at 0.2 pF fails.
 
 Clocking
 --------

@@ -69,6 +69,8 @@ A `cross` row is a `side` row whose nets may cross the axis. The right group mus
 
 The sizing record answers why each size was chosen, and `lusna size` prints the corner spread S of gm1/Cc that bounds the compensation. Each entry names the row or budget that set it, and the record also holds the predicted figures of every corner, which the testbenches are compared against.
 
+The notch entry holds the sum-frequency budget of the baseband nodes: at every corner the C_bb of each part on the node, the node's C_bb, and the largest C_bb that keeps the predicted desired loss within its share. `lusna size` fails when the parts pass it, naming the largest part and the corner (doc/notch.rst).
+
 ## Cells
 
 | Cell | Contents | Design note |
