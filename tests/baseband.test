@@ -107,6 +107,11 @@ test baseband-table-column "a device table without the gate capacitance fails na
     removeDirectory no_column
 } -returnCodes error -match glob -result {*no_column/tt/pfet_01v8_lvt.tbl line 2: expected the header 'vds l vgs id_per_w gm_id gds_id vth cgg_per_w'}
 
+test baseband-no-node "a notch whose cells hold nothing on a baseband node fails naming it" -body {
+    set cells [dict create notch [lusna::cell::find [file join $::cases lusna_node.cell]] quad {}]
+    lusna::size::baseband_design {} $cells
+} -returnCodes error -result {baseband: no device of lusna_node has a terminal on BBP}
+
 test baseband-diffusion-temperature "figures between two measured temperatures are linear, and outside them fail" -body {
     # stripe of tt at 76 C: 0.398 + 0.5 x (0.413 - 0.398) = 0.4055
     set figures [lusna::size::diffusion_at {process tt temp 76}]

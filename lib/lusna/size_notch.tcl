@@ -41,7 +41,7 @@ namespace eval lusna::size {
     # over an off one. From ngspice AC runs at 908 MHz with the schematic's diffusion areas: off
     # switches at l 0.15 of 100 um in 10 fingers and 110 um in 11 (edge from their difference),
     # 34.76 um in 4 fingers on with both sides on the node, and a 4.01 um unit at l 2 mirrored
-    # from 10 uA. The figures give 10 um in one finger and 34.76 um in four within 0.2 %.
+    # from 10 uA. The figures give 10 um in one finger and 34.76 um in four within 0.6 %.
     variable diffusion {
         tt {-40 {edge 0.390 stripe 0.386 channel 7.65 saturated 0.056}
             27  {edge 0.390 stripe 0.398 channel 7.64 saturated 0.089}
@@ -618,6 +618,9 @@ proc lusna::size::baseband_design {record cells} {
     set devices [dict create]
     foreach node [dict get $notch baseband_nodes] {
         dict set devices $node [lusna::cell::on_net $cell $node]
+        if {[llength [dict get $devices $node]] == 0} {
+            lusna::fail "baseband: no device of [dict get $cell name] has a terminal on $node"
+        }
     }
     return [dict create record $record cell $cell quad [dict get $cells quad] devices $devices]
 }
