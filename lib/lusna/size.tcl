@@ -121,7 +121,8 @@ proc lusna::command::size {args} {
     foreach {part name} {quad lusna_quad coupling lusna_coupling} {
         dict set cells $part [lusna::cell::find $name]
     }
-    set record [dict merge $record [lusna::size::notch $spec $tables [dict get $record opamp] [dict get $record inductor] $cells]]
+    dict set cells notch [lusna::cell::find lusna_notch433]
+    set record [dict merge $record [lusna::size::notch $spec $tables $record $cells]]
     dict set cells mixer [lusna::cell::find lusna_mixer433]
     dict set record mixer [lusna::size::mixer $spec $tables [dict get $record quad switch] [dict get $cells mixer]]
     dict set record inductor margins quiescent_current \
@@ -130,6 +131,14 @@ proc lusna::command::size {args} {
     lusna::record::save $path $record
     puts "lusna size: wrote $path"
     puts "lusna size: corner spread S of gm1/Cc is [dict get $record opamp spread]"
+    # the record is written before the budget is judged, so that a design over budget can still be
+    # drawn and simulated while its parts come down; the miss is printed as the swing's is
+    if {[catch {lusna::size::baseband_check [dict get $record notch baseband] "lusna size"} worst]} {
+        puts "lusna size: the baseband budget is predicted to miss: $worst"
+    } else {
+        puts [format "lusna size: C_bb of the baseband node is %s pF at %s, under the largest %s pF, the largest part %s at %s pF" \
+            [dict get $worst total_pf] [dict get $worst corner] [dict get $worst limit_pf] [dict get $worst largest] [dict get $worst largest_pf]]
+    }
     if {[dict get $record opamp lift_window_short_ua] > 0} {
         puts "lusna size: the swing at the trimmed code is predicted to miss: [dict get $record opamp why lift]"
     }
@@ -820,6 +829,7 @@ proc lusna::size::predict {spec tables opamp} {
             gm1_ms [format %.3f [expr {$gm1 * 1e3}]] \
             gm2_ms [format %.3f [expr {$gm2 * 1e3}]] \
             input_pf [format %.3f [expr {$input * 1e12}]] \
+            gates [input_gates [dict get $tables $name] $sizes $factor $currents] \
             rf_for_target_ohm [format %.0f $rf_needed] \
             out_cm_v [format %.3f $level] \
             out_low_v [format %.3f [expr {$level - $image * $rf}]] \
@@ -904,6 +914,22 @@ proc lusna::size::gain_at {f a0 p1 p2 zero feedback lead {second 1e30}} {
     return [expr {$a0 * $numerator / $denominator}]
 }
 
+# operating points of the gates on the baseband nodes, each side of the pair and of the outer
+# loop's sense, at the tables' 0.9 V across
+proc lusna::size::input_gates {tables sizes factor currents} {
+    variable lengths
+    set lvt [dict get $tables pfet_01v8_lvt]
+    set half [expr {[dict get $currents tail] * [dict get $factor tail] / 2}]
+    set pair [at_density $lvt [dict get $lengths pair] 0.9 [expr {$half / [width $sizes M1]}]]
+    set sense [expr {[dict get $currents outer_tail] * [dict get $factor flat] / 2}]
+    set outer [at_density $lvt [dict get $lengths outer] 0.9 [expr {$sense / [width $sizes MC1]}]]
+    set gates [dict create]
+    foreach {device point} [list M1 $pair M2 $pair MC1 $outer MC3 $outer] {
+        dict set gates $device [dict create vds 0.9 vgs [format %.4f [dict get $point vgs]]]
+    }
+    return $gates
+}
+
 # gate capacitance on one baseband node: one side of the pair (both halves) and one outer-loop device
 proc lusna::size::input_capacitance {tables sizes factor currents} {
     variable lengths
@@ -981,16 +1007,21 @@ proc lusna::size::zin {f opamp rf lead} {
         set series 0.0
     }
     variable pi
+    set jw [list 0.0 [expr {2 * $pi * $f}]]
+    set zf [cdiv [cmul [list $rf 0.0] [cadd {1.0 0.0} [cmul $jw [list [expr {$lead * $series}] 0.0]]]] \
+        [cadd {1.0 0.0} [cmul $jw [list [expr {$lead * ($rf + $series)}] 0.0]]]]
+    return [zin_feedback $f $opamp $zf]
+}
+
+# the same with any feedback impedance Zf, in {re im}
+proc lusna::size::zin_feedback {f opamp zf} {
     dict with opamp {}
     set p1 [expr {$fu / $a0}]
     set ro2 [expr {$a0 / $a1 / $gm2}]
-    set jw [list 0.0 [expr {2 * $pi * $f}]]
     set gain [cdiv [cmul [list $a0 0.0] [list 1.0 [expr {-$f / $zero}]]] \
         [cmul [list 1.0 [expr {$f / $p1}]] [list 1.0 [expr {$f / $p2}]]]]
     set falling [cdiv [list [expr {$ro2 - 1.0 / $gm2}] 0.0] [list 1.0 [expr {$f / $p1}]]]
     set zout [cadd [list [expr {1.0 / $gm2}] 0.0] $falling]
-    set zf [cdiv [cmul [list $rf 0.0] [cadd {1.0 0.0} [cmul $jw [list [expr {$lead * $series}] 0.0]]]] \
-        [cadd {1.0 0.0} [cmul $jw [list [expr {$lead * ($rf + $series)}] 0.0]]]]
     return [cdiv [cadd $zf $zout] [cadd {1.0 0.0} $gain]]
 }
 
