@@ -54,7 +54,7 @@ namespace eval lusna::size {
         sense_units    2
         nulling_ratio  3
         pair_capacitance 0.05e-12
-        lead_series_ohm 1500
+        lead_series_ohm 6000
         servo_tail     0.12e-6
         servo_gmid     5
         correction_units 2
@@ -89,6 +89,7 @@ namespace eval lusna::size {
         outer_load 2
         servo    4
         correction 0.5
+        lift     0.5
     }
 }
 
@@ -532,6 +533,12 @@ proc lusna::size::opamp {spec tables} {
     set servo_source [dict create w [format %.2f [snap $servo_width]] nf 1 m 1]
     set servo_mim [mim_units $servo_cap]
 
+    # the lift sinks' drains are on the baseband nodes, so they are short and narrow, mirrored from
+    # NBIAS at the diode's gate voltage rather than as units of it
+    set ndiode [at_density [dict get $typical nfet_01v8] $nmirror_length 0.9 [expr {$nunit_current / ([dict get $nunit w] * [dict get $nunit nf])}]]
+    set short [lusna::devices::at [dict get $typical nfet_01v8] [dict get $lengths lift] 0.45 vgs [dict get $ndiode vgs]]
+    set lift_sink [fingers [expr {$lift / [dict get $short id_per_w]}] 1]
+
     set sizes [dict create \
         MPB  $punit \
         MPT  [dict replace $punit m $tail_units] \
@@ -571,8 +578,8 @@ proc lusna::size::opamp {spec tables} {
         CC2  [dict remove $mim value] \
         RZ1  [dict create w $nulling_width l $nulling_length m 1] \
         RZ2  [dict create w $nulling_width l $nulling_length m 1] \
-        M9   [dict replace $nunit m $lift_units] \
-        M10  [dict replace $nunit m $lift_units] \
+        M9   $lift_sink \
+        M10  $lift_sink \
         RS1  [dict create w $sense_width l $sense_length m 1] \
         RS2  [dict create w $sense_width l $sense_length m 1] \
         CS1  [dict remove $sense_mim value] \
@@ -601,7 +608,7 @@ proc lusna::size::opamp {spec tables} {
         MPB pmirror MPT pmirror MPF pmirror MPN pmirror MPBN pmirror MBP pmirror MPS source M11 source M12 source MNS nmirror
         M7 pmirror M8 pmirror MQT pmirror MCT1 pmirror MCT2 pmirror
         MPTN pmirror MNBT nmirror M3T nmirror M4T nmirror MK1 pair MK2 pair
-        MNB nmirror MBN nmirror MNBP nmirror M3F nmirror M4F nmirror M9 nmirror M10 nmirror MQS nmirror
+        MNB nmirror MBN nmirror MNBP nmirror M3F nmirror M4F nmirror M9 lift M10 lift MQS nmirror
         M3 control M4 control MQD control M3C cascode M4C cascode M11C cascode M12C cascode
         M5 stage M6 stage M1 pair M2 pair MD pair MQ1 inner MQ2 inner
         MC1 outer MC2 outer MC3 outer MC4 outer MOD outer_load MOM outer_load

@@ -818,8 +818,10 @@ proc lusna::size::device_part {spec tables record cell device node corner_name c
             set drain_stripes [expr {int(($nf + 1) / 2) * $w * $m}]
             set gate [lindex [dict get $device local] 1]
             if {$pins eq "d"} {
-                if {abs($l - $saturated_length) > 1e-9} {
-                    lusna::fail "baseband: $name has its drain on $node at l $l, and the saturated drain is measured at l $saturated_length only"
+                # a shorter drain takes the figure of l 2 as its bound: at l 0.5 the saturated term read
+                # 0.016 fF/um at tt in an ngspice AC run, against 0.15 at l 2 with the same width
+                if {$l > $saturated_length + 1e-9} {
+                    lusna::fail "baseband: $name has its drain on $node at l $l, and the saturated drain is measured up to l $saturated_length only"
                 }
                 set rule drain
                 set ff [expr {([dict get $figures edge] + [dict get $figures saturated]) * $gate_width + [dict get $figures stripe] * $drain_stripes}]
