@@ -106,6 +106,7 @@ proc lusna::benches::decks {spec record {rest {}} {bias {}}} {
         inductor [inductor $spec $record $rest $bias] \
         trim [trim $spec $record $rest $bias] \
         supply [supply $spec $record $rest $bias] \
+        baseband [baseband $spec $record $rest $bias] \
         notch [notch $spec $record $rest $bias]]
 }
 

@@ -3,7 +3,7 @@ namespace eval lusna {
     variable root [file dirname [file dirname $library]]
 }
 
-foreach part {files spec record cell devices size size_bias size_notch schematic layout benches benches_bias benches_mixer benches_notch compare} {
+foreach part {files spec record cell devices size size_bias size_notch schematic layout benches benches_bias benches_mixer benches_notch benches_baseband compare} {
     source [file join $lusna::library $part.tcl]
 }
 
