@@ -56,6 +56,8 @@ Testbenches
 
 The ``inductor`` testbench drives a differential AC current into BBP and BBN of the extracted inductor with the extracted bias, steps the code by the dc values of its select sources with alter, so the netlist is loaded once and a mismatch sample keeps its mismatch, and reads L as half of Im(Zdiff)/(2π·1 MHz) and the loss as half of Re(Zdiff) at 100 kHz from one sweep per code. It prints every code's L and loss, the code nearest 4 µH, that code's L and loss, and the span of the eight codes. The ``supply`` testbench reads the VDDA current of the inductor and bias at typical's code.
 
+The ``baseband`` testbench reads what the inductor puts on each baseband node at the sum of the clock and the desired tone, 908 MHz, where the notch converts the desired tone a second time. It searches the code at 1 MHz as the ``inductor`` testbench does, with no capacitor of its own on the nodes, and then drives the same differential current at 908 MHz. It prints the half circuit's admittance 2/Zdiff as |Y|/(2πf) in pF, with the same figure for its real and imaginary parts, since a resistive branch loads the port as much as a capacitance of equal admittance. The row ``baseband_admittance`` holds it to the inductor's share of the node budget, which leaves out the switch quad and the notch's own wiring.
+
 The ``trim`` testbench is the independent check of the code. It replaces the banks by a continuous feedback resistance around the extracted op-amp, finds by bisection the resistance that gives 4 µH, measures the resistance of each tap of an extracted bank at the loss frequency, and prints the code of the tap nearest the bisection's resistance. ``lusna trim`` compares that code with the inductor testbench's code at every corner, and ``lusna compare`` holds the measured L and loss against the record's prediction at the testbench's own code.
 
 Results
