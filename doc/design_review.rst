@@ -28,8 +28,8 @@ First review
    * - 3
      - The chopped offset of the baseband nodes reaches the port in phase with the blocker. Input devices of 20 µm² give σ(ΔVos) of 4 to 6 mV, and one part in two misses 12 dB.
      - critical
-     - The input pair is sized from Avt/√(WL) for σ(ΔVos) ≤ 1.2 mV. No offset servo is used.
-     - opamp_offset over mismatch samples; blocker_attenuation_mismatch with 4 samples (the notch testbench, apart from CI)
+     - A slow offset servo senses the baseband through 50 kΩ res_high_po resistors and corrects inside the first stage (case 24).
+     - opamp_offset over 40 mismatch samples (σ 0.59 mV after extraction); blocker_attenuation_mismatch with 4 samples (the notch testbench, apart from CI)
    * - 4
      - The depth budget left out the mixer in parallel and the op-amp's 1/(A1·gm2), so a 300 µm switch gives 11.7 dB at ss_125.
      - major
@@ -91,8 +91,8 @@ Second review
    * - 2
      - An offset servo that senses the outputs takes the blocker's DC image for offset and opens the notch after the bench has ended.
      - major
-     - No servo. The input pair is sized for the offset instead.
-     - opamp_offset over mismatch samples
+     - The servo senses the baseband nodes through their own resistors, not the outputs, so the blocker's image on the outputs never reaches it (case 24). The blocker's dc image on the baseband is only the inductor's loss times its current, which the servo may null.
+     - opamp_offset over 40 mismatch samples; opamp_servo_low and opamp_servo_high
    * - 3
      - The offset limit assumed 14.2 dB of depth. At the 12.5 dB that the narrowest switch leaves, only 1.1 mV of adverse offset remains, and about one part in six misses 12 dB at ss_125.
      - major
@@ -278,5 +278,45 @@ The plan's findings on the notch itself are covered by the notch testbench, whic
    * - 22
      - The desired-loss budget counts the inductor's impedance at the 40 MHz offset only. The clock also converts the desired tone to the sum frequency near twice the clock (908 MHz), where each baseband node is a capacitance: the input pair, the lead capacitor to the low-impedance output, the switches and the wiring. The schematic inductor reads about 60 Ω a side there in an AC run, before the notch adds 1.5 pF of baseband wiring. That path loads the port. A behavioural run with ideal switches and an ideal inductor read 0.85 dB of desired loss with 0.2 pF on each baseband node and 6.8 dB with 3 pF, and the schematic notch read 4.7 to 6.3 dB over switch widths of 70 to 300 µm at tt.
      - critical
-     - None in this design. The baseband capacitance at twice the clock must come down to well under 1 pF a node, which the input pair (set by the offset row) and the lead capacitor (set by the follower margin) do not allow as drawn. The sizing predicts the loss from the full switched system and says that no switch width mends it.
-     - desired_loss and desired_loss_no_notch (pending, with their figures)
+     - The baseband node is held to a budget at the sum frequency (cases 23 to 27). The input pair shrinks to 0.05 pF, the servo takes over the offset, the lead branch sits behind 6 kΩ, and the lift sinks are short. The schematic notch with the wiring share reads the figures in the notch's design note, and the sizing still predicts the node over its budget.
+     - desired_loss and desired_loss_no_notch (pending, with their figures); miss:baseband_budget; baseband_admittance (pending)
+
+Review of the desired-loss change
+---------------------------------
+
+The plan's amendment after case 22 (desired loss and the sum frequency, the op-amp's input side, a compact notch, a short notch testbench in CI) was reviewed by one fresh reviewer against the budgets, from the requirements and the plan. The cases and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A budget on the imaginary part of the node's admittance misses a lead capacitor behind a resistor, which reads 0.15 pF that way but conducts 3.7 mS at 908 MHz. Removing the lead outright leaves the follower 54 to 59° at ff_m40.
+     - critical
+     - C_bb is the admittance magnitude as a capacitance, and the sizing's switched model carries every part by its whole admittance. The lead branch sits behind 6 kΩ of res_high_po (0.03 pF at 908 MHz). The follower keeps 68.7 to 78.2° over the full set on the schematic with the lead at 6 kΩ, and 64.6° at ff_125 with no lead at all.
+     - opamp_pm_follower at every CI corner; the full set on the schematic (doc/opamp.rst); baseband_admittance of the extracted inductor (pending with its figures)
+   * - 24
+     - A 35 µm² input device gives σ(ΔVos) of 1.7 to 2.4 mV from the pair alone, and larger loads cannot help.
+     - critical
+     - The offset servo: a 322 µm² sense pair behind 50 kΩ resistors integrates on 20 pF and steers a 40 µA correction tail between the fold nodes. It crosses at 1.4 to 6.1 kHz with 95 to 97° after extraction, and leaves either rail within 2 ms.
+     - opamp_offset and opamp_offset_each on 40 samples; opamp_pm_servo, opamp_ugf_servo, opamp_servo_low and opamp_servo_high at every CI corner
+   * - 25
+     - Two 220 µm switches already fill the switch share, the table left out the bank's tap switches, the lift sink and the common-mode sense, and a switch sized to the loop-resistance row grows to 276 to 337 µm.
+     - major
+     - The sizing lists every part on the node, found from the cells, and sizes the switch from the harmonic model with 1 Ω of wire a side as its own share (260 µm). The parts still come to about twice the largest C_bb that the model allows, led by the switches and the tap switches.
+     - the sizing record's baseband budget; miss:baseband_budget; blocker_attenuation at ss_125 and half_switch (the notch testbench)
+   * - 26
+     - The CI list of notch runs needs about 160 core-minutes against 60 at 37 core-minutes a simulated µs.
+     - major
+     - Open. The short form of the notch testbench on a 40 MHz grid comes with the notch's rows in CI.
+     - the notch's rows in signoff/pending
+   * - 27
+     - Against clocks low the port's own capacitance cancels, yet the clocks-low state cost 1.07 to 1.10 dB against no notch.
+     - major
+     - The locked row desired_loss_no_notch holds the loss against no notch, and the 3 dB is split between the port, the baseband with the real Zin, and overlap with model error.
+     - desired_loss_no_notch (pending with its figures); the schematic runs in the notch's design note

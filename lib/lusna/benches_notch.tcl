@@ -91,6 +91,9 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
         lusna::fail "notch testbench: clock edges of [dict get $spec clock_edge] ps fill the half period"
     }
 
+    # the named wiring capacitor on each baseband node stays at 0 on the extracted notch, which
+    # carries its own wiring; a run on the schematic sets cwire to the specification's share
+
     # clocks: each phase high for half a period plus the overlap at mid-rail, the middle of CLKP's
     # high phase on the blocker's positive peak, starting after the clocks-low window
     set lead [expr {$lead_ns * 1e-9}]
@@ -110,6 +113,7 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
         ".param pdes_dbm=[dict get $spec desired_power]" \
         ".param align_deg=0" \
         ".param shift_deg=0" \
+        ".param cwire=0" \
         ".param vblk={$turns*sqrt(8*[dict get $spec port_resistance]*1e-3*pwr(10,pblk_dbm/10))}" \
         ".param vdes={$turns*sqrt(8*[dict get $spec port_resistance]*1e-3*pwr(10,pdes_dbm/10))}" \
         {*}[trim_inputs] \
@@ -130,6 +134,8 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
         [by_ports Xm $mixer_cell [dict create RFP rfp RFN rfn LOP lop LON lon IFP ifp IFN ifn VSS 0]] \
         [by_ports Xq $mixer_cell [dict create RFP rfq RFN rfr LOP lop LON lon IFP ifq IFN ifr VSS 0]] \
         "Iac xn.bbn xn.bbp dc 0 ac 1" \
+        "Cwirep xn.bbp 0 {cwire}" \
+        "Cwiren xn.bbn 0 {cwire}" \
         ".option rshunt=1e12"
 
     # the mixer is no signed-off cell, so the deck carries its netlist
