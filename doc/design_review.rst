@@ -308,7 +308,7 @@ The plan's amendment after case 22 (desired loss and the sum frequency, the op-a
    * - 25
      - Two 220 µm switches already fill the switch share, the table left out the bank's tap switches, the lift sink and the common-mode sense, and a switch sized to the loop-resistance row grows to 276 to 337 µm.
      - major
-     - The sizing lists every part on the node, found from the cells, and sizes the switch from the harmonic model with 1 Ω of wire a side as its own share (260 µm). The parts still come to about twice the largest C_bb that the model allows, led by the switches and the tap switches.
+     - The sizing lists every part on the node, found from the cells, and sizes the switch from the harmonic model with 1 Ω of wire a side as its own share (270 µm). The parts still come to about twice the largest C_bb that the model allows, led by the switches and the tap switches.
      - the sizing record's baseband budget; miss:baseband_budget; blocker_attenuation at ss_125 and half_switch (the notch testbench)
    * - 26
      - The CI list of notch runs needs about 160 core-minutes against 60 at 37 core-minutes a simulated µs.

@@ -1,11 +1,11 @@
 lusna_inductor
 ==============
 
-``lusna_inductor`` is the synthesised differential inductor. It holds the op-amp ``lusna_opamp``, one trim bank ``lusna_bank`` from each output to the baseband node of the other sign, the decoder ``lusna_decoder`` that selects one tap in both banks, and a lead capacitor across each bank. Each side looks into its baseband node as
+``lusna_inductor`` is the synthesised differential inductor. It holds the op-amp ``lusna_opamp``, one trim bank ``lusna_bank`` from each output to the baseband node of the other sign, the decoder ``lusna_decoder`` that selects one tap in both banks, a lead branch across each bank, and the two sense resistors of the op-amp's offset servo. Each side looks into its baseband node as
 
     Zin = (Zf + Zout) / (1 + A)
 
-where Zf is the selected bank in parallel with its lead capacitor, Zout the op-amp's output impedance and A its open-loop gain. The bias cell ``lusna_bias`` is placed beside the inductor and feeds its ITAIL, IBIAS and VCM. The cell description ``lib/lusna/cells/lusna_inductor.cell`` lists the instances, the two capacitors of its own and the floorplan.
+where Zf is the selected bank in parallel with its lead branch, Zout the op-amp's output impedance and A its open-loop gain. The bias cell ``lusna_bias`` is placed beside the inductor and feeds its ITAIL, IBIAS and VCM. The cell description ``lib/lusna/cells/lusna_inductor.cell`` lists the instances, its own capacitors and resistors and the floorplan.
 
 Ports
 -----
@@ -40,11 +40,11 @@ Trim
 
 Bank P runs from OUTN to BBP and bank N from OUTP to BBN, so that each is the feedback resistor of its side. Code k closes the switch of tap k in both banks, and RF is the string up to that tap plus one switch's resistance. Each unit of the string is two equal res_high_po segments in parallel, and the taps sit after 13, 15, 17, 20, 23, 27, 31 and 36 units, which the sizing reads from the bank's topology.
 
-``lusna size`` places the taps on R_k + Zout. For every corner of the full set it solves the feedback resistance that gives 4 µH at 1 MHz from the predicted two-pole response of the op-amp, its output impedance and the lead capacitor, and divides out the corner's res_high_po factor. The lowest tap is placed 15 % under the lowest of these needs (ss_125), because the prediction may lie that far from ngspice, and the sizing fails if the highest tap does not reach the highest need (ff_m40). The segment length comes from the kit's sheet and head resistances at the widest res_high_po the kit draws (5.73 µm), which keeps the heads a small share of each segment. The switch is sized so that its resistance at 0.3 V across stays below one unit at the corner with the weakest nfet_01v8 (ss_125). The record predicts the inductance and loss of every code at every corner, the code nearest 4 µH, the largest step between neighbouring taps and the span at typical.
+``lusna size`` places the taps on R_k + Zout. For every corner of the full set it solves the feedback resistance that gives 4 µH at 1 MHz from the predicted two-pole response of the op-amp, its output impedance and the lead capacitor, and divides out the corner's res_high_po factor. The lowest tap is placed 10 % under the lowest of these needs (ss_125), because the prediction may lie that far from ngspice, and the sizing fails if the highest tap does not reach the highest need (ff_m40). The segment length comes from the kit's sheet and head resistances at the widest res_high_po the kit draws (5.73 µm), which keeps the heads a small share of each segment. The switch is sized so that its resistance at 0.3 V across stays below one unit at the corner with the weakest nfet_01v8 (ss_125). The record predicts the inductance and loss of every code at every corner, the code nearest 4 µH, the largest step between neighbouring taps and the span at typical.
 
 Equal units give steps of whole units, which are largest against RF at the bottom of the range, and a segment cannot be made shorter than the 0.51 µm that the generator draws cleanly. Two segments in parallel halve the unit, so that single-unit steps at the bottom and larger ones above keep every predicted step within 1.16 while the span covers the needs with the margin above. The first string, sixteen single segments tapped after 7 to 12, 14 and 16, spanned only 2.05 at typical after extraction, and its lowest code read 4.56 µH at ss_125.
 
-The lead capacitors (1.45 times the baseband capacitance) cancel the pole of RF and the baseband capacitance in the follower loop. Each is a MIM array from BBP to OUTN or from BBN to OUTP, so its plates reach trunks on both sides of the axis.
+The lead capacitors (1.45 times the baseband capacitance) cancel the pole of RF and the baseband capacitance in the follower loop. Each is a MIM array from a 6 kΩ res_high_po resistor on BBP or BBN to OUTN or OUTP, so its plates reach trunks on both sides of the axis. The resistor keeps the low-impedance output off the baseband node at the sum frequency of the notch (908 MHz), where the branch reads 0.03 pF. A 50 kΩ res_high_po resistor from each baseband node to SP or SN feeds the op-amp's offset servo, and presents about 3.5 fF of admittance at 908 MHz.
 
 Layout
 ------
@@ -56,61 +56,61 @@ Testbenches
 
 The ``inductor`` testbench drives a differential AC current into BBP and BBN of the extracted inductor with the extracted bias, steps the code by the dc values of its select sources with alter, so the netlist is loaded once and a mismatch sample keeps its mismatch, and reads L as half of Im(Zdiff)/(2π·1 MHz) and the loss as half of Re(Zdiff) at 100 kHz from one sweep per code. It prints every code's L and loss, the code nearest 4 µH, that code's L and loss, and the span of the eight codes. The ``supply`` testbench reads the VDDA current of the inductor and bias at typical's code.
 
-The ``baseband`` testbench reads what the inductor puts on each baseband node at the sum of the clock and the desired tone, 908 MHz, where the notch converts the desired tone a second time. It searches the code at 1 MHz as the ``inductor`` testbench does, with no capacitor of its own on the nodes, and then drives the same differential current at 908 MHz. It prints the half circuit's admittance 2/Zdiff as |Y|/(2πf) in pF, with the same figure for its real and imaginary parts, since a resistive branch loads the port as much as a capacitance of equal admittance. The row ``baseband_admittance`` holds it to the inductor's share of the node budget, which leaves out the switch quad and the notch's own wiring.
+The ``baseband`` testbench reads what the inductor puts on each baseband node at the sum of the clock and the desired tone, 908 MHz, where the notch converts the desired tone a second time. It searches the code at 1 MHz as the ``inductor`` testbench does, with no capacitor of its own on the nodes, and then drives the same differential current at 908 MHz. It prints the half circuit's admittance 2/Zdiff as |Y|/(2πf) in pF, with the same figure for its real and imaginary parts, since a resistive branch loads the port as much as a capacitance of equal admittance. The row ``baseband_admittance`` holds it to the inductor's share of the node budget, which leaves out the switch quad and the notch's own wiring. The reading includes the inductor's own path through RF, which at 908 MHz is about RF to the low-impedance output (0.1 to 0.2 pF at the trimmed codes). After extraction at commit 2df6de7 it read 1.30, 1.18, 1.09 and 1.35 pF at tt, ss_125, ff_m40 and ff_125, and on the schematic 0.41 pF at tt and 0.49 pF at ss_125, against 2.1 to 2.3 pF on the schematic of the inductor before the servo. The eight tap switches take about 0.28 pF of it, and the inductor's layout adds 0.7 to 0.85 pF of baseband wiring. The row stands in the pending list with these figures.
 
 The ``trim`` testbench is the independent check of the code. It replaces the banks by a continuous feedback resistance around the extracted op-amp, finds by bisection the resistance that gives 4 µH, measures the resistance of each tap of an extracted bank at the loss frequency, and prints the code of the tap nearest the bisection's resistance. ``lusna trim`` compares that code with the inductor testbench's code at every corner, and ``lusna compare`` holds the measured L and loss against the record's prediction at the testbench's own code.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/notch433.toml`` at commit 5abdc70, on the extracted cells with wiring capacitance. The predictions are those of the sizing record of the same commit. The predicted code is the one the sizing picks, and the predicted L at the simulated code is the one ``lusna compare`` holds against the simulation.
+The figures below come from ``signoff run signoff/notch433.toml`` on the sources of commit 2df6de7, on the extracted cells with wiring capacitance. The predictions are those of the sizing record of the same commit, at the code the testbench chose, as ``lusna compare`` holds them.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - code (predicted)
+     - code
      - L at the code (µH)
      - L predicted at that code (µH)
      - loss (Ω)
      - loss predicted (Ω)
      - bisection RF (Ω) and its code
-     - supply (mA), predicted
+     - supply (mA)
    * - tt
-     - 3 (4)
-     - 3.829
-     - 3.442
-     - 0.095
-     - 0.089
-     - 1192, 3
-     - 2.281, 2.300
+     - 4
+     - 4.193
+     - 4.003
+     - 0.428
+     - 0.234
+     - 1229, 4
+     - 2.280
    * - ss_125
-     - 0 (1)
-     - 3.980
-     - 3.505
-     - 0.176
-     - 0.153
-     - 891, 0
-     - 1.987, 1.963
+     - 0
+     - 3.932
+     - 3.666
+     - 0.516
+     - 0.364
+     - 897, 0
+     - 1.987
    * - ff_m40
-     - 6 (7)
-     - 3.752
-     - 3.505
-     - 0.073
-     - 0.066
-     - 1595, 7
-     - 2.643, 2.690
+     - 7
+     - 3.995
+     - 4.038
+     - 0.451
+     - 0.176
+     - 1712, 7
+     - 2.651
    * - ff_125
-     - 5 (6)
-     - 3.968
-     - 3.587
-     - 0.206
-     - 0.156
-     - 1388, 5
-     - 2.577, 2.595
+     - 5
+     - 3.993
+     - 3.956
+     - 0.797
+     - 0.580
+     - 1364, 5
+     - 2.576
 
-Every corner meets the inductance row (3.6 to 4.4 µH), the loss row (30 Ω) and the current row (3 mA). Over ten mismatch samples at tt, each trimmed on its own, L lies between 3.781 and 4.243 µH. The span of the eight codes is 2.40 at tt against 2.0 (2.46 predicted), and the largest predicted step is 1.157 (ff_m40).
+Every corner meets the inductance row (3.6 to 4.4 µH), the loss row (30 Ω) and the current row (3 mA, 2.69 mA predicted at ff_m40 over the full set). Over ten mismatch samples at tt, each trimmed on its own, L lies between 3.840 and 4.223 µH. The span of the eight codes is 2.37 at tt against 2.0. The bisection's code equals the testbench's at every CI corner.
 
-The prediction reads L 7 to 12 % low at the simulated code, the most at ss_125, which follows the predicted fu of the op-amp lying 5 to 12 % above the extracted one. The sizing picks one code higher than the testbench at every corner for the same reason. The loss is predicted 24 % low at ff_125, where the op-amp's dc resistance is also predicted 25 % low, and that corner stands as a ``model:`` row. At ff_m40 the bisection's 1595 Ω lies 9 Ω above the midpoint of taps 6 and 7 while the testbench's codes put 4 µH 12 Ω below it, so the two codes differ there and the corner stands as a ``trim:`` row.
+The prediction reads L within 7 % at the simulated code, since the sizing now takes the op-amp's fu as 0.88 of gm1/(2π·Cc), the ratio the extracted op-amp read. The loss is predicted 27 to 61 % low at every CI corner. The sizing's model leaves out the offset servo, whose loop lowers the real part at 100 kHz by about its crossover times L (0.07 Ω at tt), so the servo does not explain the excess, whose cause is not settled. The corners stand as ``model:`` rows.
 
 The fault ``double_cc`` draws both compensation capacitors with twice their units after sizing. Its lowest code then reads 7.64 µH at ss_125, and the inductance row fails as it must.

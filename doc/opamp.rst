@@ -51,7 +51,7 @@ The catch devices MK1 and MK2 are small pfet_01v8_lvt devices on the tail with t
 Offset servo
 ------------
 
-The differential offset at the baseband nodes is chopped by the switches into a square wave at the clock frequency, in phase with the blocker, so it is held by a servo that corrects inside the first stage. The sense resistors carry the baseband's dc level to the servo's pfet_01v8 pair (MV1, MV2), which is long (l 4) and large (322 µm² a side), because its own offset is what remains at the baseband. Its gate capacitance never reaches the baseband node, since each 50 kΩ resistor presents about 3.5 fF of admittance at 908 MHz. The pair runs on about 0.12 µA from the long tail source MVT and integrates its difference on CV (20 pF) through the mirror MVD and MVM. The correction pair MX1 and MX2 compares the integrator's node VC with the mirror's diode voltage VD and steers its 40 µA tail (MXT) between the fold nodes F1 and F2. More current into F1 raises INP, and VC rises with INP, which cuts MX1, so the loop is negative. The fixed sinks carry the correction's half, so the inner common-mode loop still trims 20 µA.
+The differential offset at the baseband nodes is chopped by the switches into a square wave at the clock frequency, in phase with the blocker, so it is held by a servo that corrects inside the first stage. The sense resistors carry the baseband's dc level to the servo's pfet_01v8 pair (MV1, MV2), which is long (l 4) and large (322 µm² a side), because its own offset is what remains at the baseband. Its gate capacitance never reaches the baseband node, since each 50 kΩ resistor presents about 3.5 fF of admittance at 908 MHz. The pair runs on about 0.35 µA from the long tail source MVT (the tables predict 0.12 µA for its narrow device) and integrates its difference on CV (20 pF) through the mirror MVD and MVM. The correction pair MX1 and MX2 compares the integrator's node VC with the mirror's diode voltage VD and steers its 40 µA tail (MXT) between the fold nodes F1 and F2. More current into F1 raises INP, and VC rises with INP, which cuts MX1, so the loop is negative. The fixed sinks carry the correction's half, so the inner common-mode loop still trims 20 µA.
 
 The servo loop is an integrator of gm_v·gm_c/(gm1·Cv). Its dc gain is about 24 dB, set by the output resistance at VC, and it crosses near 3 kHz on the schematic at typical, well below the 100 kHz at which the series loss is read. Above its crossover the servo leaves the inductor alone. Below it the inductor's dc resistance falls by the servo's loop gain, which only deepens the notch. The correction range of ±20 µA covers ±25 mV of input offset at gm1 of 0.8 mS, more than five times the σ of the small input pair.
 
@@ -103,7 +103,7 @@ Sizing
      - 40 µA on IBIAS, steered at gm/Id 5, with the fixed sinks raised by its half
      - offset range
    * - servo integrator
-     - 20 pF on VC, the tail about 0.12 µA through a long source
+     - 20 pF on VC, the tail through a long source sized for 0.12 µA
      - servo crossover a decade below 100 kHz
    * - top source, fixed sink
      - 80 µA and 60 µA
@@ -178,7 +178,7 @@ The op-amp's own rows in ``signoff/notch433.toml`` are judged on the extracted c
 Results
 -------
 
-The cell measures 140,400 µm², and extraction adds 7.5 pF of wiring capacitance over all its nets. The figures come from ``signoff run signoff/notch433.toml`` on the sources of commit 3183839, on the extracted cell, with wiring capacitance only (the resistance extraction gives a netlist that ngspice cannot solve, see the pending list). The prediction of the sizing record stands beside each figure at tt.
+The cell measures 232,200 µm², and extraction adds 9.4 pF of wiring capacitance over all its nets. The figures come from ``signoff run signoff/notch433.toml`` on the sources of commit 2df6de7, on the extracted cell, with wiring capacitance only (the netlist with wire resistance still takes too long to solve, see the pending list). The prediction of the sizing record stands beside each figure at tt.
 
 .. list-table::
    :header-rows: 1
@@ -190,66 +190,74 @@ The cell measures 140,400 µm², and extraction adds 7.5 pF of wiring capacitanc
      - ff_125
      - Predicted at tt
    * - opamp_dc_resistance (Ω)
-     - 0.094
-     - 0.186
-     - 0.067
-     - 0.206
-     - 0.087
+     - 0.014
+     - 0.030
+     - 0.008
+     - 0.047
+     - 0.014
    * - opamp_swing (Ω)
-     - 0.188
-     - 0.881
-     - 0.119
-     - 0.544
+     - 0.032
+     - 0.156
+     - 0.022
+     - 0.218
      -
    * - opamp_gain (dB)
-     - 99.6
-     - 95.2
-     - 101.0
-     - 92.4
-     - 100.2
+     - 116.1
+     - 110.9
+     - 119.7
+     - 105.6
+     - 91.5 without the servo
    * - opamp_fu (MHz)
-     - 53.1
-     - 42.7
-     - 66.4
-     - 62.7
-     - 57.5
+     - 55.4
+     - 43.8
+     - 71.4
+     - 61.8
+     - 55.8
    * - opamp_pm_follower (°)
-     - 67.7
-     - 65.7
-     - 69.1
-     - 63.4
-     - 78.7
+     - 71.8
+     - 73.5
+     - 68.6
+     - 66.6
+     - 78.8
    * - opamp_pm_cm (°)
-     - 87.5
-     - 86.7
-     - 87.9
-     - 88.2
-     - 88.6
-   * - opamp_pm_cm_port (°)
-     - 81.8
-     - 81.8
-     - 81.9
-     - 84.9
-     - 80.5
-   * - opamp_pm_cm_term (°)
-     - 81.8
-     - 81.8
-     - 81.9
-     - 84.9
+     - 89.8
+     - 89.1
+     - 90.6
+     - 99.2
      -
+   * - opamp_pm_cm_port, opamp_pm_cm_term (°)
+     - 85.3
+     - 86.0
+     - 85.3
+     - 101.2
+     -
+   * - opamp_pm_servo (°)
+     - 95.8
+     - 96.7
+     - 95.3
+     - 96.9
+     -
+   * - opamp_ugf_servo (kHz)
+     - 2.83
+     - 1.36
+     - 6.11
+     - 2.23
+     - 1.14
    * - opamp_current (mA)
-     - 2.25
+     - 2.24
      - 1.92
      - 2.64
      - 2.56
      - 2.27
    * - opamp_start, opamp_release (V)
-     - 0.400
-     - 0.400
+     - 0.399
      - 0.400
      - 0.397
+     - 0.381
      -
 
-The predicted dc resistance agrees within 7 % at tt and 10 % at ff_m40, but it is 16 % low at ss_125 and 25 % low at ff_125, and the hot corners stand as ``model:`` rows in the pending list. The predicted fu lies within 14 % at every CI corner. Over 40 samples at tt the offset has a σ of 1.21 mV against 1.2 mV, with every sample inside ±2.4 mV. It stands in the pending list with the sizes tried. On the schematic netlist the same 40 samples read twice that, and the cause is listed as a miss.
+Over 40 samples at tt the offset has a σ of 0.63 mV, every sample within ±1.7 mV. The same 40 samples on the schematic netlist read a σ of 0.73 mV. The servo leaves either rail and holds the baseband's difference within 5 nV of zero after 2 ms at every CI corner.
 
-On the schematic netlist the same testbenches pass every op-amp row at all eleven corners of the full set with VCM at 0.35, 0.4 and 0.5 V, and the baseband settles within 6 mV of VCM in every case. At 0.4 V the worst figures are 0.211 Ω of dc resistance (sf_125), 0.881 Ω of swing resistance (ss_125), 44.9 MHz of fu (ss_125), 65.8° of follower margin (ff_125), 79.9° of common-mode margin with the notch on (ss_m40) and 2.64 mA (ff_m40). At 0.35 and 0.5 V the swing resistance reaches 1.62 Ω (ss_125) and 2.11 Ω (ff_125), and the loop testbench finds no operating point at ss_m40 with 0.5 V (listed as a miss), where the start-up testbench settles at 0.500 V. These were run with the generated testbenches and the kit's corner models outside ``signoff``, since the full configuration does not exist yet.
+The fu of the extracted cell runs 8 to 16 % under gm1/(2π·Cc), so the sizing takes fu as 0.88 of it when it places Cc. Without that factor Cc came out at 2.26 pF, fu read 38.7 MHz at ss_125 and the lowest code read 4.41 µH there. The servo's crossover is predicted 2 to 3 times low because its 0.56 µm tail source carries 0.35 µA at tt where the 10 µm table fingers give 0.12 µA. The predicted dc resistance lies within 5 % at tt and 16 to 29 % off at the other CI corners, and these stand as ``model:`` rows in the pending list.
+
+On the schematic netlist the follower keeps 68.7 to 78.2° over all eleven corners of the full set, worst at ff_125, and the servo 95.3 to 96.8°. These were run with the generated loop testbench and the kit's corner models through ``signoff sim`` with a scratch configuration that includes the full limits, since the full configuration does not exist yet.
