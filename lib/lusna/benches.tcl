@@ -261,23 +261,7 @@ proc lusna::benches::loop {spec record {rest {}}} {
 
     # the extracted cell does not find its operating point unaided, so every copy starts from the
     # schematic's operating point at typical
-    set level [dict get $record opamp predicted tt out_cm_v]
-    set guesses {}
-    foreach copy {d c s p t z e v} {
-        foreach net {inp inn} {
-            lappend guesses "v($net$copy)=[dict get $spec common_mode]"
-        }
-        foreach net {outp outn} {
-            lappend guesses "v($net$copy)=$level"
-        }
-        dict for {net value} $rest {
-            lappend guesses "v(x$copy.$net)=$value"
-        }
-    }
-    lappend lines ""
-    for {set first 0} {$first < [llength $guesses]} {incr first 8} {
-        lappend lines ".nodeset [join [lrange $guesses $first [expr {$first + 7}]]]"
-    }
+    lappend lines "" {*}[copy_seeds $spec $record $rest {d c s p t z e v}]
 
     # a teraohm from every node to ground lets the operating point converge at the corners far from tt
     lappend lines ".option rshunt=1e12"
@@ -403,26 +387,8 @@ proc lusna::benches::servo {spec record {rest {}}} {
             "Cbp$copy inp$copy 0 {cbb}" \
             "Cbn$copy inn$copy 0 {cbb}"
     }
-    set level [dict get $record opamp predicted tt out_cm_v]
-    set guesses {}
-    foreach copy {l h} {
-        foreach net {inp inn} {
-            lappend guesses "v($net$copy)=[dict get $spec common_mode]"
-        }
-        foreach net {outp outn} {
-            lappend guesses "v($net$copy)=$level"
-        }
-        dict for {net value} $rest {
-            if {$net ne "vc"} {
-                lappend guesses "v(x$copy.$net)=$value"
-            }
-        }
-    }
-    lappend lines ""
-    for {set first 0} {$first < [llength $guesses]} {incr first 8} {
-        lappend lines ".nodeset [join [lrange $guesses $first [expr {$first + 7}]]]"
-    }
-    lappend lines ".option rshunt=1e12" ".ic v(xl.vc)=0 v(xh.vc)={vdd}" {
+    lappend lines "" {*}[copy_seeds $spec $record [dict remove $rest vc] {l h}] \
+        ".option rshunt=1e12" ".ic v(xl.vc)=0 v(xh.vc)={vdd}" {
 .control
 tran 1u 2m
 let low = (v(inpl)-v(innl))*1e3
@@ -438,6 +404,28 @@ echo "servo_high_mv = $&servo_high_mv"
 .endc
 .end}
     return [join $lines \n]\n
+}
+
+# .nodeset lines that start each copy of the op-amp at the schematic's rest, its inputs at VCM
+proc lusna::benches::copy_seeds {spec record rest copies} {
+    set level [dict get $record opamp predicted tt out_cm_v]
+    set guesses {}
+    foreach copy $copies {
+        foreach net {inp inn} {
+            lappend guesses "v($net$copy)=[dict get $spec common_mode]"
+        }
+        foreach net {outp outn} {
+            lappend guesses "v($net$copy)=$level"
+        }
+        dict for {net value} $rest {
+            lappend guesses "v(x$copy.$net)=$value"
+        }
+    }
+    set lines {}
+    for {set first 0} {$first < [llength $guesses]} {incr first 8} {
+        lappend lines ".nodeset [join [lrange $guesses $first [expr {$first + 7}]]]"
+    }
+    return $lines
 }
 
 # closed loop at dc: the difference of the baseband nodes is the offset that the switches chop. The
@@ -548,6 +536,22 @@ proc lusna::benches::inductor {spec record {rest {}} {bias {}}} {
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# the code whose inductance at one frequency lies nearest the target, from a differential AC
+# current between two nodes, left set for the analyses that follow; lval must exist in const
+proc lusna::benches::code_search {positive negative frequency target} {
+    return [list \
+        "foreach code 0 1 2 3 4 5 6 7" \
+        "  let const.c = \$code" \
+        [set_code] \
+        "  ac lin 1 $frequency $frequency" \
+        "  let const.lval\[\$code\] = imag(v($positive)-v($negative))/2/(2*pi*$frequency)" \
+        "end" \
+        "setplot const" \
+        {*}[nearest lval $target code] \
+        "let c = code" \
+        [set_code]]
 }
 
 # index of the entry of an eight-entry vector nearest a target, into a vector of that name

@@ -12,16 +12,7 @@ proc lusna::benches::baseband {spec record {rest {}} {bias {}}} {
 
     # code search
     lappend lines "" ".control" "setplot const" "let lval = vector(8)" \
-        "foreach code 0 1 2 3 4 5 6 7" \
-        "  let const.c = \$code" \
-        [set_code] \
-        "  ac lin 1 $ftarget $ftarget" \
-        "  let const.lval\[\$code\] = imag(v(bbp)-v(bbn))/2/(2*pi*$ftarget)" \
-        "end" \
-        "setplot const" \
-        {*}[nearest lval $ltarget code] \
-        "let c = code" \
-        [set_code]
+        {*}[code_search bbp bbn $ftarget $ltarget]
 
     # a run that fails leaves the search's last plot current, and a garbled analysis line runs at
     # ngspice's default frequency, so the figures are formed only in a plot at the sum frequency

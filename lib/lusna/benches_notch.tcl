@@ -160,16 +160,7 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
         blocker_drift_db blocker_on_mv blocker_off_mv out_low_v out_high_v}
     lappend lines "" ".control" "setplot const" "let lval = vector(8)" \
         {*}[lmap name $filled {string cat "let $name = 0"}] \
-        "foreach code 0 1 2 3 4 5 6 7" \
-        "  let const.c = \$code" \
-        [set_code] \
-        "  ac lin 10 [expr {$ftarget / 2}] $ftarget" \
-        "  let const.lval\[\$code\] = imag(v(xn.bbp)-v(xn.bbn))\[9\]/2/(2*pi*$ftarget)" \
-        "end" \
-        "setplot const" \
-        {*}[nearest lval $ltarget code] \
-        "let c = code" \
-        [set_code]
+        {*}[code_search xn.bbp xn.bbn $ftarget $ltarget]
 
     # the blocker's phase at the port with the clocks low and the LO static, so that the middle
     # of CLKP's high phase falls on its positive peak there; alterparam needs a reset, which

@@ -921,31 +921,32 @@ proc lusna::size::gain_at {f a0 p1 p2 zero feedback lead {second 1e30}} {
     return [expr {$a0 * $numerator / $denominator}]
 }
 
-# operating points of the gates on the baseband nodes, each side of the pair and of the outer
-# loop's sense, at the tables' 0.9 V across
-proc lusna::size::input_gates {tables sizes factor currents} {
+# operating points of the input pair and the outer loop's sense on one baseband node, at the
+# tables' 0.9 V across
+proc lusna::size::input_points {tables sizes factor currents} {
     variable lengths
     set lvt [dict get $tables pfet_01v8_lvt]
     set half [expr {[dict get $currents tail] * [dict get $factor tail] / 2}]
-    set pair [at_density $lvt [dict get $lengths pair] 0.9 [expr {$half / [width $sizes M1]}]]
     set sense [expr {[dict get $currents outer_tail] * [dict get $factor flat] / 2}]
-    set outer [at_density $lvt [dict get $lengths outer] 0.9 [expr {$sense / [width $sizes MC1]}]]
+    return [dict create \
+        pair [at_density $lvt [dict get $lengths pair] 0.9 [expr {$half / [width $sizes M1]}]] \
+        outer [at_density $lvt [dict get $lengths outer] 0.9 [expr {$sense / [width $sizes MC1]}]]]
+}
+
+# gate voltages of the devices on the baseband nodes, each side of the pair and of the outer sense
+proc lusna::size::input_gates {tables sizes factor currents} {
+    set points [input_points $tables $sizes $factor $currents]
     set gates [dict create]
-    foreach {device point} [list M1 $pair M2 $pair MC1 $outer MC3 $outer] {
-        dict set gates $device [dict create vds 0.9 vgs [format %.4f [dict get $point vgs]]]
+    foreach {device part} {M1 pair M2 pair MC1 outer MC3 outer} {
+        dict set gates $device [dict create vds 0.9 vgs [format %.4f [dict get $points $part vgs]]]
     }
     return $gates
 }
 
 # gate capacitance on one baseband node: one side of the pair (both halves) and one outer-loop device
 proc lusna::size::input_capacitance {tables sizes factor currents} {
-    variable lengths
-    set lvt [dict get $tables pfet_01v8_lvt]
-    set half [expr {[dict get $currents tail] * [dict get $factor tail] / 2}]
-    set pair [at_density $lvt [dict get $lengths pair] 0.9 [expr {$half / [width $sizes M1]}]]
-    set sense [expr {[dict get $currents outer_tail] * [dict get $factor flat] / 2}]
-    set outer [at_density $lvt [dict get $lengths outer] 0.9 [expr {$sense / [width $sizes MC1]}]]
-    return [expr {[dict get $pair cgg_per_w] * [width $sizes M1] + [dict get $outer cgg_per_w] * [width $sizes MC1]}]
+    set points [input_points $tables $sizes $factor $currents]
+    return [expr {[dict get $points pair cgg_per_w] * [width $sizes M1] + [dict get $points outer cgg_per_w] * [width $sizes MC1]}]
 }
 
 # the worst predicted corner of each own row against its limit; a negative margin is a predicted miss
