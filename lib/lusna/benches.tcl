@@ -408,22 +408,10 @@ echo "servo_high_mv = $&servo_high_mv"
 
 # .nodeset lines that start each copy of the op-amp at the schematic's rest, its inputs at VCM
 proc lusna::benches::copy_seeds {spec record rest copies} {
-    set level [dict get $record opamp predicted tt out_cm_v]
-    set guesses {}
-    foreach copy $copies {
-        foreach net {inp inn} {
-            lappend guesses "v($net$copy)=[dict get $spec common_mode]"
-        }
-        foreach net {outp outn} {
-            lappend guesses "v($net$copy)=$level"
-        }
-        dict for {net value} $rest {
-            lappend guesses "v(x$copy.$net)=$value"
-        }
-    }
+    set vcm [dict get $spec common_mode]
     set lines {}
-    for {set first 0} {$first < [llength $guesses]} {incr first 8} {
-        lappend lines ".nodeset [join [lrange $guesses $first [expr {$first + 7}]]]"
+    foreach copy $copies {
+        lappend lines ".nodeset v(inp$copy)=$vcm v(inn$copy)=$vcm" {*}[seeds $spec $record $rest x$copy [list outp$copy outn$copy]]
     }
     return $lines
 }
@@ -434,8 +422,7 @@ proc lusna::benches::copy_seeds {spec record rest copies} {
 proc lusna::benches::offset {spec record {rest {}}} {
     set lines [header "lusna_opamp offset at the baseband nodes" $spec $record]
     lappend lines "Vdd vdda 0 {vdd}" {*}[instance "" inp inn] \
-        ".nodeset v(inp)=[dict get $spec common_mode] v(inn)=[dict get $spec common_mode]" \
-        {*}[seeds $spec $record $rest x {outp outn}] \
+        {*}[copy_seeds $spec $record $rest {""}] \
         ".option rshunt=1e12"
     lappend lines {
 .control
