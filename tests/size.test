@@ -423,4 +423,48 @@ test size-search-binding "the search follows the corner that binds, whichever co
     set result
 } -result {250.0 b 250.0 b}
 
+test size-feedback-plain "RF into the baseband with no lead is one pole at 1/(2 pi RF Cb)" -body {
+    set network [lusna::size::feedback_network 1000 0 0 1e-12]
+    list [near [dict get $network pole] 159.15e6 1e4] [dict get $network zero]
+} -result {1 1e30}
+
+test size-feedback-lead "a lead capacitor with no series resistor gives the pole at RF (Cb + Cf) and the zero at RF Cf" -body {
+    # 1/(2 pi 1000 2p) = 79.58 MHz and 1/(2 pi 1000 1p) = 159.15 MHz
+    set network [lusna::size::feedback_network 1000 1e-12 0 1e-12]
+    list [near [dict get $network pole] 79.58e6 1e4] [near [dict get $network zero] 159.15e6 1e4] [expr {[dict get $network pole2] >= 1e30}]
+} -result {1 1 1}
+
+test size-feedback-series "a series resistor splits the denominator into two poles, by hand" -body {
+    # 1 + s (1p 2k + 1p 1k) + s^2 (1p 1k 1p 1k): b = 3e-9, a = 1e-18, roots (3 -+ sqrt(5))/2 x 1e9
+    # = 0.382e9 and 2.618e9 rad/s, 60.80 and 416.7 MHz; the zero at 1/(2 pi 1p 2k) = 79.58 MHz
+    set network [lusna::size::feedback_network 1000 1e-12 1000 1e-12]
+    list [near [dict get $network pole] 60.80e6 1e4] [near [dict get $network pole2] 416.7e6 1e5] \
+        [near [dict get $network zero] 79.58e6 1e4]
+} -result {1 1 1}
+
+test size-fixed-units "the fixed sink takes 0.75 of the top source and the correction's half, below both" -body {
+    # floor(0.75 x 80 / 10) = 6 and 40 / 2 / 10 = 2
+    lusna::size::fixed_units 80e-6 40e-6 0.75 10e-6
+} -result 8
+
+test size-fixed-units-just-below "a fixed sink just below the top source and the correction's half passes" -body {
+    lusna::size::fixed_units 80.1e-6 0 0.9995 10e-6
+} -result 8
+
+test size-fixed-units-equal "a fixed sink equal to the top source and the correction's half fails" -body {
+    catch {lusna::size::fixed_units 80e-6 0 1.0 10e-6} message
+    set message
+} -result {release: the fixed sink of 80 uA is not below the top source and the correction's half, 80 uA}
+
+test size-widest-gate "the widest pair inside its share of gate, in steps of 10 um" -body {
+    set table [drains_table]
+    # the two-drain table's 1 fF a um of gate: 30 um holds 30 fF and 40 um would hold 40
+    list [lusna::size::widest_gate $table 1 1e-6 10 39e-15] [lusna::size::widest_gate $table 1 1e-6 10 41e-15]
+} -result {30 40}
+
+test size-widest-gate-none "a share below the first step's gate fails" -body {
+    catch {lusna::size::widest_gate [drains_table] 1 1e-6 10 5e-15} message
+    set message
+} -result {input pair: 10 um at l 1 already has more gate than the 0.005 pF share}
+
 cleanupTests

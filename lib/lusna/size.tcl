@@ -357,15 +357,8 @@ proc lusna::size::opamp {spec tables} {
     # node, since the offset is held by the servo and not by the pair's area
     set pair_length [dict get $lengths pair]
     set tail_half [expr {$tail / 2}]
-    set pair_width [expr {2 * [dict get $kit finger_width_max]}]
-    while {1} {
-        set wider [expr {$pair_width + 2 * [dict get $kit finger_width_max]}]
-        set point [at_density [dict get $typical pfet_01v8_lvt] $pair_length 0.9 [expr {$tail_half / $wider}]]
-        if {[dict get $point cgg_per_w] * $wider > $pair_capacitance} {
-            break
-        }
-        set pair_width $wider
-    }
+    set pair_width [widest_gate [dict get $typical pfet_01v8_lvt] $pair_length $tail_half \
+        [expr {2 * [dict get $kit finger_width_max]}] $pair_capacitance]
     set pair [fingers $pair_width 2]
     set pair_width [expr {[dict get $pair w] * [dict get $pair nf] * 2}]
     set point [at_density [dict get $typical pfet_01v8_lvt] $pair_length 0.9 [expr {$tail_half / $pair_width}]]
@@ -390,11 +383,8 @@ proc lusna::size::opamp {spec tables} {
     set tail [expr {$tail_units * $reference}]
     set top_units [expr {int(round($top / $reference))}]
     set top [expr {$top_units * $reference}]
-    set fixed_units [expr {int(floor($fixed_ratio * $top / $nunit_current)) + int(round($correction_tail / 2 / $nunit_current))}]
+    set fixed_units [fixed_units $top $correction_tail $fixed_ratio $nunit_current]
     set fixed [expr {$fixed_units * $nunit_current}]
-    if {$fixed >= $top + $correction_tail / 2} {
-        lusna::fail "release: the fixed sink of [format %.0f [expr {$fixed * 1e6}]] uA is not below the top source and the correction's half"
-    }
     dict set why fixed "release: fixed sink [format %.0f [expr {$fixed * 1e6}]] uA below the top source [format %.0f [expr {$top * 1e6}]] uA"
 
     # sinks: a copy of the tail's current takes the pair's half, so the inner loop's sink only trims
@@ -643,6 +633,35 @@ proc lusna::size::opamp {spec tables} {
     dict set opamp margins [margins $spec $opamp]
     return [dict create generator "written by lusna size" specification [dict get $spec path] \
         spec [dict get $spec design] opamp $opamp]
+}
+
+# widest device, in steps of a width, whose gate capacitance at its share of a current stays
+# within a share of the node
+proc lusna::size::widest_gate {table length current step share} {
+    set width 0
+    while {1} {
+        set wider [expr {$width + $step}]
+        set point [at_density $table $length 0.9 [expr {$current / $wider}]]
+        if {[dict get $point cgg_per_w] * $wider > $share} {
+            break
+        }
+        set width $wider
+    }
+    if {$width == 0} {
+        lusna::fail [format "input pair: %s um at l %s already has more gate than the %.3f pF share" $step $length [expr {$share * 1e12}]]
+    }
+    return $width
+}
+
+# fixed sink units of each fold node: a share of the top source and the correction's half, which
+# must stay below the top source and that half, so a stage whose pair is cut off is released
+proc lusna::size::fixed_units {top correction ratio unit} {
+    set units [expr {int(floor($ratio * $top / $unit)) + int(round($correction / 2 / $unit))}]
+    if {$units * $unit >= $top + $correction / 2} {
+        lusna::fail [format "release: the fixed sink of %.0f uA is not below the top source and the correction's half, %.0f uA" \
+            [expr {$units * $unit * 1e6}] [expr {($top + $correction / 2) * 1e6}]]
+    }
+    return $units
 }
 
 # Cc bounds: 4 uH within the largest RF at the corner of the largest gm1/Cc, and fu above the
