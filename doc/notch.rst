@@ -118,6 +118,8 @@ The op-amp's input side now serves the sum frequency. The input pair shrinks to 
 
 The loss against no notch falls from 8.5 to about 3.8 dB, but it still misses the 3 dB row and the 2.5 dB that this step aimed at. The model reads 1.3 dB under the schematic, for the reason given below. The attenuation keeps 1.4 dB of margin at ss_125.
 
+The same runs with the quad's switches drawn at 200 µm instead of 270 µm (a scratch change of the record after sizing, on the sources of commit 64d8cf7, not committed) read 13.32 and 12.93 dB of attenuation at tt and ss_125, and 3.35 and 3.49 dB of desired loss against no notch. Narrowing the switch trades about 0.5 dB of depth for 0.35 dB of desired loss, so the switch width alone cannot bring the loss inside 3 dB with the attenuation kept at 12.5 dB.
+
 Baseband budget
 ---------------
 
