@@ -964,11 +964,9 @@ proc lusna::size::baseband_budget {spec tables design coupling width} {
         set sum [expr {[dict get $setup clock] + [dict get $setup desired]}]
         set carried [carried_node $spec $tables $design $width $corner_name $setup]
         set terminal [port_setup $spec $tables $coupling $width $setup]
+        # where the real Zin alone passes the share the largest C_bb is zero, and the budget's
+        # check reports it with the parts as any other miss
         set largest [largest_capacitance $setup $terminal $share]
-        if {[dict get $largest capacitance] <= 0} {
-            lusna::fail [format "baseband: the real Zin alone loses %.2f dB of the desired tone at %s, past its %.1f dB share" \
-                [dict get $largest bare_db] $corner_name $share]
-        }
         set parts [dict create]
         set rules [dict create]
         foreach part [dict get $carried parts] {
