@@ -3,7 +3,7 @@ namespace eval lusna {
     variable root [file dirname [file dirname $library]]
 }
 
-foreach part {files spec record cell devices size size_bias size_notch schematic layout benches benches_bias benches_mixer benches_notch benches_baseband compare} {
+foreach part {files spec record cell devices size size_bias size_notch schematic layout benches benches_bias benches_mixer benches_notch benches_baseband compare wiring} {
     source [file join $lusna::library $part.tcl]
 }
 
@@ -15,7 +15,7 @@ proc lusna::fail {message} {
 }
 
 proc lusna::usage {} {
-    return "usage: lusna devices|size|schematic|layout|benches|compare|trim ?options?"
+    return "usage: lusna devices|size|schematic|layout|benches|compare|trim|wiring ?options?"
 }
 
 proc lusna::main {arguments} {
