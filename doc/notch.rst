@@ -236,9 +236,57 @@ One transient of the extracted notch is far too long for CI. On this machine a 2
 Results
 -------
 
-The notch testbench ran after extraction (capacitance only) at the four CI corners, at a5e2df3, in ``signoff run signoff/notch433_transient.toml --only spec,faults``. Mismatch samples 3 and 4, the −15 dBm stretch run and the half_switch fault were stopped unfinished to end the session, so their figures are not measured. Signoff's table is in ``doc/runs/notch433_transient/``.
+With the servo's op-amp and the switches at 270 µm the notch testbench ran after extraction (capacitance only) at tt and ss_125, on the sources of commit 64d8cf7, through ``signoff sim signoff/notch433_transient.toml notch --corner CORNER --samples 0``. Each run took about 80 minutes of one core at low priority beside other work. The two corners' values and tables are in ``doc/runs/notch433_transient/``, which ``make compare`` reads for the depth. ff_m40, ff_125 and the mismatch samples were not run.
 
-.. list-table:: Extracted notch at 220 µm, blocker at −20 dBm, with the sizing record's prediction
+.. list-table:: Extracted notch at 270 µm with the offset servo, blocker at −20 dBm
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_125
+     - Limit
+   * - Blocker attenuation (dB)
+     - 15.20
+     - 14.87
+     - at least 12
+   * - Predicted (dB)
+     - 12.93
+     - 12.54
+     -
+   * - At −15 dBm (dB)
+     - 15.18
+     - 14.73
+     - at least 12 (stretch)
+   * - Desired loss against clocks low (dB)
+     - 5.40
+     - 5.27
+     - −3 to 3
+   * - Desired loss against no notch (dB)
+     - 6.77
+     - 6.70
+     - −3 to 3
+   * - IF drop against clocks low (dB)
+     - 5.65
+     - 5.66
+     -
+   * - Blocker drift between the last two windows (dB)
+     - 0.019
+     - 0.024
+     -
+   * - Code and its L (µH)
+     - 4, 4.20
+     - 0, 3.94
+     -
+   * - Op-amp outputs, notch on (V)
+     - 0.44 to 1.09
+     - 0.39 to 0.83
+     - 0.333 to 1.40
+
+Against the schematic with its 0.09 pF wiring share, the extracted notch loses about 2 dB more of the desired tone and cuts the blocker about 1.5 dB deeper. Its baseband nets carry 1.20 pF of wiring each and RFP and RFN 1.10 pF each (``lusna wiring`` on the netlist with wire resistance), so the layout, and not the op-amp's input side, now holds the desired loss above the row. The compact notch is to bring the baseband wiring to its 0.09 pF share.
+
+The first notch's run, before the servo, is kept below for comparison. It ran after extraction (capacitance only) at the four CI corners, at a5e2df3, in ``signoff run signoff/notch433_transient.toml --only spec,faults``. Mismatch samples 3 and 4, the −15 dBm stretch run and the half_switch fault were stopped unfinished to end that session.
+
+.. list-table:: First extracted notch at 220 µm, before the servo, blocker at −20 dBm
    :header-rows: 1
 
    * - Figure
@@ -310,4 +358,4 @@ The notch testbench ran after extraction (capacitance only) at the four CI corne
 
 The two finished mismatch samples at tt read 14.61 and 14.73 dB. The 20 dB stretch row misses at every corner (13.65 to 14.35 dB). The blocker attenuation passes at every CI corner with 1.6 dB or more to spare, and the code of the notch testbench's own search equals the inductor testbench's at each corner.
 
-``lusna compare`` holds the depth as the ratio of residual amplitudes. The prediction is 1.09 to 1.23 times the simulated residual, outside 15 % at tt and ss_125 (``model:depth_tt``, ``model:depth_ss_125``). The model leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling. The desired loss after extraction is 2.2 to 2.6 dB above the prediction, which counts the switches' capacitance but not the 1.5 pF of baseband wiring of the drawn notch. The desired loss misses the specification by more than 4 dB at every corner, for the reason above.
+``lusna compare`` holds the depth as the ratio of residual amplitudes. In the first run the prediction was 1.09 to 1.23 times the simulated residual, and in the present one it is 1.30 and 1.31 times at tt and ss_125, outside 15 % (``model:depth_tt``, ``model:depth_ss_125``). The model leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling. The sizing therefore draws the switch wider than the depth needs, which the 200 µm runs on the schematic above show.
