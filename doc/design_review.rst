@@ -265,6 +265,7 @@ The plan's findings on the notch itself are covered by the notch testbench, whic
 * Desired loss (case 6 of the first review, case 4 of the second): desired_loss and desired_loss_no_notch at every CI corner after extraction, at a5e2df3. They read 7.15 to 7.65 dB and 8.25 to 8.72 dB against 3 dB, for the reason of case 22.
 * Attenuation at the binding corners (cases 1, 3 and 4 of the first review): blocker_attenuation read 14.35, 14.32, 14.16 and 13.65 dB at tt, ss_125, ff_m40 and ff_125 after extraction, and two mismatch samples at tt 14.61 and 14.73 dB. The half_switch fault (case 7) was not finished.
 * Swing at the trimmed code: the op-amp's outputs stayed between 0.39 and 1.21 V with the notch on and the blocker at −20 dBm, inside 0.333 to 1.40 V at every CI corner.
+* After the servo (cases 22 to 27), on the sources of 64d8cf7: the extracted notch read 15.20 and 14.87 dB of attenuation and 5.40 and 5.27 dB of desired loss against clocks low at tt and ss_125, and the schematic notch with the 0.09 pF wiring share read 13.68 and 13.40 dB and 3.24 and 3.40 dB. The outputs stayed between 0.39 and 1.09 V.
 
 .. list-table::
    :header-rows: 1
