@@ -13,6 +13,8 @@ On a fresh machine two commands do all the set-up and work:
 | `make` | characterises the devices, sizes, draws and signs off the notch |
 | `make test` | runs the tool's tests, then builds every layout and netlist from source, runs `signoff run signoff/notch433.toml` whole and checks its results with `make compare` |
 
+`make test` took 1011 s on 8 cores at 2760db2 and 2147 s on 2 cores (`taskset -c 6,7`, with other simulations on the machine) at a461b7b, both through `.ci/run` on a clean clone.
+
 `make unit` runs the tool's own tests alone, in about two minutes, and `make compare` checks the results of the last sign-off run (below). A unit case that fails and is listed in `signoff/pending` as `miss:NAME`, under its tcltest name, still runs and prints, and is counted as a listed miss rather than a failure.
 
 `make transient` runs the notch testbench on the extracted notch, apart from CI, through `signoff run signoff/notch433_transient.toml --only spec,faults`. One transient of the whole notch takes tens of minutes on one core, and the rows of blocker attenuation and desired loss need thirteen of them, so they can't fit CI's hour on two cores. The run copies its table and values into `doc/runs/notch433_transient/`, which `make compare` reads for the notch's depth (the notch's design note names the run that the committed files come from), and the rows it judges stay in `signoff/pending` with their figures until they pass: the locked rows under `notch433`, the configuration's own rows and the half_switch fault as `miss:` rows, since the locked pending list names no other configuration.
