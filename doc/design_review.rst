@@ -299,7 +299,7 @@ The plan's amendment after case 22 (desired loss and the sum frequency, the op-a
    * - 23
      - A budget on the imaginary part of the node's admittance misses a lead capacitor behind a resistor, which reads 0.15 pF that way but conducts 3.7 mS at 908 MHz. Removing the lead outright leaves the follower 54 to 59° at ff_m40.
      - critical
-     - C_bb is the admittance magnitude as a capacitance, and the sizing's switched model carries every part by its whole admittance. The lead branch sits behind 6 kΩ of res_high_po (0.03 pF at 908 MHz). The follower keeps 68.7 to 78.2° over the full set on the schematic with the lead at 6 kΩ, and 64.6° at ff_125 with no lead at all.
+     - C_bb is the admittance magnitude as a capacitance, and the sizing's switched model carries every part by its whole admittance. The lead branch sits behind 6 kΩ of res_high_po (0.02 pF at 908 MHz, taken across RF). The follower keeps 68.7 to 78.2° over the full set on the schematic with the lead at 6 kΩ, and 64.6° at ff_125 with no lead at all.
      - opamp_pm_follower at every CI corner; the full set on the schematic (doc/opamp.rst); baseband_admittance of the extracted inductor (pending with its figures)
    * - 24
      - A 35 µm² input device gives σ(ΔVos) of 1.7 to 2.4 mV from the pair alone, and larger loads cannot help.

@@ -44,7 +44,7 @@ Bank P runs from OUTN to BBP and bank N from OUTP to BBN, so that each is the fe
 
 Equal units give steps of whole units, which are largest against RF at the bottom of the range, and a segment cannot be made shorter than the 0.51 µm that the generator draws cleanly. Two segments in parallel halve the unit, so that single-unit steps at the bottom and larger ones above keep every predicted step within 1.16 while the span covers the needs with the margin above. The first string, sixteen single segments tapped after 7 to 12, 14 and 16, spanned only 2.05 at typical after extraction, and its lowest code read 4.56 µH at ss_125.
 
-The lead capacitors (1.45 times the baseband capacitance) cancel the pole of RF and the baseband capacitance in the follower loop. Each is a MIM array from a 6 kΩ res_high_po resistor on BBP or BBN to OUTN or OUTP, so its plates reach trunks on both sides of the axis. The resistor keeps the low-impedance output off the baseband node at the sum frequency of the notch (908 MHz), where the branch reads 0.03 pF. A 50 kΩ res_high_po resistor from each baseband node to SP or SN feeds the op-amp's offset servo, and presents about 3.5 fF of admittance at 908 MHz.
+The lead capacitors (1.45 times the baseband capacitance) cancel the pole of RF and the baseband capacitance in the follower loop. Each is a MIM array from a 6 kΩ res_high_po resistor on BBP or BBN to OUTN or OUTP, so its plates reach trunks on both sides of the axis. The resistor keeps the low-impedance output off the baseband node at the sum frequency of the notch (908 MHz), where the branch reads 0.02 pF through the feedback. A 50 kΩ res_high_po resistor from each baseband node to SP or SN feeds the op-amp's offset servo, and presents about 3.5 fF of admittance at 908 MHz.
 
 Layout
 ------

@@ -123,7 +123,7 @@ The same runs with the quad's switches drawn at 200 µm instead of 270 µm (a sc
 Baseband budget
 ---------------
 
-``lusna size`` holds each baseband node to a budget at the sum frequency. It finds every device with a terminal on BBP and on BBN in the notch's cells, and the kind of device and the terminal on the node give its admittance at every frequency the model evaluates. A gate takes its capacitance from the device tables at the op-amp's operating point. A switch's junction and overlap, the on tap switch's channel and a saturated drain come from ngspice AC runs of nfet_01v8 at each process and temperature. A resistor counts its conductance and its end of the body, and a capacitor counts its branch through any series resistor, taken across RF when it ends on the op-amp's output. The wiring is the specification's ``baseband_wiring``. The quad's switches count as off and the bank's tap switch of the trimmed code as on.
+``lusna size`` holds each baseband node to a budget at the sum frequency. It finds every device with a terminal on BBP and on BBN in the notch's cells, and the kind of device and the terminal on the node give its admittance at every frequency the model evaluates. A gate takes its capacitance from the device tables at the op-amp's operating point. A switch's junction and overlap, the on tap switch's channel and a saturated drain come from ngspice AC runs of nfet_01v8 at each process and temperature. A resistor counts its conductance and its end of the body, and a capacitor counts its branch through any series resistor, taken across RF when it ends on the op-amp's output. A resistor that leads such a branch, as the lead's 6 kΩ does, is taken across RF the same way. The wiring is the specification's ``baseband_wiring``. The quad's switches count as off and the bank's tap switch of the trimmed code as on.
 
 The record's notch entry prints, at every corner, each part's C_bb (the magnitude of its admittance at 908 MHz as a capacitance), the node's C_bb, and the largest plain capacitance on the node that keeps the predicted desired loss against clocks low within its 1.5 dB share, with the real Zin in place. When the parts pass it, ``lusna size`` prints the miss with every part, naming the largest part and the corner with the least room. It does not stop, because the record must still be written for the design to be drawn and simulated while its parts come down.
 
@@ -142,8 +142,8 @@ With the servo's op-amp the parts come to 0.67 to 0.87 pF against a largest C_bb
      - 0.06
    * - lift sink IAM9
      - 0.04
-   * - lead branch IRL1, 1.05 pF behind 6 kΩ
-     - 0.03
+   * - lead branch IRL1, 1.05 pF behind 6 kΩ, across RF
+     - 0.02
    * - servo sense resistor IRV1
      - 0.003
    * - common-mode sense IAMC1

@@ -71,6 +71,32 @@ test baseband-added "a resistor added on the follower's input is counted without
     removeDirectory added
 } -result {ARS resistor}
 
+test baseband-resistor-first "a branch that leads with its resistor to the op-amp's output is taken across RF as well, with the resistor's end" -body {
+    set folder [makeDirectory resistor_first]
+    file copy -force [file join $::cases lusna_follower.cell] $folder
+    set text [lusna::files::slurp [file join $::cases lusna_node.cell]]
+    set text [string map [list "    CF cap_mim_m3_1 {BB  L}" "    CF cap_mim_m3_1 {L   OUT}" "    RL res_high_po  {L   OUT VSS}" "    RL res_high_po  {BB  L   VSS}"] $text]
+    lusna::files::write [file join $folder lusna_node.cell] $text
+    set parts [node_parts [node_record] [file join $folder lusna_node.cell]]
+    # the same chain as CF's, 1/(R + 1/(j w C)) with R the unit and C 207.6 fF, and the resistor's
+    # end, 0.0494 fF/um2 x 1 um x (10 + 2.08) um = 0.597 fF, beside it
+    set w [expr {2 * $::pi * $::sum}]
+    set r [expr {325 * 10.247 + 345.8 / 1.156}]
+    set x [expr {-1 / ($w * 207.6e-15)}]
+    set norm [expr {$r * $r + $x * $x}]
+    set real [expr {$r / $norm}]
+    set imag [expr {-$x / $norm + $w * 0.0494 * 12.08e-15}]
+    set expected [format %.2f [expr {hypot($real, $imag) / $w * 1e15}]]
+    set index [lsearch $parts ARL]
+    if {$index < 0} {
+        set index [lsearch $parts RL]
+    }
+    list [lindex $parts $index] [lindex $parts [expr {$index + 1}]] [expr {[lindex $parts [expr {$index + 2}]] eq $expected ? "by hand" : [lindex $parts [expr {$index + 2}]]}] \
+        [expr {"CF" in $parts}]
+} -cleanup {
+    removeDirectory resistor_first
+} -result {RL {branch across RF} {by hand} 0}
+
 test baseband-across "across RF of an op-amp without gain or output resistance, a branch is its own admittance to ground" -body {
     set chain {{capacitor 1e-12} {resistor 1500.0}}
     set across [lusna::size::y_across $::flat 1200.0 $chain $::sum]

@@ -735,12 +735,16 @@ proc lusna::size::supplies {cell} {
     return $nets
 }
 
-# the series chain from a capacitor on the node through inner nets that hold only it and one
-# more capacitor or resistor, and the net it ends on
+# the series chain from a capacitor or resistor on the node through inner nets that hold only it
+# and one more capacitor or resistor, and the net it ends on
 proc lusna::size::chain_from {record cell device corner cap node} {
-    set chain [list [list capacitor [mim_f [part_size $record $device {w l m}] $cap]]]
+    if {[lusna::cell::kind [dict get $device model]] eq "capacitor"} {
+        set chain [list [list capacitor [mim_f [part_size $record $device {w l m}] $cap]]]
+    } else {
+        set chain [list [list resistor [res_ohm [part_size $record $device {w l m}] $corner]]]
+    }
     set seen [list [dict get $device name]]
-    set net [lindex [dict get $device terminals] [expr {[dict get $device pins] eq "c1" ? 1 : 0}]]
+    set net [lindex [dict get $device terminals] [expr {[dict get $device pins] in {c1 p} ? 1 : 0}]]
     while {![dict exists $cell ports $net]} {
         set others {}
         foreach other [lusna::cell::on_net $cell $net] {
@@ -855,9 +859,16 @@ proc lusna::size::device_part {spec tables record cell device node corner_name c
             return [dict create name $name rule $rule admittances $admittances]
         }
         resistor/p - resistor/n {
+            # a resistor that leads a branch to an op-amp output enters through the feedback, as a
+            # capacitor's branch does; one that ends anywhere else is taken to ground there
             set size [part_size $record $device {w l m}]
             set end [expr {[dict get $parasitic res_end_ff_um2] * [dict get $size w] * ([dict get $size l] + [dict get $parasitic res_end_l]) \
                 * [dict get $size m] * 1e-15}]
+            lassign [chain_from $record $cell $device $corner $cap $node] chain far
+            if {[llength $chain] > 1 && [llength [lusna::cell::drivers $cell $far]] > 0} {
+                return [dict create name $name rule {branch across RF} \
+                    admittances [list [list y_across [dict get $context model] [dict get $context rf] $chain] [list y_capacitor $end]]]
+            }
             return [dict create name $name rule resistor admittances [list [list y_resistor [res_ohm $size $corner] $end]]]
         }
         default {
