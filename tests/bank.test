@@ -262,7 +262,7 @@ test trim-limit-2 {a decoder gate 0.15 um long passes, 0.14 um fails} -body {
     list $inside $outside [string match {*gate_out.record: decoder sizes MN3B l is 0.14, outside 0.15 to 10} $message]
 } -result {0 1 1}
 
-test trim-string-1 {the string is one row wider than a centre row: a dummy, R1 to R36 in order, a dummy, each as its two copies} -body {
+test trim-string-1 {the string is three rows wider than a centre row: a dummy, R1 to R36 in order, a dummy, each as its two copies} -body {
     set row {}
     foreach device [placed [script_of $bank [trim_sample] string_order]] {
         lassign $device name generator parameters x y orient
@@ -270,11 +270,39 @@ test trim-string-1 {the string is one row wider than a centre row: a dummy, R1 t
             lappend row [list $x [regsub {_0$} $name {}] $y $orient $generator $parameters]
         }
     }
-    set row [lsort -real -index 0 $row]
-    set width [expr {[lindex $row end 0] - [lindex $row 0 0]}]
-    list [lmap item $row {lindex $item 1}] [llength [lsort -unique [lmap item $row {lrange $item 2 end}]]] \
-        [expr {$width > [lusna::layout::rule center_width]}]
-} -result {{RD1 RD1_1 R1 R1_1 R2 R2_1 R3 R3_1 R4 R4_1 R5 R5_1 R6 R6_1 R7 R7_1 R8 R8_1 R9 R9_1 R10 R10_1 R11 R11_1 R12 R12_1 R13 R13_1 R14 R14_1 R15 R15_1 R16 R16_1 R17 R17_1 R18 R18_1 R19 R19_1 R20 R20_1 R21 R21_1 R22 R22_1 R23 R23_1 R24 R24_1 R25 R25_1 R26 R26_1 R27 R27_1 R28 R28_1 R29 R29_1 R30 R30_1 R31 R31_1 R32 R32_1 R33 R33_1 R34 R34_1 R35 R35_1 R36 R36_1 RD2 RD2_1} 1 1}
+    set row [lsort -real -decreasing -index 2 [lsort -real -index 0 $row]]
+    set rows [lsort -unique -real [lmap item $row {lindex $item 2}]]
+    set widest 0
+    foreach y $rows {
+        set xs [lmap item [lsearch -all -inline -real -index 2 $row $y] {lindex $item 0}]
+        set widest [expr {max($widest, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+    }
+    list [lmap item $row {lindex $item 1}] [llength [lsort -unique [lmap item $row {lrange $item 3 end}]]] \
+        [llength $rows] [expr {$widest > [lusna::layout::rule center_width]}]
+} -result {{RD1 RD1_1 R1 R1_1 R2 R2_1 R3 R3_1 R4 R4_1 R5 R5_1 R6 R6_1 R7 R7_1 R8 R8_1 R9 R9_1 R10 R10_1 R11 R11_1 R12 R12_1 R13 R13_1 R14 R14_1 R15 R15_1 R16 R16_1 R17 R17_1 R18 R18_1 R19 R19_1 R20 R20_1 R21 R21_1 R22 R22_1 R23 R23_1 R24 R24_1 R25 R25_1 R26 R26_1 R27 R27_1 R28 R28_1 R29 R29_1 R30 R30_1 R31 R31_1 R32 R32_1 R33 R33_1 R34 R34_1 R35 R35_1 R36 R36_1 RD2 RD2_1} 1 3 1}
+
+test trim-string-joints {every other segment is wired end for end, so each joint lies on one side of its row} -body {
+    set lusna::layout::layout [lusna::cell::layout_of $bank]
+    set named [lusna::layout::by_name [lusna::layout::devices_of $trim $bank]]
+    lmap instance [lusna::layout::string_row $named {R1 R2 R3}] {
+        if {![string match *_0 [dict get $instance name]]} continue
+        list [dict get $instance nets p] [dict get $instance nets n]
+    }
+} -result {{OUT N1} {N2 N1} {N2 N3}}
+
+test trim-string-local {a joint without a trunk that a row leaves on both sides fails naming the net} -body {
+    set path [variant lusna_bank split_joint {
+        dict set cell layout floorplan resistors {
+            {string {RD1}}
+            {center {R1 R2}}
+            {string {R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13}}
+            {string {R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27}}
+            {string {R28 R29 R30 R31 R32 R33 R34 R35 R36 RD2}}
+        }
+    }]
+    set cell [lusna::cell::load $path]
+    lusna::layout::plan $cell [lusna::layout::devices_of $trim $cell]
+} -returnCodes error -result {lusna_bank.cell: key 'layout channel': net N1 has no trunk and is wired both above and below its row}
 
 test trim-string-2 {a segment of another length than the first fails naming both} -body {
     set record [trim_sample]

@@ -913,6 +913,19 @@ proc lusna::cell::supply_keys {layout} {
     return {well substrate}
 }
 
+# the region an edge row is drawn as, from its kind and its first device
+proc lusna::cell::edge_region {entry devices} {
+    set first [lindex $entry 1 0]
+    set model [expr {[dict exists $devices $first] ? [lindex [dict get $devices $first] 0] : ""}]
+    if {[lindex $entry 0] eq "single" || [lindex $entry 0] in {side cross} && [kind $model] eq "capacitor"} {
+        return capacitors
+    }
+    if {[lindex $entry 0] in {side center} && [kind $model] eq "resistor"} {
+        return resistors
+    }
+    return n
+}
+
 # one row of a region: its devices exist, belong there, mirror their twins and reach their trunks
 proc lusna::cell::check_entry {path key region entry layout devices} {
     set kinds {edge {side center quad cross single} p {side center quad cross} n {side center quad cross}
@@ -922,11 +935,9 @@ proc lusna::cell::check_entry {path key region entry layout devices} {
         lusna::fail "$path: key '$key': '$entry' is not a row of [join [dict get $kinds $region] {, }]"
     }
 
-    # the edge holds n rows and the capacitors beside them
+    # the edge holds n rows, resistor rows and the capacitors beside them
     if {$region eq "edge"} {
-        set first [lindex $entry 1 0]
-        set capacitor [expr {[dict exists $devices $first] && [kind [lindex [dict get $devices $first] 0]] eq "capacitor"}]
-        set region [expr {$kind eq "single" || $kind in {side cross} && $capacitor ? "capacitors" : "n"}]
+        set region [edge_region $entry $devices]
     }
     set lefts {}
     set rights {}
@@ -996,7 +1007,8 @@ proc lusna::cell::check_entry {path key region entry layout devices} {
 
     # side rows wire each half to its own trunks; other rows, and a cross row's nets without a
     # trunk on their own side, reach the trunks on either side. Only a capacitor's bottom plate
-    # may cross, since its top strap runs level with its twin's.
+    # may cross, since its top strap runs level with its twin's. A net without any trunk is
+    # local to one bus of one row, which the planner checks once the rows are packed.
     set own [expr {$kind eq "side"}]
     foreach name $names {
         lassign [dict get $devices $name] model terminals
@@ -1015,6 +1027,9 @@ proc lusna::cell::check_entry {path key region entry layout devices} {
         }
         foreach net $nets {
             set sides [trunk_sides $layout $net]
+            if {[llength $sides] == 0 && $region ne "capacitors"} {
+                continue
+            }
             if {$own && ($name in $lefts && "L" ni $sides || $name in $rights && "R" ni $sides) || [llength $sides] == 0} {
                 lusna::fail "$path: key 'layout channel': net $net of $name has no trunk on its side"
             }

@@ -136,20 +136,21 @@ proc lusna::layout::check_twins {record_path cell devices} {
     }
 }
 
-# every segment of a resistor string has the size of its first one
+# every segment of a resistor string, over all its rows, has the size of its first one
 proc lusna::layout::check_strings {record_path cell devices} {
     set named [by_name $devices]
+    set names {}
     foreach entry [dict get [lusna::cell::layout_of $cell] floorplan resistors] {
-        if {[lindex $entry 0] ne "string"} {
-            continue
+        if {[lindex $entry 0] eq "string"} {
+            lappend names {*}[lindex $entry 1]
         }
-        set first [lindex $entry 1 0]
-        foreach name [lrange [lindex $entry 1] 1 end] {
-            foreach key {w l m} {
-                if {[dict get $named $first $key] != [dict get $named $name $key]} {
-                    lusna::fail "$record_path: $name $key differs from $first;\
-                        the layout draws one resistor string of equal segments"
-                }
+    }
+    set first [lindex $names 0]
+    foreach name [lrange $names 1 end] {
+        foreach key {w l m} {
+            if {[dict get $named $first $key] != [dict get $named $name $key]} {
+                lusna::fail "$record_path: $name $key differs from $first;\
+                    the layout draws one resistor string of equal segments"
             }
         }
     }
@@ -364,14 +365,21 @@ proc lusna::layout::quad_row {named a b dummy} {
 }
 
 # one resistor row in the order given, never split and never flipped, so that every segment
-# keeps one orientation and the string its dummies at both ends
+# keeps one orientation and the string its dummies at both ends. Every other segment is wired
+# end for end, so each joint between neighbours lies on one side of the row and needs no trunk.
 proc lusna::layout::string_row {named names} {
     set instances {}
+    set turn 0
     foreach name $names {
         set device [dict get $named $name]
+        set nets [nets_of $device]
+        if {$turn} {
+            set nets [dict create p [dict get $nets n] n [dict get $nets p]]
+        }
+        set turn [expr {!$turn}]
         set index 0
         foreach fingers [chunks $device 0] {
-            lappend instances [instance ${name}_$index $device $fingers [nets_of $device]]
+            lappend instances [instance ${name}_$index $device $fingers $nets]
             incr index
         }
     }
@@ -387,6 +395,11 @@ proc lusna::layout::rows {named edge {regions {p n resistors}}} {
             set kind [lindex $entry 0]
             if {$kind eq "single" || [lusna::cell::kind [dict get $named [lindex $entry 1 0] model]] eq "capacitor"} {
                 continue
+            }
+            set drawn $region
+            if {$region eq "edge"} {
+                set drawn [lusna::cell::edge_region $entry \
+                    [dict map {name device} $named {list [dict get $device model]}]]
             }
             switch -- $kind {
                 side - cross {
@@ -405,23 +418,23 @@ proc lusna::layout::rows {named edge {regions {p n resistors}}} {
                             regsub {^[^_]+} $name $twin name
                             lappend instances [mirrored $instance $name [dict get $named $twin]]
                         }
-                        lappend result [dict create kind $kind region $region instances $instances]
+                        lappend result [dict create kind $kind region $drawn instances $instances]
                     }
                 }
                 center {
                     foreach group [pack $named [lindex $entry 1] [rule center_width]] {
-                        lappend result [dict create kind center region $region \
+                        lappend result [dict create kind center region $drawn \
                             instances [center $group]]
                     }
                 }
                 quad {
                     lassign $entry - a b dummy
                     set gates [lmap name [list $a $b] {lindex [dict get $named $name terminals] 1}]
-                    lappend result [dict create kind center region $region \
+                    lappend result [dict create kind center region $drawn \
                         instances [quad_row $named $a $b $dummy] matched $gates]
                 }
                 string {
-                    lappend result [dict create kind center region $region \
+                    lappend result [dict create kind center region $drawn \
                         instances [string_row $named [lindex $entry 1]]]
                 }
             }
@@ -449,10 +462,164 @@ proc lusna::layout::crosses {row net} {
     return [expr {[dict get $row kind] eq "cross" && "L" ni [lusna::cell::trunk_sides $layout $net]}]
 }
 
+# via positions of a row's wires by side and net, as the drawing places them
+proc lusna::layout::via_positions {row} {
+    set vias [dict create]
+    set resistors [expr {[dict get $row region] eq "resistors"}]
+    foreach instance [dict get $row instances] {
+        set x [dict get $instance x]
+        set side [expr {[dict get $instance side] eq "R" ? "R" : "L"}]
+        set nets [dict get $instance nets]
+        if {$resistors} {
+            foreach terminal {p n} {
+                dict lappend vias $side,[dict get $nets $terminal] $x
+            }
+            continue
+        }
+        set geometry [dict get $instance geometry]
+        set sign [expr {[dict get $instance orient] eq "h" ? -1 : 1}]
+        foreach gate [dict get $geometry gates] {
+            dict lappend vias $side,[dict get $nets g] [expr {$x + $sign * $gate}]
+        }
+        set k 0
+        foreach contact [dict get $geometry contacts] {
+            set terminal [expr {$k % 2 == 0 ? "d" : "s"}]
+            dict lappend vias $side,[dict get $nets $terminal] [expr {$x + $sign * $contact}]
+            incr k
+        }
+    }
+    return $vias
+}
+
+# the x span of every bus of a row and the trunks it lands on; keys are the level names of
+# levels, so a shared net's g and sd buses both span all its vias
+proc lusna::layout::bus_spans {row keys vias trunks} {
+    set spans {}
+    foreach {part name} $keys {
+        set crossing [crosses $row [regsub {^R:} $name {}]]
+        foreach side {L R} {
+            if {$crossing && ($side eq "R") != [string match R:* $name]} {
+                continue
+            }
+            set net [expr {$side eq "R" ? [mirror [regsub {^R:} $name {}]] : $name}]
+            if {![dict exists $vias $side,$net]} {
+                continue
+            }
+            set xs [dict get $vias $side,$net]
+            set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+            set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+            set landings {}
+            set index 0
+            foreach trunk $trunks {
+                set reach [expr {[dict get $row kind] eq "center" \
+                    || [dict get $trunk side] eq $side || $crossing}]
+                if {[dict get $trunk net] eq $net && $reach} {
+                    set tx [dict get $trunk x]
+                    set half [expr {[dict get $trunk width] / 2.0}]
+                    set low [expr {min($low, $tx - $half)}]
+                    set high [expr {max($high, $tx + $half)}]
+                    lappend landings $index
+                }
+                incr index
+            }
+            lappend spans [list $part $name $net $low $high $landings]
+        }
+    }
+
+    # the gate buses of a common-centroid pair span the same length, the inner one carried out
+    # to the outer one's ends, so the two inputs see equal wire
+    set matched [expr {[dict exists $row matched] ? [dict get $row matched] : {}}]
+    set outer {}
+    foreach span $spans {
+        lassign $span part name net low high
+        if {$part eq "g" && $net in $matched} {
+            lappend outer $low $high
+        }
+    }
+    set result {}
+    foreach span $spans {
+        lassign $span part name net low high landings
+        if {$part eq "g" && $net in $matched} {
+            set low [tcl::mathfunc::min {*}$outer]
+            set high [tcl::mathfunc::max {*}$outer]
+        }
+        lappend result [list $part $name $net $low $high $landings]
+    }
+    return $result
+}
+
+# buses of one part packed on levels: a bus takes the first level whose buses it clears by the
+# bus gap, so nets that never overlap share a level. Returns each name's level and the widths.
+proc lusna::layout::pack_levels {names spans} {
+    set gap [rule bus_gap]
+    set taken {}
+    set widths {}
+    set result [dict create]
+    foreach name $names {
+        set own [lmap span $spans {
+            if {[lindex $span 1] ne $name} continue
+            lrange $span 3 4
+        }]
+        set width [bus_width [regsub {^R:} $name {}]]
+        set level 0
+        foreach intervals $taken {
+            set clear 1
+            foreach a $own {
+                foreach b $intervals {
+                    if {[lindex $a 0] < [lindex $b 1] + $gap && [lindex $b 0] < [lindex $a 1] + $gap} {
+                        set clear 0
+                    }
+                }
+            }
+            if {$clear} {
+                break
+            }
+            incr level
+        }
+        if {$level == [llength $taken]} {
+            lappend taken {}
+            lappend widths 0
+        }
+        lset taken $level [concat [lindex $taken $level] $own]
+        lset widths $level [expr {max([lindex $widths $level], $width)}]
+        dict set result $name $level
+    }
+    return [list $result $widths]
+}
+
+# levels stacked from start in direction (1 up, -1 down); returns each name's centre and width
+# and the far edge of the last level
+proc lusna::layout::stack_levels {names spans start direction} {
+    lassign [pack_levels $names $spans] level_of widths
+    set centres {}
+    set cursor $start
+    foreach width $widths {
+        lappend centres [expr {$cursor + $direction * $width / 2.0}]
+        set cursor [expr {$cursor + $direction * ($width + [rule bus_gap])}]
+    }
+    set result [dict create]
+    dict for {name level} $level_of {
+        dict set result $name [list [lindex $centres $level] [bus_width [regsub {^R:} $name {}]]]
+    }
+    return [list $result [expr {$cursor - $direction * [rule bus_gap]}]]
+}
+
+# a crossing net's right-hand bus is keyed R:NAME next to the left one's
+proc lusna::layout::level_names {row nets} {
+    set result {}
+    foreach net $nets {
+        lappend result $net
+        if {[crosses $row $net]} {
+            lappend result R:$net
+        }
+    }
+    return $result
+}
+
 # bus levels of a row: gate nets above the gate bar, drain and source nets below the diffusion
-proc lusna::layout::levels {row} {
+proc lusna::layout::levels {row trunks} {
     if {[dict get $row region] eq "resistors"} {
-        return [resistor_levels $row]
+        return [resistor_levels $row $trunks]
     }
     set gate {}
     set channel {}
@@ -474,9 +641,12 @@ proc lusna::layout::levels {row} {
     }
     set geometry [dict get [lindex [dict get $row instances] 0] geometry]
     set bar [expr {[dict get $geometry poly_contact] + 0.115}]
+    set gate [level_names $row $gate]
+    set channel [level_names $row $channel]
+    set keys [concat [lmap net $gate {list g $net}] [lmap net $channel {list sd $net}]]
+    set spans [bus_spans $row [concat {*}$keys] [via_positions $row] $trunks]
 
     # tall devices get a second tap strip above the gate contacts
-    set levels [dict create]
     set cursor [expr {$bar + [rule bus_gap]}]
     set taps {}
     if {$tallest > [rule tall]} {
@@ -484,34 +654,16 @@ proc lusna::layout::levels {row} {
         lappend taps $above
         set cursor [expr {$above + [rule tap] / 2.0 + [rule bus_gap]}]
     }
-    # a crossing net's right-hand bus gets the level next to the left one's
-    foreach list {gate channel} {
-        set nets {}
-        foreach net [set $list] {
-            lappend nets $net
-            if {[crosses $row $net]} {
-                lappend nets R:$net
-            }
-        }
-        set $list $nets
-    }
-    foreach net $gate {
-        set width [bus_width [regsub {^R:} $net {}]]
-        dict set levels g $net [list [expr {$cursor + $width / 2.0}] $width]
-        set cursor [expr {$cursor + $width + [rule bus_gap]}]
-    }
-    set top [expr {$cursor - [rule bus_gap]}]
+    set levels [dict create]
+    lassign [stack_levels $gate [lsearch -all -inline -index 0 $spans g] $cursor 1] placed top
+    dict set levels g $placed
 
     # a tap strip under the diffusion keeps every device within the latch-up distance
     set tap [expr {-$tallest - 0.13 - 0.3 - [rule tap] / 2.0}]
     lappend taps $tap
     set cursor [expr {$tap - [rule tap] / 2.0 - [rule bus_gap]}]
-    foreach net $channel {
-        set width [bus_width [regsub {^R:} $net {}]]
-        dict set levels sd $net [list [expr {$cursor - $width / 2.0}] $width]
-        set cursor [expr {$cursor - $width - [rule bus_gap]}]
-    }
-    set bottom [expr {$cursor + [rule bus_gap]}]
+    lassign [stack_levels $channel [lsearch -all -inline -index 0 $spans sd] $cursor -1] placed bottom
+    dict set levels sd $placed
     dict set row levels $levels
     dict set row taps $taps
     dict set row top $top
@@ -521,7 +673,7 @@ proc lusna::layout::levels {row} {
 
 # bus levels of a resistor row about its centre line: nets of the first ends above the row,
 # nets of the second ends below it; the generator's own guard ring taps the substrate
-proc lusna::layout::resistor_levels {row} {
+proc lusna::layout::resistor_levels {row trunks} {
     set above {}
     set below {}
     set tallest 0
@@ -538,23 +690,18 @@ proc lusna::layout::resistor_levels {row} {
         }
         set tallest [expr {max($tallest, [dict get $instance geometry half_height])}]
     }
+    set above [level_names $row $above]
+    set below [level_names $row $below]
+    set keys [concat [lmap net $above {list p $net}] [lmap net $below {list n $net}]]
+    set spans [bus_spans $row [concat {*}$keys] [via_positions $row] $trunks]
 
     set levels [dict create]
-    set cursor [expr {$tallest + [rule bus_gap]}]
-    foreach net $above {
-        set width [bus_width $net]
-        dict set levels p $net [list [expr {$cursor + $width / 2.0}] $width]
-        set cursor [expr {$cursor + $width + [rule bus_gap]}]
-    }
-    set top [expr {$cursor - [rule bus_gap]}]
-
-    set cursor [expr {-$tallest - [rule bus_gap]}]
-    foreach net $below {
-        set width [bus_width $net]
-        dict set levels n $net [list [expr {$cursor - $width / 2.0}] $width]
-        set cursor [expr {$cursor - $width - [rule bus_gap]}]
-    }
-    set bottom [expr {$cursor + [rule bus_gap]}]
+    lassign [stack_levels $above [lsearch -all -inline -index 0 $spans p] \
+        [expr {$tallest + [rule bus_gap]}] 1] placed top
+    dict set levels p $placed
+    lassign [stack_levels $below [lsearch -all -inline -index 0 $spans n] \
+        [expr {-$tallest - [rule bus_gap]}] -1] placed bottom
+    dict set levels n $placed
     dict set row levels $levels
     dict set row taps {}
     dict set row top $top
@@ -624,7 +771,6 @@ proc lusna::layout::draw::row {row trunks} {
     variable devices
     set top [dict get $row ytop]
     set levels [dict get $row levels]
-    set vias [dict create]
     set straps [dict create]
     set spans [dict create]
     set supply [supply [dict get $row region]]
@@ -670,7 +816,6 @@ proc lusna::layout::draw::row {row trunks} {
             set gx [expr {$x + $sign * $gate}]
             rect metal1 [expr {$gx - 0.13}] $gate_y [expr {$gx + 0.13}] $level
             via1 $gx $level $height
-            dict lappend vias $side,[dict get $instance nets g] $gx
         }
 
         # drain (even contacts) and source strips down to their buses
@@ -687,7 +832,6 @@ proc lusna::layout::draw::row {row trunks} {
             }
             rect metal1 [expr {$cx - 0.13}] $level [expr {$cx + 0.13}] [expr {$top - $w + 0.05}]
             via1 $cx $level $height
-            dict lappend vias $side,[dict get $instance nets $terminal] $cx
             incr k
         }
     }
@@ -711,63 +855,26 @@ proc lusna::layout::draw::row {row trunks} {
         }
     }
 
-    buses $row $vias $trunks
+    buses $row $trunks
 }
 
 # buses reach from their vias to the trunks of their net; a side row's stay on their side
-proc lusna::layout::draw::buses {row vias trunks} {
+proc lusna::layout::draw::buses {row trunks} {
     set top [dict get $row ytop]
-    set spans {}
+    set keys {}
     dict for {part nets} [dict get $row levels] {
-        dict for {name level} $nets {
-            lassign $level y width
-            set y [expr {$top + $y}]
-            set crossing [crosses $row [regsub {^R:} $name {}]]
-            foreach side {L R} {
-                if {$crossing && ($side eq "R") != [string match R:* $name]} {
-                    continue
-                }
-                set net [expr {$side eq "R" ? [mirror [regsub {^R:} $name {}]] : $name}]
-                if {![dict exists $vias $side,$net]} {
-                    continue
-                }
-                set xs [dict get $vias $side,$net]
-                set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-                set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-                set index 0
-                foreach trunk $trunks {
-                    set reach [expr {[dict get $row kind] eq "center" \
-                        || [dict get $trunk side] eq $side || $crossing}]
-                    if {[dict get $trunk net] eq $net && $reach} {
-                        set tx [dict get $trunk x]
-                        set half [expr {[dict get $trunk width] / 2.0}]
-                        set low [expr {min($low, $tx - $half)}]
-                        set high [expr {max($high, $tx + $half)}]
-                        via2 $tx $y [expr {2 * $half - 0.2}] [expr {$width - 0.2}]
-                        connect $index $y [expr {$width / 2.0}]
-                    }
-                    incr index
-                }
-                lappend spans [list $part $net $low $high $y $width]
-            }
+        foreach name [dict keys $nets] {
+            lappend keys $part $name
         }
     }
-
-    # the gate buses of a common-centroid pair span the same length, the inner one carried out
-    # to the outer one's ends, so the two inputs see equal wire
-    set matched [expr {[dict exists $row matched] ? [dict get $row matched] : {}}]
-    set outer {}
-    foreach span $spans {
-        lassign $span part net low high
-        if {$part eq "g" && $net in $matched} {
-            lappend outer $low $high
-        }
-    }
-    foreach span $spans {
-        lassign $span part net low high y width
-        if {$part eq "g" && $net in $matched} {
-            set low [tcl::mathfunc::min {*}$outer]
-            set high [tcl::mathfunc::max {*}$outer]
+    foreach span [bus_spans $row $keys [via_positions $row] $trunks] {
+        lassign $span part name net low high landings
+        lassign [dict get $row levels $part $name] y width
+        set y [expr {$top + $y}]
+        foreach index $landings {
+            set trunk [lindex $trunks $index]
+            via2 [dict get $trunk x] $y [expr {[dict get $trunk width] - 0.2}] [expr {$width - 0.2}]
+            connect $index $y [expr {$width / 2.0}]
         }
         rect metal2 $low [expr {$y - $width / 2.0}] $high [expr {$y + $width / 2.0}]
     }
@@ -778,7 +885,6 @@ proc lusna::layout::draw::resistors {row trunks} {
     variable devices
     set center [dict get $row ytop]
     set levels [dict get $row levels]
-    set vias [dict create]
     foreach instance [dict get $row instances] {
         set geometry [dict get $instance geometry]
         set device [dict get $instance device]
@@ -795,10 +901,9 @@ proc lusna::layout::draw::resistors {row trunks} {
             set end [expr {$center + $sign * [dict get $geometry contact]}]
             rect metal1 [expr {$x - 0.13}] $end [expr {$x + 0.13}] $level
             via1 $x $level $height
-            dict lappend vias $side,[dict get $instance nets $terminal] $x
         }
     }
-    buses $row $vias $trunks
+    buses $row $trunks
 }
 
 # height below its top and width of a capacitor array as draw::caps lays it out
@@ -1001,7 +1106,7 @@ proc lusna::layout::edge_block {named trunks base ports} {
     set edge [expr {$local + [rule trunk_gap] + [rule device_gap]}]
     set rows {}
     foreach row [rows $named $edge edge] {
-        lappend rows [levels $row]
+        lappend rows [levels $row $trunks]
     }
 
     # heights of both stacks, the top strap band of 2 um included
@@ -1024,7 +1129,11 @@ proc lusna::layout::edge_block {named trunks base ports} {
         dict set row ytop [expr {$cursor - [dict get $row top]}]
         set cursor [expr {[dict get $row ytop] + [dict get $row bottom] - [rule row_gap]}]
         set reach [expr {max($reach, [extent [dict get $row instances]])}]
-        draw::row $row $trunks
+        if {[dict get $row region] eq "resistors"} {
+            draw::resistors $row $trunks
+        } else {
+            draw::row $row $trunks
+        }
     }
 
     # the last capacitors' bottom strap runs under the rows, clear of the rows' own met4 links
@@ -1076,6 +1185,41 @@ proc lusna::layout::cap_pair {entry named inner top trunks {low ""}} {
     return [list $strap_bottom $extent]
 }
 
+# a net without a trunk is wired by one bus alone, so it must lie on one side of one row
+proc lusna::layout::check_local {cell rows} {
+    variable layout
+    set seen [dict create]
+    set index 0
+    foreach row $rows {
+        dict for {part nets} [dict get $row levels] {
+            foreach name [dict keys $nets] {
+                set net [regsub {^R:} $name {}]
+                set wired [list $net]
+                if {[dict get $row kind] in {side cross}} {
+                    lappend wired [mirror $net]
+                }
+                foreach net [lsort -unique $wired] {
+                    if {[llength [lusna::cell::trunk_sides $layout $net]] == 0} {
+                        dict lappend seen $net $index,$part
+                    }
+                }
+            }
+        }
+        incr index
+    }
+    dict for {net places} $seen {
+        set rows [lsort -unique [lmap place $places {lindex [split $place ,] 0}]]
+        if {[llength $rows] > 1} {
+            lusna::fail "[dict get $cell name].cell: key 'layout channel': net $net has no trunk\
+                and is wired in [llength $rows] rows"
+        }
+        if {[llength $places] > 1} {
+            lusna::fail "[dict get $cell name].cell: key 'layout channel': net $net has no trunk\
+                and is wired both above and below its row"
+        }
+    }
+}
+
 # the whole cell as devices, shapes, rings and ports, in um
 proc lusna::layout::plan {cell devices} {
     variable layout [lusna::cell::layout_of $cell]
@@ -1084,8 +1228,10 @@ proc lusna::layout::plan {cell devices} {
     set edge [expr {$channel_half + [rule device_gap]}]
     set rows {}
     foreach row [rows $named $edge] {
-        lappend rows [levels $row]
+        lappend rows [levels $row $trunks]
     }
+    set edge_rows [lmap row [rows $named $edge edge] {levels $row $trunks}]
+    check_local $cell [concat $rows $edge_rows]
     draw::reset
 
     # rows stacked from the top, p rows inside the n-well ring
@@ -1117,22 +1263,34 @@ proc lusna::layout::plan {cell devices} {
         }
     }
 
-    # capacitors below the rows, outside the channel, an entry a row
-    set lowest [expr {$cursor + [rule row_gap]}]
+    # capacitors below the rows, outside the channel: a pair takes a band of its own, and a
+    # single capacitor whose straps stay on its side shares a band with one on the other side
+    set start [expr {$cursor + [rule row_gap]}]
+    set band(L) $start
+    set band(R) $start
     set inner [expr {-$edge - 2.0}]
     foreach entry [dict get $layout floorplan capacitors] {
-        set top [expr {$lowest - 4.0}]
+        set sides {L R}
         if {[lindex $entry 0] in {side cross}} {
+            set top [expr {min($band(L), $band(R)) - 4.0}]
             lassign [cap_pair $entry $named $inner $top $trunks] strap_bottom extent
         } else {
             set device [dict get $named [lindex $entry 1]]
-            set side [lusna::cell::capacitor_side $layout [dict get $device terminals]]
+            set nets [dict get $device terminals]
+            set side [lusna::cell::capacitor_side $layout $nets]
+            if {[llength [lsearch -all -inline -not [lmap net $nets {expr {$side in [lusna::cell::trunk_sides $layout $net]}}] 1]] == 0} {
+                set sides [list $side]
+            }
+            set top [expr {[tcl::mathfunc::min {*}[lmap own $sides {set band($own)}]] - 4.0}]
             lassign [draw::caps $device [expr {$side eq "L" ? 1 : -1}] $inner $top $trunks $side] \
                 strap_bottom extent
         }
         set reach(outside) [expr {max($reach(outside), $extent + 0.5)}]
-        set lowest [expr {$strap_bottom - 1.0}]
+        foreach own $sides {
+            set band($own) [expr {$strap_bottom - 1.0}]
+        }
     }
+    set lowest [expr {min($band(L), $band(R))}]
 
     # guard rings, by their centre lines
     set well [expr {$ring / 2.0 + 0.5}]
