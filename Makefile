@@ -44,8 +44,14 @@ views: schematic benches
 	for cell in $(SCHEMATIC_CELLS); do cp build/xschem/$$cell.sch build/xschem/$$cell.sym xschem/; done
 	cp build/benches/*.sp benches/
 
+# the run's table and values are kept in doc/runs/ for the design notes; the copy runs even
+# when the sign-off fails, and the sign-off's status is kept
+SIGNED  := doc/runs/$(DESIGN)
 signoff: schematic layout benches
-	signoff run signoff/$(DESIGN).toml
+	status=0; signoff run signoff/$(DESIGN).toml || status=1; \
+	mkdir -p $(SIGNED); \
+	cp build/signoff/$(DESIGN)/spec/values.csv build/signoff/$(DESIGN)/spec/table.md $(SIGNED)/ || status=1; \
+	exit $$status
 
 VALUES  := build/signoff/$(DESIGN)/spec/values.csv
 

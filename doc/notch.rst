@@ -183,16 +183,60 @@ Measured from the port's peak, the attenuation row holds at −20° and at +10°
 Layout
 ------
 
-The notch is drawn flat and symmetric about the vertical RF axis. The quad and the coupling capacitors form an edge region at the top of the cell, above the n-well: the quad's two rows sit just outside the trunks of its own nets, with C1 and C2 beside them, and RFP and RFN enter at the top edge. The inductor's rows follow below, and then the bias's, region by region. The cell is 642 µm by 1277 µm (0.82 mm²).
+The notch is drawn flat and symmetric about the vertical RF axis, as one stack of device rows over a channel of met3 trunks. The edge region at the top, above the n-well, holds every device on the baseband nodes but the input pair: the servo's sense resistors, the lead resistors, the op-amp's lift sinks, the tap switches of both banks and, lowest, the quad, with the coupling capacitors beside them and RFP and RFN entering at the top edge. The op-amp's input pair and its common-mode sense are the first rows inside the n-well, directly below the quad. The rest of the op-amp, the decoder and the bias follow region by region, then the resistor rows with the trim strings, then the capacitors.
+
+Only a net that leaves its row has a trunk, and buses that never overlap share a level. The trim strings are folded into three rows each, so the widest row is no longer a string of 76 segments. The baseband trunks are 4 µm wide and run only through the edge and the first p rows.
+
+The figures below are from ``signoff run signoff/notch433.toml`` at commit e988e1c (the area from its DRC, the wiring from ``lusna wiring`` on its netlist with wire resistance, which the ``wiring`` testbench reads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (µm²)
+   * - lusna_notch433
+     - 573,291
+   * - lusna_inductor
+     - 374,070
+   * - lusna_opamp
+     - 198,260
+   * - lusna_coupling
+     - 29,485
+   * - lusna_bias
+     - 26,957
+   * - lusna_bank
+     - 19,093
+   * - lusna_decoder
+     - 4,095
+   * - lusna_quad
+     - 2,684
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (pF)
+     - Before (pF)
+   * - BBP
+     - 0.419
+     - 1.20
+   * - BBN
+     - 0.420
+     - 1.20
+   * - RFP
+     - 1.221
+     - 1.10
+   * - RFN
+     - 1.223
+     - 1.10
+
+The "before" column is the layout of commit 64d8cf7. The port nets include the bottom plates of the coupling capacitors, which the plan puts at the port. The notch is 452 µm wide, set by the coupling capacitors in the edge, and 1269 µm tall. It misses the 0.2 mm² row and the 0.09 pF baseband rows. What remains is the generator's single stack: each region's rows stand one below the other over one trunk channel (220 µm wide), the capacitors stand below all the rows, and the selected tap node's trunk still runs from the tap switches down to its string. A centre row sharing the band of a side row brought the area to 516,320 µm² in a trial but shorted three bias nets of the op-amp in LVS, so it was not kept.
 
 The layout differs from the plan in these points:
 
-* The two trim banks stay on the axis, bank P's rows above bank N's, instead of being mirrored left and right. Their baseband buses have equal spans but lie 27 µm apart in height. The two baseband trunks have equal lengths because both end at the lead capacitors, which are drawn as a mirrored pair.
-* The bias is not a separate block under the op-amp. The engine draws one n-well, so the bias's p rows follow the op-amp's and the decoder's inside it, and its n, resistor and capacitor rows follow the inductor's.
-* The quad is an exact mirror image except where the baseband nets cross the axis. There the buses of M3 (BBN) and M4 (BBP) lie on two neighbouring met2 levels with equal spans, and their strips differ by one bus pitch (0.9 µm).
-* The trunk channel holds every net of the notch, 201 µm each side.
-
-The baseband trunks are 12 µm wide to keep their resistance near 1 Ω a side. They carry about 1.49 pF of wiring on each baseband node, against the 0.6 pF that the lead capacitors and the loop margins were sized on.
+* The two trim banks stay on the axis, bank P's rows above bank N's, instead of being mirrored left and right.
+* The bias is not a separate block under the op-amp. The engine draws one n-well, so the bias's p rows follow the op-amp's and the decoder's inside it.
+* The quad is an exact mirror image except where the baseband nets cross the axis. There the buses of M3 (BBN) and M4 (BBP) lie on two neighbouring met2 levels with equal spans.
 
 Mixer neighbour
 ---------------

@@ -15,6 +15,8 @@ On a fresh machine two commands do all the set-up and work:
 
 `make test` took 1011 s on 8 cores at 2760db2 and 2147 s on 2 cores (`taskset -c 6,7`, with other simulations on the machine) at a461b7b, both through `.ci/run` on a clean clone.
 
+`make signoff` copies the run's table and values into `doc/runs/notch433/`, whichever way the run ends, and keeps its status; the committed copy names its run in the notch's design note.
+
 `make unit` runs the tool's own tests alone, in about two minutes, and `make compare` checks the results of the last sign-off run (below). A unit case that fails and is listed in `signoff/pending` as `miss:NAME`, under its tcltest name, still runs and prints, and is counted as a listed miss rather than a failure.
 
 `make transient` runs the notch testbench on the extracted notch, apart from CI, through `signoff run signoff/notch433_transient.toml --only spec,faults`. One transient of the whole notch takes tens of minutes on one core, and the rows of blocker attenuation and desired loss need thirteen of them, so they can't fit CI's hour on two cores. The run copies its table and values into `doc/runs/notch433_transient/`, which `make compare` reads for the notch's depth (the notch's design note names the run that the committed files come from), and the rows it judges stay in `signoff/pending` with their figures until they pass: the locked rows under `notch433`, the configuration's own rows and the half_switch fault as `miss:` rows, since the locked pending list names no other configuration.
@@ -66,7 +68,9 @@ The layout is flat. The device NAME of instance X is drawn as XNAME (AM1), its i
 
 The instances' layout keys are merged with the parent's. Their pairs are taken under the parent's names, except for a mirrored pair of instances, where every inner net X_NET is paired with Y_NET and every port with the nets that the two maps give it. Their channel entries are added under the parent's names (for a mirrored pair, both halves of X), and the wider entry is kept where two name one net. Wide nets are joined, and every instance's well and substrate must map to the parent's. The parent's own channel lists the nets of its own devices.
 
-The floorplan has five regions. The p rows are drawn from the top inside the n-well and its ring, followed by the n rows, the resistor rows and the capacitor arrays, all inside the substrate ring. The `edge` region is drawn above the n-well, at the top edge of the cell. It holds n rows and, beside them, capacitor entries (`side`, `cross` or `single`), whose top straps run in a band above the rows and whose last bottom strap runs below them. Only the trunks of the edge's own nets reach up there, so its rows are placed just outside those trunks and not outside the whole channel, which keeps the wires between the switches, the coupling capacitors and their trunks short. A port whose net has a trunk on one side only and reaches the edge is carried up to the top of the cell and labelled there, so that RFP and RFN enter the notch from its top edge.
+The floorplan has five regions. The p rows are drawn from the top inside the n-well and its ring, followed by the n rows, the resistor rows and the capacitor arrays, all inside the substrate ring. The `edge` region is drawn above the n-well, at the top edge of the cell. It holds n rows, `side` and `center` rows of resistors and, beside them, capacitor entries (`side`, `cross` or `single`), whose top straps run in a band above the rows and whose last bottom strap runs below them. Only the trunks of the edge's own nets reach up there, so its rows are placed just outside those trunks and not outside the whole channel, which keeps the wires between the switches, the coupling capacitors and their trunks short. A port whose net has a trunk on one side only and reaches the edge is carried up to the top of the cell and labelled there, so that RFP and RFN enter the notch from its top edge.
+
+Only a net that leaves its row needs a trunk. A net missing from every channel list is wired by its met2 bus alone, so all its terminals must lie on one side of one row (below the diffusion or above the gate bar, above or below a resistor row), and the planner stops naming the net otherwise. Within a row, buses that clear each other by the bus gap share a level, so the local nets of a row cost one level between them. A `string` row wires every other segment end for end, which puts each joint between neighbours on one side of the row, and a string may be folded into several `string` rows whose joints at the folds have trunks; the segments of all the rows must be equal. Below the rows, a pair of capacitors takes a band of its own, while a single capacitor whose straps stay on its side shares a band with one on the other side.
 
 A `cross` row is a `side` row whose nets may cross the axis. The right group must be the mirror image of the left one, and a net of the left group that has a trunk only on the right (BBN of the quad's M3) runs its bus across the axis to that trunk. Its mirror net on the right gets a level of its own next to it, so the two crossing buses have equal spans, and the strips down to them differ by one bus pitch. A `cross` pair of capacitors is drawn as a `side` pair whose bottom plates may cross the axis, the right one's bottom strap 2.6 um below the left one's. The inductor's lead capacitors are such a pair, so both baseband trunks end at the same height. In the op-amp's common-centroid input row the gate bus of the inner half is carried out to the ends of the outer half's, so INP and INN, and with them BBP and BBN, have equal wire.
 
