@@ -443,6 +443,32 @@ proc lusna::layout::rows {named edge {regions {p n resistors}}} {
     return $result
 }
 
+# a centre row that fits inside the channel joins the earliest side row of its region still
+# alone in its band, between that row's two halves
+proc lusna::layout::bands {rows edge} {
+    set result {}
+    set open {}
+    foreach row $rows {
+        set region [dict get $row region]
+        set fits [expr {[dict get $row kind] eq "center" && ![dict exists $row matched] \
+            && [extent [dict get $row instances]] <= $edge - [rule device_gap]}]
+        set host [lsearch -exact -index 1 $open $region]
+        if {$fits && $host >= 0} {
+            set index [lindex $open $host 0]
+            set band [lindex $result $index]
+            dict set band instances [concat [dict get $band instances] [dict get $row instances]]
+            lset result $index $band
+            set open [lreplace $open $host $host]
+            continue
+        }
+        if {[dict get $row kind] eq "side" && $region ne "resistors"} {
+            lappend open [list [llength $result] $region]
+        }
+        lappend result $row
+    }
+    return $result
+}
+
 # the key of a net's level on the instance's side: levels use left names, and in a cross row the
 # right half's buses that cross the axis have levels of their own, keyed R:NAME
 proc lusna::layout::level_net {row instance part net} {
@@ -468,7 +494,7 @@ proc lusna::layout::via_positions {row} {
     set resistors [expr {[dict get $row region] eq "resistors"}]
     foreach instance [dict get $row instances] {
         set x [dict get $instance x]
-        set side [expr {[dict get $instance side] eq "R" ? "R" : "L"}]
+        set side [dict get $instance side]
         set nets [dict get $instance nets]
         if {$resistors} {
             foreach terminal {p n} {
@@ -497,7 +523,7 @@ proc lusna::layout::bus_spans {row keys vias trunks} {
     set spans {}
     foreach {part name} $keys {
         set crossing [crosses $row [regsub {^R:} $name {}]]
-        foreach side {L R} {
+        foreach side {L R C} {
             if {$crossing && ($side eq "R") != [string match R:* $name]} {
                 continue
             }
@@ -511,8 +537,7 @@ proc lusna::layout::bus_spans {row keys vias trunks} {
             set landings {}
             set index 0
             foreach trunk $trunks {
-                set reach [expr {[dict get $row kind] eq "center" \
-                    || [dict get $trunk side] eq $side || $crossing}]
+                set reach [expr {$side eq "C" || [dict get $trunk side] eq $side || $crossing}]
                 if {[dict get $trunk net] eq $net && $reach} {
                     set tx [dict get $trunk x]
                     set half [expr {[dict get $trunk width] / 2.0}]
@@ -587,6 +612,20 @@ proc lusna::layout::pack_levels {names spans} {
     return [list $result $widths]
 }
 
+# a net with a trunk on both sides has its two trunks joined on met4 across the axis at its top
+# connection, so two such nets never share a level: each gets a span over the axis for packing
+proc lusna::layout::link_guards {spans} {
+    variable layout
+    set result $spans
+    foreach span $spans {
+        lassign $span part name net
+        if {[mirror $net] eq $net && [llength [lusna::cell::trunk_sides $layout $net]] == 2} {
+            lappend result [list $part $name $net -0.5 0.5 {}]
+        }
+    }
+    return $result
+}
+
 # levels stacked from start in direction (1 up, -1 down); returns each name's centre and width
 # and the far edge of the last level
 proc lusna::layout::stack_levels {names spans start direction} {
@@ -644,7 +683,7 @@ proc lusna::layout::levels {row trunks} {
     set gate [level_names $row $gate]
     set channel [level_names $row $channel]
     set keys [concat [lmap net $gate {list g $net}] [lmap net $channel {list sd $net}]]
-    set spans [bus_spans $row [concat {*}$keys] [via_positions $row] $trunks]
+    set spans [link_guards [bus_spans $row [concat {*}$keys] [via_positions $row] $trunks]]
 
     # tall devices get a second tap strip above the gate contacts
     set cursor [expr {$bar + [rule bus_gap]}]
@@ -693,7 +732,7 @@ proc lusna::layout::resistor_levels {row trunks} {
     set above [level_names $row $above]
     set below [level_names $row $below]
     set keys [concat [lmap net $above {list p $net}] [lmap net $below {list n $net}]]
-    set spans [bus_spans $row [concat {*}$keys] [via_positions $row] $trunks]
+    set spans [link_guards [bus_spans $row [concat {*}$keys] [via_positions $row] $trunks]]
 
     set levels [dict create]
     lassign [stack_levels $above [lsearch -all -inline -index 0 $spans p] \
@@ -1227,7 +1266,7 @@ proc lusna::layout::plan {cell devices} {
     lassign [trunks] trunks channel_half
     set edge [expr {$channel_half + [rule device_gap]}]
     set rows {}
-    foreach row [rows $named $edge] {
+    foreach row [bands [rows $named $edge] $edge] {
         lappend rows [levels $row $trunks]
     }
     set edge_rows [lmap row [rows $named $edge edge] {levels $row $trunks}]
