@@ -49,7 +49,7 @@ The lead capacitors (1.45 times the baseband capacitance) cancel the pole of RF 
 Layout
 ------
 
-The layout is drawn flat from the four instances by the project's row-and-trunk generator. Every device on the baseband nodes but the input pair stands in the edge region above the n-well: the servo's sense resistors, the lead resistors, the op-amp's lift sinks and the tap switches of both banks. The op-amp's input pair and its common-mode sense are its first two p rows, directly below the edge, and the decoder's rows follow the op-amp's. The strings of both banks are three rows each below the n rows, with the capacitors below them. The two lead capacitors sit side by side as a mirrored pair, and the strap of each bottom plate crosses the axis to the output trunk on the far side, the right one 2.6 µm below the left one. Each bank is wired across the axis, from an output on one side to the baseband node on the other, so its rows are drawn as centre rows and not mirrored. The guard rings of the op-amp enclose the whole inductor. At commit e988e1c the cell covers 374,070 µm², and the op-amp alone 198,260 µm².
+The layout is drawn flat from the four instances by the project's row-and-trunk generator. Every device on the baseband nodes but the input pair stands in the edge region above the n-well: the tap switches of both banks, the op-amp's lift sinks, the lead resistors and the servo's sense resistors, in that order from the top. The op-amp's input pair and its common-mode sense are its first two p rows, directly below the edge, and the decoder's rows follow the op-amp's. The strings of both banks are three rows each below the n rows, with the capacitors below them. The two lead capacitors sit side by side as a mirrored pair, and the strap of each bottom plate crosses the axis to the output trunk on the far side, the right one 2.6 µm below the left one. Each bank is wired across the axis, from an output on one side to the baseband node on the other, so its rows are drawn as centre rows and not mirrored. The guard rings of the op-amp enclose the whole inductor. At commit e988e1c the cell covers 374,070 µm², and the op-amp alone 198,260 µm².
 
 Testbenches
 -----------

@@ -183,7 +183,7 @@ Measured from the port's peak, the attenuation row holds at −20° and at +10°
 Layout
 ------
 
-The notch is drawn flat and symmetric about the vertical RF axis, as one stack of device rows over a channel of met3 trunks. The edge region at the top, above the n-well, holds every device on the baseband nodes but the input pair: the servo's sense resistors, the lead resistors, the op-amp's lift sinks, the tap switches of both banks and, lowest, the quad, with the coupling capacitors beside them and RFP and RFN entering at the top edge. The op-amp's input pair and its common-mode sense are the first rows inside the n-well, directly below the quad. The rest of the op-amp, the decoder and the bias follow region by region, then the resistor rows with the trim strings, then the capacitors.
+The notch is drawn flat and symmetric about the vertical RF axis, as one stack of device rows over a channel of met3 trunks. The edge region at the top, above the n-well, holds every device on the baseband nodes but the input pair. The quad is its first row, right under the top straps of the coupling capacitors beside it, so XP runs only a few micrometres, and RFP and RFN enter at the top edge. The tap switches of both banks follow, then the op-amp's lift sinks, the lead resistors and the servo's sense resistors. The op-amp's input pair and its common-mode sense are the first rows inside the n-well, directly below the edge. The rest of the op-amp, the decoder and the bias follow region by region, then the resistor rows with the trim strings, then the capacitors.
 
 Only a net that leaves its row has a trunk, and buses that never overlap share a level. The trim strings are folded into three rows each, so the widest row is no longer a string of 76 segments. The baseband trunks are 4 µm wide and run only through the edge and the first p rows.
 

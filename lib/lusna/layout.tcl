@@ -820,7 +820,7 @@ proc lusna::layout::draw::row {row trunks} {
         set x [dict get $instance x]
         set sign [expr {[dict get $instance orient] eq "h" ? -1 : 1}]
         set w [dict get $geometry w]
-        set side [expr {[dict get $instance side] eq "R" ? "R" : "L"}]
+        set side [dict get $instance side]
         set origin_y [expr {$top - $w / 2.0 - [dict get $geometry center_y]}]
         lappend devices [list [dict get $instance name] [dict get $device model] \
             [list w [dict get $device w] l [dict get $device l] \
@@ -928,7 +928,6 @@ proc lusna::layout::draw::resistors {row trunks} {
         set geometry [dict get $instance geometry]
         set device [dict get $instance device]
         set x [dict get $instance x]
-        set side [expr {[dict get $instance side] eq "R" ? "R" : "L"}]
         set w [dict get $device w]
         lappend devices [list [dict get $instance name] res_high_po_[resistor_tag $w] \
             [list w $w l [dict get $device l] m 1 nx 1 guard 1] $x $center [dict get $instance orient]]
