@@ -185,9 +185,9 @@ Layout
 
 The notch is drawn flat and symmetric about the vertical RF axis, as one stack of device rows over a channel of met3 trunks. The edge region at the top, above the n-well, holds every device on the baseband nodes but the input pair. The quad is its first row, right under the top straps of the coupling capacitors beside it, so XP runs only a few micrometres, and RFP and RFN enter at the top edge. The tap switches of both banks follow, then the op-amp's lift sinks, the lead resistors and the servo's sense resistors. The op-amp's input pair and its common-mode sense are the first rows inside the n-well, directly below the edge. The rest of the op-amp, the decoder and the bias follow region by region, then the resistor rows with the trim strings, then the capacitors.
 
-Only a net that leaves its row has a trunk, and buses that never overlap share a level. The trim strings are folded into three rows each, so the widest row is no longer a string of 76 segments. The baseband trunks are 4 µm wide and run only through the edge and the first p rows.
+Only a net that leaves its row has a trunk, and buses that never overlap share a level. A centre row that fits inside the channel shares the band of an earlier side row, and each group of a band keeps a tap strip of its own. The trim strings are folded into three rows each, so the widest row is no longer a string of 76 segments. The baseband trunks are 4 µm wide and run only through the edge and the first p rows.
 
-The figures below are from ``signoff run signoff/notch433.toml`` at commit e988e1c (the area from its DRC, the wiring from ``lusna wiring`` on its netlist with wire resistance, which the ``wiring`` testbench reads).
+The figures below are from ``make signoff`` at commit c90e8e5, whose table and values are in ``doc/runs/notch433/`` (the area from its DRC, the wiring from ``lusna wiring`` on its netlist with wire resistance, which the ``wiring`` testbench reads).
 
 .. list-table::
    :header-rows: 1
@@ -195,11 +195,11 @@ The figures below are from ``signoff run signoff/notch433.toml`` at commit e988e
    * - Cell
      - Area (µm²)
    * - lusna_notch433
-     - 573,291
+     - 519,584
    * - lusna_inductor
-     - 374,070
+     - 329,350
    * - lusna_opamp
-     - 198,260
+     - 165,100
    * - lusna_coupling
      - 29,485
    * - lusna_bias
@@ -216,21 +216,23 @@ The figures below are from ``signoff run signoff/notch433.toml`` at commit e988e
 
    * - Net
      - Wiring (pF)
-     - Before (pF)
+     - At 64d8cf7 (pF)
    * - BBP
-     - 0.419
+     - 0.415
      - 1.20
    * - BBN
-     - 0.420
+     - 0.415
      - 1.20
    * - RFP
-     - 1.221
+     - 1.215
      - 1.10
    * - RFN
-     - 1.223
+     - 1.216
      - 1.10
 
-The "before" column is the layout of commit 64d8cf7. The port nets include the bottom plates of the coupling capacitors, which the plan puts at the port. The notch is 452 µm wide, set by the coupling capacitors in the edge, and 1269 µm tall. It misses the 0.2 mm² row and the 0.09 pF baseband rows. What remains is the generator's single stack: each region's rows stand one below the other over one trunk channel (220 µm wide), the capacitors stand below all the rows, and the selected tap node's trunk still runs from the tap switches down to its string. A centre row sharing the band of a side row brought the area to 516,320 µm² in a trial but shorted three bias nets of the op-amp in LVS, so it was not kept.
+The port nets include the bottom plates of the coupling capacitors, which the plan puts at the port, and the met4 straps that run from those plates to the bottom of the edge. The netlist with wire resistance holds 139,990 resistors, 130,003 of them on VDDA and VSS. The notch is 452 µm wide, set by the coupling capacitors in the edge, and 1150 µm tall. It misses the 0.2 mm² row and the 0.09 pF baseband rows. What remains is the generator's single stack: each region's rows stand one below the other over one trunk channel (220 µm wide), the capacitors stand below all the rows, and the selected tap node's trunk runs from the tap switches in the edge down to its string.
+
+Two trials were not kept. Drawing each centre band's tap strip across the channel tied more contacts together and raised the resistors of the rc netlist from 139,990 to 307,442. Moving the trim strings into the edge, under the tap switches, cut the inductor's admittance at 908 MHz from 1.04 to 0.95 pF at tt, but made the edge taller, which lengthened the coupling capacitors' bottom-plate straps and the RFP trunk (1.31 pF on RFP and a longer port path), so it was set aside.
 
 The layout differs from the plan in these points:
 

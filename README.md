@@ -70,7 +70,7 @@ The instances' layout keys are merged with the parent's. Their pairs are taken u
 
 The floorplan has five regions. The p rows are drawn from the top inside the n-well and its ring, followed by the n rows, the resistor rows and the capacitor arrays, all inside the substrate ring. The `edge` region is drawn above the n-well, at the top edge of the cell. It holds n rows, `side` and `center` rows of resistors and, beside them, capacitor entries (`side`, `cross` or `single`), whose top straps run in a band above the rows and whose last bottom strap runs below them. Only the trunks of the edge's own nets reach up there, so its rows are placed just outside those trunks and not outside the whole channel, which keeps the wires between the switches, the coupling capacitors and their trunks short. A port whose net has a trunk on one side only and reaches the edge is carried up to the top of the cell and labelled there, so that RFP and RFN enter the notch from its top edge.
 
-Only a net that leaves its row needs a trunk. A net missing from every channel list is wired by its met2 bus alone, so all its terminals must lie on one side of one row (below the diffusion or above the gate bar, above or below a resistor row), and the planner stops naming the net otherwise. Within a row, buses that clear each other by the bus gap share a level, so the local nets of a row cost one level between them. A `string` row wires every other segment end for end, which puts each joint between neighbours on one side of the row, and a string may be folded into several `string` rows whose joints at the folds have trunks; the segments of all the rows must be equal. Below the rows, a pair of capacitors takes a band of its own, while a single capacitor whose straps stay on its side shares a band with one on the other side.
+Only a net that leaves its row needs a trunk. A net missing from every channel list is wired by its met2 bus alone, so all its terminals must lie on one side of one row (below the diffusion or above the gate bar, above or below a resistor row), and the planner stops naming the net otherwise. Within a row, buses that clear each other by the bus gap share a level, so the local nets of a row cost one level between them. A `string` row wires every other segment end for end, which puts each joint between neighbours on one side of the row, and a string may be folded into several `string` rows whose joints at the folds have trunks; the segments of all the rows must be equal. A centre row narrow enough to fit inside the channel is drawn in the band of the earliest side row of its region that is still alone, between that row's two halves, with a tap strip of its own. Two nets whose trunks are joined on met4 across the axis never share a level, because their links would meet. Below the rows, a pair of capacitors takes a band of its own, while a single capacitor whose straps stay on its side shares a band with one on the other side.
 
 A `cross` row is a `side` row whose nets may cross the axis. The right group must be the mirror image of the left one, and a net of the left group that has a trunk only on the right (BBN of the quad's M3) runs its bus across the axis to that trunk. Its mirror net on the right gets a level of its own next to it, so the two crossing buses have equal spans, and the strips down to them differ by one bus pitch. A `cross` pair of capacitors is drawn as a `side` pair whose bottom plates may cross the axis, the right one's bottom strap 2.6 um below the left one's. The inductor's lead capacitors are such a pair, so both baseband trunks end at the same height. In the op-amp's common-centroid input row the gate bus of the inner half is carried out to the ends of the outer half's, so INP and INN, and with them BBP and BBN, have equal wire.
 
