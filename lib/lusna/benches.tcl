@@ -204,6 +204,13 @@ proc lusna::benches::operating_point {folder lines instance nets} {
     return $rest
 }
 
+# a teraohm from every node to ground lets the operating point converge at the corners far from
+# tt. KLU factors a cell extracted with wire resistance several times faster than ngspice's own
+# solver: the op-amp's loop deck ran 98 s a copy against 734 s at tt.
+proc lusna::benches::solver {} {
+    return [list ".option rshunt=1e12" ".option klu"]
+}
+
 # the loop is broken at the inputs: dc closes through the inductors, the test signal enters through the capacitors
 proc lusna::benches::broken {copy plus minus} {
     return [list \
@@ -263,8 +270,7 @@ proc lusna::benches::loop {spec record {rest {}}} {
     # schematic's operating point at typical
     lappend lines "" {*}[copy_seeds $spec $record $rest {d c s p t z e v}]
 
-    # a teraohm from every node to ground lets the operating point converge at the corners far from tt
-    lappend lines ".option rshunt=1e12"
+    lappend lines {*}[solver]
     lappend lines {
 .control
 op
@@ -362,6 +368,7 @@ proc lusna::benches::start {spec record} {
     }
     lappend lines \
         ".ic v(inph)={vdd} v(innh)={vdd} v(outph)={vdd} v(outnh)={vdd}" \
+        ".option klu" \
         {
 .control
 tran 2n 10u uic
@@ -388,7 +395,7 @@ proc lusna::benches::servo {spec record {rest {}}} {
             "Cbn$copy inn$copy 0 {cbb}"
     }
     lappend lines "" {*}[copy_seeds $spec $record [dict remove $rest vc] {l h}] \
-        ".option rshunt=1e12" ".ic v(xl.vc)=0 v(xh.vc)={vdd}" {
+        {*}[solver] ".ic v(xl.vc)=0 v(xh.vc)={vdd}" {
 .control
 tran 1u 2m
 let low = (v(inpl)-v(innl))*1e3
@@ -423,7 +430,7 @@ proc lusna::benches::offset {spec record {rest {}}} {
     set lines [header "lusna_opamp offset at the baseband nodes" $spec $record]
     lappend lines "Vdd vdda 0 {vdd}" {*}[instance "" inp inn] \
         {*}[copy_seeds $spec $record $rest {""}] \
-        ".option rshunt=1e12"
+        {*}[solver]
     lappend lines {
 .control
 op
@@ -471,7 +478,7 @@ proc lusna::benches::inductor_pair {} {
         "Vdd vdda 0 {vdd}" \
         "Xb vdda 0 itail ibias vcm lusna_bias" \
         "Xi vdda 0 bbp bbn vcm itail ibias trim0 trim1 trim2 lusna_inductor" \
-        ".option rshunt=1e12"]
+        {*}[solver]]
 }
 
 # the bits of the code in the control block's vector c
@@ -590,7 +597,7 @@ proc lusna::benches::trim {spec record {rest {}} {bias {}}} {
         "Vkb kbb 0 {vcm}" \
         "Xk kout kbb [join $gates] 0 lusna_bank" \
         "Ik 0 kout dc 0 ac 1" \
-        ".option rshunt=1e12" \
+        {*}[solver] \
         {*}[seeds $spec $record $rest xa {outp outn} $bias] \
         "" ".control" "setplot const" \
         "let low = 200" "let high = 10000" "let n = 0" \

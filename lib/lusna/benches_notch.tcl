@@ -136,7 +136,7 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
         "Iac xn.bbn xn.bbp dc 0 ac 1" \
         "Cwirep xn.bbp 0 {cwire}" \
         "Cwiren xn.bbn 0 {cwire}" \
-        ".option rshunt=1e12"
+        {*}[solver]
 
     # the mixer is no signed-off cell, so the deck carries its netlist
     if {![dict exists $record mixer sizes]} {
