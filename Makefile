@@ -33,8 +33,8 @@ $(CELLS:%=build/layout/%.gds): build/layout/%.gds: $(RECORD) lib/lusna/layout.tc
 	$(LUSNA) layout $(RECORD) --cell $* --out build/layout
 
 benches: build/benches/.done
-build/benches/.done: $(RECORD) lib/lusna/benches.tcl lib/lusna/benches_bias.tcl lib/lusna/benches_notch.tcl lib/lusna/benches_baseband.tcl $(CELL_FILES) build/xschem/lusna_opamp.spice build/xschem/lusna_bias.spice
-	$(LUSNA) benches $(RECORD) --out build/benches --schematic build/xschem/lusna_opamp.spice --bias build/xschem/lusna_bias.spice
+build/benches/.done: $(RECORD) lib/lusna/benches.tcl lib/lusna/benches_bias.tcl lib/lusna/benches_notch.tcl lib/lusna/benches_baseband.tcl $(CELL_FILES) build/xschem/lusna_opamp.spice build/xschem/lusna_bias.spice build/xschem/lusna_notch433.spice
+	$(LUSNA) benches $(RECORD) --out build/benches --schematic build/xschem/lusna_opamp.spice --bias build/xschem/lusna_bias.spice --notch build/xschem/lusna_notch433.spice
 	touch $@
 
 # committed views are copies of the built ones; signoff's rebuilt check compares them

@@ -233,6 +233,8 @@ Timing
 
 One transient of the extracted notch is far too long for CI. On this machine a 20 ns stretch of the notch-on state of the extracted netlist at tt took 44 s of transient analysis (1316 time points, 4079 iterations), and loading the netlist and the code search take about 2.5 minutes more, so one 2.02 µs run needs about 75 minutes of one core. The schematic netlist runs the same testbench in 4 to 7 minutes. The specification's rows need 13 such runs at the CI corners (four corners, four mismatch samples, the −15 dBm stretch level at tt and the half_switch fault's four corners), about 16 core-hours against CI's 60 minutes on 2 cores, so the notch testbench runs in ``signoff/notch433_transient.toml`` through ``make transient`` and not in CI. The windows cannot shrink: 500 ns is one period of the 2 MHz grid that the desired tone, the blocker and the LO share, and the testbench needs a clocks-low window, one of settling and two notch-on windows.
 
+The netlist with wire resistance (131,461 resistors on 5,700 nodes) is far slower. Each Newton iteration factors 9,653 equations with 1.1 million entries after fill-in, about 0.3 s with KLU, and ngspice's own solver took 11 minutes for the first operating point. Seeded on the op-amp and the bias alone, KLU failed Newton's method and needed about 200 s of gmin stepping at each code. The testbench therefore solves with KLU and seeds every net that the extraction keeps by name with the notch schematic's operating point at the code of each analysis, and the eight runs of the code search then took 79 s together at tt, reading the inductances that gmin stepping reads. The transient stays out of reach: 5 ns of the notch-on state took about 260 s of transient analysis against 7.5 s on the capacitance-only netlist, so one 2.02 µs run would need about 30 hours of one core.
+
 Results
 -------
 

@@ -1,11 +1,11 @@
 namespace eval lusna::benches {}
 
 proc lusna::command::benches {args} {
-    set usage "usage: lusna benches RECORD ?--out DIR? ?--schematic NETLIST? ?--bias NETLIST?"
+    set usage "usage: lusna benches RECORD ?--out DIR? ?--schematic NETLIST? ?--bias NETLIST? ?--notch NETLIST?"
     if {[llength $args] < 1 || [llength $args] % 2 != 1} {
         lusna::fail $usage
     }
-    set options [dict create --out build/benches --schematic "" --bias ""]
+    set options [dict create --out build/benches --schematic "" --bias "" --notch ""]
     foreach {option value} [lrange $args 1 end] {
         if {![dict exists $options $option] || $value eq ""} {
             lusna::fail "bad option '$option'\n$usage"
@@ -26,7 +26,11 @@ proc lusna::command::benches {args} {
     if {[dict get $options --bias] ne ""} {
         set bias [lusna::benches::bias_rest $spec $record [dict get $options --bias] [file join $out bias_rest]]
     }
-    set decks [lusna::benches::decks $spec $record $rest $bias]
+    set whole {}
+    if {[dict get $options --notch] ne ""} {
+        set whole [lusna::benches::notch_rest $spec $record [dict get $options --notch] [file join $out notch_rest] $rest $bias]
+    }
+    set decks [lusna::benches::decks $spec $record $rest $bias $whole]
     if {[catch {lusna::benches::bias_start $record} text]} {
         lusna::fail "[lindex $args 0]: $text"
     }
@@ -118,7 +122,7 @@ proc lusna::benches::instance {copy positive negative {supply ""} {feedback idea
         {*}$sense]
 }
 
-proc lusna::benches::decks {spec record {rest {}} {bias {}}} {
+proc lusna::benches::decks {spec record {rest {}} {bias {}} {whole {}}} {
     return [dict create \
         opamp_loop [loop $spec $record $rest] \
         opamp_start [start $spec $record] \
@@ -128,7 +132,7 @@ proc lusna::benches::decks {spec record {rest {}} {bias {}}} {
         trim [trim $spec $record $rest $bias] \
         supply [supply $spec $record $rest $bias] \
         baseband [baseband $spec $record $rest $bias] \
-        notch [notch $spec $record $rest $bias]]
+        notch [notch $spec $record $rest $bias $whole]]
 }
 
 # inner nets of the cell at rest in closed loop, from one operating point of its schematic netlist at typical
@@ -172,11 +176,19 @@ proc lusna::benches::check_rest {netlist} {
     }
 }
 
-# one operating point of a deck, each net of an instance read back by name
-proc lusna::benches::operating_point {folder lines instance nets} {
-    lappend lines ".control" "op"
-    foreach net $nets {
-        lappend lines "echo \"rest [string tolower $net] = \$&v($instance.[string tolower $net])\""
+# one operating point of a deck, each net of an instance read back by name; with codes, one at
+# each trim code, set on the deck's trim inputs, and the nets of each under its code
+proc lusna::benches::operating_point {folder lines instance nets {codes {}}} {
+    lappend lines ".control"
+    foreach code [expr {[llength $codes] > 0 ? $codes : [list ""]}] {
+        set label [string trim "rest $code"]
+        if {$code ne ""} {
+            lappend lines "let const.c = $code" [set_code]
+        }
+        lappend lines "op"
+        foreach net $nets {
+            lappend lines "echo \"$label [string tolower $net] = \$&v($instance.[string tolower $net])\""
+        }
     }
     lappend lines ".endc" ".end"
 
@@ -193,15 +205,23 @@ proc lusna::benches::operating_point {folder lines instance nets} {
     catch {exec {*}$command < /dev/null 2>@1} output
     cd $here
     lusna::files::write [file join $folder rest.log] $output
-    set rest [dict create]
-    foreach net $nets {
-        set key [string tolower $net]
-        if {![regexp -line "^rest $key = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
-            lusna::fail "[file join $folder rest.log]: no operating point of net $net"
+    set result [dict create]
+    foreach code [expr {[llength $codes] > 0 ? $codes : [list ""]}] {
+        set label [string trim "rest $code"]
+        set rest [dict create]
+        foreach net $nets {
+            set key [string tolower $net]
+            if {![regexp -line "^$label $key = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+                lusna::fail "[file join $folder rest.log]: no operating point of net $net"
+            }
+            dict set rest $key [format %.4g $value]
         }
-        dict set rest $key [format %.4g $value]
+        if {$code eq ""} {
+            return $rest
+        }
+        dict set result $code $rest
     }
-    return $rest
+    return $result
 }
 
 # a teraohm from every node to ground lets the operating point converge at the corners far from
@@ -533,19 +553,27 @@ proc lusna::benches::inductor {spec record {rest {}} {bias {}}} {
 }
 
 # the code whose inductance at one frequency lies nearest the target, from a differential AC
-# current between two nodes, left set for the analyses that follow; lval must exist in const
-proc lusna::benches::code_search {positive negative frequency target} {
-    return [list \
-        "foreach code 0 1 2 3 4 5 6 7" \
+# current between two nodes, left set for the analyses that follow; lval must exist in const.
+# With a parameter to reseed, each analysis is reset with it at the code, so that seeds written
+# as expressions of it follow the code.
+proc lusna::benches::code_search {positive negative frequency target {reseed ""}} {
+    set lines [list "foreach code 0 1 2 3 4 5 6 7"]
+    if {$reseed ne ""} {
+        lappend lines "  alterparam $reseed = \$code" "  reset"
+    }
+    lappend lines \
         "  let const.c = \$code" \
         [set_code] \
         "  ac lin 1 $frequency $frequency" \
         "  let const.lval\[\$code\] = imag(v($positive)-v($negative))/2/(2*pi*$frequency)" \
         "end" \
         "setplot const" \
-        {*}[nearest lval $target code] \
-        "let c = code" \
-        [set_code]]
+        {*}[nearest lval $target code]
+    if {$reseed ne ""} {
+        lappend lines "alterparam $reseed = \$&code" "reset"
+    }
+    lappend lines "let c = code" [set_code]
+    return $lines
 }
 
 # index of the entry of an eight-entry vector nearest a target, into a vector of that name

@@ -66,11 +66,99 @@ proc lusna::benches::tone {label signal frequency from to} {
         "let $label = 2*sqrt(${label}_ci^2+${label}_si^2)/$width"]
 }
 
+# every net inside a cell that is none of its ports, under the instance path that the schematic
+# netlist gives it; the nets between a composed cell's instances included. A net between resistor
+# ends alone is left out, since extraction merges series resistors and names that net itself.
+proc lusna::benches::net_paths {cell prefix} {
+    set ports [dict keys [dict get $cell ports]]
+    set nets {}
+    foreach {name model terminals} [dict get $cell topology] {
+        foreach net $terminals role [lusna::cell::terminals $model] {
+            if {[lusna::cell::kind $model] ne "resistor" || $role ni {p n}} {
+                lappend nets $net
+            }
+        }
+    }
+    set inner {}
+    if {[dict exists $cell instances]} {
+        dict for {instance entry} [dict get $cell instances] {
+            set subcell [dict get $cell subcells [dict get $entry cell]]
+            foreach port [dict keys [dict get $subcell ports]] {
+                lappend nets [lusna::cell::net_of $cell $instance $port]
+            }
+            lappend inner {*}[net_paths $subcell $prefix.x[string tolower $instance]]
+        }
+    }
+    set paths {}
+    foreach net $nets {
+        set path $prefix.[string tolower $net]
+        if {$net ni $ports && $path ni $paths} {
+            lappend paths $path
+        }
+    }
+    return [concat $paths $inner]
+}
+
+# the seeds of the op-amp and the bias inside the notch
+proc lusna::benches::notch_seeds {spec record cell rest bias} {
+    set opamp [instance_path $cell lusna_opamp xn]
+    set bias_path [instance_path $cell lusna_bias xn]
+    if {$opamp eq "" || $bias_path eq ""} {
+        lusna::fail "notch testbench: lusna_notch433 holds no lusna_opamp or no lusna_bias"
+    }
+    set outputs [string range $opamp 0 [string last . $opamp]-1]
+    return [seeds $spec $record $rest $opamp [list $outputs.outp $outputs.outn] $bias $bias_path]
+}
+
+# every net of the notch at rest at each trim code, from operating points of its schematic netlist
+# at typical with the clocks low, started from the op-amp's and the bias's own rest
+proc lusna::benches::notch_rest {spec record netlist folder {rest {}} {bias {}}} {
+    check_rest $netlist
+    set cell [lusna::cell::find lusna_notch433]
+    set source [expr {[dict get $spec port_resistance] * pow([dict get $spec port_turns_ratio], 2)}]
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lines [header "lusna_notch433 operating point at rest" $spec $record]
+    lappend lines ".lib $library tt" ".param vdd=1.8" ".include [file normalize $netlist]" \
+        "Vdd vdda 0 {vdd}" \
+        {*}[trim_inputs] \
+        "Rsp rfp 0 [expr {$source / 2}]" \
+        "Rsn rfn 0 [expr {$source / 2}]" \
+        [by_ports Xn $cell [dict create RFP rfp RFN rfn CLKP 0 CLKN 0 TRIM0 trim0 TRIM1 trim1 TRIM2 trim2 VDDA vdda VSS 0]] \
+        {*}[notch_seeds $spec $record $cell $rest $bias] \
+        {*}[solver]
+    set paths [lmap path [net_paths $cell ""] {string range $path 1 end}]
+    return [operating_point $folder $lines xn $paths {0 1 2 3 4 5 6 7}]
+}
+
+# .nodeset lines for every net of the notch at rest, a net that moves with the trim code as an
+# expression of the parameter seed_code, which the code search sets before each analysis
+proc lusna::benches::code_seeds {whole} {
+    set fixed {}
+    set moving {}
+    dict for {net value} [dict get $whole 0] {
+        set values [lmap code [dict keys $whole] {dict get $whole $code $net}]
+        if {[llength [lsort -unique $values]] == 1} {
+            lappend fixed "v(xn.$net)=$value"
+            continue
+        }
+        set choice [lindex $values end]
+        foreach code [lreverse [lrange [dict keys $whole] 0 end-1]] {
+            set choice "seed_code==$code ? [dict get $whole $code $net] : $choice"
+        }
+        lappend moving ".nodeset v(xn.$net)={$choice}"
+    }
+    set lines [list ".param seed_code=0"]
+    for {set first 0} {$first < [llength $fixed]} {incr first 8} {
+        lappend lines ".nodeset [join [lrange $fixed $first [expr {$first + 7}]]]"
+    }
+    return [concat $lines $moving]
+}
+
 # the notch at the port of the receiver: the 50 ohm port behind the ideal 1:3 step-up as its
 # 450 ohm Thevenin source, the mixer neighbour in parallel and a second port and mixer without the
 # notch. The code is searched first, as the inductor testbench does; then one transient holds a
 # clocks-low window, the clocks' start and settling, and two notch-on windows.
-proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
+proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}}} {
     variable notch_counts
     dict with notch_counts {}
     set notch_cell [lusna::cell::find lusna_notch433]
@@ -144,15 +232,23 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
     }
     lappend lines {*}[split [string trimright [lusna::cell::spice $mixer_cell \
         [lusna::cell::devices $mixer_cell [dict get $record mixer sizes]]]] \n]
+    set seeds [notch_seeds $spec $record $notch_cell $rest $bias]
     set opamp [instance_path $notch_cell lusna_opamp xn]
-    set bias_path [instance_path $notch_cell lusna_bias xn]
-    if {$opamp eq "" || $bias_path eq ""} {
-        lusna::fail "notch testbench: lusna_notch433 holds no lusna_opamp or no lusna_bias"
-    }
     set outputs [string range $opamp 0 [string last . $opamp]-1]
     set outp $outputs.outp
     set outn $outputs.outn
-    lappend lines {*}[seeds $spec $record $rest $opamp [list $outputs.outp $outputs.outn] $bias $bias_path]
+
+    # every net of the notch starts at the schematic's rest at the code of each analysis. Seeded
+    # on the op-amp and the bias alone, the notch extracted with wire resistance failed Newton's
+    # method and took some 540 iterations of gmin stepping at tt, as code 4 did from code 0's
+    # seeds; seeded at its own code, it converged in 12. A reset takes the new seeds.
+    set reseed ""
+    if {[dict size $whole] > 0} {
+        lappend lines {*}[code_seeds $whole]
+        set reseed seed_code
+    } else {
+        lappend lines {*}$seeds
+    }
 
     # code search, clocks low
     # vectors the runs fill in the const plot must exist there first
@@ -160,7 +256,7 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}}} {
         blocker_drift_db blocker_on_mv blocker_off_mv out_low_v out_high_v}
     lappend lines "" ".control" "setplot const" "let lval = vector(8)" \
         {*}[lmap name $filled {string cat "let $name = 0"}] \
-        {*}[code_search xn.bbp xn.bbn $ftarget $ltarget]
+        {*}[code_search xn.bbp xn.bbn $ftarget $ltarget $reseed]
 
     # the blocker's phase at the port with the clocks low and the LO static, so that the middle
     # of CLKP's high phase falls on its positive peak there; alterparam needs a reset, which

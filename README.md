@@ -44,7 +44,7 @@ The kit is sky130A under `$PDK_ROOT`. CI installs the Debian packages it needs (
 | `lusna size SPEC` | specification, device tables | the sizing record `build/size/notch433.record` |
 | `lusna schematic RECORD` | sizing record, cell description | xschem schematic and symbol, and the netlist in `build/xschem` |
 | `lusna layout RECORD` | sizing record, cell description | the Magic script and the layout in `build/layout` |
-| `lusna benches RECORD --schematic NETLIST --bias NETLIST` | sizing record, the schematic netlists of the op-amp and the bias cell | ngspice testbenches in `build/benches`, started from both netlists' operating points at typical |
+| `lusna benches RECORD --schematic NETLIST --bias NETLIST --notch NETLIST` | sizing record, the schematic netlists of the op-amp, the bias cell and the notch | ngspice testbenches in `build/benches`, started from the netlists' operating points at typical, the notch's at each trim code |
 | `lusna wiring NETLIST NET ...` | an extracted netlist | the wiring capacitance of each net, every capacitor on a piece of it summed, printed as `NET_wiring_pf`; signoff runs it on the extracted notch as the `wiring` bench |
 
 The specification `spec/notch433.spec` is a Tcl dict that is read as data and never evaluated. Every quantity is written with its unit, and a missing, unknown, malformed or out-of-range key stops the tool with the file, the key and the reason before anything is written. Every output is written under a temporary name and then renamed, so an interrupted run keeps the last good files.
