@@ -266,6 +266,7 @@ The plan's findings on the notch itself are covered by the notch testbench, whic
 * Attenuation at the binding corners (cases 1, 3 and 4 of the first review): blocker_attenuation read 14.35, 14.32, 14.16 and 13.65 dB at tt, ss_125, ff_m40 and ff_125 after extraction, and two mismatch samples at tt 14.61 and 14.73 dB. The half_switch fault (case 7) was not finished.
 * Swing at the trimmed code: the op-amp's outputs stayed between 0.39 and 1.21 V with the notch on and the blocker at −20 dBm, inside 0.333 to 1.40 V at every CI corner.
 * After the servo (cases 22 to 27), on the sources of 64d8cf7: the extracted notch read 15.20 and 14.87 dB of attenuation and 5.40 and 5.27 dB of desired loss against clocks low at tt and ss_125, and the schematic notch with the 0.09 pF wiring share read 13.68 and 13.40 dB and 3.24 and 3.40 dB. The outputs stayed between 0.39 and 1.09 V.
+* After the compact rows, on the layout of c90e8e5 (capacitance only, blocker at −20 dBm): 15.43 and 15.08 dB of attenuation, 4.20 and 4.17 dB of desired loss against clocks low and 5.81 and 5.85 dB against no notch at tt and ss_125, with 0.415 pF of wiring on each baseband node. The outputs stayed between 0.37 and 1.11 V.
 
 .. list-table::
    :header-rows: 1

@@ -279,12 +279,52 @@ Timing
 
 One transient of the extracted notch is far too long for CI. On this machine a 20 ns stretch of the notch-on state of the extracted netlist at tt took 44 s of transient analysis (1316 time points, 4079 iterations), and loading the netlist and the code search take about 2.5 minutes more, so one 2.02 µs run needs about 75 minutes of one core. The schematic netlist runs the same testbench in 4 to 7 minutes. The specification's rows need 13 such runs at the CI corners (four corners, four mismatch samples, the −15 dBm stretch level at tt and the half_switch fault's four corners), about 16 core-hours against CI's 60 minutes on 2 cores, so the notch testbench runs in ``signoff/notch433_transient.toml`` through ``make transient`` and not in CI. The windows cannot shrink: 500 ns is one period of the 2 MHz grid that the desired tone, the blocker and the LO share, and the testbench needs a clocks-low window, one of settling and two notch-on windows.
 
-The netlist with wire resistance (131,461 resistors on 5,700 nodes) is far slower. Each Newton iteration factors 9,653 equations with 1.1 million entries after fill-in, about 0.3 s with KLU, and ngspice's own solver took 11 minutes for the first operating point. Seeded on the op-amp and the bias alone, KLU failed Newton's method and needed about 200 s of gmin stepping at each code. The testbench therefore solves with KLU and seeds every net that the extraction keeps by name with the notch schematic's operating point at the code of each analysis, and the eight runs of the code search then took 79 s together at tt, reading the inductances that gmin stepping reads. The transient stays out of reach: 5 ns of the notch-on state took about 260 s of transient analysis against 7.5 s on the capacitance-only netlist, so one 2.02 µs run would need about 30 hours of one core.
+The netlist with wire resistance is far slower. On the layout of commit a5395b0 it held 131,461 resistors on 5,700 nodes (139,990 resistors at c90e8e5). Each Newton iteration factors 9,653 equations with 1.1 million entries after fill-in, about 0.3 s with KLU, and ngspice's own solver took 11 minutes for the first operating point. Seeded on the op-amp and the bias alone, KLU failed Newton's method and needed about 200 s of gmin stepping at each code. The testbench therefore solves with KLU and seeds every net that the extraction keeps by name with the notch schematic's operating point at the code of each analysis, and the eight runs of the code search then took 79 s together at tt, reading the inductances that gmin stepping reads. The transient stays out of reach: 5 ns of the notch-on state took about 260 s of transient analysis against 7.5 s on the capacitance-only netlist, so one 2.02 µs run would need about 30 hours of one core. As benchmark figures, the transient costs about 880 core-minutes a simulated µs on the netlist with wire resistance and 25 to 30 on the capacitance-only netlist with KLU (1.5 to 1.8 s a simulated ns over 50 ns at tt, against 2.85 s with ngspice's own solver).
 
 Results
 -------
 
-With the servo's op-amp and the switches at 270 µm the notch testbench ran after extraction (capacitance only) at tt and ss_125, on the sources of commit 64d8cf7, through ``signoff sim signoff/notch433_transient.toml notch --corner CORNER --samples 0``. Each run took about 80 minutes of one core at low priority beside other work. The two corners' values and tables are in ``doc/runs/notch433_transient/``, which ``make compare`` reads for the depth. ff_m40, ff_125 and the mismatch samples were not run.
+After the compact rows the notch testbench ran on the layout of commit c90e8e5, extracted with capacitance only, at tt and ss_125 with the blocker at −20 dBm, through ``signoff sim signoff/notch433_transient.toml notch --corner CORNER --samples 0 --at pblk_dbm=-20``. Each run took about 75 minutes of one core at low priority beside other work. The two runs' values and tables are in ``doc/runs/notch433_transient/``, which ``make compare`` reads for the depth. The −15 dBm level, ff_m40, ff_125, the mismatch samples and the half_switch fault were not run.
+
+.. list-table:: Extracted notch after the compact rows (c90e8e5), blocker at −20 dBm
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_125
+     - Limit
+   * - Blocker attenuation (dB)
+     - 15.43
+     - 15.08
+     - at least 12
+   * - Predicted (dB)
+     - 12.93
+     - 12.54
+     -
+   * - Desired loss against clocks low (dB)
+     - 4.20
+     - 4.17
+     - −3 to 3
+   * - Desired loss against no notch (dB)
+     - 5.81
+     - 5.85
+     - −3 to 3
+   * - IF drop against clocks low (dB)
+     - 4.39
+     - 4.49
+     -
+   * - Blocker drift between the last two windows (dB)
+     - 0.002
+     - 0.009
+     -
+   * - Lowest and highest op-amp output (V)
+     - 0.413, 1.110
+     - 0.372, 0.840
+     - 0.333 to 1.40
+
+Against the layout of 64d8cf7 (below) the desired loss fell by 1.2 dB against clocks low and by 0.9 to 1.0 dB against no notch, with 0.415 pF of wiring on each baseband node in place of 1.20 pF. It still misses the 3 dB rows.
+
+With the servo's op-amp and the switches at 270 µm the notch testbench ran after extraction (capacitance only) at tt and ss_125, on the sources of commit 64d8cf7, through ``signoff sim signoff/notch433_transient.toml notch --corner CORNER --samples 0``. Each run took about 80 minutes of one core at low priority beside other work. Those values and tables were replaced in ``doc/runs/notch433_transient/`` by the runs above. ff_m40, ff_125 and the mismatch samples were not run.
 
 .. list-table:: Extracted notch at 270 µm with the offset servo, blocker at −20 dBm
    :header-rows: 1

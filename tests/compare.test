@@ -317,6 +317,20 @@ test depth-level "lines at the judged blocker power count under their corner, ot
     lmap corner [dict get $result depths] {list [dict get $corner name] [dict get $corner depth_simulated]}
 } -result {{tt 12.0} {ss_125 12.9}}
 
+test depth-level-decimal "a point written -20.0, as signoff sim writes it, counts as the judged power, and -20.5 does not" -body {
+    set notch [values_file decimal.csv "blocker_attenuation,tt pblk_dbm=-20.0,12.0,dB,layout" \
+        "desired_loss,tt pblk_dbm=-20.0,1.9,dB,layout" "blocker_attenuation,ss_125 pblk_dbm=-20.5,12.9,dB,layout" \
+        "desired_loss,ss_125 pblk_dbm=-20.5,2.2,dB,layout"]
+    set result [lusna::compare::model $notch_record $notch_values $notch]
+    lmap corner [dict get $result depths] {list [dict get $corner name] [dict get $corner depth_simulated]}
+} -result {{tt 12.0}}
+
+test depth-level-other-name "a point of another parameter at the same value is left out" -body {
+    set notch [values_file other_name.csv "blocker_attenuation,tt pdes_dbm=-20,12.0,dB,layout" \
+        "desired_loss,tt pdes_dbm=-20,1.9,dB,layout"]
+    lusna::compare::model $notch_record $notch_values $notch
+} -returnCodes error -match glob -result {*other_name.csv: no blocker_attenuation line at pblk_dbm=-20, *}
+
 test depth-level-garbled "a notch line at a point that is not a level fails naming the line" -body {
     set notch [values_file garbled_level.csv "blocker_attenuation,tt at -20,12.0,dB,layout" "desired_loss,tt at -20,1.9,dB,layout"]
     lusna::compare::model $notch_record $notch_values $notch

@@ -358,6 +358,14 @@ proc lusna::compare::number {text} {
         && abs([scan $text %g]) != Inf}
 }
 
+# a run point such as pblk_dbm=-20.0 read as its name and number, so that -20 and -20.0 match
+proc lusna::compare::at_point {point} {
+    variable level
+    lassign [split $level =] name value
+    lassign [split $point =] own number
+    return [expr {$own eq $name && [number $number] && [scan $number %g] == [scan $value %g]}]
+}
+
 # the corners (and samples, where allowed) that hold any of the rows, each of which must hold all of them
 # the notch's lines at the judged blocker power, under their corner's name; other powers are left out
 proc lusna::compare::at_level {path values rows} {
@@ -369,7 +377,7 @@ proc lusna::compare::at_level {path values rows} {
         set kept [dict create]
         dict for {where entries} [dict get $values $row] {
             if {[regexp {^([a-z][a-z0-9_]*) ([a-z_]+=\S+)$} $where -> corner point]} {
-                if {$point eq $level} {
+                if {[at_point $point]} {
                     dict set kept $corner $entries
                 }
             } elseif {[regexp {^([a-z][a-z0-9_]*) ([a-z_]+=\S+) sample [1-9][0-9]*$} $where]} {

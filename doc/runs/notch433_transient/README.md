@@ -1,7 +1,12 @@
 # notch433_transient run
 
-`table.md` and `values.csv` are signoff's own output, copied here by `make transient` from
-`build/signoff/notch433_transient/spec/`. This copy is of the run at a5e2df3 on the notch
-extracted with capacitance only. Mismatch samples 3 and 4 at tt, the −15 dBm stretch run and
-the half_switch fault were stopped unfinished to end the session, so signoff reports them as
-not measured. `make compare` reads the notch's lines of `values.csv`.
+`table.md` and `values.csv` are signoff's own output. This copy is of two runs on the layout of
+c90e8e5, the notch extracted with capacitance only:
+
+    signoff sim signoff/notch433_transient.toml notch --corner tt --samples 0 --at pblk_dbm=-20 --out /tmp/xt_tt
+    signoff sim signoff/notch433_transient.toml notch --corner ss_125 --samples 0 --at pblk_dbm=-20 --out /tmp/xt_ss_125
+
+Both files are the two runs' `spec/values.csv` and `spec/table.md` joined, with the lines of
+`blocker_attenuation_m15dbm` left out: `--at` ran that row at -20 dBm, not at its own -15 dBm,
+so the −15 dBm stretch level was not measured. ff_m40, ff_125, the mismatch samples and the
+half_switch fault were not run. `make compare` reads the notch's lines of `values.csv`.
