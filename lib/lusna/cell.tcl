@@ -917,7 +917,13 @@ proc lusna::cell::supply_keys {layout} {
 proc lusna::cell::edge_region {entry devices} {
     set first [lindex $entry 1 0]
     set model [expr {[dict exists $devices $first] ? [lindex [dict get $devices $first] 0] : ""}]
-    if {[lindex $entry 0] eq "single" || [lindex $entry 0] in {side cross} && [kind $model] eq "capacitor"} {
+    if {[lindex $entry 0] eq "single"} {
+        return capacitors
+    }
+    if {$model eq ""} {
+        return n
+    }
+    if {[lindex $entry 0] in {side cross} && [kind $model] eq "capacitor"} {
         return capacitors
     }
     if {[lindex $entry 0] in {side center} && [kind $model] eq "resistor"} {
