@@ -331,6 +331,12 @@ test depth-level-other-name "a point of another parameter at the same value is l
     lusna::compare::model $notch_record $notch_values $notch
 } -returnCodes error -match glob -result {*other_name.csv: no blocker_attenuation line at pblk_dbm=-20, *}
 
+test depth-level-garbled-number "a point whose number is garbled counts as no power, and the run fails for want of the judged one" -body {
+    set notch [values_file garbled_number.csv "blocker_attenuation,tt pblk_dbm=-2o,12.0,dB,layout" \
+        "desired_loss,tt pblk_dbm=-2o,1.9,dB,layout"]
+    lusna::compare::model $notch_record $notch_values $notch
+} -returnCodes error -match glob -result {*garbled_number.csv: no blocker_attenuation line at pblk_dbm=-20, *}
+
 test depth-level-garbled "a notch line at a point that is not a level fails naming the line" -body {
     set notch [values_file garbled_level.csv "blocker_attenuation,tt at -20,12.0,dB,layout" "desired_loss,tt at -20,1.9,dB,layout"]
     lusna::compare::model $notch_record $notch_values $notch
