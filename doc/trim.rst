@@ -1,7 +1,7 @@
 lusna_bank and lusna_decoder
 ============================
 
-The inductance is trimmed by RF, a 3-bit bank of res_high_po segments on each side of the op-amp. ``lusna_bank`` is one such bank. It is a string of sixteen equal segments from an op-amp output (OUT), and eight of its nodes reach the baseband node (BB) through their own nfet_01v8 switch. ``lusna_decoder`` turns exactly one switch on from the static 3-bit code, and the same output drives the same switch in both banks. No current flows in the string beyond the selected tap, so the selected switch has both terminals near VCM and its resistance does not move with the signal. The topology, schematic placement and floorplan of each cell are in its own cell description.
+The inductance is trimmed by RF, a 3-bit bank of res_high_po segments on each side of the op-amp. ``lusna_bank`` is one such bank. It is a string of forty-five equal units from an op-amp output (OUT), each unit three res_high_po segments in parallel, and eight of its nodes reach the baseband node (BB) through their own nfet_01v8 switch. ``lusna_decoder`` turns exactly one switch on from the static 3-bit code, and the same output drives the same switch in both banks. No current flows in the string beyond the selected tap, so the selected switch has both terminals near VCM and its resistance does not move with the signal. The topology, schematic placement and floorplan of each cell are in its own cell description.
 
 Ports
 -----
@@ -47,7 +47,7 @@ Ports
 Circuit
 -------
 
-The segments R1 to R16 run from OUT through the nodes N1 to N16. The tap of code k is the node after the number of segments in the table, so RF is that number of segments plus the on-resistance of one switch.
+The units R1 to R45 run from OUT through the nodes N1 to N45. The tap of code k is the node after the number of units in the table, so RF is that number of units plus the on-resistance of one switch.
 
 .. list-table::
    :header-rows: 1
@@ -55,19 +55,39 @@ The segments R1 to R16 run from OUT through the nodes N1 to N16. The tap of code
    * - Code
      - Switch
      - Tap
-     - Segments in RF
-   * - 0 to 5
-     - S0 to S5
-     - N7 to N12
-     - 7 to 12
-   * - 6
-     - S6
+     - Units in RF
+   * - 0
+     - S0
      - N14
      - 14
+   * - 1
+     - S1
+     - N17
+     - 17
+   * - 2
+     - S2
+     - N20
+     - 20
+   * - 3
+     - S3
+     - N24
+     - 24
+   * - 4
+     - S4
+     - N28
+     - 28
+   * - 5
+     - S5
+     - N33
+     - 33
+   * - 6
+     - S6
+     - N39
+     - 39
    * - 7
      - S7
-     - N16
-     - 16
+     - N45
+     - 45
 
 The dummy segments RD1 and RD2 have the size of the others and all three terminals on VSS.
 
@@ -76,7 +96,7 @@ The decoder is built of its own gates, with no standard cell of the kit. Each co
 Layout
 ------
 
-The bank has no pfet, so its description leaves the well empty and the layout draws no n-well and only the substrate guard ring. The thirty-eight segments stand in string order (RD1, R1 to R36, RD2) in three resistor rows, folded after R13 and R27, with one width, length and orientation. Each row is a ``string`` entry of the floorplan, which is never split at the width limit of other rows and never mirrored. Every other segment is wired end for end, so each joint between neighbours lies on one side of its row and is joined by a short met2 bus. Only the eight tap nodes, OUT, BB, the gates and VSS have met3 trunks, and the folds fall on the taps N13 and N27. The two dummies stand at the ends of the whole string, not of each row. The layout refuses a string whose segments differ in w, l or m over all its rows. The switches form one n row, and every net that leaves its row reaches its met3 trunk on met2 buses like the op-amp's.
+The bank has no pfet, so its description leaves the well empty and the layout draws no n-well and only the substrate guard ring. The forty-seven units stand in string order (RD1, R1 to R45, RD2) in four resistor rows, folded after R14, R24 and R33, with one width, length and orientation, and the three segments of a unit side by side. Each row is a ``string`` entry of the floorplan, which is never split at the width limit of other rows and never mirrored. Every other segment is wired end for end, so each joint between neighbours lies on one side of its row and is joined by a short met2 bus. Only the eight tap nodes, OUT, BB, the gates and VSS have met3 trunks, and the folds fall on the taps N14, N24 and N33. The two dummies stand at the ends of the whole string, not of each row. The layout refuses a string whose segments differ in w, l or m over all its rows. The switches form one n row, and every net that leaves its row reaches its met3 trunk on met2 buses like the op-amp's.
 
 The decoder's pfets stand in two rows inside the n-well ring (the inverters with gates 0 to 3, then gates 4 to 7), and its nfets in two rows below in the same order.
 

@@ -182,4 +182,33 @@ test trim-top-reach "a top tap just over the highest need passes, just under it 
     list $over $message
 } -result {1944.0 {trim: the top tap reaches 1944 ohm, under the need of ff_m40 (1944 ohm); the string needs more units above its lowest tap}}
 
+test trim-switch-junction "a 5 um switch of one finger at tt and 27 C, off and on, by hand" -body {
+    # off: 0.390 x 5 + 0.398 x 5 = 3.94 fF; on: 2 x 0.390 x 5 + 0.398 x 10 + 7.64 x 5 x 0.15 = 13.61 fF
+    set figures [lusna::size::diffusion_at {process tt temp 27}]
+    set size {w 5 nf 1 m 1}
+    list [format %.2f [lusna::size::switch_junction_ff $figures $size 0.15 off]] \
+        [format %.2f [lusna::size::switch_junction_ff $figures $size 0.15 on]]
+} -result {3.94 13.61}
+
+test trim-switch-share "the widest tap switch within 0.08 pF binds at ss, whichever corner comes first" -body {
+    # ss at 125 C: on 2 x 0.401 + 2 x 0.474 + 7.72 x 0.15 = 2.908 fF/um, seven off 7 x 0.875 = 6.125 fF/um,
+    # so 8.85 um holds 79.9 fF and 8.86 um would take 80.03 fF
+    set tt {process tt temp 27}
+    set ss {process ss temp 125}
+    list [lusna::size::tap_switch_width [dict create corners [dict create tt $tt ss $ss]] 8] \
+        [lusna::size::tap_switch_width [dict create corners [dict create ss $ss tt $tt]] 8]
+} -result {{8.85 ss 0.080} {8.85 ss 0.080}}
+
+test trim-switch-garbled "a corner of a process without diffusion figures fails naming the process" -body {
+    lusna::size::tap_switch_width [dict create corners {tt {process tt temp 27} odd {process nokit temp 27}}] 8
+} -returnCodes error -result {baseband: no diffusion figures for process nokit}
+
+test trim-switch-none "a share that no switch fits fails naming the share" -body {
+    set saved $lusna::size::trim
+    dict set lusna::size::trim switch_share_pf 0.0001
+    set status [catch {lusna::size::tap_switch_width [dict create corners {tt {process tt temp 27}}] 8} message]
+    set lusna::size::trim $saved
+    list $status $message
+} -result {1 {trim: no tap switch fits the 0.0001 pF share of the baseband node}}
+
 cleanupTests

@@ -67,9 +67,9 @@ namespace eval lusna::size {
     variable trim {
         unit_width      5.73
         switch_length   0.15
-        switch_share_of_unit 1.0
+        switch_share_pf 0.08
         step_max        1.16
-        unit_copies     2
+        unit_copies     3
         model_tolerance 0.10
         length_min      0.51
         logic_width     1.0
@@ -1133,8 +1133,8 @@ proc lusna::size::largest_step {resistances} {
     return $largest
 }
 
-# the trim bank: a unit segment that centres the taps on the corners' needs, and a tap switch
-# whose resistance stays a small part of a unit
+# the trim bank: a unit segment that centres the taps on the corners' needs, and the widest tap
+# switch within its share of the baseband node
 proc lusna::size::bank {spec tables opamp cell} {
     variable trim
     dict with trim {}
@@ -1143,7 +1143,10 @@ proc lusna::size::bank {spec tables opamp cell} {
     set target [expr {[dict get $spec inductance] * 1e-6}]
     set why [dict create]
 
-    # switch: the resistance at 0.3 V across bounds the small-signal one from above
+    # switch: the widest whose eight junctions stay within the bank's share of the baseband node
+    lassign [tap_switch_width $spec [llength $counts]] switch_w share_corner share_pf
+
+    # the resistance at 0.3 V across bounds the small-signal one from above
     set gate [expr {[dict get $spec supply] - [dict get $spec common_mode]}]
     set worst_ohm_um 0
     dict for {name corner} [dict get $spec corners] {
@@ -1155,36 +1158,28 @@ proc lusna::size::bank {spec tables opamp cell} {
         }
     }
 
-    # effective resistance each corner needs for the target, with a placeholder switch first
-    set needs [dict create]
+    # unit: the lowest tap under the lowest need by the model's tolerance, with the switch taken off
+    set nominal [dict create]
     dict for {name corner} [dict get $spec corners] {
         set model [opamp_model $opamp $name]
-        dict set needs $name [rf_for $frequency $target $model [lead_at $opamp $corner]]
+        set need [rf_for $frequency $target $model [lead_at $opamp $corner]]
+        set ron [switch_ohm $tables $name $switch_length $gate $switch_w]
+        dict set nominal $name [expr {($need - $ron) / [res_factor $corner]}]
     }
-
-    # unit: the lowest tap under the lowest need by the model's tolerance, with the switch taken off
-    set switch_w 0
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set nominal [dict create]
-        dict for {name corner} [dict get $spec corners] {
-            set ron [expr {$switch_w > 0 ? [switch_ohm $tables $name $switch_length $gate $switch_w] : 0}]
-            dict set nominal $name [expr {([dict get $needs $name] - $ron) / [res_factor $corner]}]
-        }
-        lassign [worst [value_of_entries $nominal] value_of min] low_corner low
-        lassign [worst [value_of_entries $nominal] value_of max] high_corner high
-        set unit [expr {(1 - $model_tolerance) * $low / [lindex $counts 0]}]
-        set length [unit_length [expr {$unit * $unit_copies}]]
-        set unit [expr {[unit_ohm $length $unit_width] / $unit_copies}]
-        set switch_w [snap [expr {$worst_ohm_um / ($switch_share_of_unit * $unit)}]]
-    }
+    lassign [worst [value_of_entries $nominal] value_of min] low_corner low
+    lassign [worst [value_of_entries $nominal] value_of max] high_corner high
+    set unit [expr {(1 - $model_tolerance) * $low / [lindex $counts 0]}]
+    set length [unit_length [expr {$unit * $unit_copies}]]
+    set unit [expr {[unit_ohm $length $unit_width] / $unit_copies}]
     set switch [fingers $switch_w 1]
     dict set switch l $switch_length
     dict set why unit [format "trim: unit %.1f ohm, %d segments of w %.2f l %.2f in parallel, puts taps %s on %.0f to %.0f ohm nominal, the lowest %.0f %% under the need of %s (%.0f ohm), since the predicted inductance may lie that far from ngspice, and the highest over the need of %s (%.0f ohm)" \
         $unit $unit_copies $unit_width $length [join $counts ,] [expr {[lindex $counts 0] * $unit}] [expr {[lindex $counts end] * $unit}] \
         [expr {100 * $model_tolerance}] $low_corner $low $high_corner $high]
     top_reach $counts $unit $high $high_corner
-    dict set why switch [format "trim: switch %.1f um at l %.2f keeps its resistance under %.2f of a unit at %s" \
-        [width [dict create S $switch] S] $switch_length $switch_share_of_unit $worst_corner]
+    dict set why switch [format "trim: switch %.2f um at l %.2f keeps the %d tap switches at %.3f pF of the baseband node at %s, within their %.2f pF share; its resistance, %.0f ohm or %.1f units at %s, is part of each tap" \
+        [width [dict create S $switch] S] $switch_length [llength $counts] $share_pf $share_corner $switch_share_pf \
+        [expr {$worst_ohm_um / $switch_w}] [expr {$worst_ohm_um / $switch_w / $unit}] $worst_corner]
 
     set sizes [dict create]
     foreach {device model terminals} [dict get $cell topology] {
@@ -1196,6 +1191,33 @@ proc lusna::size::bank {spec tables opamp cell} {
     }
     return [dict create sizes $sizes unit_ohm [format %.1f $unit] taps $counts switch $switch \
         switch_ohm_um [format %.1f $worst_ohm_um] needs [dict map {name value} $nominal {format %.0f $value}] why $why]
+}
+
+# the widest tap switch whose junctions, one switch on and the others off, stay within the bank's
+# share of the baseband node at every corner; the width, the corner that bound it and its figure in pF
+proc lusna::size::tap_switch_width {spec count} {
+    variable trim
+    variable kit
+    set share [expr {[dict get $trim switch_share_pf] * 1e-12}]
+    set grid [dict get $kit grid]
+    for {set steps [expr {round([dict get $kit finger_width_max] * $count / $grid)}]} {$steps > 2} {incr steps -1} {
+        set width [expr {$steps * $grid}]
+        set size [fingers $width 1]
+        set worst 0
+        dict for {name corner} [dict get $spec corners] {
+            set figures [diffusion_at $corner]
+            set total [expr {[switch_junction_ff $figures $size [dict get $trim switch_length] on] \
+                + ($count - 1) * [switch_junction_ff $figures $size [dict get $trim switch_length] off]}]
+            if {$total > $worst} {
+                set worst $total
+                set corner_name $name
+            }
+        }
+        if {$worst * 1e-15 <= $share} {
+            return [list [width [dict create S $size] S] $corner_name [format %.3f [expr {$worst * 1e-3}]]]
+        }
+    }
+    lusna::fail [format "trim: no tap switch fits the %g pF share of the baseband node" [dict get $trim switch_share_pf]]
 }
 
 # value of a plain number, so that worst can pick among plain entries

@@ -818,7 +818,6 @@ proc lusna::size::device_part {spec tables record cell device node corner_name c
             lassign [lmap key {w nf m l} {dict get [part_size $record $device {w nf m l}] $key}] w nf m l
             set figures [diffusion_at $corner]
             set gate_width [expr {$w * $nf * $m}]
-            set source_stripes [expr {int(($nf + 2) / 2) * $w * $m}]
             set drain_stripes [expr {int(($nf + 1) / 2) * $w * $m}]
             set gate [lindex [dict get $device local] 1]
             if {$pins eq "d"} {
@@ -831,11 +830,10 @@ proc lusna::size::device_part {spec tables record cell device node corner_name c
                 set ff [expr {([dict get $figures edge] + [dict get $figures saturated]) * $gate_width + [dict get $figures stripe] * $drain_stripes}]
             } elseif {[regexp {^G([0-9]+)$} $gate -> line] && $line == [dict get $context code]} {
                 set rule {switch, on}
-                set ff [expr {2 * [dict get $figures edge] * $gate_width + [dict get $figures stripe] * ($source_stripes + $drain_stripes) \
-                    + [dict get $figures channel] * $gate_width * $l}]
+                set ff [switch_junction_ff $figures [dict create w $w nf $nf m $m] $l on]
             } else {
                 set rule {switch, off}
-                set ff [expr {[dict get $figures edge] * $gate_width + [dict get $figures stripe] * $source_stripes}]
+                set ff [switch_junction_ff $figures [dict create w $w nf $nf m $m] $l off]
             }
             return [dict create name $name rule $rule admittances [list [list y_capacitor [expr {$ff * 1e-15}]]]]
         }
@@ -875,6 +873,20 @@ proc lusna::size::device_part {spec tables record cell device node corner_name c
             lusna::fail "baseband: $name ($model) has [join $pins {, }] on $node, and no rule gives its admittance"
         }
     }
+}
+
+# junction and overlap of a switch whose source is on the node, in fF: off, its source stripes
+# and gate edge; on, both sides and the channel
+proc lusna::size::switch_junction_ff {figures size l state} {
+    lassign [lmap key {w nf m} {dict get $size $key}] w nf m
+    set gate_width [expr {$w * $nf * $m}]
+    set source_stripes [expr {int(($nf + 2) / 2) * $w * $m}]
+    set drain_stripes [expr {int(($nf + 1) / 2) * $w * $m}]
+    if {$state eq "on"} {
+        return [expr {2 * [dict get $figures edge] * $gate_width + [dict get $figures stripe] * ($source_stripes + $drain_stripes) \
+            + [dict get $figures channel] * $gate_width * $l}]
+    }
+    return [expr {[dict get $figures edge] * $gate_width + [dict get $figures stripe] * $source_stripes}]
 }
 
 # every part on a node of a cell, the wiring last
