@@ -120,6 +120,64 @@ The loss against no notch falls from 8.5 to about 3.8 dB, but it still misses th
 
 The same runs with the quad's switches drawn at 200 µm instead of 270 µm (a scratch change of the record after sizing, on the sources of commit 64d8cf7, not committed) read 13.32 and 12.93 dB of attenuation at tt and ss_125, and 3.35 and 3.49 dB of desired loss against no notch. Narrowing the switch trades about 0.5 dB of depth for 0.35 dB of desired loss, so the switch width alone cannot bring the loss inside 3 dB with the attenuation kept at 12.5 dB.
 
+With the bank's tap switches sized to their 0.08 pF share (8.47 µm instead of 34.9 µm, doc/inductor.rst), the same runs on the sources of commit 9d94869 read:
+
+.. list-table:: Schematic notch with 0.09 pF of wiring on each baseband node, tap switches of 8.47 µm (9d94869)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_125
+     - At 8fa348b (tt, ss_125)
+     - Limit
+   * - Blocker attenuation (dB)
+     - 13.28
+     - 12.90
+     - 13.68, 13.40
+     - at least 12
+   * - Four mismatch samples (dB)
+     - 13.16 to 13.47
+     - 12.80 to 13.16
+     - 13.56 to 14.03, 13.30 to 13.75
+     - at least 12
+   * - Blocker attenuation at −15 dBm (dB)
+     - 13.36
+     - 12.28
+     - 13.75, 12.91
+     - at least 12 (stretch)
+   * - Desired loss against clocks low (dB)
+     - 3.00
+     - 3.12
+     - 3.24, 3.40
+     - −3 to 3
+   * - Desired loss against no notch (dB)
+     - 3.47
+     - 3.56
+     - 3.71, 3.86
+     - −3 to 3
+   * - IF drop against clocks low (dB)
+     - 2.91
+     - 3.05
+     - 3.10, 3.33
+     -
+   * - Predicted desired loss against clocks low (dB)
+     - 1.71
+     - 1.83
+     - 1.94, 2.10
+     -
+   * - Code and its L (µH)
+     - 4, 3.99
+     - 1, 4.25
+     - 4, 3.94; 1, 4.15
+     -
+   * - Op-amp outputs, notch on (V)
+     - 0.40 to 1.14
+     - 0.36 to 0.93
+     - 0.40 to 1.13, 0.36 to 0.91
+     - 0.333 to 1.40
+
+The smaller tap switches take about 0.25 dB off both losses, and the loss against no notch is still 0.5 dB over the row and 1 dB over the 2.5 dB aimed at. The attenuation falls by about 0.4 dB, which leaves 0.8 dB of margin at ss_125 (0.28 dB at −15 dBm).
+
 Baseband budget
 ---------------
 
@@ -185,30 +243,39 @@ Layout
 
 The notch is drawn flat and symmetric about the vertical RF axis, as one stack of device rows over a channel of met3 trunks. The edge region at the top, above the n-well, holds every device on the baseband nodes but the input pair. The quad is its first row, right under the top straps of the coupling capacitors beside it, so XP runs only a few micrometres, and RFP and RFN enter at the top edge. The tap switches of both banks follow, then the op-amp's lift sinks, the lead resistors and the servo's sense resistors. The op-amp's input pair and its common-mode sense are the first rows inside the n-well, directly below the edge. The rest of the op-amp, the decoder and the bias follow region by region, then the resistor rows with the trim strings, then the capacitors.
 
-Only a net that leaves its row has a trunk, and buses that never overlap share a level. A centre row that fits inside the channel shares the band of an earlier side row, and each group of a band keeps a tap strip of its own. The trim strings are folded into three rows each, so the widest row is no longer a string of 76 segments. The baseband trunks are 4 µm wide and run only through the edge and the first p rows.
+Only a net that leaves its row has a trunk, and buses that never overlap share a level. A centre row that fits inside the channel shares the band of an earlier side row, and each group of a band keeps a tap strip of its own. The trim strings are folded into four rows each at taps, so no row is a whole string. The baseband trunks are 4 µm wide and run only through the edge and the first p rows.
 
-The figures below are from ``make signoff`` at commit c90e8e5, whose table and values are in ``doc/runs/notch433/`` (the area from its DRC, the wiring from ``lusna wiring`` on its netlist with wire resistance, which the ``wiring`` testbench reads).
+The figures below are from ``make signoff`` on the sources of commit 9d94869, whose table and values are in ``doc/runs/notch433/`` (the area from its DRC, the wiring from ``lusna wiring`` on its netlist with wire resistance, which the ``wiring`` testbench reads).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Area (µm²)
+     - At c90e8e5 (µm²)
    * - lusna_notch433
+     - 529,364
      - 519,584
    * - lusna_inductor
+     - 342,932
      - 329,350
    * - lusna_opamp
+     - 165,104
      - 165,100
    * - lusna_coupling
      - 29,485
+     - 29,485
    * - lusna_bias
      - 26,957
+     - 26,957
    * - lusna_bank
+     - 34,932
      - 19,093
    * - lusna_decoder
      - 4,095
+     - 4,095
    * - lusna_quad
+     - 2,684
      - 2,684
 
 .. list-table::
@@ -216,21 +283,28 @@ The figures below are from ``make signoff`` at commit c90e8e5, whose table and v
 
    * - Net
      - Wiring (pF)
+     - At c90e8e5 (pF)
      - At 64d8cf7 (pF)
    * - BBP
+     - 0.371
      - 0.415
      - 1.20
    * - BBN
+     - 0.371
      - 0.415
      - 1.20
    * - RFP
+     - 1.213
      - 1.215
      - 1.10
    * - RFN
+     - 1.214
      - 1.216
      - 1.10
 
-The port nets include the bottom plates of the coupling capacitors, which the plan puts at the port, and the met4 straps that run from those plates to the bottom of the edge. The netlist with wire resistance holds 139,990 resistors, 130,003 of them on VDDA and VSS. The notch is 452 µm wide, set by the coupling capacitors in the edge, and 1150 µm tall. It misses the 0.2 mm² row and the 0.09 pF baseband rows. What remains is the generator's single stack: each region's rows stand one below the other over one trunk channel (220 µm wide), the capacitors stand below all the rows, and the selected tap node's trunk runs from the tap switches in the edge down to its string.
+The bank grew when its tap switches shrank from 34.9 to 8.47 µm (doc/inductor.rst, Trim): the string now has three segments a unit in four rows. The smaller switch row shortened the baseband nets by 0.044 pF.
+
+The port nets include the bottom plates of the coupling capacitors, which the plan puts at the port, and the met4 straps that run from those plates to the bottom of the edge. The netlist with wire resistance holds 145,879 resistors (139,990 at c90e8e5, 130,003 of them on VDDA and VSS). The notch is 452 µm wide, set by the coupling capacitors in the edge, and 1171 µm tall. It misses the 0.2 mm² row and the 0.09 pF baseband rows. What remains is the generator's single stack: each region's rows stand one below the other over one trunk channel (220 µm wide), the capacitors stand below all the rows, and the selected tap node's trunk runs from the tap switches in the edge down to its string.
 
 Two trials were not kept. Drawing each centre band's tap strip across the channel tied more contacts together and raised the resistors of the rc netlist from 139,990 to 307,442. Moving the trim strings into the edge, under the tap switches, cut the inductor's admittance at 908 MHz from 1.04 to 0.95 pF at tt, but made the edge taller, which lengthened the coupling capacitors' bottom-plate straps and the RFP trunk (1.31 pF on RFP and a longer port path), so it was set aside.
 
@@ -280,6 +354,49 @@ Timing
 One transient of the extracted notch is far too long for CI. On this machine a 20 ns stretch of the notch-on state of the extracted netlist at tt took 44 s of transient analysis (1316 time points, 4079 iterations), and loading the netlist and the code search take about 2.5 minutes more, so one 2.02 µs run needs about 75 minutes of one core. The schematic netlist runs the same testbench in 4 to 7 minutes. The specification's rows need 13 such runs at the CI corners (four corners, four mismatch samples, the −15 dBm stretch level at tt and the half_switch fault's four corners), about 16 core-hours against CI's 60 minutes on 2 cores, so the notch testbench runs in ``signoff/notch433_transient.toml`` through ``make transient`` and not in CI. The windows cannot shrink: 500 ns is one period of the 2 MHz grid that the desired tone, the blocker and the LO share, and the testbench needs a clocks-low window, one of settling and two notch-on windows.
 
 The netlist with wire resistance is far slower. On the layout of commit a5395b0 it held 131,461 resistors on 5,700 nodes (139,990 resistors at c90e8e5). Each Newton iteration factors 9,653 equations with 1.1 million entries after fill-in, about 0.3 s with KLU, and ngspice's own solver took 11 minutes for the first operating point. Seeded on the op-amp and the bias alone, KLU failed Newton's method and needed about 200 s of gmin stepping at each code. The testbench therefore solves with KLU and seeds every net that the extraction keeps by name with the notch schematic's operating point at the code of each analysis, and the eight runs of the code search then took 79 s together at tt, reading the inductances that gmin stepping reads. The transient stays out of reach: 5 ns of the notch-on state took about 260 s of transient analysis against 7.5 s on the capacitance-only netlist, so one 2.02 µs run would need about 30 hours of one core. As benchmark figures, the transient costs about 880 core-minutes a simulated µs on the netlist with wire resistance and 25 to 30 on the capacitance-only netlist with KLU (1.5 to 1.8 s a simulated ns over 50 ns at tt, against 2.85 s with ngspice's own solver).
+
+Where the time goes was measured on copies of the testbench's deck at tt on the netlist of c90e8e5, with the clocks started at once, the code fixed at the one the rc netlist's own search picks, and 6 ns simulated, each variant of the netlist made by a script outside the repository. About 91 % of the transient is matrix factorisation, and the number of Newton iterations per ns is the same in every variant, so the step plan is not the cost. The supply nets are: VDDA holds 81,029 resistors on 1,455 nodes and VSS 48,974 on 1,111, nearly a complete mesh after signoff's resistance extraction, with about 1,000 device terminals on them, most of them bulk and resistor-body ties. The time follows the number of supply nodes and not the number of resistors. The machine was shared during these runs, so the figures scatter by about 25 %.
+
+.. list-table:: Transient time of the notch testbench on variants of the rc netlist, tt, 6 ns
+   :header-rows: 1
+
+   * - Netlist
+     - Resistors
+     - Nodes
+     - s a simulated ns
+     - Against the rc netlist
+   * - rc as extracted
+     - 139,991
+     - 5,663
+     - 53.3
+     - reference
+   * - supply pieces joined by under 1 Ω merged
+     - 70,728
+     - 4,753
+     - 24.7
+     - L −0.16 %
+   * - supply pieces joined by under 10 Ω merged
+     - 23,732
+     - 3,949
+     - 9.9
+     - L +1.5 %
+   * - supplies shorted
+     - 9,988
+     - 3,099
+     - 5.3
+     - same code, L +1.3 %, outputs 14 to 16 mV higher
+   * - supplies and six bias nets shorted, coupling capacitors under 1 fF grounded
+     - 5,903
+     - 2,540
+     - 2.3
+     - 7.4 mV peak at the port at a mixer clock edge
+   * - capacitance only
+     - 0
+     - 161
+     - 1.3 to 1.6
+     - L −28 %
+
+Dropping the resistors above 1 MΩ (39 % of them) gave no gain, and merging resistors under 10 or 100 Ω on the signal nets moved the inductance by 1.6 and 21 %. Fewer supply nodes (fewer, larger substrate and well ties and supply straps) are therefore the layout's lever, and a few hundred supply nodes would put the full testbench near 10 s a simulated ns. The CI budget of 1.5 s a ns also needs fewer nodes on the signal side.
 
 Results
 -------
