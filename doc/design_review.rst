@@ -267,6 +267,7 @@ The plan's findings on the notch itself are covered by the notch testbench, whic
 * Swing at the trimmed code: the op-amp's outputs stayed between 0.39 and 1.21 V with the notch on and the blocker at −20 dBm, inside 0.333 to 1.40 V at every CI corner.
 * After the servo (cases 22 to 27), on the sources of 64d8cf7: the extracted notch read 15.20 and 14.87 dB of attenuation and 5.40 and 5.27 dB of desired loss against clocks low at tt and ss_125, and the schematic notch with the 0.09 pF wiring share read 13.68 and 13.40 dB and 3.24 and 3.40 dB. The outputs stayed between 0.39 and 1.09 V.
 * After the compact rows, on the layout of c90e8e5 (capacitance only, blocker at −20 dBm): 15.43 and 15.08 dB of attenuation, 4.20 and 4.17 dB of desired loss against clocks low and 5.81 and 5.85 dB against no notch at tt and ss_125, with 0.415 pF of wiring on each baseband node. The outputs stayed between 0.37 and 1.11 V.
+* With the bank's tap switches at their 0.08 pF share, on the layout of 9d94869 (capacitance only, blocker at −20 dBm): 16.35 and 15.76 dB of attenuation, 3.73 and 3.61 dB of desired loss against clocks low and 5.33 and 5.28 dB against no notch at tt and ss_125, with 0.371 pF of wiring on each baseband node. The schematic notch with the 0.09 pF wiring share read 13.28 and 12.90 dB, 3.00 and 3.12 dB, and 3.47 and 3.56 dB. The outputs stayed between 0.36 and 1.14 V.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +311,7 @@ The plan's amendment after case 22 (desired loss and the sum frequency, the op-a
    * - 25
      - Two 220 µm switches already fill the switch share, the table left out the bank's tap switches, the lift sink and the common-mode sense, and a switch sized to the loop-resistance row grows to 276 to 337 µm.
      - major
-     - The sizing lists every part on the node, found from the cells, and sizes the switch from the harmonic model with 1 Ω of wire a side as its own share (270 µm). The parts still come to about twice the largest C_bb that the model allows, led by the switches and the tap switches.
+     - The sizing lists every part on the node, found from the cells, and sizes the switch from the harmonic model with 1 Ω of wire a side as its own share (270 µm). The tap switches are sized to their 0.08 pF share (8.47 µm, commit 9d94869). The parts still come to 0.66 pF against a largest C_bb of 0.45 pF at fs_125, led by the quad's switches (0.38 pF).
      - the sizing record's baseband budget; miss:baseband_budget; blocker_attenuation at ss_125 and half_switch (the notch testbench)
    * - 26
      - The CI list of notch runs needs about 160 core-minutes against 60 at 37 core-minutes a simulated µs.

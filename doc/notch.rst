@@ -185,7 +185,7 @@ Baseband budget
 
 The record's notch entry prints, at every corner, each part's C_bb (the magnitude of its admittance at 908 MHz as a capacitance), the node's C_bb, and the largest plain capacitance on the node that keeps the predicted desired loss against clocks low within its 1.5 dB share, with the real Zin in place. When the parts pass it, ``lusna size`` prints the miss with every part, naming the largest part and the corner with the least room. It does not stop, because the record must still be written for the design to be drawn and simulated while its parts come down.
 
-With the servo's op-amp the parts come to 0.67 to 0.87 pF against a largest C_bb of 0.39 to 0.58 pF, worst at fs_125 (0.87 against 0.42 pF):
+With the tap switches at their share (commit 9d94869) the parts come to 0.50 to 0.66 pF against a largest C_bb of 0.40 to 0.58 pF. Two corners pass (ff_m40 and sf_m40), and the worst is fs_125 (0.66 against 0.45 pF, where the 34.9 µm tap switches gave 0.87 against 0.42 pF):
 
 .. list-table:: Parts on BBP at fs_125, from the sizing record
    :header-rows: 1
@@ -195,7 +195,7 @@ With the servo's op-amp the parts come to 0.67 to 0.87 pF against a largest C_bb
    * - quad switches QM1 and QM4, off
      - 0.19 each
    * - bank tap switches, the trimmed code's on and seven off
-     - 0.09 and 0.028 each
+     - 0.025 and 0.008 each
    * - input pair IAM1
      - 0.06
    * - lift sink IAM9
@@ -209,7 +209,7 @@ With the servo's op-amp the parts come to 0.67 to 0.87 pF against a largest C_bb
    * - wiring
      - 0.09
 
-The real Zin at the 40 MHz offset alone takes 0.8 to 1.05 dB of the 1.5 dB share, so the quad's switches nearly fill what is left. The plan's shares (switches 0.30 pF, tap switches 0.08 pF) assume more room than the model finds. This stands in the pending list as ``miss:baseband_budget``.
+The real Zin at the 40 MHz offset alone takes 0.8 to 1.05 dB of the 1.5 dB share, so the quad's switches nearly fill what is left. The tap switches now hold the plan's 0.08 pF share, but the quad's switches take 0.38 pF against the plan's 0.30 pF. This stands in the pending list as ``miss:baseband_budget``.
 
 The model's harmonics stop at the 10th of the baseband and the 21st at RF, which leaves out much of the charge that a commutated capacitance shares with the port. Against ngspice's ideal commutator (5 Ω switches, an ideal 8 µH inductor, a 225 Ω port) it reads 0.16 dB where ngspice reads 0.40 dB with 0.2 pF a node, and 1.69 dB against 2.15 dB with 1 pF. The largest C_bb it finds is therefore more than ngspice would allow, and the unit test that compares them at 0.2 pF fails and is listed as a miss.
 
@@ -401,7 +401,60 @@ Dropping the resistors above 1 MΩ (39 % of them) gave no gain, and merging resi
 Results
 -------
 
-After the compact rows the notch testbench ran on the layout of commit c90e8e5, extracted with capacitance only, at tt and ss_125 with the blocker at −20 dBm, through ``signoff sim signoff/notch433_transient.toml notch --corner CORNER --samples 0 --at pblk_dbm=-20``. Each run took about 75 minutes of one core at low priority beside other work. The two runs' values and tables are in ``doc/runs/notch433_transient/``, which ``make compare`` reads for the depth. The −15 dBm level, ff_m40, ff_125, the mismatch samples and the half_switch fault were not run.
+With the tap switches at their 0.08 pF share the notch testbench ran on the layout of commit 9d94869 the same way, extracted with capacitance only, at tt and ss_125 with the blocker at −20 dBm and no mismatch samples. Each run took about an hour beside other work. The two runs' values and tables are in ``doc/runs/notch433_transient/``, which ``make compare`` reads for the depth. The −15 dBm level, ff_m40, ff_125, the mismatch samples and the half_switch fault were not run.
+
+.. list-table:: Extracted notch with tap switches of 8.47 µm (9d94869), blocker at −20 dBm
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_125
+     - At c90e8e5 (tt, ss_125)
+     - Limit
+   * - Blocker attenuation (dB)
+     - 16.35
+     - 15.76
+     - 15.43, 15.08
+     - at least 12
+   * - Predicted (dB)
+     - 12.93
+     - 12.54
+     - 12.93, 12.54
+     -
+   * - Desired loss against clocks low (dB)
+     - 3.73
+     - 3.61
+     - 4.20, 4.17
+     - −3 to 3
+   * - Desired loss against no notch (dB)
+     - 5.33
+     - 5.28
+     - 5.81, 5.85
+     - −3 to 3
+   * - IF drop against clocks low (dB)
+     - 3.90
+     - 3.85
+     - 4.39, 4.49
+     -
+   * - Blocker drift between the last two windows (dB)
+     - 0.011
+     - 0.008
+     - 0.002, 0.009
+     -
+   * - Code and its L (µH)
+     - 4, 4.22
+     - 0, 3.95
+     -
+     -
+   * - Lowest and highest op-amp output (V)
+     - 0.399, 1.133
+     - 0.364, 0.853
+     - 0.413, 1.110; 0.372, 0.840
+     - 0.333 to 1.40
+
+The smaller tap switches took 0.5 dB off both losses after extraction, twice what they took on the schematic, since the inductor's layout no longer carries the wide switch row, and the attenuation rose by 0.7 to 0.9 dB. The loss against no notch still misses its row by 2.3 dB, and the difference from the schematic (about 1.8 dB) is what extraction adds: 0.371 pF of wiring on each baseband node, the inductor's tap nodes, and 1.21 pF on each port net.
+
+After the compact rows the notch testbench ran on the layout of commit c90e8e5, extracted with capacitance only, at tt and ss_125 with the blocker at −20 dBm, through ``signoff sim signoff/notch433_transient.toml notch --corner CORNER --samples 0 --at pblk_dbm=-20``. Each run took about 75 minutes of one core at low priority beside other work. Those values and tables were replaced in ``doc/runs/notch433_transient/`` by the runs above. The −15 dBm level, ff_m40, ff_125, the mismatch samples and the half_switch fault were not run.
 
 .. list-table:: Extracted notch after the compact rows (c90e8e5), blocker at −20 dBm
    :header-rows: 1
@@ -563,4 +616,4 @@ The first notch's run, before the servo, is kept below for comparison. It ran af
 
 The two finished mismatch samples at tt read 14.61 and 14.73 dB. The 20 dB stretch row misses at every corner (13.65 to 14.35 dB). The blocker attenuation passes at every CI corner with 1.6 dB or more to spare, and the code of the notch testbench's own search equals the inductor testbench's at each corner.
 
-``lusna compare`` holds the depth as the ratio of residual amplitudes. In the first run the prediction was 1.09 to 1.23 times the simulated residual, and in the present one it is 1.30 and 1.31 times at tt and ss_125, outside 15 % (``model:depth_tt``, ``model:depth_ss_125``). The model leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling. The sizing therefore draws the switch wider than the depth needs, which the 200 µm runs on the schematic above show.
+``lusna compare`` holds the depth as the ratio of residual amplitudes. In the first run the prediction was 1.09 to 1.23 times the simulated residual, at c90e8e5 1.30 and 1.31 times, and at 9d94869 1.48 and 1.45 times at tt and ss_125, outside 15 % (``model:depth_tt``, ``model:depth_ss_125``). The model leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling. The sizing therefore draws the switch wider than the depth needs, which the 200 µm runs on the schematic above show.

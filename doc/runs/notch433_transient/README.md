@@ -1,10 +1,10 @@
 # notch433_transient run
 
 `table.md` and `values.csv` are signoff's own output. This copy is of two runs on the layout of
-c90e8e5, the notch extracted with capacitance only:
+9d94869, the notch extracted with capacitance only:
 
-    signoff sim signoff/notch433_transient.toml notch --corner tt --samples 0 --at pblk_dbm=-20 --out /tmp/xt_tt
-    signoff sim signoff/notch433_transient.toml notch --corner ss_125 --samples 0 --at pblk_dbm=-20 --out /tmp/xt_ss_125
+    signoff sim signoff/notch433_transient.toml notch --corner tt --samples 0 --at pblk_dbm=-20 --out /tmp/x/xnotch_tt
+    signoff sim signoff/notch433_transient.toml notch --corner ss_125 --samples 0 --at pblk_dbm=-20 --out /tmp/x/xnotch_ss_125
 
 Both files are the two runs' `spec/values.csv` and `spec/table.md` joined, with the lines of
 `blocker_attenuation_m15dbm` left out: `--at` ran that row at -20 dBm, not at its own -15 dBm,
