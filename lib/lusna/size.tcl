@@ -1194,7 +1194,8 @@ proc lusna::size::bank {spec tables opamp cell} {
 }
 
 # the widest tap switch whose junctions, one switch on and the others off, stay within the bank's
-# share of the baseband node at every corner; the width, the corner that bound it and its figure in pF
+# share of the baseband node at every corner; the width, the corner that bound it and its figure in pF.
+# The search starts at one full finger a tap, wider than any share of the node allows.
 proc lusna::size::tap_switch_width {spec count} {
     variable trim
     variable kit
