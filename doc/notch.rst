@@ -120,6 +120,49 @@ The loss against no notch falls from 8.5 to about 3.8 dB, but it still misses th
 
 The same runs with the quad's switches drawn at 200 µm instead of 270 µm (a scratch change of the record after sizing, on the sources of commit 64d8cf7, not committed) read 13.32 and 12.93 dB of attenuation at tt and ss_125, and 3.35 and 3.49 dB of desired loss against no notch. Narrowing the switch trades about 0.5 dB of depth for 0.35 dB of desired loss, so the switch width alone cannot bring the loss inside 3 dB with the attenuation kept at 12.5 dB.
 
+The trade was measured again on the sources of commit 9d94869, with the quad's switches drawn at 200 and 160 µm (the record's quad sizes changed after sizing in scratch copies of the tree, not committed), on the schematic with the 0.09 pF wiring share and on the notch extracted with capacitance only, at −20 dBm and without mismatch samples:
+
+.. list-table:: Quad width against depth and desired loss, tt and ss_125 (9d94869)
+   :header-rows: 1
+
+   * - Quad switch
+     - Netlist
+     - Attenuation (dB)
+     - Loss against clocks low (dB)
+     - Loss against no notch (dB)
+   * - 270 µm (sized)
+     - schematic
+     - 13.28, 12.90
+     - 3.00, 3.12
+     - 3.47, 3.56
+   * - 200 µm
+     - schematic
+     - 12.90, 12.44
+     - 2.73, 2.85
+     - 3.06, 3.20
+   * - 160 µm
+     - schematic
+     - 12.58, 12.03
+     - 2.60, 2.68
+     - 2.87, 2.96
+   * - 270 µm (sized)
+     - extracted
+     - 16.35, 15.76
+     - 3.73, 3.61
+     - 5.33, 5.28
+   * - 200 µm
+     - extracted
+     - 15.99, 15.17
+     - 3.54, 3.41
+     - 4.93, 4.85
+   * - 160 µm
+     - extracted
+     - 15.48, 14.44
+     - 3.40, 3.27
+     - 4.66, 4.57
+
+At −15 dBm the schematic at ss_125 read 12.01 dB at 200 µm and 11.79 dB at 160 µm. After extraction the notch keeps 2.4 dB of depth over the row at 160 µm, and the loss against no notch falls by 0.7 dB, but it still misses 3 dB by 1.6 dB, so the switch width is not the lever that closes the row. The depth model's error (``model:depth_tt``) keeps the sized switch at 270 µm.
+
 With the bank's tap switches sized to their 0.08 pF share (8.47 µm instead of 34.9 µm, doc/inductor.rst), the same runs on the sources of commit 9d94869 read:
 
 .. list-table:: Schematic notch with 0.09 pF of wiring on each baseband node, tap switches of 8.47 µm (9d94869)
