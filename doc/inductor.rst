@@ -42,7 +42,7 @@ Bank P runs from OUTN to BBP and bank N from OUTP to BBN, so that each is the fe
 
 ``lusna size`` places the taps on R_k + Zout. For every corner of the full set it solves the feedback resistance that gives 4 µH at 1 MHz from the predicted two-pole response of the op-amp, its output impedance and the lead capacitor, and divides out the corner's res_high_po factor. The lowest tap is placed 10 % under the lowest of these needs (ss_125), because the prediction may lie that far from ngspice, and the sizing fails if the highest tap does not reach the highest need (ff_m40). The segment length comes from the kit's sheet and head resistances at the widest res_high_po the kit draws (5.73 µm), which keeps the heads a small share of each segment. The tap switch is sized first, as the widest whose junctions and overlaps on the baseband node, one switch on and seven off, stay within the bank's 0.08 pF share of the node at every corner. That gives 8.47 µm, bound at fs_125. Its resistance at 0.3 V across, up to 225 Ω (5.4 units) at ss_125, is taken off each corner's need before the unit is set, so the taps carry it as part of RF. The switch's terminals both sit near VCM, so the larger resistance does not move with the signal. The record predicts the inductance and loss of every code at every corner, the code nearest 4 µH, the largest step between neighbouring taps and the span at typical.
 
-Equal units give steps of whole units, which are largest against RF at the bottom of the range, and a segment cannot be made shorter than the 0.51 µm that the generator draws cleanly. Three segments in parallel cut the unit to a third, so that steps of three or four units at the bottom and larger ones above keep every predicted step within 1.16 while the span covers the needs with the margin above. The switch's resistance, which is largest at the corners that need the least RF, widens the span that the string must cover, and with two segments a unit the best set of eight taps that a search over all sets found had a largest step of 1.162 at a switch of this width. The string of two segments a unit with 34.9 µm switches (taps after 13 to 36 units) put 0.25 pF of tap switches on each baseband node. The first string, sixteen single segments tapped after 7 to 12, 14 and 16, spanned only 2.05 at typical after extraction, and its lowest code read 4.56 µH at ss_125.
+Equal units give steps of whole units, which are largest against RF at the bottom of the range, and a segment cannot be made shorter than the 0.51 µm that the generator draws cleanly. Three segments in parallel cut the unit to a third, so that steps of three or four units at the bottom and larger ones above keep every predicted step within 1.16 while the span covers the needs with the margin above. The switch's resistance, which is largest at the corners that need the least RF, widens the span that the string must cover, and with two segments a unit the best set of eight taps that a search found at a switch of this width had a largest step of 1.162. That search, a script outside the repository, tried every lowest tap from 5 to 39 units and every top within two units of the highest need, on the needs of the previous sizing record. The string of two segments a unit with 34.9 µm switches (taps after 13 to 36 units) put 0.25 pF of tap switches on each baseband node. The first string, sixteen single segments tapped after 7 to 12, 14 and 16, spanned only 2.05 at typical after extraction, and its lowest code read 4.56 µH at ss_125.
 
 The lead capacitors (1.45 times the baseband capacitance) cancel the pole of RF and the baseband capacitance in the follower loop. Each is a MIM array from a 6 kΩ res_high_po resistor on BBP or BBN to OUTN or OUTP, so its plates reach trunks on both sides of the axis. The resistor keeps the low-impedance output off the baseband node at the sum frequency of the notch (908 MHz), where the branch reads 0.02 pF through the feedback. A 50 kΩ res_high_po resistor from each baseband node to SP or SN feeds the op-amp's offset servo, and presents about 3.5 fF of admittance at 908 MHz.
 
