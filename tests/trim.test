@@ -203,6 +203,11 @@ test trim-switch-garbled "a corner of a process without diffusion figures fails 
     lusna::size::tap_switch_width [dict create corners {tt {process tt temp 27} odd {process nokit temp 27}}] 8
 } -returnCodes error -result {baseband: no diffusion figures for process nokit}
 
+test trim-switch-temperature "a corner whose temperature is missing or not a number fails naming the corner" -body {
+    list [catch {lusna::size::tap_switch_width {corners {tt {process tt temp hot}}} 8} message] $message \
+        [catch {lusna::size::tap_switch_width {corners {tt {process tt}}} 8} message] $message
+} -result {1 {baseband: corner 'process tt temp hot' has no temperature in C} 1 {baseband: corner 'process tt' has no temperature in C}}
+
 test trim-switch-none "a share that no switch fits fails naming the share" -body {
     set saved $lusna::size::trim
     dict set lusna::size::trim switch_share_pf 0.0001

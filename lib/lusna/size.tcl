@@ -1204,18 +1204,14 @@ proc lusna::size::tap_switch_width {spec count} {
     for {set steps [expr {round([dict get $kit finger_width_max] * $count / $grid)}]} {$steps > 2} {incr steps -1} {
         set width [expr {$steps * $grid}]
         set size [fingers $width 1]
-        set worst 0
-        dict for {name corner} [dict get $spec corners] {
+        set totals [dict map {name corner} [dict get $spec corners] {
             set figures [diffusion_at $corner]
-            set total [expr {[switch_junction_ff $figures $size [dict get $trim switch_length] on] \
+            dict create ff [expr {[switch_junction_ff $figures $size [dict get $trim switch_length] on] \
                 + ($count - 1) * [switch_junction_ff $figures $size [dict get $trim switch_length] off]}]
-            if {$total > $worst} {
-                set worst $total
-                set corner_name $name
-            }
-        }
-        if {$worst * 1e-15 <= $share} {
-            return [list [width [dict create S $size] S] $corner_name [format %.3f [expr {$worst * 1e-3}]]]
+        }]
+        lassign [worst $totals ff max] corner_name total
+        if {$total * 1e-15 <= $share} {
+            return [list [width [dict create S $size] S] $corner_name [format %.3f [expr {$total * 1e-3}]]]
         }
     }
     lusna::fail [format "trim: no tap switch fits the %g pF share of the baseband node" [dict get $trim switch_share_pf]]

@@ -628,6 +628,9 @@ proc lusna::size::baseband_design {record cells} {
 proc lusna::size::diffusion_at {corner} {
     variable diffusion
     set process [dict get $corner process]
+    if {![dict exists $corner temp] || ![string is double -strict [dict get $corner temp]]} {
+        lusna::fail "baseband: corner '$corner' has no temperature in C"
+    }
     set temp [dict get $corner temp]
     if {![dict exists $diffusion $process]} {
         lusna::fail "baseband: no diffusion figures for process $process"
