@@ -461,7 +461,7 @@ proc lusna::layout::bands {rows edge} {
             set open [lreplace $open $host $host]
             continue
         }
-        if {[dict get $row kind] eq "side" && $region ne "resistors"} {
+        if {[dict get $row kind] eq "side"} {
             lappend open [list [llength $result] $region]
         }
         lappend result $row
@@ -762,17 +762,102 @@ proc lusna::layout::trunks {} {
     return [list $result $cursor]
 }
 
+# channel entries (a left trunk and its right twin) sharing tracks: an entry takes the innermost
+# track whose entries all end above the row where it starts, so nets that never meet in the
+# stack share a track. Spans are by row tag, so they hold when the rows move in the second
+# pass. An entry without a span keeps a track of its own. Returns the trunks and the half width.
+proc lusna::layout::share {trunks spans} {
+    set order {}
+    for {set entry 0} {$entry < [llength $trunks] / 2} {incr entry} {
+        set tags {}
+        foreach index [list [expr {2 * $entry}] [expr {2 * $entry + 1}]] {
+            if {[dict exists $spans $index]} {
+                lappend tags {*}[dict get $spans $index]
+            }
+        }
+        if {[llength $tags] == 0} {
+            lappend order [list $entry Inf Inf]
+            continue
+        }
+        lappend order [list $entry [tcl::mathfunc::min {*}$tags] [tcl::mathfunc::max {*}$tags]]
+    }
+
+    set ends {}
+    set widths {}
+    set track_of [dict create]
+    foreach item [lsort -real -index 1 $order] {
+        lassign $item entry first last
+        set width [dict get [lindex $trunks [expr {2 * $entry}]] width]
+        set track [llength $ends]
+        if {$first ne "Inf"} {
+            for {set k 0} {$k < [llength $ends]} {incr k} {
+                if {[lindex $ends $k] < $first} {
+                    set track $k
+                    break
+                }
+            }
+        }
+        if {$track == [llength $ends]} {
+            lappend ends $last
+            lappend widths $width
+        } else {
+            lset ends $track $last
+            lset widths $track [expr {max([lindex $widths $track], $width)}]
+        }
+        dict set track_of $entry $track
+    }
+
+    set centres {}
+    set cursor [rule trunk_gap]
+    foreach width $widths {
+        lappend centres [expr {$cursor + $width / 2.0}]
+        set cursor [expr {$cursor + $width + [rule trunk_gap]}]
+    }
+    set result {}
+    set index 0
+    foreach trunk $trunks {
+        set x [lindex $centres [dict get $track_of [expr {$index / 2}]]]
+        dict set trunk x [expr {[dict get $trunk side] eq "L" ? -$x : $x}]
+        lappend result $trunk
+        incr index
+    }
+    return [list $result $cursor]
+}
+
+# trunks that share an x must keep the metal spacing in y
+proc lusna::layout::check_shared {cell trunks connections} {
+    set drawn {}
+    dict for {index spans} $connections {
+        set low [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]]
+        set high [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+        lappend drawn [list [dict get [lindex $trunks $index] x] $low $high [dict get [lindex $trunks $index] net]]
+    }
+    foreach a $drawn {
+        foreach b $drawn {
+            lassign $a ax alow ahigh anet
+            lassign $b bx blow bhigh bnet
+            if {$anet ne $bnet && $ax == $bx && $alow < $bhigh + 0.5 && $blow < $ahigh + 0.5} {
+                lusna::fail "[dict get $cell name]: trunks of $anet and $bnet share a track and meet"
+            }
+        }
+    }
+}
+
 namespace eval lusna::layout::draw {
     namespace path ::lusna::layout
     variable shapes {}
     variable devices {}
     variable connections {}
+
+    # place of what is being drawn in the stack from the top: 0 the edge, then each row
+    variable tag 0
 }
 
 proc lusna::layout::draw::reset {} {
     variable shapes {}
     variable devices {}
     variable connections [dict create]
+    variable tag 0
 }
 
 proc lusna::layout::draw::rect {layer x1 y1 x2 y2} {
@@ -786,10 +871,11 @@ proc lusna::layout::draw::centered {layer x y width height} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-# a trunk index and the y span it must reach
+# a trunk index and the y span it must reach, with the tag of the row that reaches it
 proc lusna::layout::draw::connect {trunk y half} {
     variable connections
-    dict lappend connections $trunk [list [expr {$y - $half}] [expr {$y + $half}]]
+    variable tag
+    dict lappend connections $trunk [list [expr {$y - $half}] [expr {$y + $half}] $tag]
 }
 
 proc lusna::layout::draw::via1 {x y height} {
@@ -954,8 +1040,8 @@ proc lusna::layout::cap_size {device} {
 }
 
 # capacitor array of one side: generator columns, top plates strapped above, bottom plates below,
-# the bottom strap no higher than low when it is given
-proc lusna::layout::draw::caps {device sign right top trunks side {low ""}} {
+# the bottom strap no higher than low when it is given and the top one raised by raise
+proc lusna::layout::draw::caps {device sign right top trunks side {low ""} {raise 0.0}} {
     variable devices
     set w [dict get $device w]
     set l [dict get $device l]
@@ -966,7 +1052,7 @@ proc lusna::layout::draw::caps {device sign right top trunks side {low ""}} {
     set pitch_y [expr {$l + 1.6}]
     set half_x [expr {$w / 2.0 + 0.93}]
     set pitch_x [expr {2 * $half_x + 1.2}]
-    set strap_top [expr {$top + 1.6}]
+    set strap_top [expr {$top + 1.6 + $raise}]
     set bottom [expr {$top - ($rows * $pitch_y - 1.2)}]
     set strap_bottom [expr {$bottom - 2.1}]
     if {$low ne "" && $low < $strap_bottom} {
@@ -1223,6 +1309,67 @@ proc lusna::layout::cap_pair {entry named inner top trunks {low ""}} {
     return [list $strap_bottom $extent]
 }
 
+# capacitor entries packed into bands below the rows: an entry joins the first band with room
+# on its sides within room of the channel, a pair at the same offset on both sides; a cross
+# pair, or a capacitor whose straps cross the axis, takes a band alone. Each band gives its
+# members by side as name and offset from the channel, inner first, and its top strap levels.
+proc lusna::layout::cap_bands {entries named room} {
+    variable layout
+    set gap 2.0
+    set bands {}
+    foreach entry $entries {
+        set kind [lindex $entry 0]
+        if {$kind eq "cross"} {
+            lappend bands [dict create alone 1 entry $entry levels 0]
+            continue
+        }
+        if {$kind eq "side"} {
+            set members [dict create L [lindex $entry 1] R [lindex $entry 2]]
+        } else {
+            set name [lindex $entry 1]
+            set nets [dict get $named $name terminals]
+            set side [lusna::cell::capacitor_side $layout $nets]
+            if {[llength [lsearch -all -inline -not [lmap net $nets {expr {$side in [lusna::cell::trunk_sides $layout $net]}}] 1]] > 0} {
+                lappend bands [dict create alone 1 entry $entry levels 0]
+                continue
+            }
+            set members [dict create $side $name]
+        }
+        set widths [dict map {side name} $members {lindex [cap_size [dict get $named $name]] 1}]
+        set place -1
+        set index 0
+        foreach band $bands {
+            if {![dict get $band alone]} {
+                set offset [tcl::mathfunc::max {*}[lmap side [dict keys $members] {dict get $band used $side}]]
+                set fits 1
+                dict for {side width} $widths {
+                    if {$offset > 0 && $offset + $width > $room} {
+                        set fits 0
+                    }
+                }
+                if {$fits} {
+                    set place $index
+                    break
+                }
+            }
+            incr index
+        }
+        if {$place < 0} {
+            lappend bands [dict create alone 0 used {L 0 R 0} L {} R {} levels 0]
+            set place [expr {[llength $bands] - 1}]
+        }
+        set band [lindex $bands $place]
+        set offset [tcl::mathfunc::max {*}[lmap side [dict keys $members] {dict get $band used $side}]]
+        dict for {side name} $members {
+            dict lappend band $side [list $name $offset]
+            dict set band used $side [expr {$offset + [dict get $widths $side] + $gap}]
+            dict set band levels [expr {max([dict get $band levels], [llength [dict get $band $side]] - 1)}]
+        }
+        lset bands $place $band
+    }
+    return $bands
+}
+
 # a net without a trunk is wired by one bus alone, so it must lie on one side of one row
 proc lusna::layout::check_local {cell rows} {
     variable layout
@@ -1258,11 +1405,25 @@ proc lusna::layout::check_local {cell rows} {
     }
 }
 
-# the whole cell as devices, shapes, rings and ports, in um
+# the whole cell as devices, shapes, rings and ports, in um: a first pass finds which rows each
+# trunk reaches, and the second draws with the trunks on shared tracks
 proc lusna::layout::plan {cell devices} {
     variable layout [lusna::cell::layout_of $cell]
-    set named [by_name $devices]
     lassign [trunks] trunks channel_half
+    set rows [dict get [place $cell $devices $trunks $channel_half] rows]
+    set spans [dict map {index reached} $draw::connections {lmap span $reached {lindex $span 2}}]
+    lassign [share $trunks $spans] trunks channel_half
+    set plan [place $cell $devices $trunks $channel_half]
+    if {[dict get $plan rows] != $rows} {
+        lusna::fail "[dict get $cell name]: the rows changed when the trunks closed in"
+    }
+    check_shared $cell $trunks $draw::connections
+    return [dict remove $plan rows]
+}
+
+proc lusna::layout::place {cell devices trunks channel_half} {
+    variable layout
+    set named [by_name $devices]
     set edge [expr {$channel_half + [rule device_gap]}]
     set rows {}
     foreach row [bands [rows $named $edge] $edge] {
@@ -1293,54 +1454,82 @@ proc lusna::layout::plan {cell devices} {
     if {$where eq "inside"} {
         lassign [leave_well $cursor] ring_bottom cursor
     }
+    set ordinal 0
+    set well_tag 0
     foreach row $placed {
+        set draw::tag [incr ordinal]
+        if {[dict get $row region] eq "p"} {
+            set well_tag [expr {$ordinal + 0.5}]
+        }
         if {[dict get $row region] eq "resistors"} {
             draw::resistors $row $trunks
         } else {
             draw::row $row $trunks
         }
     }
+    set draw::tag [incr ordinal]
 
-    # capacitors below the rows, outside the channel: a pair takes a band of its own, and a
-    # single capacitor whose straps stay on its side shares a band with one on the other side
+    # capacitors below the rows, outside the channel
     set start [expr {$cursor + [rule row_gap]}]
-    set band(L) $start
-    set band(R) $start
     set inner [expr {-$edge - 2.0}]
-    foreach entry [dict get $layout floorplan capacitors] {
-        set sides {L R}
-        if {[lindex $entry 0] in {side cross}} {
-            set top [expr {min($band(L), $band(R)) - 4.0}]
-            lassign [cap_pair $entry $named $inner $top $trunks] strap_bottom extent
-        } else {
-            set device [dict get $named [lindex $entry 1]]
-            set nets [dict get $device terminals]
-            set side [lusna::cell::capacitor_side $layout $nets]
-            if {[llength [lsearch -all -inline -not [lmap net $nets {expr {$side in [lusna::cell::trunk_sides $layout $net]}}] 1]] == 0} {
-                set sides [list $side]
+    set room [expr {max($reach(inside), $reach(outside)) - $edge - 2.0}]
+    set bands [cap_bands [dict get $layout floorplan capacitors] $named $room]
+    foreach band $bands {
+        set top [expr {$start - 4.0 - 1.6 * [dict get $band levels]}]
+        if {[dict get $band alone]} {
+            set entry [dict get $band entry]
+            if {[lindex $entry 0] eq "cross"} {
+                lassign [cap_pair $entry $named $inner $top $trunks] strap_bottom extent
+            } else {
+                set device [dict get $named [lindex $entry 1]]
+                set side [lusna::cell::capacitor_side $layout [dict get $device terminals]]
+                lassign [draw::caps $device [expr {$side eq "L" ? 1 : -1}] $inner $top $trunks $side] \
+                    strap_bottom extent
             }
-            set top [expr {[tcl::mathfunc::min {*}[lmap own $sides {set band($own)}]] - 4.0}]
-            lassign [draw::caps $device [expr {$side eq "L" ? 1 : -1}] $inner $top $trunks $side] \
-                strap_bottom extent
+            set reach(outside) [expr {max($reach(outside), $extent + 0.5)}]
+            set start [expr {$strap_bottom - 1.0}]
+            continue
         }
-        set reach(outside) [expr {max($reach(outside), $extent + 0.5)}]
-        foreach own $sides {
-            set band($own) [expr {$strap_bottom - 1.0}]
+
+        # each side's bottom straps run one under another below its tallest capacitor, and its
+        # top straps one over another, so an outer capacitor's straps pass its inner ones
+        set lowest $start
+        foreach side {L R} sign {1 -1} {
+            set members [dict get $band $side]
+            if {[llength $members] == 0} {
+                continue
+            }
+            set natural [tcl::mathfunc::min {*}[lmap member $members {
+                expr {$top - [lindex [cap_size [dict get $named [lindex $member 0]]] 0] + 1.0}
+            }]]
+            set level 0
+            foreach member $members {
+                lassign $member name offset
+                lassign [draw::caps [dict get $named $name] $sign [expr {$inner - $offset}] $top $trunks \
+                    $side [expr {$natural - 2.6 * $level}] [expr {1.6 * $level}]] strap_bottom extent
+                set reach(outside) [expr {max($reach(outside), $extent + 0.5)}]
+                set lowest [expr {min($lowest, $strap_bottom - 1.0)}]
+                incr level
+            }
         }
+        set start $lowest
     }
-    set lowest [expr {min($band(L), $band(R))}]
+    set lowest $start
 
     # guard rings, by their centre lines
     set well [expr {$ring / 2.0 + 0.5}]
+    set draw::tag 0
     lassign [edge_block $named $trunks [expr {$well + 4.0}] [dict keys [dict get $cell ports]]] \
         highest edge_reach
     set reach(outside) [expr {max($reach(outside), $edge_reach)}]
+    set draw::tag $well_tag
     lassign [n_well $trunks $ring_bottom $reach(inside)] n_ring inner
     set p_half [expr {max($inner, $reach(outside) + 1.5) + $ring / 2.0}]
     set p_bottom [expr {$lowest - 1.5 - $ring / 2.0}]
     set p_top [expr {($highest eq "" ? $well : $highest) + 1.5 + $ring / 2.0}]
     set p_ring [list [expr {-$p_half}] $p_bottom $p_half $p_top]
     set substrate [dict get $layout substrate]
+    set draw::tag [incr ordinal]
     draw::ring_tap $trunks $substrate $p_bottom
 
     set tops [draw::trunks $trunks]
@@ -1363,7 +1552,7 @@ proc lusna::layout::plan {cell devices} {
         lappend ports [list $net metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high]
     }
     return [dict create devices $draw::devices shapes $draw::shapes \
-        p_ring $p_ring n_ring $n_ring ports $ports]
+        p_ring $p_ring n_ring $n_ring ports $ports rows [llength $placed]]
 }
 
 proc lusna::layout::unit {value} {
