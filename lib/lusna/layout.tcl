@@ -20,7 +20,7 @@ namespace eval lusna::layout {
 
     # rule values shared by the planner, in um
     variable rules {
-        side_width 30 center_width 40 device_gap 1.0 row_gap 0.8
+        side_width 30 center_width 80 device_gap 1.0 row_gap 0.8
         bus_gap 0.4 bus 0.5 trunk_gap 0.6 ring 0.8 tap 0.5 tall 8
     }
 }
@@ -1030,13 +1030,34 @@ proc lusna::layout::draw::resistors {row trunks} {
     buses $row $trunks
 }
 
+# rows and columns of a capacitor array: near square, or as many columns as the planner set
+proc lusna::layout::cap_grid {device} {
+    set m [dict get $device m]
+    if {[dict exists $device columns]} {
+        set columns [expr {min($m, [dict get $device columns])}]
+        return [list [expr {($m + $columns - 1) / $columns}] $columns]
+    }
+    set rows [expr {int(ceil(sqrt($m)))}]
+    return [list $rows [expr {($m + $rows - 1) / $rows}]]
+}
+
 # height below its top and width of a capacitor array as draw::caps lays it out
 proc lusna::layout::cap_size {device} {
-    set rows [expr {int(ceil(sqrt([dict get $device m])))}]
-    set columns [expr {([dict get $device m] + $rows - 1) / $rows}]
+    lassign [cap_grid $device] rows columns
     set half_x [expr {[dict get $device w] / 2.0 + 0.93}]
     return [list [expr {$rows * ([dict get $device l] + 1.6) + 1.9}] \
         [expr {2 * $half_x * $columns + 1.2 * ($columns - 1)}]]
+}
+
+# the most columns, up to the near-square count, whose array fits in room, and at least one
+proc lusna::layout::fit_columns {device room} {
+    set most [lindex [cap_grid [dict remove $device columns]] 1]
+    for {set columns $most} {$columns > 1} {incr columns -1} {
+        if {[lindex [cap_size [dict replace $device columns $columns]] 1] <= $room} {
+            break
+        }
+    }
+    return $columns
 }
 
 # capacitor array of one side: generator columns, top plates strapped above, bottom plates below,
@@ -1047,8 +1068,7 @@ proc lusna::layout::draw::caps {device sign right top trunks side {low ""} {rais
     set l [dict get $device l]
     set m [dict get $device m]
     lassign [dict get $device terminals] top_net bottom_net
-    set rows [expr {int(ceil(sqrt($m)))}]
-    set columns [expr {($m + $rows - 1) / $rows}]
+    lassign [cap_grid $device] rows columns
     set pitch_y [expr {$l + 1.6}]
     set half_x [expr {$w / 2.0 + 0.93}]
     set pitch_x [expr {2 * $half_x + 1.2}]
@@ -1201,8 +1221,9 @@ proc lusna::layout::n_well {trunks ring_bottom reach} {
 
 # the edge region above the n-well from base up: its rows under a band for the capacitors' top
 # straps, its capacitors beside them, and the trunks of its one-sided ports carried up to the top.
-# Returns the block's top and its reach from the axis, or nothing and 0 for an empty edge.
-proc lusna::layout::edge_block {named trunks base ports} {
+# widest is the cell's reach below the edge and rest its height there. Returns the block's top
+# and its reach from the axis, or nothing and 0 for an empty edge.
+proc lusna::layout::edge_block {named trunks base ports widest rest} {
     variable layout
     set entries [dict get $layout floorplan edge]
     if {[llength $entries] == 0} {
@@ -1239,11 +1260,36 @@ proc lusna::layout::edge_block {named trunks base ports} {
     foreach row $rows {
         set rows_height [expr {$rows_height + [dict get $row top] - [dict get $row bottom] + [rule row_gap]}]
     }
-    set caps_height 0
-    foreach entry $caps {
-        set below [lindex [cap_size [dict get $named [lindex $entry 1 0]]] 0]
-        set crossing [expr {[lindex $entry 0] eq "cross" ? 2.6 : 0.0}]
-        set caps_height [expr {$caps_height + $band + $below + $crossing + 1.0}]
+
+    # the capacitors take the column count that gives the least area with the rest of the cell
+    set reach [expr {$edge - [rule device_gap]}]
+    foreach row $rows {
+        set reach [expr {max($reach, [extent [dict get $row instances]])}]
+    }
+    set names [concat {*}[lmap entry $caps {lrange $entry 1 end}]]
+    set most 1
+    foreach name $names {
+        set most [expr {max($most, [lindex [cap_grid [dict get $named $name]] 1])}]
+    }
+    set best {}
+    for {set columns 1} {$columns <= $most} {incr columns} {
+        set caps_height 0
+        set far $widest
+        foreach entry $caps {
+            set device [dict replace [dict get $named [lindex $entry 1 0]] columns $columns]
+            lassign [cap_size $device] below width
+            set crossing [expr {[lindex $entry 0] eq "cross" ? 2.6 : 0.0}]
+            set caps_height [expr {$caps_height + $band + $below + $crossing + 1.0}]
+            set far [expr {max($far, $reach + 2.0 + $width + 0.5)}]
+        }
+        set area [expr {($rest + max($rows_height, $caps_height)) * $far}]
+        if {$best eq "" || $area < [lindex $best 0]} {
+            set best [list $area $columns $caps_height]
+        }
+    }
+    lassign $best - columns caps_height
+    foreach name $names {
+        dict set named $name columns $columns
     }
     set top [expr {$base + max($rows_height, $caps_height)}]
 
@@ -1312,7 +1358,8 @@ proc lusna::layout::cap_pair {entry named inner top trunks {low ""}} {
 # capacitor entries packed into bands below the rows: an entry joins the first band with room
 # on its sides within room of the channel, a pair at the same offset on both sides; a cross
 # pair, or a capacitor whose straps cross the axis, takes a band alone. Each band gives its
-# members by side as name and offset from the channel, inner first, and its top strap levels.
+# members by side as name, offset from the channel and columns, inner first, and its top strap
+# levels; an array takes as many columns as fit the room.
 proc lusna::layout::cap_bands {entries named room} {
     variable layout
     set gap 2.0
@@ -1335,7 +1382,10 @@ proc lusna::layout::cap_bands {entries named room} {
             }
             set members [dict create $side $name]
         }
-        set widths [dict map {side name} $members {lindex [cap_size [dict get $named $name]] 1}]
+        set columns [dict map {side name} $members {fit_columns [dict get $named $name] $room}]
+        set widths [dict map {side name} $members {
+            lindex [cap_size [dict replace [dict get $named $name] columns [dict get $columns $side]]] 1
+        }]
         set place -1
         set index 0
         foreach band $bands {
@@ -1361,13 +1411,66 @@ proc lusna::layout::cap_bands {entries named room} {
         set band [lindex $bands $place]
         set offset [tcl::mathfunc::max {*}[lmap side [dict keys $members] {dict get $band used $side}]]
         dict for {side name} $members {
-            dict lappend band $side [list $name $offset]
+            dict lappend band $side [list $name $offset [dict get $columns $side]]
             dict set band used $side [expr {$offset + [dict get $widths $side] + $gap}]
             dict set band levels [expr {max([dict get $band levels], [llength [dict get $band $side]] - 1)}]
         }
         lset bands $place $band
     }
     return $bands
+}
+
+# height of the capacitor bands from the top of the first to the bottom of the last
+proc lusna::layout::bands_height {bands named} {
+    set height 0.0
+    foreach band $bands {
+        if {[dict get $band alone]} {
+            set entry [dict get $band entry]
+            set below [lindex [cap_size [dict get $named [lindex $entry 1]]] 0]
+            set height [expr {$height + 4.0 + $below + ([lindex $entry 0] eq "cross" ? 2.6 : 0.0)}]
+            continue
+        }
+        set tallest 0.0
+        foreach side {L R} {
+            foreach member [dict get $band $side] {
+                lassign $member name - columns
+                set below [lindex [cap_size [dict replace [dict get $named $name] columns $columns]] 0]
+                set tallest [expr {max($tallest, $below + 2.6 * ([llength [dict get $band $side]] - 1))}]
+            }
+        }
+        set height [expr {$height + 4.0 + 1.6 * [dict get $band levels] + $tallest}]
+    }
+    return $height
+}
+
+# the bands whose room beside the channel gives the least area with the rows above them: a
+# wider room than the rows' own reach pays in width what it saves in height
+proc lusna::layout::cheapest_bands {entries named inner widest above} {
+    set rooms [list [expr {$widest - $inner}]]
+    foreach entry $entries {
+        foreach name [lrange $entry 1 end] {
+            set device [dict get $named $name]
+            set most [lindex [cap_grid [dict remove $device columns]] 1]
+            for {set columns 1} {$columns <= $most} {incr columns} {
+                lappend rooms [lindex [cap_size [dict replace $device columns $columns]] 1]
+            }
+        }
+    }
+    set best {}
+    foreach room [lsort -real -unique $rooms] {
+        set bands [cap_bands $entries $named $room]
+        set reach [expr {$inner + $room}]
+        foreach band $bands {
+            if {![dict get $band alone]} {
+                set reach [expr {max($reach, $inner + max([dict get $band used L], [dict get $band used R]))}]
+            }
+        }
+        set area [expr {($above + [bands_height $bands $named]) * max($widest, $reach)}]
+        if {$best eq "" || $area < [lindex $best 0]} {
+            set best [list $area $bands]
+        }
+    }
+    return [lindex $best 1]
 }
 
 # a net without a trunk is wired by one bus alone, so it must lie on one side of one row
@@ -1405,28 +1508,36 @@ proc lusna::layout::check_local {cell rows} {
     }
 }
 
-# the whole cell as devices, shapes, rings and ports, in um: a first pass finds which rows each
-# trunk reaches, and the second draws with the trunks on shared tracks
+# the whole cell as devices, shapes, rings and ports, in um. Each pass finds which rows every
+# trunk reaches and closes the trunks in on shared tracks for the next; a centre row that no
+# longer fits the narrower channel leaves its band, so the rows are drawn again until they
+# stay as the pass before them found them.
 proc lusna::layout::plan {cell devices} {
     variable layout [lusna::cell::layout_of $cell]
-    lassign [trunks] trunks channel_half
-    set rows [dict get [place $cell $devices $trunks $channel_half] rows]
-    set spans [dict map {index reached} $draw::connections {lmap span $reached {lindex $span 2}}]
-    lassign [share $trunks $spans] trunks channel_half
-    set plan [place $cell $devices $trunks $channel_half]
-    if {[dict get $plan rows] != $rows} {
-        lusna::fail "[dict get $cell name]: the rows changed when the trunks closed in"
+    lassign [trunks] first channel_half
+    set trunks $first
+    set fit Inf
+    set rows {}
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set fit [expr {min($fit, $channel_half + [rule device_gap])}]
+        set plan [place $cell $devices $trunks $channel_half $fit]
+        if {$pass > 0 && [dict get $plan rows] eq $rows} {
+            check_shared $cell $trunks $draw::connections
+            return [dict remove $plan rows]
+        }
+        set rows [dict get $plan rows]
+        set spans [dict map {index reached} $draw::connections {lmap span $reached {lindex $span 2}}]
+        lassign [share $first $spans] trunks channel_half
     }
-    check_shared $cell $trunks $draw::connections
-    return [dict remove $plan rows]
+    lusna::fail "[dict get $cell name]: the rows still change after $pass passes of closing the trunks in"
 }
 
-proc lusna::layout::place {cell devices trunks channel_half} {
+proc lusna::layout::place {cell devices trunks channel_half fit} {
     variable layout
     set named [by_name $devices]
     set edge [expr {$channel_half + [rule device_gap]}]
     set rows {}
-    foreach row [bands [rows $named $edge] $edge] {
+    foreach row [bands [rows $named $edge] $fit] {
         lappend rows [levels $row $trunks]
     }
     set edge_rows [lmap row [rows $named $edge edge] {levels $row $trunks}]
@@ -1472,8 +1583,13 @@ proc lusna::layout::place {cell devices trunks channel_half} {
     # capacitors below the rows, outside the channel
     set start [expr {$cursor + [rule row_gap]}]
     set inner [expr {-$edge - 2.0}]
-    set room [expr {max($reach(inside), $reach(outside)) - $edge - 2.0}]
-    set bands [cap_bands [dict get $layout floorplan capacitors] $named $room]
+    set widest [expr {max($reach(inside), $reach(outside))}]
+    set above [expr {-$start}]
+    foreach row $edge_rows {
+        set above [expr {$above + [dict get $row top] - [dict get $row bottom] + [rule row_gap]}]
+    }
+    set bands [cheapest_bands [dict get $layout floorplan capacitors] $named [expr {$edge + 2.0}] \
+        $widest $above]
     foreach band $bands {
         set top [expr {$start - 4.0 - 1.6 * [dict get $band levels]}]
         if {[dict get $band alone]} {
@@ -1500,12 +1616,14 @@ proc lusna::layout::place {cell devices trunks channel_half} {
                 continue
             }
             set natural [tcl::mathfunc::min {*}[lmap member $members {
-                expr {$top - [lindex [cap_size [dict get $named [lindex $member 0]]] 0] + 1.0}
+                lassign $member name - columns
+                expr {$top - [lindex [cap_size [dict replace [dict get $named $name] columns $columns]] 0] + 1.0}
             }]]
             set level 0
             foreach member $members {
-                lassign $member name offset
-                lassign [draw::caps [dict get $named $name] $sign [expr {$inner - $offset}] $top $trunks \
+                lassign $member name offset columns
+                lassign [draw::caps [dict replace [dict get $named $name] columns $columns] $sign \
+                    [expr {$inner - $offset}] $top $trunks \
                     $side [expr {$natural - 2.6 * $level}] [expr {1.6 * $level}]] strap_bottom extent
                 set reach(outside) [expr {max($reach(outside), $extent + 0.5)}]
                 set lowest [expr {min($lowest, $strap_bottom - 1.0)}]
@@ -1519,8 +1637,8 @@ proc lusna::layout::place {cell devices trunks channel_half} {
     # guard rings, by their centre lines
     set well [expr {$ring / 2.0 + 0.5}]
     set draw::tag 0
-    lassign [edge_block $named $trunks [expr {$well + 4.0}] [dict keys [dict get $cell ports]]] \
-        highest edge_reach
+    lassign [edge_block $named $trunks [expr {$well + 4.0}] [dict keys [dict get $cell ports]] \
+        [expr {max($reach(inside), $reach(outside))}] [expr {$well + 4.0 - $lowest}]] highest edge_reach
     set reach(outside) [expr {max($reach(outside), $edge_reach)}]
     set draw::tag $well_tag
     lassign [n_well $trunks $ring_bottom $reach(inside)] n_ring inner
@@ -1552,7 +1670,8 @@ proc lusna::layout::place {cell devices trunks channel_half} {
         lappend ports [list $net metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high]
     }
     return [dict create devices $draw::devices shapes $draw::shapes \
-        p_ring $p_ring n_ring $n_ring ports $ports rows [llength $placed]]
+        p_ring $p_ring n_ring $n_ring ports $ports \
+        rows [lmap row $placed {lmap instance [dict get $row instances] {dict get $instance name}}]]
 }
 
 proc lusna::layout::unit {value} {
