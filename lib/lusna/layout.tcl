@@ -824,6 +824,22 @@ proc lusna::layout::share {trunks spans} {
     return [list $result $cursor]
 }
 
+# tags of the rows where a net's two trunks are joined on met4, at the left one's top connection
+proc lusna::layout::link_tags {trunks connections} {
+    set result {}
+    set index 0
+    foreach trunk $trunks {
+        set net [dict get $trunk net]
+        if {[dict get $trunk side] eq "L" && [mirror $net] eq $net \
+                && [dict exists $connections $index] && [dict exists $connections [expr {$index + 1}]]} {
+            set top [lindex [lsort -real -index 1 [dict get $connections $index]] end]
+            lappend result {*}[lindex $top 2]
+        }
+        incr index
+    }
+    return $result
+}
+
 # trunks that share an x must keep the metal spacing in y
 proc lusna::layout::check_shared {cell trunks connections} {
     set drawn {}
@@ -1058,6 +1074,36 @@ proc lusna::layout::fit_columns {device room} {
         }
     }
     return $columns
+}
+
+# a band of capacitors packed outward from inner on both sides. Each side's bottom straps run one
+# under another below its tallest array, and its top straps one over another, so an outer
+# array's straps pass its inner ones, and all its top straps stand lift higher. Returns the
+# band's lowest edge and its reach.
+proc lusna::layout::draw::band {band named inner top trunks {lift 0.0}} {
+    set lowest $top
+    set reach 0.0
+    foreach side {L R} sign {1 -1} {
+        set members [dict get $band $side]
+        if {[llength $members] == 0} {
+            continue
+        }
+        set natural [tcl::mathfunc::min {*}[lmap member $members {
+            lassign $member name - columns
+            expr {$top - [lindex [cap_size [dict replace [dict get $named $name] columns $columns]] 0] + 1.0}
+        }]]
+        set level 0
+        foreach member $members {
+            lassign $member name offset columns
+            lassign [caps [dict replace [dict get $named $name] columns $columns] $sign \
+                [expr {$inner - $offset}] $top $trunks \
+                $side [expr {$natural - 2.6 * $level}] [expr {1.6 * $level + $lift}]] strap_bottom extent
+            set reach [expr {max($reach, $extent + 0.5)}]
+            set lowest [expr {min($lowest, $strap_bottom - 1.0)}]
+            incr level
+        }
+    }
+    return [list $lowest $reach]
 }
 
 # capacitor array of one side: generator columns, top plates strapped above, bottom plates below,
@@ -1420,6 +1466,107 @@ proc lusna::layout::cap_bands {entries named room} {
     return $bands
 }
 
+# capacitors in the room beside the rows outside the well, clear of the channel and within the
+# rows' own reach: each entry in order goes as high on its sides as the rows beside it leave room
+# for its array, and never beside a row that holds a trunk join on met4, which its straps would
+# cross. Rows are {top bottom reach tag} from the top. Returns the placed arrays as {name side
+# inner top columns tags} and the entries left for the bands below.
+proc lusna::layout::beside_caps {entries named rows channel widest avoid} {
+    variable layout
+    if {[llength $rows] == 0} {
+        return [list {} $entries]
+    }
+    set cursor(L) [lindex $rows 0 0]
+    set cursor(R) [lindex $rows 0 0]
+    set floor [lindex $rows end 1]
+    set placed {}
+    set left {}
+    foreach entry $entries {
+        set kind [lindex $entry 0]
+        if {$kind eq "side"} {
+            set members [list L [lindex $entry 1] R [lindex $entry 2]]
+        } elseif {$kind eq "single"} {
+            set name [lindex $entry 1]
+            set nets [dict get $named $name terminals]
+            set side [lusna::cell::capacitor_side $layout $nets]
+            if {[llength [lsearch -all -inline -not [lmap net $nets {expr {$side in [lusna::cell::trunk_sides $layout $net]}}] 1]] > 0} {
+                lappend left $entry
+                continue
+            }
+            set members [list $side $name]
+        } else {
+            lappend left $entry
+            continue
+        }
+        set top [tcl::mathfunc::min {*}[lmap {side name} $members {set cursor($side)}]]
+        set found {}
+        while {$found eq ""} {
+            set fits 1
+            set arrays {}
+            set lowest $top
+            foreach {side name} $members {
+                set device [dict get $named $name]
+                set columns [lindex [cap_grid $device] 1]
+                set inner 0.0
+                for {set round 0} {$round < 3} {incr round} {
+                    set below [lindex [cap_size [dict replace $device columns $columns]] 0]
+                    set inner [expr {max($channel, [beside_reach $rows [expr {$top + 2.5}] [expr {$top - $below - 1.0}]]) + 2.0}]
+                    set columns [fit_columns $device [expr {$widest - $inner}]]
+                }
+                set below [lindex [cap_size [dict replace $device columns $columns]] 0]
+                if {$inner + [lindex [cap_size [dict replace $device columns $columns]] 1] > $widest} {
+                    set fits 0
+                }
+                set lowest [expr {min($lowest, $top - $below - 1.0)}]
+                lappend arrays [list $name $side $inner $top $columns]
+            }
+            if {$lowest < $floor} {
+                break
+            }
+            set tags {}
+            set blocked {}
+            foreach row $rows {
+                lassign $row high low - tag
+                if {$low < $top + 2.5 && $high > $lowest} {
+                    lappend tags $tag
+                    if {$tag in $avoid || !$fits} {
+                        lappend blocked $low
+                    }
+                }
+            }
+            if {[llength $blocked] == 0} {
+                set found [list $arrays $tags $lowest]
+                break
+            }
+            set top [expr {[tcl::mathfunc::min {*}$blocked] - 3.0}]
+        }
+        if {$found eq ""} {
+            lappend left $entry
+            continue
+        }
+        lassign $found arrays tags lowest
+        foreach array $arrays {
+            lappend placed [concat $array [list $tags]]
+        }
+        foreach {side name} $members {
+            set cursor($side) [expr {$lowest - 4.0}]
+        }
+    }
+    return [list $placed $left]
+}
+
+# the widest reach of the rows that overlap a span of y
+proc lusna::layout::beside_reach {rows high low} {
+    set reach 0.0
+    foreach row $rows {
+        lassign $row top bottom extent
+        if {$bottom < $high && $top > $low} {
+            set reach [expr {max($reach, $extent)}]
+        }
+    }
+    return $reach
+}
+
 # height of the capacitor bands from the top of the first to the bottom of the last
 proc lusna::layout::bands_height {bands named} {
     set height 0.0
@@ -1518,21 +1665,23 @@ proc lusna::layout::plan {cell devices} {
     set trunks $first
     set fit Inf
     set rows {}
-    for {set pass 0} {$pass < 6} {incr pass} {
+    set avoid none
+    for {set pass 0} {$pass < 8} {incr pass} {
         set fit [expr {min($fit, $channel_half + [rule device_gap])}]
-        set plan [place $cell $devices $trunks $channel_half $fit]
-        if {$pass > 0 && [dict get $plan rows] eq $rows} {
+        set plan [place $cell $devices $trunks $channel_half $fit $avoid]
+        if {$pass > 1 && [dict get $plan rows] eq $rows} {
             check_shared $cell $trunks $draw::connections
             return [dict remove $plan rows]
         }
         set rows [dict get $plan rows]
-        set spans [dict map {index reached} $draw::connections {lmap span $reached {lindex $span 2}}]
+        set spans [dict map {index reached} $draw::connections {concat {*}[lmap span $reached {lindex $span 2}]}]
+        set avoid [lsort -unique [concat [expr {$avoid eq "none" ? {} : $avoid}] [link_tags $first $draw::connections]]]
         lassign [share $first $spans] trunks channel_half
     }
     lusna::fail "[dict get $cell name]: the rows still change after $pass passes of closing the trunks in"
 }
 
-proc lusna::layout::place {cell devices trunks channel_half fit} {
+proc lusna::layout::place {cell devices trunks channel_half fit {avoid none}} {
     variable layout
     set named [by_name $devices]
     set edge [expr {$channel_half + [rule device_gap]}]
@@ -1567,8 +1716,13 @@ proc lusna::layout::place {cell devices trunks channel_half fit} {
     }
     set ordinal 0
     set well_tag 0
+    set outside {}
     foreach row $placed {
         set draw::tag [incr ordinal]
+        if {[dict get $row region] ne "p"} {
+            lappend outside [list [expr {[dict get $row ytop] + [dict get $row top]}] \
+                [expr {[dict get $row ytop] + [dict get $row bottom]}] [extent [dict get $row instances]] $ordinal]
+        }
         if {[dict get $row region] eq "p"} {
             set well_tag [expr {$ordinal + 0.5}]
         }
@@ -1588,10 +1742,39 @@ proc lusna::layout::place {cell devices trunks channel_half fit} {
     foreach row $edge_rows {
         set above [expr {$above + [dict get $row top] - [dict get $row bottom] + [rule row_gap]}]
     }
-    set bands [cheapest_bands [dict get $layout floorplan capacitors] $named [expr {$edge + 2.0}] \
-        $widest $above]
-    foreach band $bands {
-        set top [expr {$start - 4.0 - 1.6 * [dict get $band levels]}]
+    set entries [dict get $layout floorplan capacitors]
+    set beside {}
+    if {$avoid ne "none"} {
+        lassign [beside_caps $entries $named $outside $edge $widest $avoid] beside entries
+    }
+    foreach array $beside {
+        lassign $array name side from top columns tags
+        set draw::tag $tags
+        lassign [draw::caps [dict replace [dict get $named $name] columns $columns] \
+            [expr {$side eq "L" ? 1 : -1}] [expr {-$from}] $top $trunks $side] - extent
+        set reach(outside) [expr {max($reach(outside), $extent + 0.5)}]
+    }
+    set draw::tag $ordinal
+
+    # capacitors whose bottom plate is the substrate go last, over the channel, since only the
+    # substrate's own trunk runs on below them; their top straps stand higher, so that the
+    # trunks that end on them keep the capacitor's spacing to unrelated met3
+    set substrate [dict get $layout substrate]
+    set grounded [lmap entry $entries {
+        if {[lindex $entry 0] ne "single" \
+                || [lindex [dict get $named [lindex $entry 1] terminals] 1] ne $substrate} continue
+        set entry
+    }]
+    set centre [lrange [cap_bands $grounded $named [expr {$widest - 1.0}]] 0 0]
+    set centred [lmap member [concat {*}[lmap band $centre {concat [dict get $band L] [dict get $band R]}]] {
+        lindex $member 0
+    }]
+    set rest [lmap entry $entries {expr {[lindex $entry 1] in $centred ? [continue] : $entry}}]
+    set bands [cheapest_bands $rest $named [expr {$edge + 2.0}] $widest $above]
+    set last [llength $bands]
+    foreach band [concat $bands $centre] {
+        set lift [expr {[incr last -1] < 0 ? 2.0 : 0.0}]
+        set top [expr {$start - 4.0 - 1.6 * [dict get $band levels] - $lift}]
         if {[dict get $band alone]} {
             set entry [dict get $band entry]
             if {[lindex $entry 0] eq "cross"} {
@@ -1606,31 +1789,10 @@ proc lusna::layout::place {cell devices trunks channel_half fit} {
             set start [expr {$strap_bottom - 1.0}]
             continue
         }
-
-        # each side's bottom straps run one under another below its tallest capacitor, and its
-        # top straps one over another, so an outer capacitor's straps pass its inner ones
-        set lowest $start
-        foreach side {L R} sign {1 -1} {
-            set members [dict get $band $side]
-            if {[llength $members] == 0} {
-                continue
-            }
-            set natural [tcl::mathfunc::min {*}[lmap member $members {
-                lassign $member name - columns
-                expr {$top - [lindex [cap_size [dict replace [dict get $named $name] columns $columns]] 0] + 1.0}
-            }]]
-            set level 0
-            foreach member $members {
-                lassign $member name offset columns
-                lassign [draw::caps [dict replace [dict get $named $name] columns $columns] $sign \
-                    [expr {$inner - $offset}] $top $trunks \
-                    $side [expr {$natural - 2.6 * $level}] [expr {1.6 * $level}]] strap_bottom extent
-                set reach(outside) [expr {max($reach(outside), $extent + 0.5)}]
-                set lowest [expr {min($lowest, $strap_bottom - 1.0)}]
-                incr level
-            }
-        }
-        set start $lowest
+        set from [expr {$lift > 0 ? -1.0 : $inner}]
+        lassign [draw::band $band $named $from $top $trunks $lift] lowest extent
+        set reach(outside) [expr {max($reach(outside), $extent)}]
+        set start [expr {min($start, $lowest)}]
     }
     set lowest $start
 
@@ -1671,7 +1833,8 @@ proc lusna::layout::place {cell devices trunks channel_half fit} {
     }
     return [dict create devices $draw::devices shapes $draw::shapes \
         p_ring $p_ring n_ring $n_ring ports $ports \
-        rows [lmap row $placed {lmap instance [dict get $row instances] {dict get $instance name}}]]
+        rows [list [lmap row $placed {lmap instance [dict get $row instances] {dict get $instance name}}] \
+            [lmap array $beside {lreplace $array 2 3}]]]
 }
 
 proc lusna::layout::unit {value} {
