@@ -20,7 +20,7 @@ namespace eval lusna::layout {
 
     # rule values shared by the planner, in um
     variable rules {
-        side_width 30 center_width 80 device_gap 1.0 row_gap 0.8
+        side_width 40 center_width 80 device_gap 1.0 row_gap 0.8
         bus_gap 0.4 bus 0.5 trunk_gap 0.6 ring 0.8 tap 0.5 tall 8
     }
 }
@@ -243,9 +243,8 @@ proc lusna::layout::chunks {device limit} {
         return [lrepeat [dict get $device m] 1]
     }
     set total [expr {[dict get $device nf] * [dict get $device m]}]
-    set geometry [finger $device 2]
-    set pitch [expr {[dict get $geometry half_width] - [dict get [finger $device 1] half_width]}]
-    set edge [expr {2 * ([dict get $geometry half_width] - $pitch / 2.0)}]
+    set pitch [expr {2 * ([dict get [finger $device 2] half_width] - [dict get [finger $device 1] half_width])}]
+    set edge [expr {2 * [dict get [finger $device 1] half_width]}]
     set most [expr {max(1, int(($limit - $edge) / $pitch) + 1)}]
     set rows [expr {($total + $most - 1) / $most}]
     set result {}
