@@ -49,14 +49,14 @@ The lead capacitors (1.45 times the baseband capacitance) cancel the pole of RF 
 Layout
 ------
 
-The layout is drawn flat from the four instances by the project's row-and-trunk generator. Every device on the baseband nodes but the input pair stands in the edge region above the n-well: the tap switches of both banks, the op-amp's lift sinks, the lead resistors and the servo's sense resistors, in that order from the top. The op-amp's input pair and its common-mode sense are its first two p rows, directly below the edge, and the decoder's rows follow the op-amp's. The strings of both banks are four rows each below the n rows, with the capacitors below them. The two lead capacitors sit side by side as a mirrored pair, and the strap of each bottom plate crosses the axis to the output trunk on the far side, the right one 2.6 µm below the left one. Each bank is wired across the axis, from an output on one side to the baseband node on the other, so its rows are drawn as centre rows and not mirrored. The guard rings of the op-amp enclose the whole inductor. At commit 9d94869 the cell covers 342,932 µm² (329,350 µm² at c90e8e5, before the string took three segments a unit), and the op-amp alone 165,104 µm².
+The layout is drawn flat from the four instances by the project's row-and-trunk generator. Every device on the baseband nodes but the input pair stands in the edge region above the n-well: the tap switches of both banks, the op-amp's lift sinks, and the lead and servo sense resistors in one side row, in that order from the top. The op-amp's input pair and its common-mode sense are its first two p rows, directly below the edge, and the decoder's rows share bands with the op-amp's. The strings of both banks are five rows each below the n rows, under the row of the op-amp's tall resistors. The op-amp's sense capacitors stand beside its n rows, and the other capacitors in bands below the strings, those on the substrate over the channel. The two lead capacitors sit side by side as a mirrored pair, and the strap of each bottom plate crosses the axis to the output trunk on the far side, the right one 2.6 µm below the left one. Each bank is wired across the axis, from an output on one side to the baseband node on the other, so its rows are drawn as centre rows and not mirrored. The guard rings of the op-amp enclose the whole inductor. At commit ee007a8 the cell covers 219,610 µm² (342,932 µm² at 9d94869), and the op-amp alone 86,096 µm².
 
 Testbenches
 -----------
 
 The ``inductor`` testbench drives a differential AC current into BBP and BBN of the extracted inductor with the extracted bias, steps the code by the dc values of its select sources with alter, so the netlist is loaded once and a mismatch sample keeps its mismatch, and reads L as half of Im(Zdiff)/(2π·1 MHz) and the loss as half of Re(Zdiff) at 100 kHz from one sweep per code. It prints every code's L and loss, the code nearest 4 µH, that code's L and loss, and the span of the eight codes. The ``supply`` testbench reads the VDDA current of the inductor and bias at typical's code.
 
-The ``baseband`` testbench reads what the inductor puts on each baseband node at the sum of the clock and the desired tone, 908 MHz, where the notch converts the desired tone a second time. It searches the code at 1 MHz as the ``inductor`` testbench does, with no capacitor of its own on the nodes, and then drives the same differential current at 908 MHz. It prints the half circuit's admittance 2/Zdiff as |Y|/(2πf) in pF, with the same figure for its real and imaginary parts, since a resistive branch loads the port as much as a capacitance of equal admittance. The row ``baseband_admittance`` holds it to the inductor's share of the node budget, which leaves out the switch quad and the notch's own wiring. The reading includes the inductor's own path through RF, which at 908 MHz is about RF to the low-impedance output (0.1 to 0.2 pF at the trimmed codes). After extraction on the sources of commit 9d94869 it read 0.76, 0.67, 0.68 and 0.74 pF at tt, ss_125, ff_m40 and ff_125 (1.04, 1.00, 0.82 and 1.02 pF at commit c90e8e5, with 34.9 µm tap switches), and on the schematic 0.31 pF at tt and 0.36 pF at ss_125 (0.41 and 0.49 pF before). The real part is 0.18 pF of the 0.31 pF at tt, most of it RF's path to the output, about 1/(2πf·RF) or 0.13 pF at the trimmed code. Copies of the extracted tt deck with some wiring capacitors left out show where the rest lies:
+The ``baseband`` testbench reads what the inductor puts on each baseband node at the sum of the clock and the desired tone, 908 MHz, where the notch converts the desired tone a second time. It searches the code at 1 MHz as the ``inductor`` testbench does, with no capacitor of its own on the nodes, and then drives the same differential current at 908 MHz. It prints the half circuit's admittance 2/Zdiff as |Y|/(2πf) in pF, with the same figure for its real and imaginary parts, since a resistive branch loads the port as much as a capacitance of equal admittance. The row ``baseband_admittance`` holds it to the inductor's share of the node budget, which leaves out the switch quad and the notch's own wiring. The reading includes the inductor's own path through RF, which at 908 MHz is about RF to the low-impedance output (0.1 to 0.2 pF at the trimmed codes). After extraction on the sources of commit ee007a8 it read 0.75, 0.65, 0.65 and 0.73 pF at tt, ss_125, ff_m40 and ff_125 (0.76, 0.67, 0.68 and 0.74 pF at 9d94869 before the compact layout, 1.04, 1.00, 0.82 and 1.02 pF at commit c90e8e5, with 34.9 µm tap switches), and on the schematic 0.31 pF at tt and 0.36 pF at ss_125 (0.41 and 0.49 pF before). The real part is 0.18 pF of the 0.31 pF at tt, most of it RF's path to the output, about 1/(2πf·RF) or 0.13 pF at the trimmed code. Copies of the extracted tt deck of 9d94869 with some wiring capacitors left out show where the rest lies:
 
 .. list-table:: Inductor's admittance at 908 MHz, tt, 9d94869
    :header-rows: 1
@@ -74,7 +74,7 @@ The ``baseband`` testbench reads what the inductor puts on each baseband node at
    * - none
      - 0.355
 
-The tap nodes carry 0.27 to 0.32 pF of wiring each along their trunks from the tap switches in the edge down to the strings, and BBP 0.12 pF. Drawing the strings in the edge under their switches cut the tap nodes to 0.08 to 0.13 pF and the admittance to 0.72 pF at tt, but the strings then stood between the coupling capacitors and widened the notch from 452 to 608 µm, so that layout was not kept. The row stands in the pending list with these figures.
+The tap nodes carry 0.27 to 0.32 pF of wiring each along their trunks from the tap switches in the edge down to the strings, and BBP 0.12 pF. In the compact layout of ee007a8 they carry 0.28 to 0.34 pF in the notch, a third of it to each neighbouring tap node's trunk, since the tap switches and the strings are still the stack's height apart. Drawing the strings in the edge under their switches cut the tap nodes to 0.08 to 0.13 pF and the admittance to 0.72 pF at tt, but the strings then stood between the coupling capacitors and widened the notch from 452 to 608 µm, so that layout was not kept. With the devices alone reading 0.31 pF on the schematic, the row is out of reach of the present input side whatever the layout, and it stands in the pending list with these figures.
 
 The ``trim`` testbench is the independent check of the code. It replaces the banks by a continuous feedback resistance around the extracted op-amp, finds by bisection the resistance that gives 4 µH, measures the resistance of each tap of an extracted bank at the loss frequency, and prints the code of the tap nearest the bisection's resistance. ``lusna trim`` compares that code with the inductor testbench's code at every corner, and ``lusna compare`` holds the measured L and loss against the record's prediction at the testbench's own code.
 

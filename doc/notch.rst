@@ -284,41 +284,43 @@ Measured from the port's peak, the attenuation row holds at −20° and at +10°
 Layout
 ------
 
-The notch is drawn flat and symmetric about the vertical RF axis, as one stack of device rows over a channel of met3 trunks. The edge region at the top, above the n-well, holds every device on the baseband nodes but the input pair. The quad is its first row, right under the top straps of the coupling capacitors beside it, so XP runs only a few micrometres, and RFP and RFN enter at the top edge. The tap switches of both banks follow, then the op-amp's lift sinks, the lead resistors and the servo's sense resistors. The op-amp's input pair and its common-mode sense are the first rows inside the n-well, directly below the edge. The rest of the op-amp, the decoder and the bias follow region by region, then the resistor rows with the trim strings, then the capacitors.
+The notch is drawn flat and symmetric about the vertical RF axis, as one stack of device rows over a channel of met3 trunks. The edge region at the top, above the n-well, holds every device on the baseband nodes but the input pair. The quad is its first row, right under the top straps of the coupling capacitors beside it, so XP runs only a few micrometres, and RFP and RFN enter at the top edge. The tap switches of both banks follow, then the op-amp's lift sinks, and the lead and servo sense resistors in one side row. The op-amp's input pair and its common-mode sense are the first rows inside the n-well, directly below the edge. The rest of the op-amp, the decoder and the bias follow region by region, then the resistor rows with the trim strings.
 
-Only a net that leaves its row has a trunk, and buses that never overlap share a level. A centre row that fits inside the channel shares the band of an earlier side row, and each group of a band keeps a tap strip of its own. The trim strings are folded into four rows each at taps, so no row is a whole string. The baseband trunks are 4 µm wide and run only through the edge and the first p rows.
+Only a net that leaves its row has a trunk, and buses that never overlap share a level. The planner draws the cell in passes. The first finds the rows each trunk reaches, and in the next the trunks whose rows never meet share a track of the channel, an entry taking the innermost free track in the order the rows start. A centre row that fits inside the channel shares the band of an earlier side row, resistor rows included, and is drawn again outside it if the closer channel no longer holds it. Side rows reach 40 µm and centre rows 80 µm at the real finger pitch. The trim strings are folded into five rows each. The baseband trunks are 4 µm wide and run only through the edge and the first p rows.
 
-The figures below are from ``make signoff`` on the sources of commit 9d94869, whose table and values are in ``doc/runs/notch433/`` (the area from its DRC, the wiring from ``lusna wiring`` on its netlist with wire resistance, which the ``wiring`` testbench reads).
+Each capacitor array takes the column count that gives the least area for the whole cell. The coupling capacitors stand beside the edge's rows in two columns. Below the well an array stands beside the rows where they leave it room clear of the channel, though never beside a row where a net's two trunks are joined on met4, since its straps cross the rows on met4. The other arrays pack outward from the channel in shared bands below the rows, an outer array's straps passing over the inner ones on levels of their own. The arrays whose bottom plate is the substrate come last and stand over the channel, since only the substrate's trunk runs on below them, with their top straps 2 µm higher so that the trunks that end there keep the capacitor's 1.34 µm from unrelated met3.
+
+The figures below are from ``make signoff`` on the sources of commit ee007a8, whose table and values are in ``doc/runs/notch433/`` (the area from its DRC, the wiring from ``lusna wiring`` on its netlist with wire resistance, which the ``wiring`` testbench reads).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Area (µm²)
-     - At c90e8e5 (µm²)
+     - At 9d94869 (µm²)
    * - lusna_notch433
+     - 283,134
      - 529,364
-     - 519,584
    * - lusna_inductor
+     - 219,610
      - 342,932
-     - 329,350
    * - lusna_opamp
+     - 86,096
      - 165,104
-     - 165,100
    * - lusna_coupling
-     - 29,485
+     - 28,869
      - 29,485
    * - lusna_bias
-     - 26,957
+     - 23,207
      - 26,957
    * - lusna_bank
+     - 28,366
      - 34,932
-     - 19,093
    * - lusna_decoder
-     - 4,095
+     - 3,705
      - 4,095
    * - lusna_quad
-     - 2,684
+     - 2,299
      - 2,684
 
 .. list-table::
@@ -326,30 +328,30 @@ The figures below are from ``make signoff`` on the sources of commit 9d94869, wh
 
    * - Net
      - Wiring (pF)
-     - At c90e8e5 (pF)
+     - At 9d94869 (pF)
      - At 64d8cf7 (pF)
    * - BBP
+     - 0.339
      - 0.371
-     - 0.415
      - 1.20
    * - BBN
+     - 0.337
      - 0.371
-     - 0.415
      - 1.20
    * - RFP
+     - 1.181
      - 1.213
-     - 1.215
      - 1.10
    * - RFN
+     - 1.182
      - 1.214
-     - 1.216
      - 1.10
 
-The bank grew when its tap switches shrank from 34.9 to 8.47 µm (doc/inductor.rst, Trim): the string now has three segments a unit in four rows. The smaller switch row shortened the baseband nets by 0.044 pF.
+The notch is 282 µm wide and 1005 µm tall. The channel narrowed from 220 to 176 µm when trunks came to share tracks. The capacitors that stood in bands 400 µm tall below the rows now take three bands: the compensation capacitors, the lead capacitors, and over the channel the op-amp's and the bias's capacitors on the substrate. The sense capacitors stand beside the op-amp's n rows. The stack from the top is the edge with the coupling capacitors (220 µm), the op-amp's p rows with the decoder's and the bias's (200 µm), the n rows (130 µm), one row of tall servo, zero and bias resistors (87 µm), the strings (140 µm) and the capacitors (215 µm). It misses the 0.2 mm² row. What remains is the single stack, whose regions stand one below another over one channel. The reference receiver's 0.16 mm² needs blocks placed side by side.
 
-The port nets include the bottom plates of the coupling capacitors, which the plan puts at the port, and the met4 straps that run from those plates to the bottom of the edge. The netlist with wire resistance holds 145,879 resistors (139,990 at c90e8e5, 130,003 of them on VDDA and VSS). The notch is 452 µm wide, set by the coupling capacitors in the edge, and 1171 µm tall. It misses the 0.2 mm² row and the 0.09 pF baseband rows. What remains is the generator's single stack: each region's rows stand one below the other over one trunk channel (220 µm wide), the capacitors stand below all the rows, and the selected tap node's trunk runs from the tap switches in the edge down to its string.
+Of the 0.339 pF of wiring on BBP, 0.113 pF couples to XP and XN, most of it in the quad's own rows, where the drain and source strips of each 270 µm switch alternate. A further 0.074 pF is to VSS and 0.018 pF to VDDA, along the trunk from the quad through the edge to the input pair, and 0.011 pF to BBN (the coupling capacitances summed by neighbour from the netlist of ee007a8 by a script outside the repository). The quad's share alone is past the 0.09 pF row, so the row is out of reach with switches as wide as the depth needs. Each tap node carries 0.28 to 0.34 pF, a third of it to each neighbouring tap node's trunk, along its run from the tap switches in the edge down to its string. The port nets include the bottom plates of the coupling capacitors, which the plan puts at the port, and the met4 straps that run from those plates to the bottom of the edge. The netlist with wire resistance holds 149,486 resistors (145,879 at 9d94869).
 
-Two trials were not kept. Drawing each centre band's tap strip across the channel tied more contacts together and raised the resistors of the rc netlist from 139,990 to 307,442. Moving the trim strings into the edge, under the tap switches, cut the inductor's admittance at 908 MHz from 1.04 to 0.95 pF at tt, but made the edge taller, which lengthened the coupling capacitors' bottom-plate straps and the RFP trunk (1.31 pF on RFP and a longer port path), so it was set aside.
+Two trials were not kept. Drawing each centre band's tap strip across the channel tied more contacts together and raised the resistors of the rc netlist from 139,990 to 307,442. Moving the trim strings into the edge, under the tap switches, cut the inductor's admittance at 908 MHz from 1.04 to 0.95 pF at tt at c90e8e5, but made the edge taller, which lengthened the coupling capacitors' bottom-plate straps and the RFP trunk (1.31 pF on RFP and a longer port path), so it was set aside.
 
 The layout differs from the plan in these points:
 

@@ -96,7 +96,7 @@ The decoder is built of its own gates, with no standard cell of the kit. Each co
 Layout
 ------
 
-The bank has no pfet, so its description leaves the well empty and the layout draws no n-well and only the substrate guard ring. The forty-seven units stand in string order (RD1, R1 to R45, RD2) in four resistor rows, folded after R14, R24 and R33, with one width, length and orientation, and the three segments of a unit side by side. Each row is a ``string`` entry of the floorplan, which is never split at the width limit of other rows and never mirrored. Every other segment is wired end for end, so each joint between neighbours lies on one side of its row and is joined by a short met2 bus. Only the eight tap nodes, OUT, BB, the gates and VSS have met3 trunks, and the folds fall on the taps N14, N24 and N33. The two dummies stand at the ends of the whole string, not of each row. The layout refuses a string whose segments differ in w, l or m over all its rows. The switches form one n row, and every net that leaves its row reaches its met3 trunk on met2 buses like the op-amp's.
+The bank has no pfet, so its description leaves the well empty and the layout draws no n-well and only the substrate guard ring. The forty-seven units stand in string order (RD1, R1 to R45, RD2) in five resistor rows, folded after R10, R20, R28 and R39, with one width, length and orientation, and the three segments of a unit side by side. Each row is a ``string`` entry of the floorplan, which is never split at the width limit of other rows and never mirrored. Every other segment is wired end for end, so each joint between neighbours lies on one side of its row and is joined by a short met2 bus. Only the eight tap nodes, N10, OUT, BB, the gates and VSS have met3 trunks. The folds fall on N10 and on the taps N20, N28 and N39, which keeps the widest row at eleven units (about 277 µm), inside the notch's width. The two dummies stand at the ends of the whole string, not of each row. The layout refuses a string whose segments differ in w, l or m over all its rows. The switches form one n row, and every net that leaves its row reaches its met3 trunk on met2 buses like the op-amp's.
 
 The decoder's pfets stand in two rows inside the n-well ring (the inverters with gates 0 to 3, then gates 4 to 7), and its nfets in two rows below in the same order.
 
