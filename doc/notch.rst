@@ -396,7 +396,49 @@ The testbench first reads L at 1 MHz for all eight codes with the clocks low and
 Timing
 ------
 
-One transient of the extracted notch is far too long for CI. On this machine a 20 ns stretch of the notch-on state of the extracted netlist at tt took 44 s of transient analysis (1316 time points, 4079 iterations), and loading the netlist and the code search take about 2.5 minutes more, so one 2.02 µs run needs about 75 minutes of one core. The schematic netlist runs the same testbench in 4 to 7 minutes. The specification's rows need 13 such runs at the CI corners (four corners, four mismatch samples, the −15 dBm stretch level at tt and the half_switch fault's four corners), about 16 core-hours against CI's 60 minutes on 2 cores, so the notch testbench runs in ``signoff/notch433_transient.toml`` through ``make transient`` and not in CI. The windows cannot shrink: 500 ns is one period of the 2 MHz grid that the desired tone, the blocker and the LO share, and the testbench needs a clocks-low window, one of settling and two notch-on windows.
+One transient of the extracted notch is far too long for CI. On this machine a 20 ns stretch of the notch-on state of the extracted netlist at tt took 44 s of transient analysis (1316 time points, 4079 iterations), and loading the netlist and the code search take about 2.5 minutes more, so one 2.02 µs run needs about 75 minutes of one core. The schematic netlist runs the same testbench in 4 to 7 minutes. The specification's rows need 13 such runs at the CI corners (four corners, four mismatch samples, the −15 dBm stretch level at tt and the half_switch fault's four corners), about 16 core-hours against CI's 60 minutes on 2 cores, so the notch testbench runs in ``signoff/notch433_transient.toml`` through ``make transient`` and not in CI. The windows cannot shrink while the tones stay where the specification puts them: 500 ns is one period of the 2 MHz grid that the desired tone, the blocker and the LO share, and the testbench needs a clocks-low window, one of settling and two notch-on windows. The short form below moves the tones instead.
+
+Short form
+----------
+
+The ``notch_short`` testbench is the same deck with the tones moved onto a 40 MHz grid. The clock and the blocker are at 480 MHz, the first multiple of 40 MHz at or above the specification's 474 MHz, and the desired tone keeps its 40 MHz offset below them at 440 MHz. The LO is one grid step below the desired tone, at 400 MHz, so the IF is 40 MHz. The port, the levels, the mixer neighbour, the clock edges and overlap and every figure are those of the full form. Each window is 25 ns. The transient holds the 20 ns lead, one clocks-low window, 400 ns of settling after the clocks start and two notch-on windows, 495 ns in all against the full form's 2021 ns. ``lusna benches`` refuses a grid that does not divide the desired tone's offset or that leaves no LO below the desired tone. With eight windows of settling (295 ns in all) the blocker still drifted by 0.13 dB between the last two windows, and the losses read 0.27 dB low on the schematic at tt and 0.42 dB low after extraction, so the form settles for sixteen.
+
+Both forms ran at tt and ss_125 on the sources of commit ee007a8, on the schematic with the 0.09 pF wiring share (``signoff sim signoff/notch433_transient.toml notch_short --schematic --corner C --samples 0 --at cwire=9e-14``, the full form's figures from the same schematic at 9d94869, which has the same sizing record) and on the notch extracted with capacitance only (``--at pblk_dbm=-20`` in place of ``--schematic``). The blocker is at −20 dBm in every run.
+
+.. list-table:: Short form against full form (short, full)
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt
+     - Schematic, ss_125
+     - Extracted, tt
+     - Extracted, ss_125
+   * - Blocker attenuation (dB)
+     - 13.47, 13.28
+     - 13.07, 12.90
+     - 16.45, 16.42
+     - 15.85, 15.84
+   * - Desired loss against clocks low (dB)
+     - 2.94, 3.00
+     - 3.02, 3.12
+     - 3.73, 3.73
+     - 3.61, 3.60
+   * - Desired loss against no notch (dB)
+     - 3.41, 3.47
+     - 3.52, 3.56
+     - 5.26, 5.25
+     - 5.21, 5.20
+   * - Blocker drift between the last two windows (dB)
+     - 0.004, not kept
+     - 0.001, not kept
+     - 0.031, 0.011
+     - 0.021, 0.009
+
+After extraction the two forms agree within 0.03 dB in every figure at both corners, and on the schematic within 0.19 dB in attenuation and 0.10 dB in the losses. One extracted short-form run, its extraction and code search included, took 7 minutes of one core at tt and at ss_125, against about 50 minutes for the full form.
+
+The short form runs apart from CI like the full form. CI extracts the notch with its wire resistance, on which the transient runs about 53 s a simulated ns (miss:notch_rc_transient), so even the short form would take about 7 hours of one core there. Its rows therefore stay in the pending list, judged by the full form outside CI.
+
+With the quad's switches at half width (the ``half_switch`` fault's patch applied to a copy of ee007a8's sources), the short form on the notch extracted with capacitance only read 15.05 dB of attenuation at tt and 13.85 dB at ss_125, with desired losses of 3.32 and 3.16 dB against clocks low and 4.42 and 4.30 dB against no notch. The fault therefore passes the 12 dB row and is not caught, as ``miss:half_switch`` records; the switch is not narrowed to catch it. The sizing record predicts 11.97 and 11.36 dB at half width, since its depth model leaves out the clocks' overlap.
 
 The netlist with wire resistance is far slower. On the layout of commit a5395b0 it held 131,461 resistors on 5,700 nodes (139,990 resistors at c90e8e5). Each Newton iteration factors 9,653 equations with 1.1 million entries after fill-in, about 0.3 s with KLU, and ngspice's own solver took 11 minutes for the first operating point. Seeded on the op-amp and the bias alone, KLU failed Newton's method and needed about 200 s of gmin stepping at each code. The testbench therefore solves with KLU and seeds every net that the extraction keeps by name with the notch schematic's operating point at the code of each analysis, and the eight runs of the code search then took 79 s together at tt, reading the inductances that gmin stepping reads. The transient stays out of reach: 5 ns of the notch-on state took about 260 s of transient analysis against 7.5 s on the capacitance-only netlist, so one 2.02 µs run would need about 30 hours of one core. As benchmark figures, the transient costs about 880 core-minutes a simulated µs on the netlist with wire resistance and 25 to 30 on the capacitance-only netlist with KLU (1.5 to 1.8 s a simulated ns over 50 ns at tt, against 2.85 s with ngspice's own solver).
 
@@ -497,7 +539,55 @@ With the tap switches at their 0.08 pF share the notch testbench ran on the layo
      - 0.413, 1.110; 0.372, 0.840
      - 0.333 to 1.40
 
-The smaller tap switches took 0.5 dB off both losses after extraction, twice what they took on the schematic, since the inductor's layout no longer carries the wide switch row, and the attenuation rose by 0.7 to 0.9 dB. The loss against no notch still misses its row by 2.3 dB, and the difference from the schematic (about 1.8 dB) is what extraction adds: 0.371 pF of wiring on each baseband node, the inductor's tap nodes, and 1.21 pF on each port net.
+The smaller tap switches took 0.5 dB off both losses after extraction, twice what they took on the schematic, since the inductor's layout no longer carries the wide switch row, and the attenuation rose by 0.7 to 0.9 dB. The loss against no notch still misses its row by 2.3 dB, and the difference from the schematic (about 1.8 dB) is what extraction adds: 0.371 pF of wiring on each baseband node and the inductor's tap nodes.
+
+The compact layout of commit ee007a8 was run the same way through ``signoff sim signoff/notch433_transient.toml notch --corner C --samples 0 --at pblk_dbm=-20``, and its values and tables replace the earlier ones in ``doc/runs/notch433_transient/`` (the −15 dBm stretch row, which that command judges at −20 dBm, is left out of them).
+
+.. list-table:: Extracted compact notch (ee007a8), blocker at −20 dBm
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_125
+     - At 9d94869 (tt, ss_125)
+     - Limit
+   * - Blocker attenuation (dB)
+     - 16.42
+     - 15.84
+     - 16.35, 15.76
+     - at least 12
+   * - Desired loss against clocks low (dB)
+     - 3.73
+     - 3.60
+     - 3.73, 3.61
+     - −3 to 3
+   * - Desired loss against no notch (dB)
+     - 5.25
+     - 5.20
+     - 5.33, 5.28
+     - −3 to 3
+   * - IF drop against clocks low (dB)
+     - 3.88
+     - 3.82
+     - 3.90, 3.85
+     -
+   * - Blocker drift between the last two windows (dB)
+     - 0.011
+     - 0.009
+     - 0.011, 0.008
+     -
+   * - Code and its L (µH)
+     - 4, 4.22
+     - 0, 3.94
+     - 4, 4.22; 0, 3.95
+     -
+   * - Lowest and highest op-amp output (V)
+     - 0.399, 1.133
+     - 0.363, 0.854
+     - 0.399, 1.133; 0.364, 0.853
+     - 0.333 to 1.40
+
+The compact layout moved every figure by less than 0.1 dB. The baseband wiring fell by 0.03 pF and the inductor's admittance by 0.01 pF, too little to matter, so the desired losses are held by the devices on the baseband nodes and the quad's own wiring rather than by the length of the nets. Of the 1.18 pF of wiring on RFP, 0.89 pF lies across the coupling capacitor to XP and only 0.21 pF to VSS, so the port's own wiring takes little of the loss against no notch.
 
 After the compact rows the notch testbench ran on the layout of commit c90e8e5, extracted with capacitance only, at tt and ss_125 with the blocker at −20 dBm, through ``signoff sim signoff/notch433_transient.toml notch --corner CORNER --samples 0 --at pblk_dbm=-20``. Each run took about 75 minutes of one core at low priority beside other work. Those values and tables were replaced in ``doc/runs/notch433_transient/`` by the runs above. The −15 dBm level, ff_m40, ff_125, the mismatch samples and the half_switch fault were not run.
 
@@ -661,4 +751,4 @@ The first notch's run, before the servo, is kept below for comparison. It ran af
 
 The two finished mismatch samples at tt read 14.61 and 14.73 dB. The 20 dB stretch row misses at every corner (13.65 to 14.35 dB). The blocker attenuation passes at every CI corner with 1.6 dB or more to spare, and the code of the notch testbench's own search equals the inductor testbench's at each corner.
 
-``lusna compare`` holds the depth as the ratio of residual amplitudes. In the first run the prediction was 1.09 to 1.23 times the simulated residual, at c90e8e5 1.30 and 1.31 times, and at 9d94869 1.48 and 1.45 times at tt and ss_125, outside 15 % (``model:depth_tt``, ``model:depth_ss_125``). The model leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling. The sizing therefore draws the switch wider than the depth needs, which the 200 µm runs on the schematic above show.
+``lusna compare`` holds the depth as the ratio of residual amplitudes. In the first run the prediction was 1.09 to 1.23 times the simulated residual, at c90e8e5 1.30 and 1.31 times, at 9d94869 1.48 and 1.45 times, and at ee007a8 1.50 and 1.46 times at tt and ss_125, outside 15 % (``model:depth_tt``, ``model:depth_ss_125``). The model leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling. The sizing therefore draws the switch wider than the depth needs, which the 200 µm runs on the schematic above show.

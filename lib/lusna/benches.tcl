@@ -132,7 +132,8 @@ proc lusna::benches::decks {spec record {rest {}} {bias {}} {whole {}}} {
         trim [trim $spec $record $rest $bias] \
         supply [supply $spec $record $rest $bias] \
         baseband [baseband $spec $record $rest $bias] \
-        notch [notch $spec $record $rest $bias $whole]]
+        notch [notch $spec $record $rest $bias $whole] \
+        notch_short [notch_short $spec $record $rest $bias $whole]]
 }
 
 # inner nets of the cell at rest in closed loop, from one operating point of its schematic netlist at typical

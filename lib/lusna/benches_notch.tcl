@@ -7,6 +7,43 @@ namespace eval lusna::benches {
         step_ps        10
         max_step_ps    50
     }
+
+    # the short form moves the tones onto a coarse grid, keeping the clock's offset from the
+    # desired tone, so that its windows are short. It settles for sixteen of them (400 ns): after
+    # eight the blocker still drifted by 0.13 dB between the last two windows on the schematic.
+    variable short_form {
+        grid_mhz       40
+        settle_windows 16
+    }
+}
+
+# the tones of the short form: the clock on the grid at or above the specification's, the desired
+# tone the specification's offset below it, and the LO one grid step below the desired tone
+proc lusna::benches::short_tones {spec grid} {
+    set clock [expr {[dict get $spec clock_frequency] * 1e6}]
+    set offset [expr {$clock - [dict get $spec desired_frequency] * 1e6}]
+    set steps [expr {round($offset / $grid)}]
+    if {$steps < 1 || abs($steps * $grid - $offset) > 1.0} {
+        lusna::fail [format "notch testbench: a %.6g MHz grid does not divide the %.6g MHz offset of the desired tone" \
+            [expr {$grid / 1e6}] [expr {$offset / 1e6}]]
+    }
+    set clock [expr {ceil($clock / $grid - 1e-9) * $grid}]
+    set desired [expr {$clock - $steps * $grid}]
+    set lo [expr {$desired - $grid}]
+    if {$lo <= 0} {
+        lusna::fail [format "notch testbench: a %.6g MHz grid leaves no LO below the desired tone" [expr {$grid / 1e6}]]
+    }
+    return [dict create clock $clock desired $desired lo $lo]
+}
+
+# the short form of the notch testbench: the tones on the coarse grid, the same port, levels,
+# mixer neighbour, windows and figures
+proc lusna::benches::notch_short {spec record {rest {}} {bias {}} {whole {}}} {
+    variable short_form
+    set grid [expr {[dict get $short_form grid_mhz] * 1e6}]
+    set tones [short_tones $spec $grid]
+    set form [dict merge $tones [dict create settle_windows [dict get $short_form settle_windows]]]
+    return [notch $spec $record $rest $bias $whole $form]
 }
 
 # greatest common divisor of frequencies in whole kHz
@@ -157,8 +194,9 @@ proc lusna::benches::code_seeds {whole} {
 # the notch at the port of the receiver: the 50 ohm port behind the ideal 1:3 step-up as its
 # 450 ohm Thevenin source, the mixer neighbour in parallel and a second port and mixer without the
 # notch. The code is searched first, as the inductor testbench does; then one transient holds a
-# clocks-low window, the clocks' start and settling, and two notch-on windows.
-proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}}} {
+# clocks-low window, the clocks' start and settling, and two notch-on windows. A form may set
+# the tones (clock, desired, lo) and settle_windows in place of the specification's.
+proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}} {
     variable notch_counts
     dict with notch_counts {}
     set notch_cell [lusna::cell::find lusna_notch433]
@@ -166,6 +204,7 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}}} {
     set clock [expr {[dict get $spec clock_frequency] * 1e6}]
     set desired [expr {[dict get $spec desired_frequency] * 1e6}]
     set lo [expr {[dict get $spec mixer_lo_frequency] * 1e6}]
+    dict with form {}
     set intermediate [expr {abs($desired - $lo)}]
     set grid [grid_hz [list $clock $desired $lo]]
     set window [expr {1.0 / $grid}]
@@ -195,7 +234,7 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}}} {
     set lo_period [expr {1.0 / $lo}]
     set lo_width [expr {$lo_period / 2 + $overlap - $edge}]
 
-    set lines [header "lusna_notch433 blocker attenuation and desired loss at the port, with the mixer neighbour" $spec $record]
+    set lines [header [format "lusna_notch433 blocker attenuation and desired loss at the port, with the mixer neighbour, tones on a %.6g MHz grid" [expr {$grid / 1e6}]] $spec $record]
     lappend lines \
         ".param pblk_dbm=[dict get $spec blocker_power]" \
         ".param pdes_dbm=[dict get $spec desired_power]" \
