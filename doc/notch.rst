@@ -434,9 +434,37 @@ Both forms ran at tt and ss_125 on the sources of commit ee007a8, on the schemat
      - 0.031, 0.011
      - 0.021, 0.009
 
-After extraction the two forms agree within 0.03 dB in every figure at both corners, and on the schematic within 0.19 dB in attenuation and 0.10 dB in the losses. One extracted short-form run, its extraction and code search included, took 7 minutes of one core at tt and at ss_125, against about 50 minutes for the full form.
+After extraction the two forms agree within 0.03 dB in every figure at both corners, and on the schematic within 0.19 dB in attenuation and 0.10 dB in the losses. One extracted short-form run, its extraction and code search included, took 7 minutes of one core at tt and at ss_125, against about 50 minutes for the full form. As a benchmark figure, the deck of the tt run, run again alone with ngspice's ``rusage`` around the transient, spent 349 s on its 495 ns: 0.70 s a simulated ns, or 11.7 core-minutes a simulated µs, on the netlist with capacitance only.
 
 The short form runs apart from CI like the full form. CI extracts the notch with its wire resistance, on which the transient runs about 53 s a simulated ns (miss:notch_rc_transient), so even the short form would take about 7 hours of one core there. Its rows therefore stay in the pending list, judged by the full form outside CI.
+
+The short form also ran four mismatch samples at tt and four at ss_125 on the extracted notch of ee007a8 (``--samples 4``), each sample trimmed on its own at code 3 or 4 at tt and code 0 at ss_125:
+
+.. list-table:: Extracted notch over mismatch samples, short form, blocker at −20 dBm (ee007a8)
+   :header-rows: 1
+
+   * - Figure
+     - tt, four samples
+     - ss_125, four samples
+     - Limit
+   * - Blocker attenuation (dB)
+     - 16.63 to 17.45
+     - 15.96 to 16.77
+     - at least 12
+   * - Desired loss against clocks low (dB)
+     - 3.67 to 3.73
+     - 3.58 to 3.68
+     - −3 to 3
+   * - Desired loss against no notch (dB)
+     - 5.19 to 5.27
+     - 5.19 to 5.25
+     - −3 to 3
+   * - Blocker drift between the last two windows (dB)
+     - 0.016 to 0.047
+     - 0.016 to 0.027
+     -
+
+Every sample cuts the blocker deeper than the nominal notch, and the attenuation mismatch row holds with 4 dB to spare. The desired losses move by less than 0.1 dB.
 
 With the quad's switches at half width (the ``half_switch`` fault's patch applied to a copy of ee007a8's sources), the short form on the notch extracted with capacitance only read 15.05 dB of attenuation at tt and 13.85 dB at ss_125, with desired losses of 3.32 and 3.16 dB against clocks low and 4.42 and 4.30 dB against no notch. The fault therefore passes the 12 dB row and is not caught, as ``miss:half_switch`` records; the switch is not narrowed to catch it. The sizing record predicts 11.97 and 11.36 dB at half width, since its depth model leaves out the clocks' overlap.
 
