@@ -312,12 +312,12 @@ The plan's amendment after case 22 (desired loss and the sum frequency, the op-a
      - Two 220 µm switches already fill the switch share, the table left out the bank's tap switches, the lift sink and the common-mode sense, and a switch sized to the loop-resistance row grows to 276 to 337 µm.
      - major
      - The sizing lists every part on the node, found from the cells, and sizes the switch from the harmonic model with 1 Ω of wire a side as its own share (270 µm). The tap switches are sized to their 0.08 pF share (8.47 µm, commit 9d94869). The parts still come to 0.66 pF against a largest C_bb of 0.45 pF at fs_125, led by the quad's switches (0.38 pF).
-     - the sizing record's baseband budget; miss:baseband_budget; blocker_attenuation at ss_125 and half_switch (the notch testbench)
+     - the sizing record's baseband budget; miss:baseband_budget; blocker_attenuation at ss_125, and half_switch, which the short form measured at 13.85 dB at ss_125 and so does not catch (miss:half_switch)
    * - 26
      - The CI list of notch runs needs about 160 core-minutes against 60 at 37 core-minutes a simulated µs.
      - major
-     - Open. The short form of the notch testbench on a 40 MHz grid comes with the notch's rows in CI.
-     - the notch's rows in signoff/pending
+     - Partly fixed. The short form ``notch_short`` puts the tones on a 40 MHz grid and runs 495 ns, and after extraction with capacitance only it agrees with the full form within 0.03 dB at tt and ss_125 at 11.7 core-minutes a simulated µs (commit ee007a8's sources). CI extracts the notch with wire resistance, where the transient runs about 53 s a simulated ns, so the notch's rows are still judged apart from CI.
+     - the ``notch-short`` tests of tests/benches.test; the short form against the full form in the notch's design note; the notch's rows in signoff/pending
    * - 27
      - Against clocks low the port's own capacitance cancels, yet the clocks-low state cost 1.07 to 1.10 dB against no notch.
      - major
