@@ -1400,32 +1400,42 @@ proc lusna::layout::cap_pair {entry named inner top trunks {low ""}} {
     return [list $strap_bottom $extent]
 }
 
+# the arrays of a capacitor entry by side, or nothing for a cross pair or a capacitor whose straps
+# cross the axis, which must stand alone
+proc lusna::layout::cap_members {entry named} {
+    variable layout
+    switch -- [lindex $entry 0] {
+        side {
+            return [dict create L [lindex $entry 1] R [lindex $entry 2]]
+        }
+        single {
+            set name [lindex $entry 1]
+            set nets [dict get $named $name terminals]
+            set side [lusna::cell::capacitor_side $layout $nets]
+            foreach net $nets {
+                if {$side ni [lusna::cell::trunk_sides $layout $net]} {
+                    return {}
+                }
+            }
+            return [dict create $side $name]
+        }
+    }
+    return {}
+}
+
 # capacitor entries packed into bands below the rows: an entry joins the first band with room
 # on its sides within room of the channel, a pair at the same offset on both sides; a cross
 # pair, or a capacitor whose straps cross the axis, takes a band alone. Each band gives its
 # members by side as name, offset from the channel and columns, inner first, and its top strap
 # levels; an array takes as many columns as fit the room.
 proc lusna::layout::cap_bands {entries named room} {
-    variable layout
     set gap 2.0
     set bands {}
     foreach entry $entries {
-        set kind [lindex $entry 0]
-        if {$kind eq "cross"} {
+        set members [cap_members $entry $named]
+        if {[llength $members] == 0} {
             lappend bands [dict create alone 1 entry $entry levels 0]
             continue
-        }
-        if {$kind eq "side"} {
-            set members [dict create L [lindex $entry 1] R [lindex $entry 2]]
-        } else {
-            set name [lindex $entry 1]
-            set nets [dict get $named $name terminals]
-            set side [lusna::cell::capacitor_side $layout $nets]
-            if {[llength [lsearch -all -inline -not [lmap net $nets {expr {$side in [lusna::cell::trunk_sides $layout $net]}}] 1]] > 0} {
-                lappend bands [dict create alone 1 entry $entry levels 0]
-                continue
-            }
-            set members [dict create $side $name]
         }
         set columns [dict map {side name} $members {fit_columns [dict get $named $name] $room}]
         set widths [dict map {side name} $members {
@@ -1471,7 +1481,6 @@ proc lusna::layout::cap_bands {entries named room} {
 # cross. Rows are {top bottom reach tag} from the top. Returns the placed arrays as {name side
 # inner top columns tags} and the entries left for the bands below.
 proc lusna::layout::beside_caps {entries named rows channel widest avoid} {
-    variable layout
     if {[llength $rows] == 0} {
         return [list {} $entries]
     }
@@ -1481,19 +1490,8 @@ proc lusna::layout::beside_caps {entries named rows channel widest avoid} {
     set placed {}
     set left {}
     foreach entry $entries {
-        set kind [lindex $entry 0]
-        if {$kind eq "side"} {
-            set members [list L [lindex $entry 1] R [lindex $entry 2]]
-        } elseif {$kind eq "single"} {
-            set name [lindex $entry 1]
-            set nets [dict get $named $name terminals]
-            set side [lusna::cell::capacitor_side $layout $nets]
-            if {[llength [lsearch -all -inline -not [lmap net $nets {expr {$side in [lusna::cell::trunk_sides $layout $net]}}] 1]] > 0} {
-                lappend left $entry
-                continue
-            }
-            set members [list $side $name]
-        } else {
+        set members [cap_members $entry $named]
+        if {[llength $members] == 0} {
             lappend left $entry
             continue
         }
