@@ -13,7 +13,7 @@ On a fresh machine two commands do all the set-up and work:
 | `make` | characterises the devices, sizes, draws and signs off the notch |
 | `make test` | runs the tool's tests, then builds every layout and netlist from source, runs `signoff run signoff/notch433.toml` whole and checks its results with `make compare` |
 
-`make test` took 1011 s on 8 cores at 2760db2 and 2147 s on 2 cores (`taskset -c 6,7`, with other simulations on the machine) at a461b7b, both through `.ci/run` on a clean clone.
+`make test` took 553 s on 8 cores at e9d619a and 1008 s on 2 cores (`taskset -c 0,1`, with only short layout runs on the other cores) at f8a1816, both through `.ci/run` on a clean clone.
 
 `make signoff` copies the run's table and values into `doc/runs/notch433/`, whichever way the run ends, and keeps its status; the committed copy names its run in the notch's design note.
 
