@@ -279,7 +279,65 @@ Alignment error on the schematic at tt and 180 µm, the clock delayed by the ang
      - 10.76
      - 8.58
 
-Measured from the port's peak, the attenuation row holds at −20° and at +10° and fails at +40°, on this netlist at tt. The window after extraction, at the other corners and beyond these points is not measured yet.
+Measured from the port's peak, the attenuation row holds at −20° and at +10° and fails at +40°, on this netlist at tt.
+
+After extraction the window was measured with the testbench's short form (below) on the notch of commit ee007a8, extracted with capacitance only, with the blocker at −20 dBm, through ``signoff sim signoff/notch433_transient.toml notch_short --corner C --samples 0 --at pblk_dbm=-20 --at align_deg=...``. The angle is the clock's delay from the port's peak at 480 MHz, which each run finds by its own AC run.
+
+.. list-table:: Blocker attenuation (dB) against the clock's delay from the port's peak, extracted compact notch (ee007a8)
+   :header-rows: 1
+
+   * - Corner
+     - −40°
+     - −30°
+     - −20°
+     - −10°
+     - 0°
+     - +10°
+     - +20°
+     - +30°
+     - +40°
+   * - tt
+     - 9.28
+     - 11.10
+     - 13.12
+     - not run
+     - 16.45
+     - not run
+     - 12.53
+     - 10.31
+     - 8.58
+   * - ss_125
+     - not run
+     - 10.72
+     - 12.67
+     - 15.06
+     - 15.85
+     - 14.43
+     - 12.16
+     - 10.01
+     - not run
+   * - ff_125
+     - not run
+     - not run
+     - 12.43
+     - not run
+     - 15.33
+     - not run
+     - 12.31
+     - not run
+     - not run
+   * - ff_m40
+     - not run
+     - not run
+     - 13.84
+     - not run
+     - 16.39
+     - not run
+     - 12.01
+     - not run
+     - not run
+
+The 12 dB row holds from 20° early to 20° late of the port's peak at all four CI corners, with 0.01 dB to spare at ff_m40 20° late. Read between the points, it holds from about 25° early to 22° late at tt and from 23° early to 21° late at ss_125. The tracking oscillator therefore has ±20° of the clock period (about ±116 ps at 480 MHz, ±117 ps at the specification's 474 MHz) for every error it leaves, mismatch samples, the −15 dBm level and the full form's tones not included. The desired losses moved by less than 0.1 dB over the window.
 
 Layout
 ------
@@ -615,7 +673,7 @@ The compact layout of commit ee007a8 was run the same way through ``signoff sim 
      - 0.399, 1.133; 0.364, 0.853
      - 0.333 to 1.40
 
-The compact layout moved every figure by less than 0.1 dB. The baseband wiring fell by 0.03 pF and the inductor's admittance by 0.01 pF, too little to matter, so the desired losses are held by the devices on the baseband nodes and the quad's own wiring rather than by the length of the nets. Of the 1.18 pF of wiring on RFP, 0.89 pF lies across the coupling capacitor to XP and only 0.21 pF to VSS, so the port's own wiring takes little of the loss against no notch.
+At ff_m40 and ff_125 the short form (below) read 16.39 and 15.33 dB of attenuation, 3.64 dB of desired loss against clocks low at both, and 5.16 and 5.15 dB against no notch, with the clock aligned to the port's peak. The compact layout moved every figure by less than 0.1 dB. The baseband wiring fell by 0.03 pF and the inductor's admittance by 0.01 pF, too little to matter, so the desired losses are held by the devices on the baseband nodes and the quad's own wiring rather than by the length of the nets. Of the 1.18 pF of wiring on RFP, 0.89 pF lies across the coupling capacitor to XP and only 0.21 pF to VSS, so the port's own wiring takes little of the loss against no notch.
 
 After the compact rows the notch testbench ran on the layout of commit c90e8e5, extracted with capacitance only, at tt and ss_125 with the blocker at −20 dBm, through ``signoff sim signoff/notch433_transient.toml notch --corner CORNER --samples 0 --at pblk_dbm=-20``. Each run took about 75 minutes of one core at low priority beside other work. Those values and tables were replaced in ``doc/runs/notch433_transient/`` by the runs above. The −15 dBm level, ff_m40, ff_125, the mismatch samples and the half_switch fault were not run.
 
