@@ -673,7 +673,7 @@ The compact layout of commit ee007a8 was run the same way through ``signoff sim 
      - 0.399, 1.133; 0.364, 0.853
      - 0.333 to 1.40
 
-At ff_m40 and ff_125 the short form (below) read 16.39 and 15.33 dB of attenuation, 3.64 dB of desired loss against clocks low at both, and 5.16 and 5.15 dB against no notch, with the clock aligned to the port's peak. The compact layout moved every figure by less than 0.1 dB. The baseband wiring fell by 0.03 pF and the inductor's admittance by 0.01 pF, too little to matter, so the desired losses are held by the devices on the baseband nodes and the quad's own wiring rather than by the length of the nets. Of the 1.18 pF of wiring on RFP, 0.89 pF lies across the coupling capacitor to XP and only 0.21 pF to VSS, so the port's own wiring takes little of the loss against no notch.
+At ff_m40 and ff_125 the short form (below) read 16.39 and 15.33 dB of attenuation, 3.64 dB of desired loss against clocks low at both, and 5.16 and 5.15 dB against no notch, with the clock aligned to the port's peak. With the blocker at −15 dBm it read 16.18, 14.20, 13.12 and 15.01 dB at tt, ss_125, ff_m40 and ff_125, so the stretch row holds at tt, although the op-amp's outputs then swing from 0.13 to 1.42 V at tt (0.17 to 1.69 V over the corners), past the range the swing rows hold at −20 dBm (``miss:blocker_m15dbm_swing``). The compact layout moved every figure by less than 0.1 dB. The baseband wiring fell by 0.03 pF and the inductor's admittance by 0.01 pF, too little to matter, so the desired losses are held by the devices on the baseband nodes and the quad's own wiring rather than by the length of the nets. Of the 1.18 pF of wiring on RFP, 0.89 pF lies across the coupling capacitor to XP and only 0.21 pF to VSS, so the port's own wiring takes little of the loss against no notch.
 
 After the compact rows the notch testbench ran on the layout of commit c90e8e5, extracted with capacitance only, at tt and ss_125 with the blocker at −20 dBm, through ``signoff sim signoff/notch433_transient.toml notch --corner CORNER --samples 0 --at pblk_dbm=-20``. Each run took about 75 minutes of one core at low priority beside other work. Those values and tables were replaced in ``doc/runs/notch433_transient/`` by the runs above. The −15 dBm level, ff_m40, ff_125, the mismatch samples and the half_switch fault were not run.
 
