@@ -68,7 +68,7 @@ transient: schematic layout benches
 # the second command runs even when the first fails, to show both tables
 compare:
 	status=0; \
-	$(LUSNA) compare $(RECORD) $(VALUES) signoff/pending $(RUNS)/values.csv || status=1; \
+	$(LUSNA) compare $(RECORD) $(VALUES) signoff/pending $(RUNS)/values.csv --corners signoff/$(DESIGN).limits.toml || status=1; \
 	$(LUSNA) trim $(VALUES) signoff/pending || status=1; \
 	exit $$status
 

@@ -297,7 +297,7 @@ test compare-pending-reason "a row of these keys without a reason fails" -body {
 
 test compare-usage "a wrong count of arguments gives the usage" -body {
     lusna::main [list compare $record $values]
-} -errorOutput "lusna compare: usage: lusna compare RECORD VALUES PENDING ?NOTCH_VALUES?\n" -result 1
+} -errorOutput "lusna compare: usage: lusna compare RECORD VALUES PENDING ?NOTCH_VALUES? ?--corners LIMITS?\n" -result 1
 
 # depth agreement
 
@@ -616,5 +616,46 @@ test trim-pending-stale "a trim row with every code agreeing fails naming the ke
 } -output * -errorOutput {lusna trim: * does not match the disagreements:
   trim:ss_125: line 2 stands with no disagreement under it
 } -match glob -result 1
+
+# limits files with [[corner]] tables, for the corners a run must hold
+proc limits_file {name text} {
+    makeFile $text $name
+}
+
+test compare-corners-held "every corner of the limits file is held by the values, and the run passes" -body {
+    set limits [limits_file held.toml "kind = \"analog\"\n\n\[\[corner\]\]\nname = \"tt\"\n\n\[\[corner\]\]\nname = \"ss_125\"\n\n\[\[spec\]\]\nname = \"inductance\""]
+    lusna::command::compare $record $values $pending --corners $limits
+} -result {} -output {*lusna compare: inductance at 2 corners compared, none disagreeing*} -match glob
+
+test compare-corners-missing "a corner of the limits file that the values leave out fails naming it and both files" -body {
+    set limits [limits_file missing.toml "\[\[corner\]\]\nname = \"tt\"\n\[\[corner\]\]\nname = \"ff_m40\"\n\[\[corner\]\]\nname = \"ss_125\""]
+    failure {lusna::command::compare $record $values $pending --corners $limits}
+} -result [list LUSNA "$values: no inductance, series_loss and trim_code lines at ff_m40, which [file join [temporaryDirectory] missing.toml] defines"]
+
+test compare-corners-no-file "a missing limits file names its path" -body {
+    failure {lusna::command::compare $record $values $pending --corners [file join [temporaryDirectory] none.toml]}
+} -result [list LUSNA "[file join [temporaryDirectory] none.toml]: limits file not found"]
+
+test compare-corners-no-table "a limits file without a corner table fails, never requires nothing" -body {
+    set limits [limits_file empty.toml "kind = \"analog\""]
+    failure {lusna::command::compare $record $values $pending --corners $limits}
+} -result [list LUSNA "[file join [temporaryDirectory] empty.toml]: no \[\[corner\]\] table, so no corner is required"]
+
+test compare-corners-no-name "a corner table without a name names its line, first or last" -body {
+    set first [limits_file first.toml "\[\[corner\]\]\ntemp = 27\n\[\[corner\]\]\nname = \"tt\""]
+    set last [limits_file last.toml "\[\[corner\]\]\nname = \"tt\"\n\[\[corner\]\]\ntemp = 27"]
+    list [failure {lusna::command::compare $record $values $pending --corners $first}] \
+        [failure {lusna::command::compare $record $values $pending --corners $last}]
+} -result [list [list LUSNA "[file join [temporaryDirectory] first.toml]: line 1: a \[\[corner\]\] table has no name"] \
+    [list LUSNA "[file join [temporaryDirectory] last.toml]: line 3: a \[\[corner\]\] table has no name"]]
+
+test compare-corners-garbled "a corner name that is not a quoted string names its line" -body {
+    set limits [limits_file garbled.toml "\[\[corner\]\]\nname = tt"]
+    failure {lusna::command::compare $record $values $pending --corners $limits}
+} -result [list LUSNA "[file join [temporaryDirectory] garbled.toml]: line 2: the corner's name tt is not a quoted string"]
+
+test compare-corners-usage "--corners without a file fails with the usage" -body {
+    failure {lusna::command::compare $record $values $pending --corners}
+} -result {LUSNA {usage: lusna compare RECORD VALUES PENDING ?NOTCH_VALUES? ?--corners LIMITS?}}
 
 cleanupTests

@@ -10,11 +10,25 @@ namespace eval lusna::compare {
 }
 
 proc lusna::command::compare {args} {
+    set usage "usage: lusna compare RECORD VALUES PENDING ?NOTCH_VALUES? ?--corners LIMITS?"
+    set limits ""
+    set at [lsearch -exact $args --corners]
+    if {$at >= 0} {
+        set limits [lindex $args $at+1]
+        if {$limits eq ""} {
+            lusna::fail $usage
+        }
+        set args [lreplace $args $at $at+1]
+    }
     if {[llength $args] ni {3 4}} {
-        lusna::fail "usage: lusna compare RECORD VALUES PENDING ?NOTCH_VALUES?"
+        lusna::fail $usage
     }
     lassign $args record values pending notch_values
     set result [lusna::compare::model $record $values $notch_values]
+    if {$limits ne ""} {
+        lusna::compare::require_corners $values [lmap corner [dict get $result corners] {dict get $corner name}] \
+            $limits
+    }
 
     set format "%-10s %4s  %11s %11s %6s  %14s %14s %6s"
     puts [format $format corner code "L predicted" "L simulated" ratio "loss predicted" "loss simulated" ratio]
@@ -73,6 +87,52 @@ proc lusna::compare::ratio {value} {
         return -
     }
     format %.3f $value
+}
+
+# the corners a limits file defines, as its [[corner]] tables name them
+proc lusna::compare::corner_names {path} {
+    if {![file readable $path]} {
+        lusna::fail "$path: limits file not found"
+    }
+    set names {}
+    set inside 0
+    set number 0
+    foreach line [split [lusna::files::slurp $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$inside && $name eq ""} {
+                lusna::fail "$path: line $start: a \[\[corner\]\] table has no name"
+            }
+            set inside [expr {$line eq {[[corner]]}}]
+            set name ""
+            set start $number
+            continue
+        }
+        if {$inside && [regexp {^name\s*=\s*(.*)$} $line -> text]} {
+            if {![regexp {^"([^"]+)"$} $text -> name]} {
+                lusna::fail "$path: line $number: the corner's name $text is not a quoted string"
+            }
+            lappend names $name
+        }
+    }
+    if {$inside && $name eq ""} {
+        lusna::fail "$path: line $start: a \[\[corner\]\] table has no name"
+    }
+    if {[llength $names] == 0} {
+        lusna::fail "$path: no \[\[corner\]\] table, so no corner is required"
+    }
+    return $names
+}
+
+# every corner of the limits file must be among those compared, so that a corner the run left
+# out does not pass unseen
+proc lusna::compare::require_corners {values_path compared limits_path} {
+    set missing [lmap name [corner_names $limits_path] {expr {$name in $compared ? [continue] : $name}}]
+    if {[llength $missing] > 0} {
+        lusna::fail "$values_path: no inductance, series_loss and trim_code lines at [join $missing {, }],\
+            which $limits_path defines"
+    }
 }
 
 proc lusna::compare::corners {count} {

@@ -98,7 +98,7 @@ Two commands hold the results of the last sign-off run against the sizing record
 
 | Command | Compares | Key of a disagreement |
 |---|---|---|
-| `lusna compare RECORD VALUES PENDING` | the predicted inductance and loss at the code the bench chose (`l_codes_uh` and `r_codes_ohm` of `inductor predicted`) against the simulated `inductance` and `series_loss`, and the predicted notch depth (`blocker_atten_db` of `notch predicted`) against the simulated `blocker_attenuation` | `model:inductance_CORNER`, `model:series_loss_CORNER`, `model:depth_CORNER` |
+| `lusna compare RECORD VALUES PENDING ?NOTCH_VALUES? ?--corners LIMITS?` | the predicted inductance and loss at the code the bench chose (`l_codes_uh` and `r_codes_ohm` of `inductor predicted`) against the simulated `inductance` and `series_loss`, and the predicted notch depth (`blocker_atten_db` of `notch predicted`) against the simulated `blocker_attenuation`; with `--corners`, every corner of the limits file must be among those compared | `model:inductance_CORNER`, `model:series_loss_CORNER`, `model:depth_CORNER` |
 | `lusna trim VALUES PENDING` | the bench's `trim_code` against the code of the independent bisection, `trim_bisection` | `trim:CORNER`, `trim:tt_sample_N` |
 
 A prediction disagrees with the simulation when it is more than 15 % away from it. Depth is held as the blocker's residual amplitude, 10^(−dB/20), so the predicted residual over the simulated one must lie from 0.85 to 1.15. A predicted depth may therefore be up to 1.21 dB shallower or 1.41 dB deeper than the simulated one. The desired loss (`desired_loss_db` against `desired_loss`) is printed beside the depth and is not judged. Every disagreement must have its row in the pending list, and every row of these keys must have a disagreement under it, or else the command fails and names each key. A row's key may hold `*`. Other `model:` rows, such as the op-amp's, are left alone.
