@@ -456,6 +456,51 @@ Timing
 
 One transient of the extracted notch is far too long for CI. On this machine a 20 ns stretch of the notch-on state of the extracted netlist at tt took 44 s of transient analysis (1316 time points, 4079 iterations), and loading the netlist and the code search take about 2.5 minutes more, so one 2.02 µs run needs about 75 minutes of one core. The schematic netlist runs the same testbench in 4 to 7 minutes. The specification's rows need 13 such runs at the CI corners (four corners, four mismatch samples, the −15 dBm stretch level at tt and the half_switch fault's four corners), about 16 core-hours against CI's 60 minutes on 2 cores, so the notch testbench runs in ``signoff/notch433_transient.toml`` through ``make transient`` and not in CI. The windows cannot shrink while the tones stay where the specification puts them: 500 ns is one period of the 2 MHz grid that the desired tone, the blocker and the LO share, and the testbench needs a clocks-low window, one of settling and two notch-on windows. The short form below moves the tones instead.
 
+The netlist with wire resistance is far slower. On the layout of commit a5395b0 it held 131,461 resistors on 5,700 nodes (139,990 resistors at c90e8e5). Each Newton iteration factors 9,653 equations with 1.1 million entries after fill-in, about 0.3 s with KLU, and ngspice's own solver took 11 minutes for the first operating point. Seeded on the op-amp and the bias alone, KLU failed Newton's method and needed about 200 s of gmin stepping at each code. The testbench therefore solves with KLU and seeds every net that the extraction keeps by name with the notch schematic's operating point at the code of each analysis, and the eight runs of the code search then took 79 s together at tt, reading the inductances that gmin stepping reads. The transient stays out of reach: 5 ns of the notch-on state took about 260 s of transient analysis against 7.5 s on the capacitance-only netlist, so one 2.02 µs run would need about 30 hours of one core. As benchmark figures, the transient costs about 880 core-minutes a simulated µs on the netlist with wire resistance and 25 to 30 on the capacitance-only netlist with KLU (1.5 to 1.8 s a simulated ns over 50 ns at tt, against 2.85 s with ngspice's own solver).
+
+Where the time goes was measured on copies of the testbench's deck at tt on the netlist of c90e8e5, with the clocks started at once, the code fixed at the one the rc netlist's own search picks, and 6 ns simulated, each variant of the netlist made by a script outside the repository. About 91 % of the transient is matrix factorisation, and the number of Newton iterations per ns is the same in every variant, so the step plan is not the cost. The supply nets are: VDDA holds 81,029 resistors on 1,455 nodes and VSS 48,974 on 1,111, nearly a complete mesh after signoff's resistance extraction, with about 1,000 device terminals on them, most of them bulk and resistor-body ties. The time follows the number of supply nodes and not the number of resistors. The machine was shared during these runs, so the figures scatter by about 25 %.
+
+.. list-table:: Transient time of the notch testbench on variants of the rc netlist, tt, 6 ns
+   :header-rows: 1
+
+   * - Netlist
+     - Resistors
+     - Nodes
+     - s a simulated ns
+     - Against the rc netlist
+   * - rc as extracted
+     - 139,991
+     - 5,663
+     - 53.3
+     - reference
+   * - supply pieces joined by under 1 Ω merged
+     - 70,728
+     - 4,753
+     - 24.7
+     - L −0.16 %
+   * - supply pieces joined by under 10 Ω merged
+     - 23,732
+     - 3,949
+     - 9.9
+     - L +1.5 %
+   * - supplies shorted
+     - 9,988
+     - 3,099
+     - 5.3
+     - same code, L +1.3 %, outputs 14 to 16 mV higher
+   * - supplies and six bias nets shorted, coupling capacitors under 1 fF grounded
+     - 5,903
+     - 2,540
+     - 2.3
+     - 7.4 mV peak at the port at a mixer clock edge
+   * - capacitance only
+     - 0
+     - 161
+     - 1.3 to 1.6
+     - L −28 %
+
+Dropping the resistors above 1 MΩ (39 % of them) gave no gain, and merging resistors under 10 or 100 Ω on the signal nets moved the inductance by 1.6 and 21 %. Fewer supply nodes (fewer, larger substrate and well ties and supply straps) are therefore the layout's lever, and a few hundred supply nodes would put the full testbench near 10 s a simulated ns. The CI budget of 1.5 s a ns also needs fewer nodes on the signal side.
+
 Short form
 ----------
 
@@ -525,51 +570,6 @@ The short form also ran four mismatch samples at tt and four at ss_125 on the ex
 Every sample cuts the blocker deeper than the nominal notch, and the attenuation mismatch row holds with 4 dB to spare. The desired losses move by less than 0.1 dB.
 
 With the quad's switches at half width (the ``half_switch`` fault's patch applied to a copy of ee007a8's sources), the short form on the notch extracted with capacitance only read 15.05 dB of attenuation at tt and 13.85 dB at ss_125, with desired losses of 3.32 and 3.16 dB against clocks low and 4.42 and 4.30 dB against no notch. The fault therefore passes the 12 dB row and is not caught, as ``miss:half_switch`` records; the switch is not narrowed to catch it. The sizing record predicts 11.97 and 11.36 dB at half width, since its depth model leaves out the clocks' overlap.
-
-The netlist with wire resistance is far slower. On the layout of commit a5395b0 it held 131,461 resistors on 5,700 nodes (139,990 resistors at c90e8e5). Each Newton iteration factors 9,653 equations with 1.1 million entries after fill-in, about 0.3 s with KLU, and ngspice's own solver took 11 minutes for the first operating point. Seeded on the op-amp and the bias alone, KLU failed Newton's method and needed about 200 s of gmin stepping at each code. The testbench therefore solves with KLU and seeds every net that the extraction keeps by name with the notch schematic's operating point at the code of each analysis, and the eight runs of the code search then took 79 s together at tt, reading the inductances that gmin stepping reads. The transient stays out of reach: 5 ns of the notch-on state took about 260 s of transient analysis against 7.5 s on the capacitance-only netlist, so one 2.02 µs run would need about 30 hours of one core. As benchmark figures, the transient costs about 880 core-minutes a simulated µs on the netlist with wire resistance and 25 to 30 on the capacitance-only netlist with KLU (1.5 to 1.8 s a simulated ns over 50 ns at tt, against 2.85 s with ngspice's own solver).
-
-Where the time goes was measured on copies of the testbench's deck at tt on the netlist of c90e8e5, with the clocks started at once, the code fixed at the one the rc netlist's own search picks, and 6 ns simulated, each variant of the netlist made by a script outside the repository. About 91 % of the transient is matrix factorisation, and the number of Newton iterations per ns is the same in every variant, so the step plan is not the cost. The supply nets are: VDDA holds 81,029 resistors on 1,455 nodes and VSS 48,974 on 1,111, nearly a complete mesh after signoff's resistance extraction, with about 1,000 device terminals on them, most of them bulk and resistor-body ties. The time follows the number of supply nodes and not the number of resistors. The machine was shared during these runs, so the figures scatter by about 25 %.
-
-.. list-table:: Transient time of the notch testbench on variants of the rc netlist, tt, 6 ns
-   :header-rows: 1
-
-   * - Netlist
-     - Resistors
-     - Nodes
-     - s a simulated ns
-     - Against the rc netlist
-   * - rc as extracted
-     - 139,991
-     - 5,663
-     - 53.3
-     - reference
-   * - supply pieces joined by under 1 Ω merged
-     - 70,728
-     - 4,753
-     - 24.7
-     - L −0.16 %
-   * - supply pieces joined by under 10 Ω merged
-     - 23,732
-     - 3,949
-     - 9.9
-     - L +1.5 %
-   * - supplies shorted
-     - 9,988
-     - 3,099
-     - 5.3
-     - same code, L +1.3 %, outputs 14 to 16 mV higher
-   * - supplies and six bias nets shorted, coupling capacitors under 1 fF grounded
-     - 5,903
-     - 2,540
-     - 2.3
-     - 7.4 mV peak at the port at a mixer clock edge
-   * - capacitance only
-     - 0
-     - 161
-     - 1.3 to 1.6
-     - L −28 %
-
-Dropping the resistors above 1 MΩ (39 % of them) gave no gain, and merging resistors under 10 or 100 Ω on the signal nets moved the inductance by 1.6 and 21 %. Fewer supply nodes (fewer, larger substrate and well ties and supply straps) are therefore the layout's lever, and a few hundred supply nodes would put the full testbench near 10 s a simulated ns. The CI budget of 1.5 s a ns also needs fewer nodes on the signal side.
 
 Results
 -------
