@@ -837,4 +837,6 @@ The first notch's run, before the servo, is kept below for comparison. It ran af
 
 The two finished mismatch samples at tt read 14.61 and 14.73 dB. The 20 dB stretch row misses at every corner (13.65 to 14.35 dB). The blocker attenuation passes at every CI corner with 1.6 dB or more to spare, and the code of the notch testbench's own search equals the inductor testbench's at each corner.
 
+``signoff/notch433_full.toml`` runs the specification's full set apart from CI: eleven corners, 40 mismatch samples at tt, the notch extracted with capacitance only and its rows judged by the short form. Its first run, ``signoff run signoff/notch433_full.toml --only spec -j 7`` on the sources of commit dea867e, took 53 minutes, and its table and values are in ``doc/runs/notch433_full/``. The inductance (3.80 to 4.25 µH over the corners, 3.77 to 4.24 µH over the samples), the series loss, the trim span, the quiescent current (1.99 to 2.65 mA) and the attenuation over the 40 samples (14.96 to 18.55 dB) pass. The desired losses miss at every corner, 3.57 to 3.80 dB against clocks low and 5.15 to 5.31 dB against no notch. The attenuation reads 15.33 to 17.22 dB at eight corners but 3.11, 3.68 and 8.01 dB at fs_m40, tt_m40 and sf_m40, where the op-amp's outputs barely move although the inductor testbench reads 3.97 to 4.25 µH at the same corners. At those three corners the notch's operating point failed gmin and source stepping from the seeds taken at tt and 27 °C, and converged only by ngspice's transient fallback. Whether the notch itself settles in a wrong state at −40 °C or the testbench leaves it there is not settled yet, and the start-up testbench of the whole notch (``todo:notch_startup``) is the check that would tell.
+
 ``lusna compare`` holds the depth as the ratio of residual amplitudes. In the first run the prediction was 1.09 to 1.23 times the simulated residual, at c90e8e5 1.30 and 1.31 times, at 9d94869 1.48 and 1.45 times, and at ee007a8 1.50 and 1.46 times at tt and ss_125, outside 15 % (``model:depth_tt``, ``model:depth_ss_125``). The model leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling. The sizing therefore draws the switch wider than the depth needs, which the 200 µm runs on the schematic above show.
