@@ -1504,14 +1504,13 @@ proc lusna::layout::beside_caps {entries named rows channel widest avoid} {
             foreach {side name} $members {
                 set device [dict get $named $name]
                 set columns [lindex [cap_grid $device] 1]
-                set inner 0.0
                 for {set round 0} {$round < 3} {incr round} {
                     set below [lindex [cap_size [dict replace $device columns $columns]] 0]
                     set inner [expr {max($channel, [beside_reach $rows [expr {$top + 2.5}] [expr {$top - $below - 1.0}]]) + 2.0}]
                     set columns [fit_columns $device [expr {$widest - $inner}]]
                 }
-                set below [lindex [cap_size [dict replace $device columns $columns]] 0]
-                if {$inner + [lindex [cap_size [dict replace $device columns $columns]] 1] > $widest} {
+                lassign [cap_size [dict replace $device columns $columns]] below width
+                if {$inner + $width > $widest} {
                     set fits 0
                 }
                 set lowest [expr {min($lowest, $top - $below - 1.0)}]
