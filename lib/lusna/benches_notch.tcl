@@ -103,6 +103,26 @@ proc lusna::benches::tone {label signal frequency from to} {
         "let $label = 2*sqrt(${label}_ci^2+${label}_si^2)/$width"]
 }
 
+# where the clock stands against the port's blocker peak, read apart from the alignment: the peak
+# of CLKP's fundamental over the last window (the middle of its high phase, whose edges are equal),
+# and the port's phase by an AC run of its own at the clock frequency with the port's source alone,
+# the baseband's test current at zero. Also the port's peak in the clocks-low window with the LO
+# running, from the AC run's. A waveform's peak lies at the angle of its cosine and sine sums.
+proc lusna::benches::alignment_check {clock} {
+    return [list \
+        "let const.clock_peak_deg = 180/pi*ph(clk_ci+j(clk_si))" \
+        "let const.low_peak_deg = 180/pi*ph(blk_off_ci+j(blk_off_si))" \
+        "alter @iac\[acmag\] = 0" \
+        "ac lin 1 $clock $clock" \
+        "let const.port_alone_deg = 180/pi*ph(v(rfp)-v(rfn))" \
+        "setplot const" \
+        "let error = clock_peak_deg + port_alone_deg" \
+        "let clock_from_peak_deg = error - 360*floor((error+180)/360)" \
+        "let error = low_peak_deg + port_alone_deg" \
+        "let peak_lo_running_deg = error - 360*floor((error+180)/360)" \
+        "let l_trimmed_uh = lval\[code\]*1e6"]
+}
+
 # every net inside a cell that is none of its ports, under the instance path that the schematic
 # netlist gives it; the nets between a composed cell's instances included. A net between resistor
 # ends alone is left out, since extraction merges series resistors and names that net itself.
@@ -292,7 +312,8 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}
     # code search, clocks low
     # vectors the runs fill in the const plot must exist there first
     set filled {port_deg blocker_atten_db desired_loss_db desired_loss_bare_db if_drop_db if_drop_bare_db
-        blocker_drift_db blocker_on_mv blocker_off_mv out_low_v out_high_v}
+        blocker_drift_db blocker_on_mv blocker_off_mv out_low_v out_high_v clock_peak_deg
+        low_peak_deg port_alone_deg clock_from_peak_deg peak_lo_running_deg}
     lappend lines "" ".control" "setplot const" "let lval = vector(8)" \
         {*}[lmap name $filled {string cat "let $name = 0"}] \
         {*}[code_search xn.bbp xn.bbn $ftarget $ltarget $reseed]
@@ -315,7 +336,7 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}
     set step [expr {$step_ps * 1e-12}]
     set max_step [expr {$max_step_ps * 1e-12}]
     lappend lines \
-        "save v(rfp) v(rfn) v(rfq) v(rfr) v(ifp) v(ifn) v(ifq) v(ifr) v($outp) v($outn)" \
+        "save v(rfp) v(rfn) v(rfq) v(rfr) v(ifp) v(ifn) v(ifq) v(ifr) v($outp) v($outn) v(clkp)" \
         [format "tran %.6g %.6g 0 %.6g" $step $stop $max_step] \
         "let port = v(rfp)-v(rfn)" \
         "let bare = v(rfq)-v(rfr)" \
@@ -330,7 +351,8 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}
         des_bare bare $desired $on_last $stop \
         if_off ifout $intermediate $off_from $off_to \
         if_on ifout $intermediate $on_last $stop \
-        if_bare ifbare $intermediate $on_last $stop] {
+        if_bare ifbare $intermediate $on_last $stop \
+        clk v(clkp) $clock $on_last $stop] {
         lappend lines {*}[tone $label $signal $frequency [format %.6g $from] [format %.6g $to]]
     }
     lappend lines \
@@ -348,8 +370,7 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}
         "meas tran outn_high max v($outn) from=[format %.6g $on_first] to=[format %.6g $stop]" \
         "let const.out_low_v = (outp_low+outn_low-abs(outp_low-outn_low))/2" \
         "let const.out_high_v = (outp_high+outn_high+abs(outp_high-outn_high))/2" \
-        "setplot const" \
-        "let l_trimmed_uh = lval\[code\]*1e6"
+        {*}[alignment_check $clock]
     foreach figure [linsert $filled 0 code l_trimmed_uh] {
         lappend lines "echo \"$figure = \$&$figure\""
     }
