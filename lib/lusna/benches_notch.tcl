@@ -318,10 +318,13 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}
         {*}[lmap name $filled {string cat "let $name = 0"}] \
         {*}[code_search xn.bbp xn.bbn $ftarget $ltarget $reseed]
 
-    # the blocker's phase at the port with the clocks low and the LO static, so that the middle
-    # of CLKP's high phase falls on its positive peak there; alterparam needs a reset, which
-    # drops the code's alter, so the code is set again
+    # the blocker's phase at the port with the clocks low, the LO static and the port's source
+    # alone, so that the middle of CLKP's high phase falls on its positive peak there. The code
+    # search's test current is set to zero first: its ampere into the baseband reaches the port
+    # through the extracted notch's unequal coupling and would outweigh the port's own volt.
+    # alterparam needs a reset, which drops the alters, so the code is set again
     lappend lines \
+        "alter @iac\[acmag\] = 0" \
         "ac lin 1 $clock $clock" \
         "let const.port_deg = 180/pi*ph(v(rfp)-v(rfn))" \
         "setplot const" \
