@@ -238,16 +238,22 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}
         lusna::fail "notch testbench: clock edges of [dict get $spec clock_edge] ps fill the half period"
     }
 
+    # align_deg moves the clocks from where the lead puts them, positive late, for the alignment
+    # window; shift_deg takes the port's phase that the AC run reads
+
     # the named wiring capacitor on each baseband node stays at 0 on the extracted notch, which
     # carries its own wiring; a run on the schematic sets cwire to the specification's share
 
     # clocks: each phase high for half a period plus the overlap at mid-rail, the middle of CLKP's
-    # high phase on the blocker's positive peak, starting after the clocks-low window
+    # high phase the specification's clock lead before the blocker's positive peak at the port,
+    # starting a period or more after the clocks-low window so that no alignment, up to half a
+    # period and the lead early, starts them inside it
     set lead [expr {$lead_ns * 1e-9}]
     set period [expr {1.0 / $clock}]
     set width [expr {$period / 2 + $overlap - $edge}]
     set phase [expr {0.75 * $period - $edge / 2 - $overlap / 2}]
-    set start [expr {(ceil(($lead + $window - $phase) / $period)) * $period + $phase}]
+    set start [expr {(ceil(($lead + $window - $phase) / $period) + 1) * $period + $phase}]
+    set clock_lead [dict get $spec clock_lead]
     set on_first [expr {$start + $settle_windows * $window}]
     set on_last [expr {$on_first + $window}]
     set stop [expr {$on_last + $window}]
@@ -273,8 +279,8 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}
         "Rsn sn rfn [expr {$source / 2}]" \
         "Rsq sp rfq [expr {$source / 2}]" \
         "Rsr sn rfr [expr {$source / 2}]" \
-        [format "Vclkp clkp 0 pulse(0 {vdd} {%.9g+(align_deg+shift_deg)/360*%.9g} %.9g %.9g %.9g %.9g)" $start $period $edge $edge $width $period] \
-        [format "Vclkn clkn 0 pulse(0 {vdd} {%.9g+(align_deg+shift_deg)/360*%.9g} %.9g %.9g %.9g %.9g)" [expr {$start + $period / 2}] $period $edge $edge $width $period] \
+        [format "Vclkp clkp 0 pulse(0 {vdd} {%.9g+(align_deg+shift_deg-%.6g)/360*%.9g} %.9g %.9g %.9g %.9g)" $start $clock_lead $period $edge $edge $width $period] \
+        [format "Vclkn clkn 0 pulse(0 {vdd} {%.9g+(align_deg+shift_deg-%.6g)/360*%.9g} %.9g %.9g %.9g %.9g)" [expr {$start + $period / 2}] $clock_lead $period $edge $edge $width $period] \
         [format "Vlop lop 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" 0 $edge $edge $lo_width $lo_period] \
         [format "Vlon lon 0 pulse({vdd} 0 %.6g %.6g %.6g %.6g %.6g)" $overlap $edge $edge [expr {$lo_period / 2 - $overlap - $edge}] $lo_period] \
         [by_ports Xn $notch_cell [dict create RFP rfp RFN rfn CLKP clkp CLKN clkn TRIM0 trim0 TRIM1 trim1 TRIM2 trim2 VDDA vdda VSS 0]] \

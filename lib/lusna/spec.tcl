@@ -33,6 +33,7 @@ namespace eval lusna::spec {
         attenuation_margin    {dB 0 10}
         clock_edge            {ps 10 500}
         clock_overlap         {ps 0 500}
+        clock_lead            {deg 0 90}
     }
     variable kits {sky130A}
     variable processes {tt ss ff sf fs}
