@@ -260,14 +260,15 @@ Runs of the notch
 
 The plan's findings on the notch itself are covered by the notch testbench, which runs on the extracted notch apart from CI (the notch's design note gives its timing).
 
-* Phase sensitivity (the plan's clocking section): the testbench aligns CLKP's high phase to the blocker's peak at the port, found by an AC run with the clocks low. On the schematic at tt and 180 µm the port lags the source by 20°, and the attenuation read 14.05 dB aligned at the port, 12.66 dB aligned at the source, and 13.79, 10.76 and 8.58 dB with the clock 10°, 40° and 70° late of the port's peak. The window after extraction is open (todo:alignment_window).
+* Phase sensitivity (the plan's clocking section): the testbench puts the middle of CLKP's high phase the specification's 20° lead before the blocker's peak at the port, read by an AC run at the clock frequency with the clocks low, the LO static and the port's source alone, and the alignment rows hold it there within 1°. After extraction the 12 dB row holds from 20° early to 15° late of that rule at every CI corner, and misses at ss_125 with the clock on the port's peak (the notch's design note, Clocking).
+* Clock alignment (fixed at d4f9b2e): the AC run that placed the clock still carried the code search's test current, which after extraction moved the port's phase by about 21°. The earlier extracted attenuation figures are withdrawn.
 * Swing at the trimmed code (case 19 of the op-amp repair): the testbench reads the lowest and highest op-amp output over the notch-on windows at each corner's own code, held by the rows notch_swing_low and notch_swing_high.
 * Desired loss (case 6 of the first review, case 4 of the second): desired_loss and desired_loss_no_notch at every CI corner after extraction, at a5e2df3. They read 7.15 to 7.65 dB and 8.25 to 8.72 dB against 3 dB, for the reason of case 22.
-* Attenuation at the binding corners (cases 1, 3 and 4 of the first review): blocker_attenuation read 14.35, 14.32, 14.16 and 13.65 dB at tt, ss_125, ff_m40 and ff_125 after extraction, and two mismatch samples at tt 14.61 and 14.73 dB. The half_switch fault (case 7) was not finished.
+* Attenuation at the binding corners (cases 1, 3 and 4 of the first review): at the rule, blocker_attenuation reads 16.36, 15.59, 16.73 and 15.32 dB at tt, ss_125, ff_m40 and ff_125 after extraction (full form at tt and ss_125, short form at the others, sources of e55f672), and the op-amp's highest output reaches 1.426 V at ff_m40, past the swing row's 1.40 V. The half_switch fault (case 7) passes the row (miss:half_switch).
 * Swing at the trimmed code: the op-amp's outputs stayed between 0.39 and 1.21 V with the notch on and the blocker at −20 dBm, inside 0.333 to 1.40 V at every CI corner.
-* After the servo (cases 22 to 27), on the sources of 64d8cf7: the extracted notch read 15.20 and 14.87 dB of attenuation and 5.40 and 5.27 dB of desired loss against clocks low at tt and ss_125, and the schematic notch with the 0.09 pF wiring share read 13.68 and 13.40 dB and 3.24 and 3.40 dB. The outputs stayed between 0.39 and 1.09 V.
-* After the compact rows, on the layout of c90e8e5 (capacitance only, blocker at −20 dBm): 15.43 and 15.08 dB of attenuation, 4.20 and 4.17 dB of desired loss against clocks low and 5.81 and 5.85 dB against no notch at tt and ss_125, with 0.415 pF of wiring on each baseband node. The outputs stayed between 0.37 and 1.11 V.
-* With the bank's tap switches at their 0.08 pF share, on the layout of 9d94869 (capacitance only, blocker at −20 dBm): 16.35 and 15.76 dB of attenuation, 3.73 and 3.61 dB of desired loss against clocks low and 5.33 and 5.28 dB against no notch at tt and ss_125, with 0.371 pF of wiring on each baseband node. The schematic notch with the 0.09 pF wiring share read 13.28 and 12.90 dB, 3.00 and 3.12 dB, and 3.47 and 3.56 dB. The outputs stayed between 0.36 and 1.14 V.
+* After the servo (cases 22 to 27), on the sources of 64d8cf7: the extracted notch read 5.40 and 5.27 dB of desired loss against clocks low at tt and ss_125, and the schematic notch with the 0.09 pF wiring share read 13.68 and 13.40 dB and 3.24 and 3.40 dB. The outputs stayed between 0.39 and 1.09 V.
+* After the compact rows, on the layout of c90e8e5 (capacitance only, blocker at −20 dBm): 4.20 and 4.17 dB of desired loss against clocks low and 5.81 and 5.85 dB against no notch at tt and ss_125, with 0.415 pF of wiring on each baseband node. The outputs stayed between 0.37 and 1.11 V.
+* With the bank's tap switches at their 0.08 pF share, on the layout of 9d94869 (capacitance only, blocker at −20 dBm): 3.73 and 3.61 dB of desired loss against clocks low and 5.33 and 5.28 dB against no notch at tt and ss_125, with 0.371 pF of wiring on each baseband node. The schematic notch with the 0.09 pF wiring share read 13.28 and 12.90 dB, 3.00 and 3.12 dB, and 3.47 and 3.56 dB. The outputs stayed between 0.36 and 1.14 V.
 
 .. list-table::
    :header-rows: 1
@@ -312,11 +313,11 @@ The plan's amendment after case 22 (desired loss and the sum frequency, the op-a
      - Two 220 µm switches already fill the switch share, the table left out the bank's tap switches, the lift sink and the common-mode sense, and a switch sized to the loop-resistance row grows to 276 to 337 µm.
      - major
      - The sizing lists every part on the node, found from the cells, and sizes the switch from the harmonic model with 1 Ω of wire a side as its own share (270 µm). The tap switches are sized to their 0.08 pF share (8.47 µm, commit 9d94869). The parts still come to 0.66 pF against a largest C_bb of 0.45 pF at fs_125, led by the quad's switches (0.38 pF).
-     - the sizing record's baseband budget; miss:baseband_budget; blocker_attenuation at ss_125, and half_switch, which the short form measured at 13.85 dB at ss_125 and so does not catch (miss:half_switch)
+     - the sizing record's baseband budget; miss:baseband_budget; blocker_attenuation at ss_125, and half_switch, which the short form measured at 13.99 dB at ss_125 and so does not catch (miss:half_switch)
    * - 26
      - The CI list of notch runs needs about 160 core-minutes against 60 at 37 core-minutes a simulated µs.
      - major
-     - Partly fixed. The short form ``notch_short`` puts the tones on a 40 MHz grid and runs 495 ns, and after extraction with capacitance only it agrees with the full form within 0.03 dB at tt and ss_125 at 11.7 core-minutes a simulated µs (commit ee007a8's sources). CI extracts the notch with wire resistance, where the transient runs about 53 s a simulated ns, so the notch's rows are still judged apart from CI.
+     - Partly fixed. The short form ``notch_short`` puts the tones on a 40 MHz grid and runs 497 ns, and after extraction with capacitance only it agrees with the full form within 0.05 dB in attenuation and 0.10 dB in the losses at tt and ss_125 (commit e55f672's sources), at 11.7 core-minutes a simulated µs (ee007a8's). CI extracts the notch with wire resistance, where the transient runs about 53 s a simulated ns, so the notch's rows are still judged apart from CI.
      - the ``notch-short`` tests of tests/benches.test; the short form against the full form in the notch's design note; the notch's rows in signoff/pending
    * - 27
      - Against clocks low the port's own capacitance cancels, yet the clocks-low state cost 1.07 to 1.10 dB against no notch.

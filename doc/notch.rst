@@ -19,7 +19,7 @@ Ports
      - differential RF, the 450 Ω side of the port transformer; enter at the top edge
    * - CLKP, CLKN
      - input
-     - complementary switch drives at the blocker frequency, 0 to 1.8 V, overlapping; the clock drivers are outside the block and draw nothing from VDDA
+     - complementary switch drives at the blocker frequency, 0 to 1.8 V, overlapping, with the middle of CLKP's high phase 20° before the blocker's peak at the port (Clocking); the clock drivers are outside the block and draw nothing from VDDA
    * - TRIM0 to TRIM2
      - input
      - static inductance trim code, 1.8 V logic, TRIM0 the least significant bit
@@ -147,21 +147,21 @@ The trade was measured again on the sources of commit 9d94869, with the quad's s
      - 2.87, 2.96
    * - 270 µm (sized)
      - extracted
-     - 16.35, 15.76
+     - withdrawn
      - 3.73, 3.61
      - 5.33, 5.28
    * - 200 µm
      - extracted
-     - 15.99, 15.17
+     - withdrawn
      - 3.54, 3.41
      - 4.93, 4.85
    * - 160 µm
      - extracted
-     - 15.48, 14.44
+     - withdrawn
      - 3.40, 3.27
      - 4.66, 4.57
 
-At −15 dBm the schematic at ss_125 read 12.01 dB at 200 µm and 11.79 dB at 160 µm. After extraction the notch keeps 2.4 dB of depth over the row at 160 µm, and the loss against no notch falls by 0.7 dB, but it still misses 3 dB by 1.6 dB, so the switch width is not the lever that closes the row. The depth model's error (``model:depth_tt``) keeps the sized switch at 270 µm.
+At −15 dBm the schematic at ss_125 read 12.01 dB at 200 µm and 11.79 dB at 160 µm. The extracted attenuation figures are withdrawn, since those runs placed the clock from a port phase that the code search's test current had moved (Results). After extraction the loss against no notch falls by 0.7 dB at 160 µm but still misses 3 dB by 1.6 dB, so the switch width is not the lever that closes the row. The depth model's error (``model:depth_tt``) keeps the sized switch at 270 µm.
 
 With the bank's tap switches sized to their 0.08 pF share (8.47 µm instead of 34.9 µm, doc/inductor.rst), the same runs on the sources of commit 9d94869 read:
 
@@ -259,85 +259,76 @@ The model's harmonics stop at the 10th of the baseband and the 21st at RF, which
 Clocking
 --------
 
-The clocks come from outside. Each phase is high for half a period plus 30 ps at mid-rail, with 60 ps edges, so the phases cross at 75 % of the rail and every baseband node always has a path. The testbench derives the clocks from the blocker and puts the middle of CLKP's high phase on the blocker's positive peak at the port, found by an AC run at the clock frequency with the clocks low and the LO static. On the schematic at tt the port lags the source by 20°, and the alignment gives 14.1 dB where aligning to the source gave 12.7 dB.
+The clocks come from outside. Each phase is high for half a period plus 30 ps at mid-rail, with 60 ps edges, so the phases cross at 75 % of the rail and every baseband node always has a path.
 
-Alignment error on the schematic at tt and 180 µm, the clock delayed by the angle from the source's phase (the port's peak lies at +20°):
+The rule handed to the tracking oscillator is the specification's ``clock_lead``: the middle of CLKP's high phase 20° of the clock period before the blocker's positive peak at the port, the peak as an AC run at the clock frequency reads it with the clocks low, the LO static and the port's source alone. After extraction the port lags the source by 37.3° to 39.5° at the four CI corners. With the LO running, the port's blocker peak with the clocks low lies before the AC run's peak (``notch.peak_lo_running_deg``): by 6.6° to 7.3° in the short form at the four CI corners and by 7.6° and 8.0° in the full form at tt and ss_125. Against a peak read that way the rule is 12° to 13.5° before it.
 
-.. list-table::
-   :header-rows: 1
+The testbench derives the clocks from the blocker, reads the port's phase by that AC run with the code search's test current set to zero, and places the clocks by the rule. It then reads where the clock stands, as the peak of CLKP's fundamental over the last window against a second AC run with the port's source alone, and the alignment rows hold that within 1° of the lead. The runs below read −20.00° at every CI corner. On the schematic the quad's symmetry keeps the test current off the port: there the deck that left it on read the clock within 0.01° of the port's peak at tt, over four mismatch samples too.
 
-   * - Delay from the source's peak
-     - 0°
-     - 20° (aligned at the port)
-     - 30°
-     - 60°
-     - 90°
-   * - Blocker attenuation (dB)
-     - 12.66
-     - 14.05
-     - 13.79
-     - 10.76
-     - 8.58
+On the schematic at tt with the 0.09 pF wiring share the short form read 13.47 dB with the clock on the port's peak and 16.85 dB at the rule.
 
-Measured from the port's peak, the attenuation row holds at −20° and at +10° and fails at +40°, on this netlist at tt.
+After extraction the window was measured with the testbench's short form (below) on the layout of commit ee007a8, which a12e204 still draws, extracted with capacitance only, with the blocker at −20 dBm, through ``signoff sim signoff/notch433_transient.toml notch_short --corner C --samples 0 --at pblk_dbm=-20 --at align_deg=A``. The runs on the sources of e55f672 carry the lead, so that A is the delay from the rule; those on the sources of d4f9b2e, whose deck had no lead, put the clock A from the port's peak. Each column is the clock's delay from the rule at 480 MHz as the run itself read it (``notch.clock_from_peak_deg`` plus 20°), positive late.
 
-After extraction the window was measured with the testbench's short form (below) on the notch of commit ee007a8, extracted with capacitance only, with the blocker at −20 dBm, through ``signoff sim signoff/notch433_transient.toml notch_short --corner C --samples 0 --at pblk_dbm=-20 --at align_deg=...``. The angle is the clock's delay from the port's peak at 480 MHz, which each run finds by its own AC run.
-
-.. list-table:: Blocker attenuation (dB) against the clock's delay from the port's peak, extracted compact notch (ee007a8)
+.. list-table:: Blocker attenuation (dB) against the clock's delay from the rule, extracted compact notch, short form
    :header-rows: 1
 
    * - Corner
-     - −40°
+     - −35°
      - −30°
      - −20°
+     - −15°
      - −10°
+     - −5°
      - 0°
      - +10°
+     - +15°
      - +20°
-     - +30°
-     - +40°
    * - tt
-     - 9.28
-     - 11.10
-     - 13.12
-     - not run
-     - 16.45
-     - not run
-     - 12.53
-     - 10.31
-     - 8.58
+     - 10.35
+     - 11.29
+     - 13.41
+     - 14.71
+     - 15.84
+     - 16.48
+     - 16.36
+     - 14.76
+     - 13.52
+     - 12.27
    * - ss_125
-     - not run
-     - 10.72
-     - 12.67
-     - 15.06
-     - 15.85
-     - 14.43
-     - 12.16
-     - 10.01
-     - not run
-   * - ff_125
-     - not run
-     - not run
-     - 12.43
-     - not run
-     - 15.33
-     - not run
-     - 12.31
-     - not run
-     - not run
+     - 10.35
+     - 11.25
+     - 13.46
+     - 14.66
+     - 15.57
+     - 15.92
+     - 15.54
+     - 13.81
+     - 12.62
+     - 11.46
    * - ff_m40
-     - not run
-     - not run
-     - 13.84
-     - not run
-     - 16.39
-     - not run
-     - 12.01
-     - not run
-     - not run
+     - 9.98
+     - 10.91
+     - 12.85
+     - 14.19
+     - 15.50
+     - 16.45
+     - 16.73
+     - 15.46
+     - 14.27
+     - 12.95
+   * - ff_125
+     - 9.90
+     - 10.76
+     - 12.51
+     - 13.62
+     - 14.59
+     - 15.23
+     - 15.32
+     - 14.25
+     - 13.30
+     - 12.22
 
-The 12 dB row holds from 20° early to 20° late of the port's peak at all four CI corners, with 0.01 dB to spare at ff_m40 20° late. Read between the points, it holds from about 25° early to 22° late at tt and from 23° early to 21° late at ss_125. The tracking oscillator therefore has ±20° of the clock period (about ±116 ps at 480 MHz, ±117 ps at the specification's 474 MHz) for every error it leaves, mismatch samples, the −15 dBm level and the full form's tones not included. The desired losses moved by less than 0.1 dB over the window.
+The 12 dB row holds from 20° early to 15° late of the rule at all four CI corners, with 0.51 dB to spare at ff_125 20° early and 0.62 dB at ss_125 15° late. It fails 30° early at every corner (10.76 to 11.29 dB) and 20° late at ss_125 (11.46 dB), that is with the clock on the port's peak. The tracking oscillator therefore has from 20° early to 15° late of the rule (about 117 ps early to 88 ps late at 474 MHz) for every error it leaves, mismatch samples, the −15 dBm level and the full form's tones not included. The attenuation is deepest 20° to 25° before the port's peak at every corner, which is why the rule stands there. The desired losses moved by less than 0.2 dB over the window. At the rule the op-amp's highest output reaches 1.426 V at ff_m40, past the 1.40 V of the swing row, and 1.40 to 1.43 V over the window there.
 
 Layout
 ------
@@ -429,7 +420,7 @@ Testbench
 
 The ``notch`` testbench runs on the extracted ``lusna_notch433`` with the mixer neighbour ``lusna_mixer433`` in parallel at schematic level. The port is the 50 Ω source behind the ideal 1:3 step-up, written as its 450 Ω Thevenin equivalent, with the desired tone at 434 MHz and −50 dBm and the blocker at 474 MHz and ``pblk_dbm``. The mixer's LO is 432 MHz with the same edges and overlap as the clocks. A second port and mixer with no notch share the sources, for the desired loss against no notch.
 
-The testbench first reads L at 1 MHz for all eight codes with the clocks low and takes the code nearest 4 µH, as the inductor testbench does. One transient then holds a clocks-low window, the clocks' start and one window of settling, and two notch-on windows. Every window is 500 ns, a whole number of periods of every tone on the 2 MHz grid, and each amplitude is a DFT over one window. It prints:
+The testbench first reads L at 1 MHz for all eight codes with the clocks low and takes the code nearest 4 µH, as the inductor testbench does. One transient then holds a clocks-low window, the clocks' start and one window of settling, and two notch-on windows. The clocks start a period or more after the clocks-low window, with the middle of CLKP's high phase the specification's 20° lead before the blocker's positive peak at the port (Clocking). Every window is 500 ns, a whole number of periods of every tone on the 2 MHz grid, and each amplitude is a DFT over one window. It prints:
 
 .. list-table::
    :header-rows: 1
@@ -447,7 +438,13 @@ The testbench first reads L at 1 MHz for all eight codes with the clocks low and
    * - notch.blocker_drift_db
      - change of the blocker amplitude between the two notch-on windows
    * - notch.port_deg
-     - the blocker's phase at the port that the clocks are aligned to
+     - the blocker's phase at the port from which the clocks are placed, by the AC run at the clock frequency with the clocks low, the LO static and the port's source alone
+   * - notch.clock_from_peak_deg
+     - the middle of CLKP's high phase, as the peak of its fundamental over the last window, from the port's blocker peak read by a second such AC run; positive late
+   * - notch.peak_lo_running_deg
+     - the port's blocker peak in the clocks-low window with the LO running, from the AC run's; positive late
+   * - notch.clock_peak_deg, notch.low_peak_deg, notch.port_alone_deg
+     - the terms of those two: the clock's peak and the clocks-low port's peak from the source's, and the second AC run's phase at the port
    * - notch.code, notch.l_trimmed_uh
      - the code the testbench picked and its inductance
 
@@ -504,11 +501,11 @@ Dropping the resistors above 1 MΩ (39 % of them) gave no gain, and merging resi
 Short form
 ----------
 
-The ``notch_short`` testbench is the same deck with the tones moved onto a 40 MHz grid. The clock and the blocker are at 480 MHz, the first multiple of 40 MHz at or above the specification's 474 MHz, and the desired tone keeps its 40 MHz offset below them at 440 MHz. The LO is one grid step below the desired tone, at 400 MHz, so the IF is 40 MHz. The port, the levels, the mixer neighbour, the clock edges and overlap and every figure are those of the full form. Each window is 25 ns. The transient holds the 20 ns lead, one clocks-low window, 400 ns of settling after the clocks start and two notch-on windows, 495 ns in all against the full form's 2021 ns. ``lusna benches`` refuses a grid that does not divide the desired tone's offset or that leaves no LO below the desired tone. With eight windows of settling (295 ns in all) the blocker still drifted by 0.13 dB between the last two windows, and the losses read 0.27 dB low on the schematic at tt and 0.42 dB low after extraction, so the form settles for sixteen.
+The ``notch_short`` testbench is the same deck with the tones moved onto a 40 MHz grid. The clock and the blocker are at 480 MHz, the first multiple of 40 MHz at or above the specification's 474 MHz, and the desired tone keeps its 40 MHz offset below them at 440 MHz. The LO is one grid step below the desired tone, at 400 MHz, so the IF is 40 MHz. The port, the levels, the mixer neighbour, the clock edges and overlap and every figure are those of the full form. Each window is 25 ns. The transient holds the 20 ns lead, one clocks-low window, the period or more before the clocks start, 400 ns of settling after they start and two notch-on windows, 497 ns in all against the full form's 2023 ns. ``lusna benches`` refuses a grid that does not divide the desired tone's offset or that leaves no LO below the desired tone. With eight windows of settling (295 ns in all) the blocker still drifted by 0.13 dB between the last two windows, and the losses read 0.27 dB low on the schematic at tt and 0.42 dB low after extraction, so the form settles for sixteen.
 
-Both forms ran at tt and ss_125 on the sources of commit ee007a8, on the schematic with the 0.09 pF wiring share (``signoff sim signoff/notch433_transient.toml notch_short --schematic --corner C --samples 0 --at cwire=9e-14``, the full form's figures from the same schematic at 9d94869, which has the same sizing record) and on the notch extracted with capacitance only (``--at pblk_dbm=-20`` in place of ``--schematic``). The blocker is at −20 dBm in every run.
+Both forms ran at tt and ss_125 on the sources of commit e55f672 with the clock at the rule, on the schematic with the 0.09 pF wiring share (``signoff sim signoff/notch433_transient.toml notch_short --schematic --corner C --samples 0 --at cwire=9e-14``, and ``notch`` for the full form) and on the notch extracted with capacitance only (``--at pblk_dbm=-20`` in place of ``--schematic``). The blocker is at −20 dBm in every run.
 
-.. list-table:: Short form against full form (short, full)
+.. list-table:: Short form against full form (short, full), clock at the rule (e55f672)
    :header-rows: 1
 
    * - Figure
@@ -517,33 +514,33 @@ Both forms ran at tt and ss_125 on the sources of commit ee007a8, on the schemat
      - Extracted, tt
      - Extracted, ss_125
    * - Blocker attenuation (dB)
-     - 13.47, 13.28
-     - 13.07, 12.90
-     - 16.45, 16.42
-     - 15.85, 15.84
+     - 16.85, 16.59
+     - 16.50, 16.32
+     - 16.36, 16.36
+     - 15.54, 15.59
    * - Desired loss against clocks low (dB)
-     - 2.94, 3.00
-     - 3.02, 3.12
-     - 3.73, 3.73
-     - 3.61, 3.60
+     - 3.01, 2.99
+     - 3.09, 3.12
+     - 3.63, 3.73
+     - 3.59, 3.59
    * - Desired loss against no notch (dB)
-     - 3.41, 3.47
-     - 3.52, 3.56
-     - 5.26, 5.25
-     - 5.21, 5.20
+     - 3.45, 3.46
+     - 3.57, 3.58
+     - 5.20, 5.26
+     - 5.18, 5.18
    * - Blocker drift between the last two windows (dB)
-     - 0.004, not kept
-     - 0.001, not kept
-     - 0.031, 0.011
-     - 0.021, 0.009
+     - 0.001, 0.047
+     - 0.005, 0.023
+     - 0.032, 0.008
+     - 0.014, 0.009
 
-After extraction the two forms agree within 0.03 dB in every figure at both corners, and on the schematic within 0.19 dB in attenuation and 0.10 dB in the losses. One extracted short-form run, its extraction and code search included, took 7 minutes of one core at tt and at ss_125, against about 50 minutes for the full form. As a benchmark figure, the deck of the tt run, run again alone with ngspice's ``rusage`` around the transient, spent 349 s on its 495 ns: 0.70 s a simulated ns, or 11.7 core-minutes a simulated µs, on the netlist with capacitance only.
+After extraction the two forms agree within 0.05 dB in attenuation and 0.10 dB in the losses at both corners, and on the schematic within 0.26 dB in attenuation and 0.03 dB in the losses. On the schematic the short form read 13.47 dB at tt with the clock on the port's peak, so the lead gains about 3.4 dB there as after extraction. One extracted short-form run, its extraction and code search included, took 7 minutes of one core at tt and at ss_125 on the sources of ee007a8, against about 50 minutes for the full form. As a benchmark figure, the deck of that tt run, run again alone with ngspice's ``rusage`` around the transient, spent 349 s on its 495 ns: 0.70 s a simulated ns, or 11.7 core-minutes a simulated µs, on the netlist with capacitance only.
 
 The short form runs apart from CI like the full form. CI extracts the notch with its wire resistance, on which the transient runs about 53 s a simulated ns (miss:notch_rc_transient), so even the short form would take about 7 hours of one core there. Its rows therefore stay in the pending list, judged by the full form outside CI.
 
-The short form also ran four mismatch samples at tt and four at ss_125 on the extracted notch of ee007a8 (``--samples 4``), each sample trimmed on its own at code 3 or 4 at tt and code 0 at ss_125:
+The short form also ran four mismatch samples at tt and four at ss_125 on the extracted notch with the clock at the rule (``--samples 4 -j 2 --at pblk_dbm=-20`` on the sources of e55f672), each sample trimmed on its own at code 3 or 4 at tt and code 0 at ss_125:
 
-.. list-table:: Extracted notch over mismatch samples, short form, blocker at −20 dBm (ee007a8)
+.. list-table:: Extracted notch over mismatch samples, short form, blocker at −20 dBm (e55f672)
    :header-rows: 1
 
    * - Figure
@@ -551,30 +548,100 @@ The short form also ran four mismatch samples at tt and four at ss_125 on the ex
      - ss_125, four samples
      - Limit
    * - Blocker attenuation (dB)
-     - 16.63 to 17.45
-     - 15.96 to 16.77
+     - 16.44 to 17.35
+     - 15.63 to 16.40
      - at least 12
    * - Desired loss against clocks low (dB)
-     - 3.67 to 3.73
-     - 3.58 to 3.68
+     - 3.65 to 3.76
+     - 3.56 to 3.66
      - −3 to 3
    * - Desired loss against no notch (dB)
-     - 5.19 to 5.27
-     - 5.19 to 5.25
+     - 5.17 to 5.30
+     - 5.17 to 5.21
      - −3 to 3
    * - Blocker drift between the last two windows (dB)
-     - 0.016 to 0.047
-     - 0.016 to 0.027
+     - 0.013 to 0.032
+     - 0.011 to 0.025
      -
 
-Every sample cuts the blocker deeper than the nominal notch, and the attenuation mismatch row holds with 4 dB to spare. The desired losses move by less than 0.1 dB.
+Every sample cuts the blocker at least as deep as the nominal notch (16.36 and 15.54 dB), and the attenuation mismatch row holds with 3.6 dB to spare. The desired losses move by less than 0.15 dB.
 
-With the quad's switches at half width (the ``half_switch`` fault's patch applied to a copy of ee007a8's sources), the short form on the notch extracted with capacitance only read 15.05 dB of attenuation at tt and 13.85 dB at ss_125, with desired losses of 3.32 and 3.16 dB against clocks low and 4.42 and 4.30 dB against no notch. The fault therefore passes the 12 dB row and is not caught, as ``miss:half_switch`` records; the switch is not narrowed to catch it. The sizing record predicts 11.97 and 11.36 dB at half width, since its depth model leaves out the clocks' overlap.
+With the quad's switches at half width (the ``half_switch`` fault's patch applied to a copy of e55f672's sources), the short form on the notch extracted with capacitance only read 15.14 dB of attenuation at tt and 13.99 dB at ss_125 with the clock at the rule, with desired losses of 3.32 and 3.12 dB against clocks low and 4.42 and 4.30 dB against no notch. The fault therefore passes the 12 dB row and is not caught, as ``miss:half_switch`` records; the switch is not narrowed to catch it. The sizing record predicts 11.97 and 11.36 dB at half width with the clock on the port's peak.
 
 Results
 -------
 
-With the tap switches at their 0.08 pF share the notch testbench ran on the layout of commit 9d94869 the same way, extracted with capacitance only, at tt and ss_125 with the blocker at −20 dBm and no mismatch samples. Each run took about an hour beside other work. The two runs' values and tables are in ``doc/runs/notch433_transient/``, which ``make compare`` reads for the depth. The −15 dBm level, ff_m40, ff_125, the mismatch samples and the half_switch fault were not run.
+The compact layout of commit ee007a8, which a12e204 still draws, ran on the sources of e55f672 with the clock at the rule, extracted with capacitance only and the blocker at −20 dBm: the full form at tt and ss_125 through ``signoff sim signoff/notch433_transient.toml notch --corner C --samples 0 --at pblk_dbm=-20``, whose values and tables are in ``doc/runs/notch433_transient/`` for ``make compare``, and the short form at ff_m40 and ff_125 through the same command with ``notch_short``. The short form read 16.36 and 15.54 dB at tt and ss_125, within 0.05 dB of the full form.
+
+.. list-table:: Extracted compact notch at the clock lead (e55f672), blocker at −20 dBm
+   :header-rows: 1
+
+   * - Figure
+     - tt (full form)
+     - ss_125 (full form)
+     - ff_m40 (short form)
+     - ff_125 (short form)
+     - Limit
+   * - Blocker attenuation (dB)
+     - 16.36
+     - 15.59
+     - 16.73
+     - 15.32
+     - at least 12
+   * - Predicted (dB)
+     - 12.93
+     - 12.54
+     - 13.27
+     - 12.67
+     -
+   * - Desired loss against clocks low (dB)
+     - 3.73
+     - 3.59
+     - 3.72
+     - 3.73
+     - −3 to 3
+   * - Desired loss against no notch (dB)
+     - 5.26
+     - 5.18
+     - 5.20
+     - 5.17
+     - −3 to 3
+   * - IF drop against clocks low (dB)
+     - 3.88
+     - 3.80
+     - 3.82
+     - 3.91
+     -
+   * - Blocker drift between the last two windows (dB)
+     - 0.008
+     - 0.009
+     - 0.025
+     - 0.023
+     -
+   * - Code and its L (µH)
+     - 4, 4.22
+     - 0, 3.94
+     - 7, 3.91
+     - 5, 4.08
+     -
+   * - Lowest and highest op-amp output (V)
+     - 0.399, 1.133
+     - 0.363, 0.854
+     - 0.477, 1.426
+     - 0.454, 1.213
+     - 0.333 to 1.40
+   * - Clock from the port's peak (°)
+     - −20.00
+     - −20.00
+     - −20.00
+     - −20.00
+     - −21 to −19
+
+The attenuation row holds at every CI corner with 3.3 dB or more to spare, and both desired losses miss theirs at every corner. The op-amp's highest output at ff_m40 goes 26 mV past the swing row's 1.40 V, so that row misses there. Against the layout of 9d94869 (below) the compact layout moved the losses by less than 0.1 dB: the baseband wiring fell by 0.03 pF and the inductor's admittance by 0.01 pF, too little to matter, so the desired losses are held by the devices on the baseband nodes and the quad's own wiring rather than by the length of the nets. With the blocker at −15 dBm the short form read 16.11, 14.03, 13.16 and 15.01 dB at tt, ss_125, ff_m40 and ff_125, so the stretch row holds at tt, although the op-amp's outputs then swing from 0.13 to 1.42 V at tt (0.13 to 1.69 V over the corners), past the range the swing rows hold at −20 dBm (``miss:blocker_m15dbm_swing``). Of the 1.18 pF of wiring on RFP, 0.89 pF lies across the coupling capacitor to XP and only 0.21 pF to VSS, so the port's own wiring takes little of the loss against no notch.
+
+The extracted runs of earlier layouts below placed the clock from a port phase that the code search's test current had moved, so their attenuation figures are withdrawn and were not run again. Their losses, codes and outputs stand as read; over the alignment window the losses move by less than 0.2 dB.
+
+With the tap switches at their 0.08 pF share the full form ran on the layout of commit 9d94869, extracted with capacitance only, at tt and ss_125 with the blocker at −20 dBm and no mismatch samples. Each run took about an hour beside other work. Those values and tables were replaced in ``doc/runs/notch433_transient/`` by the runs above. The −15 dBm level, ff_m40, ff_125, the mismatch samples and the half_switch fault were not run.
 
 .. list-table:: Extracted notch with tap switches of 8.47 µm (9d94869), blocker at −20 dBm
    :header-rows: 1
@@ -585,9 +652,9 @@ With the tap switches at their 0.08 pF share the notch testbench ran on the layo
      - At c90e8e5 (tt, ss_125)
      - Limit
    * - Blocker attenuation (dB)
-     - 16.35
-     - 15.76
-     - 15.43, 15.08
+     - withdrawn
+     - withdrawn
+     - withdrawn
      - at least 12
    * - Predicted (dB)
      - 12.93
@@ -625,55 +692,7 @@ With the tap switches at their 0.08 pF share the notch testbench ran on the layo
      - 0.413, 1.110; 0.372, 0.840
      - 0.333 to 1.40
 
-The smaller tap switches took 0.5 dB off both losses after extraction, twice what they took on the schematic, since the inductor's layout no longer carries the wide switch row, and the attenuation rose by 0.7 to 0.9 dB. The loss against no notch still misses its row by 2.3 dB, and the difference from the schematic (about 1.8 dB) is what extraction adds: 0.371 pF of wiring on each baseband node and the inductor's tap nodes.
-
-The compact layout of commit ee007a8 was run the same way through ``signoff sim signoff/notch433_transient.toml notch --corner C --samples 0 --at pblk_dbm=-20``, and its values and tables replace the earlier ones in ``doc/runs/notch433_transient/`` (the −15 dBm stretch row, which that command judges at −20 dBm, is left out of them).
-
-.. list-table:: Extracted compact notch (ee007a8), blocker at −20 dBm
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_125
-     - At 9d94869 (tt, ss_125)
-     - Limit
-   * - Blocker attenuation (dB)
-     - 16.42
-     - 15.84
-     - 16.35, 15.76
-     - at least 12
-   * - Desired loss against clocks low (dB)
-     - 3.73
-     - 3.60
-     - 3.73, 3.61
-     - −3 to 3
-   * - Desired loss against no notch (dB)
-     - 5.25
-     - 5.20
-     - 5.33, 5.28
-     - −3 to 3
-   * - IF drop against clocks low (dB)
-     - 3.88
-     - 3.82
-     - 3.90, 3.85
-     -
-   * - Blocker drift between the last two windows (dB)
-     - 0.011
-     - 0.009
-     - 0.011, 0.008
-     -
-   * - Code and its L (µH)
-     - 4, 4.22
-     - 0, 3.94
-     - 4, 4.22; 0, 3.95
-     -
-   * - Lowest and highest op-amp output (V)
-     - 0.399, 1.133
-     - 0.363, 0.854
-     - 0.399, 1.133; 0.364, 0.853
-     - 0.333 to 1.40
-
-At ff_m40 and ff_125 the short form (below) read 16.39 and 15.33 dB of attenuation, 3.64 dB of desired loss against clocks low at both, and 5.16 and 5.15 dB against no notch, with the clock aligned to the port's peak. With the blocker at −15 dBm it read 16.18, 14.20, 13.12 and 15.01 dB at tt, ss_125, ff_m40 and ff_125, so the stretch row holds at tt, although the op-amp's outputs then swing from 0.13 to 1.42 V at tt (0.17 to 1.69 V over the corners), past the range the swing rows hold at −20 dBm (``miss:blocker_m15dbm_swing``). The compact layout moved every figure by less than 0.1 dB. The baseband wiring fell by 0.03 pF and the inductor's admittance by 0.01 pF, too little to matter, so the desired losses are held by the devices on the baseband nodes and the quad's own wiring rather than by the length of the nets. Of the 1.18 pF of wiring on RFP, 0.89 pF lies across the coupling capacitor to XP and only 0.21 pF to VSS, so the port's own wiring takes little of the loss against no notch.
+The smaller tap switches took 0.5 dB off both losses after extraction, twice what they took on the schematic, since the inductor's layout no longer carries the wide switch row. The loss against no notch still misses its row by 2.3 dB, and the difference from the schematic (about 1.8 dB) is what extraction adds: 0.371 pF of wiring on each baseband node and the inductor's tap nodes.
 
 After the compact rows the notch testbench ran on the layout of commit c90e8e5, extracted with capacitance only, at tt and ss_125 with the blocker at −20 dBm, through ``signoff sim signoff/notch433_transient.toml notch --corner CORNER --samples 0 --at pblk_dbm=-20``. Each run took about 75 minutes of one core at low priority beside other work. Those values and tables were replaced in ``doc/runs/notch433_transient/`` by the runs above. The −15 dBm level, ff_m40, ff_125, the mismatch samples and the half_switch fault were not run.
 
@@ -685,8 +704,8 @@ After the compact rows the notch testbench ran on the layout of commit c90e8e5, 
      - ss_125
      - Limit
    * - Blocker attenuation (dB)
-     - 15.43
-     - 15.08
+     - withdrawn
+     - withdrawn
      - at least 12
    * - Predicted (dB)
      - 12.93
@@ -725,16 +744,16 @@ With the servo's op-amp and the switches at 270 µm the notch testbench ran afte
      - ss_125
      - Limit
    * - Blocker attenuation (dB)
-     - 15.20
-     - 14.87
+     - withdrawn
+     - withdrawn
      - at least 12
    * - Predicted (dB)
      - 12.93
      - 12.54
      -
    * - At −15 dBm (dB)
-     - 15.18
-     - 14.73
+     - withdrawn
+     - withdrawn
      - at least 12 (stretch)
    * - Desired loss against clocks low (dB)
      - 5.40
@@ -761,7 +780,7 @@ With the servo's op-amp and the switches at 270 µm the notch testbench ran afte
      - 0.39 to 0.83
      - 0.333 to 1.40
 
-Against the schematic with its 0.09 pF wiring share, the extracted notch loses about 2 dB more of the desired tone and cuts the blocker about 1.5 dB deeper. Its baseband nets carry 1.20 pF of wiring each and RFP and RFN 1.10 pF each (``lusna wiring`` on the netlist with wire resistance), so the layout, and not the op-amp's input side, now holds the desired loss above the row. The compact notch is to bring the baseband wiring to its 0.09 pF share.
+Against the schematic with its 0.09 pF wiring share, the extracted notch loses about 2 dB more of the desired tone. Its baseband nets carry 1.20 pF of wiring each and RFP and RFN 1.10 pF each (``lusna wiring`` on the netlist with wire resistance), so the layout, and not the op-amp's input side, now holds the desired loss above the row. The compact notch is to bring the baseband wiring to its 0.09 pF share.
 
 The first notch's run, before the servo, is kept below for comparison. It ran after extraction (capacitance only) at the four CI corners, at a5e2df3, in ``signoff run signoff/notch433_transient.toml --only spec,faults``. Mismatch samples 3 and 4, the −15 dBm stretch run and the half_switch fault were stopped unfinished to end that session.
 
@@ -775,10 +794,10 @@ The first notch's run, before the servo, is kept below for comparison. It ran af
      - ff_125
      - Limit
    * - Blocker attenuation (dB)
-     - 14.35
-     - 14.32
-     - 14.16
-     - 13.65
+     - withdrawn
+     - withdrawn
+     - withdrawn
+     - withdrawn
      - at least 12
    * - Predicted (dB)
      - 12.98
@@ -817,10 +836,10 @@ The first notch's run, before the servo, is kept below for comparison. It ran af
      - 0.007
      -
    * - Blocker phase at the port (°)
-     - −24.9
-     - −27.2
-     - −24.2
-     - −25.4
+     - withdrawn
+     - withdrawn
+     - withdrawn
+     - withdrawn
      -
    * - Code and its L (µH)
      - 3, 3.85
@@ -835,8 +854,8 @@ The first notch's run, before the servo, is kept below for comparison. It ran af
      - 0.47 to 1.11
      - 0.333 to 1.40
 
-The two finished mismatch samples at tt read 14.61 and 14.73 dB. The 20 dB stretch row misses at every corner (13.65 to 14.35 dB). The blocker attenuation passes at every CI corner with 1.6 dB or more to spare, and the code of the notch testbench's own search equals the inductor testbench's at each corner.
+The attenuation of its two finished mismatch samples at tt is withdrawn with the rest. The code of the notch testbench's own search equals the inductor testbench's at each corner.
 
-``signoff/notch433_full.toml`` runs the specification's full set apart from CI: eleven corners, 40 mismatch samples at tt, the notch extracted with capacitance only and its rows judged by the short form. Its first run, ``signoff run signoff/notch433_full.toml --only spec -j 7`` on the sources of commit dea867e, took 53 minutes, and its table and values are in ``doc/runs/notch433_full/``. The inductance (3.80 to 4.25 µH over the corners, 3.77 to 4.24 µH over the samples), the series loss, the trim span, the quiescent current (1.99 to 2.65 mA) and the attenuation over the 40 samples (14.96 to 18.55 dB) pass. The desired losses miss at every corner, 3.57 to 3.80 dB against clocks low and 5.15 to 5.31 dB against no notch. The attenuation reads 15.33 to 17.22 dB at eight corners but 3.11, 3.68 and 8.01 dB at fs_m40, tt_m40 and sf_m40, where the op-amp's outputs barely move although the inductor testbench reads 3.97 to 4.25 µH at the same corners. At those three corners the notch's operating point failed gmin and source stepping from the seeds taken at tt and 27 °C, and converged only by ngspice's transient fallback. Whether the notch itself settles in a wrong state at −40 °C or the testbench leaves it there is not settled yet, and the start-up testbench of the whole notch (``todo:notch_startup``) is the check that would tell.
+``signoff/notch433_full.toml`` runs the specification's full set apart from CI: eleven corners, 40 mismatch samples at tt, the notch extracted with capacitance only and its rows judged by the short form. Its run on the sources of e55f672, with the clock at the rule, ``signoff run signoff/notch433_full.toml --only spec -j 5``, took 73 minutes beside other runs, and its table and values are in ``doc/runs/notch433_full/``. The inductance (3.80 to 4.25 µH over the corners, 3.77 to 4.24 µH over the samples), the series loss, the trim span, the quiescent current (1.99 to 2.65 mA), the alignment (−20.01° to −20.00°) and the attenuation over the 40 samples (14.90 to 18.29 dB) pass. The desired losses miss at every corner, 3.54 to 3.91 dB against clocks low and 5.07 to 5.35 dB against no notch. The attenuation reads 15.22 to 16.88 dB at eight corners but 3.11, 3.69 and 8.03 dB at fs_m40, tt_m40 and sf_m40, where the op-amp's outputs barely move although the inductor testbench reads 3.97 to 4.25 µH at the same corners. At those three corners the notch's operating point fails gmin and source stepping from the seeds taken at tt and 27 °C and converges only by ngspice's transient fallback. On the schematic at tt_m40 the short form reads 10.07 dB the same way. There that operating point holds the servo's VC at 0.11 V and BBP 42 mV above BBN, with XP and XN, which float while the clocks are low, at 0.35 and −0.05 V. A dc sweep of temperature from 27 °C instead reaches a symmetric state at −40 °C, with VC at 0.49 V and XP and XN at 0.8 mV. A transient with the clocks low from the first state brings BBP and BBN within 2 mV of each other in 0.1 ms and VC back to 0.49 V within 3 ms, while the symmetric state holds for 3 ms. The collapse is therefore the testbench's start state, which the servo, crossing at kHz, cannot leave within the 0.5 µs transient. Seeding the code search with the symmetric state at −40 °C did not help, since Newton's method still fell back (3.34 dB). These runs were made on copies of the deck outside the repository. Whether the notch itself starts in such a state is what the start-up testbench of the whole notch (``todo:notch_startup``) would tell.
 
-``lusna compare`` holds the depth as the ratio of residual amplitudes. In the first run the prediction was 1.09 to 1.23 times the simulated residual, at c90e8e5 1.30 and 1.31 times, at 9d94869 1.48 and 1.45 times, and at ee007a8 1.50 and 1.46 times at tt and ss_125, outside 15 % (``model:depth_tt``, ``model:depth_ss_125``). The model leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling. The sizing therefore draws the switch wider than the depth needs, which the 200 µm runs on the schematic above show.
+``lusna compare`` holds the depth as the ratio of residual amplitudes. At the rule the prediction is 1.48 and 1.42 times the simulated residual at tt and ss_125 (the full form above), outside 15 % (``model:depth_tt``, ``model:depth_ss_125``). The model puts the clock on the port's peak, and there the short form read 12.27, 11.46, 12.95 and 12.22 dB at tt, ss_125, ff_m40 and ff_125 (Clocking), so that the prediction is 0.88 to 0.96 times the simulated residual, inside 15 %. The 20° lead gains the 3.1 to 4.1 dB that the model does not hold. The model also leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling.
