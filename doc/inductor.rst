@@ -27,7 +27,7 @@ Ports
      - the op-amp's reference diodes, fed by lusna_bias
    * - TRIM0 to TRIM2
      - input
-     - static trim code, 1.8 V logic, TRIM0 the least significant bit
+     - static inductance trim code, chosen at the operating temperature, 1.8 V logic, TRIM0 the least significant bit
    * - VDDA
      - supply
      - 1.8 V analog supply
@@ -40,7 +40,7 @@ Trim
 
 Bank P runs from OUTN to BBP and bank N from OUTP to BBN, so that each is the feedback resistor of its side. Code k closes the switch of tap k in both banks, and RF is the string up to that tap plus one switch's resistance. Each unit of the string is three equal res_high_po segments in parallel, and the taps sit after 14, 17, 20, 24, 28, 33, 39 and 45 units, which the sizing reads from the bank's topology.
 
-``lusna size`` places the taps on R_k + Zout. For every corner of the full set it solves the feedback resistance that gives 4 µH at 1 MHz from the predicted two-pole response of the op-amp, its output impedance and the lead capacitor, and divides out the corner's res_high_po factor. The lowest tap is placed 10 % under the lowest of these needs (ss_125), because the prediction may lie that far from ngspice, and the sizing fails if the highest tap does not reach the highest need (ff_m40). The segment length comes from the kit's sheet and head resistances at the widest res_high_po the kit draws (5.73 µm), which keeps the heads a small share of each segment. The tap switch is sized first, as the widest whose junctions and overlaps on the baseband node, one switch on and seven off, stay within the bank's 0.08 pF share of the node at every corner. That gives 8.47 µm, bound at fs_125. Its resistance at 0.3 V across, up to 225 Ω (5.4 units) at ss_125, is taken off each corner's need before the unit is set, so the taps carry it as part of RF. The switch's terminals both sit near VCM, so the larger resistance does not move with the signal. The record predicts the inductance and loss of every code at every corner, the code nearest 4 µH, the largest step between neighbouring taps and the span at typical.
+``lusna size`` places the taps on R_k + Zout. For every corner of the full set it solves the feedback resistance that gives 4 µH at 1 MHz from the predicted two-pole response of the op-amp, its output impedance and the lead capacitor, and divides out the corner's res_high_po factor. The lowest tap is placed 10 % under the lowest of these needs (ss_125), because the prediction may lie that far from ngspice, and the sizing fails if the highest tap does not reach the highest need (ff_m40). The segment length comes from the kit's sheet and head resistances at the widest res_high_po the kit draws (5.73 µm), which keeps the heads a small share of each segment. The tap switch is sized first, as the widest whose junctions and overlaps on the baseband node, one switch on and seven off, stay within the bank's 0.08 pF share of the node at every corner. That gives 8.47 µm, bound at fs_125. Its resistance at 0.3 V across, up to 225 Ω (5.4 units) at ss_125, is taken off each corner's need before the unit is set, so the taps carry it as part of RF. The switch's terminals both sit near VCM, so the larger resistance does not move with the signal. The record predicts the inductance and loss of every code at every corner, the code nearest 4 µH, the largest step between neighbouring taps and the span at typical. The code is chosen at the operating temperature. A code chosen at 27 °C and held does not keep the inductance within 10 % of 4 µH at −40 °C or 125 °C, and nothing on the chip changes it.
 
 Equal units give steps of whole units, which are largest against RF at the bottom of the range, and a segment cannot be made shorter than the 0.51 µm that the generator draws cleanly. Three segments in parallel cut the unit to a third, so that steps of three or four units at the bottom and larger ones above keep every predicted step within 1.16 while the span covers the needs with the margin above. The switch's resistance, which is largest at the corners that need the least RF, widens the span that the string must cover, and with two segments a unit the best set of eight taps that a search found at a switch of this width had a largest step of 1.162. That search, a script outside the repository, tried every lowest tap from 5 to 39 units and every top within two units of the highest need, on the needs of the previous sizing record. The string of two segments a unit with 34.9 µm switches (taps after 13 to 36 units) put 0.25 pF of tap switches on each baseband node. The first string, sixteen single segments tapped after 7 to 12, 14 and 16, spanned only 2.05 at typical after extraction, and its lowest code read 4.56 µH at ss_125.
 

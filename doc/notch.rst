@@ -22,7 +22,7 @@ Ports
      - complementary switch drives at the blocker frequency, 0 to 1.8 V, overlapping, with the middle of CLKP's high phase 20° before the blocker's peak at the port (Clocking); the clock drivers are outside the block and draw nothing from VDDA
    * - TRIM0 to TRIM2
      - input
-     - static inductance trim code, 1.8 V logic, TRIM0 the least significant bit
+     - static inductance trim code, chosen at the operating temperature, 1.8 V logic, TRIM0 the least significant bit
    * - VDDA
      - supply
      - 1.8 V analog supply
