@@ -89,6 +89,16 @@ test spec-wiring-range "baseband wiring at 20 pF loads and just past it fails" -
         [load_error [variant {^baseband_wiring .*$} {baseband_wiring {-0.01 pF}}]]
 } -match glob -result {20 {LUSNA {*key 'baseband_wiring': 20.01 pF is outside 0 to 20 pF}} {LUSNA {*key 'baseband_wiring': -0.01 pF is outside 0 to 20 pF}}}
 
+test spec-lead-range "a clock lead of 90 degrees loads and just past either end fails" -body {
+    list [dict get [lusna::spec::load [variant {^clock_lead .*$} {clock_lead {90 deg}}]] clock_lead] \
+        [load_error [variant {^clock_lead .*$} {clock_lead {90.01 deg}}]] \
+        [load_error [variant {^clock_lead .*$} {clock_lead {-0.01 deg}}]]
+} -match glob -result {90 {LUSNA {*key 'clock_lead': 90.01 deg is outside 0 to 90 deg}} {LUSNA {*key 'clock_lead': -0.01 deg is outside 0 to 90 deg}}}
+
+test spec-lead-missing "a specification without the clock lead fails naming it" -body {
+    load_error [variant {^clock_lead .*$} {}]
+} -match glob -result {LUSNA {*variant.spec: key 'clock_lead' is missing}}
+
 test spec-blocker-order "a highest blocker below the binding level fails" -body {
     load_error [variant {^blocker_power_max .*$} {blocker_power_max {-21 dBm}}]
 } -match glob -result {LUSNA {*key 'blocker_power_max': below blocker_power}}

@@ -119,8 +119,7 @@ proc lusna::benches::alignment_check {clock} {
         "let error = clock_peak_deg + port_alone_deg" \
         "let clock_from_peak_deg = error - 360*floor((error+180)/360)" \
         "let error = low_peak_deg + port_alone_deg" \
-        "let peak_lo_running_deg = error - 360*floor((error+180)/360)" \
-        "let l_trimmed_uh = lval\[code\]*1e6"]
+        "let peak_lo_running_deg = error - 360*floor((error+180)/360)"]
 }
 
 # every net inside a cell that is none of its ports, under the instance path that the schematic
@@ -238,16 +237,14 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}
         lusna::fail "notch testbench: clock edges of [dict get $spec clock_edge] ps fill the half period"
     }
 
-    # align_deg moves the clocks from where the lead puts them, positive late, for the alignment
-    # window; shift_deg takes the port's phase that the AC run reads
-
     # the named wiring capacitor on each baseband node stays at 0 on the extracted notch, which
     # carries its own wiring; a run on the schematic sets cwire to the specification's share
 
     # clocks: each phase high for half a period plus the overlap at mid-rail, the middle of CLKP's
     # high phase the specification's clock lead before the blocker's positive peak at the port,
     # starting a period or more after the clocks-low window so that no alignment, up to half a
-    # period and the lead early, starts them inside it
+    # period and the lead early, starts them inside it. shift_deg takes the port's phase that the
+    # AC run reads, and align_deg moves the clocks from the lead, positive late, for the window
     set lead [expr {$lead_ns * 1e-9}]
     set period [expr {1.0 / $clock}]
     set width [expr {$period / 2 + $overlap - $edge}]
@@ -379,7 +376,8 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}
         "meas tran outn_high max v($outn) from=[format %.6g $on_first] to=[format %.6g $stop]" \
         "let const.out_low_v = (outp_low+outn_low-abs(outp_low-outn_low))/2" \
         "let const.out_high_v = (outp_high+outn_high+abs(outp_high-outn_high))/2" \
-        {*}[alignment_check $clock]
+        {*}[alignment_check $clock] \
+        "let l_trimmed_uh = lval\[code\]*1e6"
     foreach figure [linsert $filled 0 code l_trimmed_uh] {
         lappend lines "echo \"$figure = \$&$figure\""
     }
