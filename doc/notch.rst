@@ -637,7 +637,7 @@ The compact layout of commit ee007a8, which a12e204 still draws, ran on the sour
      - −20.00
      - −21 to −19
 
-The attenuation row holds at every CI corner with 3.3 dB or more to spare, and both desired losses miss theirs at every corner. The op-amp's highest output at ff_m40 goes 26 mV past the swing row's 1.40 V, so that row misses there. Against the layout of 9d94869 (below) the compact layout moved the losses by less than 0.1 dB: the baseband wiring fell by 0.03 pF and the inductor's admittance by 0.01 pF, too little to matter, so the desired losses are held by the devices on the baseband nodes and the quad's own wiring rather than by the length of the nets. With the blocker at −15 dBm the short form read 16.11, 14.03, 13.16 and 15.01 dB at tt, ss_125, ff_m40 and ff_125, so the stretch row holds at tt, although the op-amp's outputs then swing from 0.13 to 1.42 V at tt (0.13 to 1.69 V over the corners), past the range the swing rows hold at −20 dBm (``miss:blocker_m15dbm_swing``). Of the 1.18 pF of wiring on RFP, 0.89 pF lies across the coupling capacitor to XP and only 0.21 pF to VSS, so the port's own wiring takes little of the loss against no notch.
+The attenuation row holds at every CI corner with 3.3 dB or more to spare, and both desired losses miss theirs at every corner. The op-amp's highest output at ff_m40 goes 26 mV past the swing row's 1.40 V, so that row misses there (``miss:notch_swing_high_ff_m40``). Against the layout of 9d94869 (below) the compact layout moved the losses by less than 0.1 dB: the baseband wiring fell by 0.03 pF and the inductor's admittance by 0.01 pF, too little to matter, so the desired losses are held by the devices on the baseband nodes and the quad's own wiring rather than by the length of the nets. With the blocker at −15 dBm the short form read 16.11, 14.03, 13.16 and 15.01 dB at tt, ss_125, ff_m40 and ff_125, so the stretch row holds at tt, although the op-amp's outputs then swing from 0.13 to 1.42 V at tt (0.13 to 1.69 V over the corners), past the range the swing rows hold at −20 dBm (``miss:blocker_m15dbm_swing``). Of the 1.18 pF of wiring on RFP, 0.89 pF lies across the coupling capacitor to XP and only 0.21 pF to VSS, so the port's own wiring takes little of the loss against no notch.
 
 The extracted runs of earlier layouts below placed the clock from a port phase that the code search's test current had moved, so their attenuation figures are withdrawn and were not run again. Their losses, codes and outputs stand as read; over the alignment window the losses move by less than 0.2 dB.
 
