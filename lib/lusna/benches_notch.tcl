@@ -8,6 +8,17 @@ namespace eval lusna::benches {
         max_step_ps    50
     }
 
+    # the operating point's transient, in steps of 10 us for 5 ms, long enough for the offset
+    # servo, which crosses at a few kHz, to settle. ngspice runs it where Newton's method and the
+    # gmin and source stepping fail, and the notch's transient always starts from it, since at
+    # sf_m40 without it the extracted notch started where its blocker still drifted by 2.3 dB
+    # between the last two windows. With ngspice's default 10 us the schematic notch at tt_m40
+    # kept the servo's VC at 0.11 V with BBP 42 mV above BBN, and read 10.07 dB
+    variable notch_fallback {
+        step_us  10
+        final_ms 5
+    }
+
     # the short form moves the tones onto a coarse grid, keeping the clock's offset from the
     # desired tone, so that its windows are short. It settles for sixteen of them (400 ns): after
     # eight the blocker still drifted by 0.13 dB between the last two windows on the schematic.
@@ -317,7 +328,11 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}
     set filled {port_deg blocker_atten_db desired_loss_db desired_loss_bare_db if_drop_db if_drop_bare_db
         blocker_drift_db blocker_on_mv blocker_off_mv out_low_v out_high_v clock_peak_deg
         low_peak_deg port_alone_deg clock_from_peak_deg peak_lo_running_deg}
-    lappend lines "" ".control" "setplot const" "let lval = vector(8)" \
+    variable notch_fallback
+    set settle [format "%gu %gm 0" [dict get $notch_fallback step_us] [dict get $notch_fallback final_ms]]
+    lappend lines "" ".control" \
+        "optran 1 1 1 $settle" \
+        "setplot const" "let lval = vector(8)" \
         {*}[lmap name $filled {string cat "let $name = 0"}] \
         {*}[code_search xn.bbp xn.bbn $ftarget $ltarget $reseed]
 
@@ -343,7 +358,9 @@ proc lusna::benches::notch {spec record {rest {}} {bias {}} {whole {}} {form {}}
     set max_step [expr {$max_step_ps * 1e-12}]
     lappend lines \
         "save v(rfp) v(rfn) v(rfq) v(rfr) v(ifp) v(ifn) v(ifq) v(ifr) v($outp) v($outn) v(clkp)" \
+        "optran 0 0 0 $settle" \
         [format "tran %.6g %.6g 0 %.6g" $step $stop $max_step] \
+        "optran 1 1 1 $settle" \
         "let port = v(rfp)-v(rfn)" \
         "let bare = v(rfq)-v(rfr)" \
         "let ifout = v(ifp)-v(ifn)" \
