@@ -264,7 +264,7 @@ The plan's findings on the notch itself are covered by the notch testbench, whic
 * Clock alignment (fixed at d4f9b2e): the AC run that placed the clock still carried the code search's test current, which after extraction moved the port's phase by about 21°. The earlier extracted attenuation figures are withdrawn.
 * Swing at the trimmed code (case 19 of the op-amp repair): the testbench reads the lowest and highest op-amp output over the notch-on windows at each corner's own code, held by the rows notch_swing_low and notch_swing_high.
 * Desired loss (case 6 of the first review, case 4 of the second): desired_loss and desired_loss_no_notch at every CI corner after extraction, at a5e2df3. They read 7.15 to 7.65 dB and 8.25 to 8.72 dB against 3 dB, for the reason of case 22.
-* Attenuation at the binding corners (cases 1, 3 and 4 of the first review): at the rule, blocker_attenuation reads 16.36, 15.59, 16.73 and 15.32 dB at tt, ss_125, ff_m40 and ff_125 after extraction (full form at tt and ss_125, short form at the others, sources of e55f672), and the op-amp's highest output reaches 1.426 V at ff_m40, past the swing row's 1.40 V. The half_switch fault (case 7) passes the row (miss:half_switch).
+* Attenuation at the binding corners (cases 1, 3 and 4 of the first review): at the rule, blocker_attenuation reads 16.35, 15.59, 16.80 and 15.32 dB at tt, ss_125, ff_m40 and ff_125 after extraction (full form at tt and ss_125, short form at the others, sources of 96c5855), and the op-amp's highest output reaches 1.426 V at ff_m40, past the swing row's 1.40 V. The half_switch fault (case 7) passes the row (miss:half_switch).
 * Swing at the trimmed code: the op-amp's outputs stayed between 0.39 and 1.21 V with the notch on and the blocker at −20 dBm, inside 0.333 to 1.40 V at every CI corner.
 * After the servo (cases 22 to 27), on the sources of 64d8cf7: the extracted notch read 5.40 and 5.27 dB of desired loss against clocks low at tt and ss_125, and the schematic notch with the 0.09 pF wiring share read 13.68 and 13.40 dB and 3.24 and 3.40 dB. The outputs stayed between 0.39 and 1.09 V.
 * After the compact rows, on the layout of c90e8e5 (capacitance only, blocker at −20 dBm): 4.20 and 4.17 dB of desired loss against clocks low and 5.81 and 5.85 dB against no notch at tt and ss_125, with 0.415 pF of wiring on each baseband node. The outputs stayed between 0.37 and 1.11 V.
@@ -317,7 +317,7 @@ The plan's amendment after case 22 (desired loss and the sum frequency, the op-a
    * - 26
      - The CI list of notch runs needs about 160 core-minutes against 60 at 37 core-minutes a simulated µs.
      - major
-     - Partly fixed. The short form ``notch_short`` puts the tones on a 40 MHz grid and runs 497 ns, and after extraction with capacitance only it agrees with the full form within 0.05 dB in attenuation and 0.10 dB in the losses at tt and ss_125 (commit e55f672's sources), at 11.7 core-minutes a simulated µs (ee007a8's). CI extracts the notch with wire resistance, where the transient runs about 53 s a simulated ns, so the notch's rows are still judged apart from CI.
+     - Partly fixed. The short form ``notch_short`` puts the tones on a 40 MHz grid and runs 497 ns, and after extraction with capacitance only it agrees with the full form within 0.05 dB in attenuation and 0.04 dB in the losses at tt and ss_125 (commit 96c5855's sources), at 11.7 core-minutes a simulated µs (ee007a8's). CI extracts the notch with wire resistance, where the transient runs about 53 s a simulated ns, so the notch's rows are still judged apart from CI.
      - the ``notch-short`` tests of tests/benches.test; the short form against the full form in the notch's design note; the notch's rows in signoff/pending
    * - 27
      - Against clocks low the port's own capacitance cancels, yet the clocks-low state cost 1.07 to 1.10 dB against no notch.

@@ -420,7 +420,7 @@ Testbench
 
 The ``notch`` testbench runs on the extracted ``lusna_notch433`` with the mixer neighbour ``lusna_mixer433`` in parallel at schematic level. The port is the 50 Ω source behind the ideal 1:3 step-up, written as its 450 Ω Thevenin equivalent, with the desired tone at 434 MHz and −50 dBm and the blocker at 474 MHz and ``pblk_dbm``. The mixer's LO is 432 MHz with the same edges and overlap as the clocks. A second port and mixer with no notch share the sources, for the desired loss against no notch.
 
-The testbench first reads L at 1 MHz for all eight codes with the clocks low and takes the code nearest 4 µH, as the inductor testbench does. One transient then holds a clocks-low window, the clocks' start and one window of settling, and two notch-on windows. The clocks start a period or more after the clocks-low window, with the middle of CLKP's high phase the specification's 20° lead before the blocker's positive peak at the port (Clocking). Every window is 500 ns, a whole number of periods of every tone on the 2 MHz grid, and each amplitude is a DFT over one window. It prints:
+The testbench first reads L at 1 MHz for all eight codes with the clocks low and takes the code nearest 4 µH, as the inductor testbench does. One transient then holds a clocks-low window, the clocks' start and one window of settling, and two notch-on windows. The clocks start a period or more after the clocks-low window, with the middle of CLKP's high phase the specification's 20° lead before the blocker's positive peak at the port (Clocking). The transient starts from an operating point that ngspice reaches by a transient of its own, 5 ms in 10 µs steps with the clocks low, long enough for the offset servo, which crosses at a few kHz, to settle; the same transient is ngspice's fallback wherever Newton's method and its stepping fail. Every window is 500 ns, a whole number of periods of every tone on the 2 MHz grid, and each amplitude is a DFT over one window. It prints:
 
 .. list-table::
    :header-rows: 1
@@ -503,9 +503,9 @@ Short form
 
 The ``notch_short`` testbench is the same deck with the tones moved onto a 40 MHz grid. The clock and the blocker are at 480 MHz, the first multiple of 40 MHz at or above the specification's 474 MHz, and the desired tone keeps its 40 MHz offset below them at 440 MHz. The LO is one grid step below the desired tone, at 400 MHz, so the IF is 40 MHz. The port, the levels, the mixer neighbour, the clock edges and overlap and every figure are those of the full form. Each window is 25 ns. The transient holds the 20 ns lead, one clocks-low window, the period or more before the clocks start, 400 ns of settling after they start and two notch-on windows, 497 ns in all against the full form's 2023 ns. ``lusna benches`` refuses a grid that does not divide the desired tone's offset or that leaves no LO below the desired tone. With eight windows of settling (295 ns in all) the blocker still drifted by 0.13 dB between the last two windows, and the losses read 0.27 dB low on the schematic at tt and 0.42 dB low after extraction, so the form settles for sixteen.
 
-Both forms ran at tt and ss_125 on the sources of commit e55f672 with the clock at the rule, on the schematic with the 0.09 pF wiring share (``signoff sim signoff/notch433_transient.toml notch_short --schematic --corner C --samples 0 --at cwire=9e-14``, and ``notch`` for the full form) and on the notch extracted with capacitance only (``--at pblk_dbm=-20`` in place of ``--schematic``). The blocker is at −20 dBm in every run.
+Both forms ran at tt and ss_125 with the clock at the rule, on the sources of commit e55f672 on the schematic with the 0.09 pF wiring share (``signoff sim signoff/notch433_transient.toml notch_short --schematic --corner C --samples 0 --at cwire=9e-14``, and ``notch`` for the full form) and on the sources of 96c5855, whose transient starts from the 5 ms operating-point transient, on the notch extracted with capacitance only (``--at pblk_dbm=-20`` in place of ``--schematic``; the short form's figures from the full characterisation's run). The blocker is at −20 dBm in every run.
 
-.. list-table:: Short form against full form (short, full), clock at the rule (e55f672)
+.. list-table:: Short form against full form (short, full), clock at the rule (schematic e55f672, extracted 96c5855)
    :header-rows: 1
 
    * - Figure
@@ -516,25 +516,25 @@ Both forms ran at tt and ss_125 on the sources of commit e55f672 with the clock 
    * - Blocker attenuation (dB)
      - 16.85, 16.59
      - 16.50, 16.32
-     - 16.36, 16.36
-     - 15.54, 15.59
+     - 16.35, 16.35
+     - 15.55, 15.59
    * - Desired loss against clocks low (dB)
      - 3.01, 2.99
      - 3.09, 3.12
-     - 3.63, 3.73
-     - 3.59, 3.59
+     - 3.75, 3.72
+     - 3.61, 3.59
    * - Desired loss against no notch (dB)
      - 3.45, 3.46
      - 3.57, 3.58
-     - 5.20, 5.26
-     - 5.18, 5.18
+     - 5.28, 5.24
+     - 5.17, 5.19
    * - Blocker drift between the last two windows (dB)
      - 0.001, 0.047
      - 0.005, 0.023
-     - 0.032, 0.008
-     - 0.014, 0.009
+     - 0.028, 0.007
+     - 0.014, 0.008
 
-After extraction the two forms agree within 0.05 dB in attenuation and 0.10 dB in the losses at both corners, and on the schematic within 0.26 dB in attenuation and 0.03 dB in the losses. On the schematic the short form read 13.47 dB at tt with the clock on the port's peak, so the lead gains about 3.4 dB there as after extraction. One extracted short-form run, its extraction and code search included, took 7 minutes of one core at tt and at ss_125 on the sources of ee007a8, against about 50 minutes for the full form. As a benchmark figure, the deck of that tt run, run again alone with ngspice's ``rusage`` around the transient, spent 349 s on its 495 ns: 0.70 s a simulated ns, or 11.7 core-minutes a simulated µs, on the netlist with capacitance only.
+After extraction the two forms agree within 0.05 dB in attenuation and 0.04 dB in the losses at both corners, and on the schematic within 0.26 dB in attenuation and 0.03 dB in the losses. On the schematic the short form read 13.47 dB at tt with the clock on the port's peak, so the lead gains about 3.4 dB there as after extraction. One extracted short-form run, its extraction and code search included, took 7 minutes of one core at tt and at ss_125 on the sources of ee007a8, against about 50 minutes for the full form. As a benchmark figure, the deck of that tt run, run again alone with ngspice's ``rusage`` around the transient, spent 349 s on its 495 ns: 0.70 s a simulated ns, or 11.7 core-minutes a simulated µs, on the netlist with capacitance only.
 
 The short form runs apart from CI like the full form. CI extracts the notch with its wire resistance, on which the transient runs about 53 s a simulated ns (miss:notch_rc_transient), so even the short form would take about 7 hours of one core there. Its rows therefore stay in the pending list, judged by the full form outside CI.
 
@@ -571,9 +571,9 @@ With the quad's switches at half width (the ``half_switch`` fault's patch applie
 Results
 -------
 
-The compact layout of commit ee007a8, which a12e204 still draws, ran on the sources of e55f672 with the clock at the rule, extracted with capacitance only and the blocker at −20 dBm: the full form at tt and ss_125 through ``signoff sim signoff/notch433_transient.toml notch --corner C --samples 0 --at pblk_dbm=-20``, whose values and tables are in ``doc/runs/notch433_transient/`` for ``make compare``, and the short form at ff_m40 and ff_125 through the same command with ``notch_short``. The short form read 16.36 and 15.54 dB at tt and ss_125, within 0.05 dB of the full form.
+The compact layout of commit ee007a8, which a12e204 still draws, ran on the sources of 96c5855 with the clock at the rule, extracted with capacitance only and the blocker at −20 dBm: the full form at tt and ss_125 through ``signoff sim signoff/notch433_transient.toml notch --corner C --samples 0 --at pblk_dbm=-20``, whose values and tables are in ``doc/runs/notch433_transient/`` for ``make compare``, and the short form at ff_m40 and ff_125 in the full characterisation's run (below). The short form read 16.35 and 15.55 dB at tt and ss_125 in that run, within 0.05 dB of the full form.
 
-.. list-table:: Extracted compact notch at the clock lead (e55f672), blocker at −20 dBm
+.. list-table:: Extracted compact notch at the clock lead (96c5855), blocker at −20 dBm
    :header-rows: 1
 
    * - Figure
@@ -583,9 +583,9 @@ The compact layout of commit ee007a8, which a12e204 still draws, ran on the sour
      - ff_125 (short form)
      - Limit
    * - Blocker attenuation (dB)
-     - 16.36
+     - 16.35
      - 15.59
-     - 16.73
+     - 16.80
      - 15.32
      - at least 12
    * - Predicted (dB)
@@ -595,27 +595,27 @@ The compact layout of commit ee007a8, which a12e204 still draws, ran on the sour
      - 12.67
      -
    * - Desired loss against clocks low (dB)
-     - 3.73
-     - 3.59
      - 3.72
-     - 3.73
+     - 3.59
+     - 3.51
+     - 3.69
      - −3 to 3
    * - Desired loss against no notch (dB)
-     - 5.26
-     - 5.18
+     - 5.24
+     - 5.19
+     - 4.99
      - 5.20
-     - 5.17
      - −3 to 3
    * - IF drop against clocks low (dB)
      - 3.88
-     - 3.80
      - 3.82
-     - 3.91
+     - 3.59
+     - 3.94
      -
    * - Blocker drift between the last two windows (dB)
+     - 0.007
      - 0.008
-     - 0.009
-     - 0.025
+     - 0.006
      - 0.023
      -
    * - Code and its L (µH)
@@ -625,9 +625,9 @@ The compact layout of commit ee007a8, which a12e204 still draws, ran on the sour
      - 5, 4.08
      -
    * - Lowest and highest op-amp output (V)
-     - 0.399, 1.133
+     - 0.399, 1.132
      - 0.363, 0.854
-     - 0.477, 1.426
+     - 0.476, 1.426
      - 0.454, 1.213
      - 0.333 to 1.40
    * - Clock from the port's peak (°)
@@ -637,7 +637,7 @@ The compact layout of commit ee007a8, which a12e204 still draws, ran on the sour
      - −20.00
      - −21 to −19
 
-The attenuation row holds at every CI corner with 3.3 dB or more to spare, and both desired losses miss theirs at every corner. The op-amp's highest output at ff_m40 goes 26 mV past the swing row's 1.40 V, so that row misses there (``miss:notch_swing_high_ff_m40``). Against the layout of 9d94869 (below) the compact layout moved the losses by less than 0.1 dB: the baseband wiring fell by 0.03 pF and the inductor's admittance by 0.01 pF, too little to matter, so the desired losses are held by the devices on the baseband nodes and the quad's own wiring rather than by the length of the nets. With the blocker at −15 dBm the short form read 16.11, 14.03, 13.16 and 15.01 dB at tt, ss_125, ff_m40 and ff_125, so the stretch row holds at tt, although the op-amp's outputs then swing from 0.13 to 1.42 V at tt (0.13 to 1.69 V over the corners), past the range the swing rows hold at −20 dBm (``miss:blocker_m15dbm_swing``). Of the 1.18 pF of wiring on RFP, 0.89 pF lies across the coupling capacitor to XP and only 0.21 pF to VSS, so the port's own wiring takes little of the loss against no notch.
+The attenuation row holds at every CI corner with 3.3 dB or more to spare, and both desired losses miss theirs at every corner. The op-amp's highest output at ff_m40 goes 26 mV past the swing row's 1.40 V, so that row misses there (``miss:notch_swing_high_ff_m40``). Against the layout of 9d94869 (below) the compact layout moved the losses by less than 0.1 dB: the baseband wiring fell by 0.03 pF and the inductor's admittance by 0.01 pF, too little to matter, so the desired losses are held by the devices on the baseband nodes and the quad's own wiring rather than by the length of the nets. With the blocker at −15 dBm the short form on the sources of e55f672 read 16.11, 14.03, 13.16 and 15.01 dB at tt, ss_125, ff_m40 and ff_125, so the stretch row holds at tt, although the op-amp's outputs then swing from 0.13 to 1.42 V at tt (0.13 to 1.69 V over the corners), past the range the swing rows hold at −20 dBm (``miss:blocker_m15dbm_swing``). Of the 1.18 pF of wiring on RFP, 0.89 pF lies across the coupling capacitor to XP and only 0.21 pF to VSS, so the port's own wiring takes little of the loss against no notch.
 
 The extracted runs of earlier layouts below placed the clock from a port phase that the code search's test current had moved, so their attenuation figures are withdrawn and were not run again. Their losses, codes and outputs stand as read; over the alignment window the losses move by less than 0.2 dB.
 
@@ -856,6 +856,8 @@ The first notch's run, before the servo, is kept below for comparison. It ran af
 
 The attenuation of its two finished mismatch samples at tt is withdrawn with the rest. The code of the notch testbench's own search equals the inductor testbench's at each corner.
 
-``signoff/notch433_full.toml`` runs the specification's full set apart from CI: eleven corners, 40 mismatch samples at tt, the notch extracted with capacitance only and its rows judged by the short form. Its run on the sources of e55f672, with the clock at the rule, ``signoff run signoff/notch433_full.toml --only spec -j 5``, took 73 minutes beside other runs, and its table and values are in ``doc/runs/notch433_full/``. The inductance (3.80 to 4.25 µH over the corners, 3.77 to 4.24 µH over the samples), the series loss, the trim span, the quiescent current (1.99 to 2.65 mA), the alignment (−20.01° to −20.00°) and the attenuation over the 40 samples (14.90 to 18.29 dB) pass. The desired losses miss at every corner, 3.54 to 3.91 dB against clocks low and 5.07 to 5.35 dB against no notch. The attenuation reads 15.22 to 16.88 dB at eight corners but 3.11, 3.69 and 8.03 dB at fs_m40, tt_m40 and sf_m40, where the op-amp's outputs barely move although the inductor testbench reads 3.97 to 4.25 µH at the same corners. At those three corners the notch's operating point fails gmin and source stepping from the seeds taken at tt and 27 °C and converges only by ngspice's transient fallback. On the schematic at tt_m40 the short form reads 10.07 dB the same way. There that operating point holds the servo's VC at 0.11 V and BBP 42 mV above BBN, with XP and XN, which float while the clocks are low, at 0.35 and −0.05 V. A dc sweep of temperature from 27 °C instead reaches a symmetric state at −40 °C, with VC at 0.49 V and XP and XN at 0.8 mV. A transient with the clocks low from the first state brings BBP and BBN within 2 mV of each other in 0.1 ms and VC back to 0.49 V within 3 ms, while the symmetric state holds for 3 ms. The collapse is therefore the testbench's start state, which the servo, crossing at kHz, cannot leave within the 0.5 µs transient. Seeding the code search with the symmetric state at −40 °C did not help, since Newton's method still fell back (3.34 dB). These runs were made on copies of the deck outside the repository. Whether the notch itself starts in such a state is what the start-up testbench of the whole notch (``todo:notch_startup``) would tell.
+``signoff/notch433_full.toml`` runs the specification's full set apart from CI: eleven corners, 40 mismatch samples at tt, the notch extracted with capacitance only and its rows judged by the short form. Its run on the sources of 96c5855, ``signoff run signoff/notch433_full.toml --only spec -j 8``, took 50 minutes beside two other runs, and its table and values are in ``doc/runs/notch433_full/``. The inductance (3.80 to 4.25 µH over the corners, 3.77 to 4.24 µH over the samples), the series loss, the trim span, the quiescent current (1.99 to 2.65 mA), the alignment (−20.01° to −20.00°) and the attenuation at every corner (15.21 to 17.24 dB) and over the 40 samples (14.90 to 18.29 dB) pass. The desired losses miss at every corner, 3.51 to 3.89 dB against clocks low and 4.99 to 5.34 dB against no notch. The −15 dBm stretch row reads 16.12 dB at tt.
 
-``lusna compare`` holds the depth as the ratio of residual amplitudes. At the rule the prediction is 1.48 and 1.42 times the simulated residual at tt and ss_125 (the full form above), outside 15 % (``model:depth_tt``, ``model:depth_ss_125``). The model puts the clock on the port's peak, and there the short form read 12.27, 11.46, 12.95 and 12.22 dB at tt, ss_125, ff_m40 and ff_125 (Clocking), so that the prediction is 0.88 to 0.96 times the simulated residual, inside 15 %. The 20° lead gains the 3.1 to 4.1 dB that the model does not hold. The model also leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling.
+Before the testbench's 5 ms operating-point transient (the run of e55f672's sources), fs_m40, tt_m40 and sf_m40 read 3.11, 3.69 and 8.03 dB. On the schematic at tt_m40, ngspice's fallback of 10 µs then stopped with the servo's VC at 0.11 V and BBP 42 mV above BBN, with XP and XN, which float while the clocks are low, at 0.35 and −0.05 V. A transient with the clocks low leaves that state within 0.1 to 3 ms, while a dc sweep of temperature from 27 °C reaches a symmetric state, with VC at 0.49 V, that holds; these runs were made on copies of the deck outside the repository. Whether the notch itself starts in such a state from its supply ramps is what the start-up testbench of the whole notch (``todo:notch_startup``) would tell.
+
+``lusna compare`` holds the depth as the ratio of residual amplitudes. At the rule the prediction is 1.48 and 1.42 times the simulated residual at tt and ss_125 (the full form of 96c5855 above), outside 15 % (``model:depth_tt``, ``model:depth_ss_125``). The model puts the clock on the port's peak, and there the short form read 12.27, 11.46, 12.95 and 12.22 dB at tt, ss_125, ff_m40 and ff_125 (Clocking), so that the prediction is 0.88 to 0.96 times the simulated residual, inside 15 %. The 20° lead gains the 3.1 to 4.1 dB that the model does not hold. The model also leaves out the overlap of the clocks, during which all four switches short the port, and which made the ideal testbench 1.1 dB deeper than the ceiling.

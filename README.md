@@ -19,7 +19,7 @@ On a fresh machine two commands do all the set-up and work:
 
 `make unit` runs the tool's own tests alone, in about two minutes, and `make compare` checks the results of the last sign-off run (below). A unit case that fails and is listed in `signoff/pending` as `miss:NAME`, under its tcltest name, still runs and prints, and is counted as a listed miss rather than a failure.
 
-`make transient` runs the notch testbench on the extracted notch, apart from CI, through `signoff run signoff/notch433_transient.toml --only spec,faults`. The same configuration holds the testbench's short form, `notch_short`, with the tones on a 40 MHz grid, which agrees with the full form within 0.05 dB in attenuation and 0.10 dB in the losses after extraction in a seventh of the time; `signoff sim signoff/notch433_transient.toml notch_short --corner tt --at pblk_dbm=-20` runs it. One transient of the whole notch takes tens of minutes on one core, and the rows of blocker attenuation and desired loss need thirteen of them, so they can't fit CI's hour on two cores. CI extracts the notch with its wire resistance, where even the short form would take about seven hours of one core. `signoff run signoff/notch433_full.toml` runs the full characterisation, eleven corners and 40 mismatch samples with the short form for the notch's rows, apart from CI in about an hour on 7 cores; its table is in `doc/runs/notch433_full/`. The run copies its table and values into `doc/runs/notch433_transient/`, which `make compare` reads for the notch's depth (the notch's design note names the run that the committed files come from), and the rows it judges stay in `signoff/pending` with their figures until they pass: the locked rows under `notch433`, the configuration's own rows and the half_switch fault as `miss:` rows, since the locked pending list names no other configuration.
+`make transient` runs the notch testbench on the extracted notch, apart from CI, through `signoff run signoff/notch433_transient.toml --only spec,faults`. The same configuration holds the testbench's short form, `notch_short`, with the tones on a 40 MHz grid, which agrees with the full form within 0.05 dB in attenuation and 0.04 dB in the losses after extraction in a seventh of the time; `signoff sim signoff/notch433_transient.toml notch_short --corner tt --at pblk_dbm=-20` runs it. One transient of the whole notch takes tens of minutes on one core, and the rows of blocker attenuation and desired loss need thirteen of them, so they can't fit CI's hour on two cores. CI extracts the notch with its wire resistance, where even the short form would take about seven hours of one core. `signoff run signoff/notch433_full.toml` runs the full characterisation, eleven corners and 40 mismatch samples with the short form for the notch's rows, apart from CI in about an hour on 7 cores; its table is in `doc/runs/notch433_full/`. The run copies its table and values into `doc/runs/notch433_transient/`, which `make compare` reads for the notch's depth (the notch's design note names the run that the committed files come from), and the rows it judges stay in `signoff/pending` with their figures until they pass: the locked rows under `notch433`, the configuration's own rows and the half_switch fault as `miss:` rows, since the locked pending list names no other configuration.
 
 Only a last line of `SIGNOFF PASS` from the sign-off command means signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`, which CI prints.
 
